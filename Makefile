@@ -1,0 +1,40 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+# logic: sar_ctrl synthesis, bridge timing, co-simulation build and bench
+LOGIC_BUILD := build/logic
+STDCELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+CELL_MODELS := -l $(STDCELL_VERILOG)/sg13g2_udp.v -l $(STDCELL_VERILOG)/sg13g2_stdcell.v
+LOGIC_BRIDGES := $(foreach corner,tt ss_cold ff_hot,$(LOGIC_BUILD)/bridges_$(corner).inc)
+
+# Icarus prints a "sorry" line for every edge-sensitive ifnone path in the
+# kit's cell models; they only concern specify timing, so the compiler
+# output goes to a log that is shown when the compile fails.
+ICARUS = iverilog -g2012
+
+.PHONY: logic logic_test
+
+logic: $(LOGIC_BUILD)/sar_ctrl_cosim.vvp $(LOGIC_BRIDGES)
+
+$(LOGIC_BUILD)/sar_ctrl_synth.v: rtl/sar_ctrl.sv synth/sar_ctrl.tcl
+	mkdir -p $(LOGIC_BUILD)
+	yosys -q -l $(LOGIC_BUILD)/yosys.log -c synth/sar_ctrl.tcl
+
+$(LOGIC_BRIDGES) &: $(LOGIC_BUILD)/sar_ctrl_synth.v synth/bridges.py synth/output_timing.tcl
+	python3 synth/bridges.py
+
+$(LOGIC_BUILD)/sar_ctrl_cosim.vvp: synth/sar_ctrl_cosim.v $(LOGIC_BUILD)/sar_ctrl_synth.v
+	$(ICARUS) -o $@ -s sar_ctrl_cosim $^ $(CELL_MODELS) 2> $(LOGIC_BUILD)/iverilog_cosim.log \
+	  || { cat $(LOGIC_BUILD)/iverilog_cosim.log; false; }
+
+$(LOGIC_BUILD)/tb_rtl.vvp: tests/logic/tb_sar_ctrl.sv rtl/sar_ctrl.sv
+	mkdir -p $(LOGIC_BUILD)
+	$(ICARUS) -o $@ -s tb_sar_ctrl $^
+
+$(LOGIC_BUILD)/tb_gates.vvp: tests/logic/tb_sar_ctrl.sv $(LOGIC_BUILD)/sar_ctrl_synth.v
+	$(ICARUS) -o $@ -s tb_sar_ctrl $^ $(CELL_MODELS) 2> $(LOGIC_BUILD)/iverilog_tb.log \
+	  || { cat $(LOGIC_BUILD)/iverilog_tb.log; false; }
+
+logic_test: $(LOGIC_BUILD)/tb_rtl.vvp $(LOGIC_BUILD)/tb_gates.vvp
+	vvp -n $(LOGIC_BUILD)/tb_rtl.vvp
+	vvp -n $(LOGIC_BUILD)/tb_gates.vvp

@@ -1,0 +1,77 @@
+import numpy as np
+
+from waveforms import WaveformError, crossings, value_at
+
+BITS = 8
+LEVELS = 1 << BITS
+
+
+def lsb(vref):
+    """Differential LSB: full scale is 2 vref peak to peak."""
+    return 2 * vref / LEVELS
+
+
+def ideal_position(vid, vref):
+    """Input in codes, so that the ideal code is its floor (code k spans [k, k + 1))."""
+    return np.clip(np.asarray(vid, float) / lsb(vref) + LEVELS / 2, 0, LEVELS)
+
+
+def ideal_code(vid, vref):
+    return np.minimum(np.floor(ideal_position(vid, vref)), LEVELS - 1).astype(int)
+
+
+def code_error_lsb(codes, vid, vref):
+    """Largest distance from each code's centre to the input, in LSB. An ideal quantiser gives 0.5."""
+    codes = np.asarray(codes, float)
+    position = ideal_position(vid, vref)
+    if codes.shape != position.shape or codes.size == 0:
+        raise WaveformError("codes and inputs differ in number, or there are none")
+    return float(np.max(np.abs(codes + 0.5 - position)))
+
+
+def words(table, vdd, prefix="data"):
+    """(time, code, channel) of every word, read at the middle of each valid pulse."""
+    missing = [name for name in ("time", "valid", "channel", *(f"{prefix}{bit}" for bit in range(BITS))) if name not in table]
+    if missing:
+        raise WaveformError(f"the outputs lack {', '.join(missing)}")
+    half = vdd / 2
+    time = table["time"]
+    starts = crossings(time, table["valid"], half, rising=True)
+    ends = crossings(time, table["valid"], half, rising=False)
+    ends = ends[ends > starts[0]] if len(starts) else ends
+    count = min(len(starts), len(ends))
+    if count == 0:
+        raise WaveformError("valid never pulses")
+    middle = (starts[:count] + ends[:count]) / 2
+    codes = np.zeros(count, int)
+    for bit in range(BITS):
+        codes += (value_at(time, table[f"{prefix}{bit}"], middle) > half).astype(int) << bit
+    channel = (value_at(time, table["channel"], middle) > half).astype(int)
+    return middle, codes, channel
+
+
+def sampling_instants(table, vdd, word_times, channels, names=("smp_a", "smp_b")):
+    """For each word, the last fall of its channel's smp before the word appeared."""
+    if any(name not in table for name in names):
+        raise WaveformError(f"the waveforms lack {' or '.join(names)}")
+    falls = [crossings(table["time"], table[name], vdd / 2, rising=False) for name in names]
+    instants = []
+    for when, channel in zip(word_times, channels):
+        earlier = falls[channel][falls[channel] < when - 20e-9]
+        instants.append(earlier[-1] if len(earlier) else np.nan)
+    return np.array(instants)
+
+
+def dac_residue_lsb(plates_p, plates_n, vref, attenuation=1.0):
+    """Top-plate error left by unsettled bottom plates, from each plate's distance to the rail it heads for.
+
+    plates_p and plates_n hold one row per strobe and one column per capacitor (b8 .. b0).
+    """
+    weights = np.array([1] + [1 << bit for bit in range(BITS - 1, -1, -1)], float)
+    plates_p, plates_n = np.atleast_2d(plates_p), np.atleast_2d(plates_n)
+    if plates_p.shape != plates_n.shape or plates_p.shape[1] != len(weights):
+        raise WaveformError("bottom-plate samples need nine columns on each side")
+    def error(plates):
+        return plates - np.where(plates > vref / 2, vref, 0.0)
+    residue = (error(plates_p) - error(plates_n)) @ weights / weights.sum()
+    return float(np.max(np.abs(residue)) * attenuation / lsb(vref))

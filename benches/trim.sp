@@ -1,0 +1,190 @@
+skew trim of the core, held values of rising and falling ramps at every trim code
+.include ../circuits/core.spice
+.include ../circuits/bootswitch.spice
+.include ../circuits/topswitch.spice
+.include ../circuits/cdac.spice
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+
+.option method=gear reltol=1e-4
+.param vdd=1.2 vref=0.8
+.param direction=1 level=0 code4=0 code3=0 code2=0 code1=0 code0=0
+.param tsample=3.3n slope=0.375e9
+
+* supplies and references
+vsupply vdd 0 {vdd}
+vrefsource refsource 0 {vref}
+rref refsource vref 5
+vcmsource cmsource 0 0.6
+rcm cmsource vcm 5
+
+* Differential ramp through zero at the nominal sampling edge, or a level for the gain run.
+* It starts 1.6 ns ahead of the edge, after the step at the start of tracking has settled.
+vinpsource inpsource 0 pwl(0 {0.6+(level-direction*slope*1.6n)/2} {tsample-1.6n} {0.6+(level-direction*slope*1.6n)/2}
++ {tsample+2n} {0.6+(level+direction*slope*2n)/2})
+vinnsource innsource 0 pwl(0 {0.6-(level-direction*slope*1.6n)/2} {tsample-1.6n} {0.6-(level-direction*slope*1.6n)/2}
++ {tsample+2n} {0.6-(level+direction*slope*2n)/2})
+rinp inpsource vinp 50
+rinn innsource vinn 50
+
+* phases, both channels sampling together
+vsmp smpsource 0 pwl(0 0 60p 0 90p {vdd} {tsample-15p} {vdd} {tsample+15p} 0)
+vtrk trksource 0 pwl(0 0 60p 0 90p {vdd} {tsample+135p} {vdd} {tsample+165p} 0)
+ven ensource 0 pwl(0 {vdd} 30p 0 {tsample+285p} 0 {tsample+315p} {vdd})
+rsmpa smpsource smp_a 50
+rsmpb smpsource smp_b 50
+rtrka trksource trk_a 50
+rtrkb trksource trk_b 50
+rena ensource en_a 50
+renb ensource en_b 50
+
+* trim code, same for both channels
+vcode4 codesource4 0 {vdd*code4}
+vcode3 codesource3 0 {vdd*code3}
+vcode2 codesource2 0 {vdd*code2}
+vcode1 codesource1 0 {vdd*code1}
+vcode0 codesource0 0 {vdd*code0}
+rcodea4 codesource4 aux_a4 50
+rcodea3 codesource3 aux_a3 50
+rcodea2 codesource2 aux_a2 50
+rcodea1 codesource1 aux_a1 50
+rcodea0 codesource0 aux_a0 50
+rcodeb4 codesource4 aux_b4 50
+rcodeb3 codesource3 aux_b3 50
+rcodeb2 codesource2 aux_b2 50
+rcodeb1 codesource1 aux_b1 50
+rcodeb0 codesource0 aux_b0 50
+
+xcore vinp vinn vcm smp_a trk_a aux_a4 aux_a3 aux_a2 aux_a1 aux_a0 smp_b trk_b aux_b4 aux_b3 aux_b2 aux_b1 aux_b0
++ topp_a topn_a topp_b topn_b
++ bpa8 bpa7 bpa6 bpa5 bpa4 bpa3 bpa2 bpa1 bpa0 bna8 bna7 bna6 bna5 bna4 bna3 bna2 bna1 bna0
++ bpb8 bpb7 bpb6 bpb5 bpb4 bpb3 bpb2 bpb1 bpb0 bnb8 bnb7 bnb6 bnb5 bnb4 bnb3 bnb2 bnb1 bnb0
++ vdd 0 core
+
+* arrays read out with every bottom plate but the n dummy pulled to ground
+xdacpa topp_a bpa8 bpa7 bpa6 bpa5 bpa4 bpa3 bpa2 bpa1 bpa0 vdd vdd vdd vdd vdd vdd vdd vdd vdd en_a vref vdd 0 cdac
+xdacna topn_a bna8 bna7 bna6 bna5 bna4 bna3 bna2 bna1 bna0 0 vdd vdd vdd vdd vdd vdd vdd vdd en_a vref vdd 0 cdac
+xdacpb topp_b bpb8 bpb7 bpb6 bpb5 bpb4 bpb3 bpb2 bpb1 bpb0 vdd vdd vdd vdd vdd vdd vdd vdd vdd en_b vref vdd 0 cdac
+xdacnb topn_b bnb8 bnb7 bnb6 bnb5 bnb4 bnb3 bnb2 bnb1 bnb0 0 vdd vdd vdd vdd vdd vdd vdd vdd en_b vref vdd 0 cdac
+
+* The top plates float while smp is low, and the operating point fails at reltol 1e-4 without
+* a dc path. 1 Gohm to vcm drains less than 0.2 percent of the held difference in a run.
+rfloatpa topp_a vcm 1g
+rfloatna topn_a vcm 1g
+rfloatpb topp_b vcm 1g
+rfloatnb topn_b vcm 1g
+
+.save v(inpsource) v(innsource) v(smpsource) v(vinp) v(vinn) v(vcm)
++ v(vdd) v(trk_a) v(smp_a) v(aux_a4) v(aux_a3) v(aux_a2)
++ v(aux_a1) v(aux_a0) v(topp_a) v(topn_a) v(topp_b) v(topn_b)
++ v(bpa8) v(bpa7) v(bpa6) v(bpa5) v(bpa4) v(bpa3)
++ v(bpa2) v(bpa1) v(bpa0) v(bna8) v(bna7) v(bna6)
++ v(bna5) v(bna4) v(bna3) v(bna2) v(bna1) v(bna0)
++ v(xcore.xbootpa.trkb) v(xcore.xbootpa.hold) v(xcore.xbootpa.boost) v(xcore.xbootpa.bottom) v(xcore.xbootpa.gate) v(xcore.xbootpa.pgate)
++ v(xcore.xbootpa.cascode) v(xcore.xbootpa.node7) v(xcore.xbootpa.node6) v(xcore.xbootpa.node5) v(xcore.xbootpa.node4) v(xcore.xbootpa.node3)
++ v(xcore.xbootpa.node2) v(xcore.xbootpa.node1) v(xcore.xbootpa.node0) v(xcore.xbootpa.node8) v(xcore.xbootpa.enb4) v(xcore.xbootpa.stack4)
++ v(xcore.xbootpa.en4) v(xcore.xbootpa.boost4) v(xcore.xbootpa.bottom4) v(xcore.xbootpa.gate4) v(xcore.xbootpa.pgate4) v(xcore.xbootpa.cascode4)
++ v(xcore.xbootpa.auxnode4) v(xcore.xbootpa.enb3) v(xcore.xbootpa.stack3) v(xcore.xbootpa.en3) v(xcore.xbootpa.boost3) v(xcore.xbootpa.bottom3)
++ v(xcore.xbootpa.gate3) v(xcore.xbootpa.pgate3) v(xcore.xbootpa.cascode3) v(xcore.xbootpa.auxnode3) v(xcore.xbootpa.enb2) v(xcore.xbootpa.stack2)
++ v(xcore.xbootpa.en2) v(xcore.xbootpa.boost2) v(xcore.xbootpa.bottom2) v(xcore.xbootpa.gate2) v(xcore.xbootpa.pgate2) v(xcore.xbootpa.cascode2)
++ v(xcore.xbootpa.auxnode2) v(xcore.xbootpa.enb1) v(xcore.xbootpa.stack1) v(xcore.xbootpa.en1) v(xcore.xbootpa.boost1) v(xcore.xbootpa.bottom1)
++ v(xcore.xbootpa.gate1) v(xcore.xbootpa.pgate1) v(xcore.xbootpa.cascode1) v(xcore.xbootpa.auxnode1) v(xcore.xbootpa.enb0) v(xcore.xbootpa.stack0)
++ v(xcore.xbootpa.en0) v(xcore.xbootpa.boost0) v(xcore.xbootpa.bottom0) v(xcore.xbootpa.gate0) v(xcore.xbootpa.pgate0) v(xcore.xbootpa.cascode0)
++ v(xcore.xbootpa.auxnode0) v(xcore.xbootna.trkb) v(xcore.xbootna.hold) v(xcore.xbootna.boost) v(xcore.xbootna.bottom) v(xcore.xbootna.gate)
++ v(xcore.xbootna.pgate) v(xcore.xbootna.cascode) v(xcore.xbootna.node7) v(xcore.xbootna.node6) v(xcore.xbootna.node5) v(xcore.xbootna.node4)
++ v(xcore.xbootna.node3) v(xcore.xbootna.node2) v(xcore.xbootna.node1) v(xcore.xbootna.node0) v(xcore.xbootna.node8) v(xcore.xbootna.enb4)
++ v(xcore.xbootna.stack4) v(xcore.xbootna.en4) v(xcore.xbootna.boost4) v(xcore.xbootna.bottom4) v(xcore.xbootna.gate4) v(xcore.xbootna.pgate4)
++ v(xcore.xbootna.cascode4) v(xcore.xbootna.auxnode4) v(xcore.xbootna.enb3) v(xcore.xbootna.stack3) v(xcore.xbootna.en3) v(xcore.xbootna.boost3)
++ v(xcore.xbootna.bottom3) v(xcore.xbootna.gate3) v(xcore.xbootna.pgate3) v(xcore.xbootna.cascode3) v(xcore.xbootna.auxnode3) v(xcore.xbootna.enb2)
++ v(xcore.xbootna.stack2) v(xcore.xbootna.en2) v(xcore.xbootna.boost2) v(xcore.xbootna.bottom2) v(xcore.xbootna.gate2) v(xcore.xbootna.pgate2)
++ v(xcore.xbootna.cascode2) v(xcore.xbootna.auxnode2) v(xcore.xbootna.enb1) v(xcore.xbootna.stack1) v(xcore.xbootna.en1) v(xcore.xbootna.boost1)
++ v(xcore.xbootna.bottom1) v(xcore.xbootna.gate1) v(xcore.xbootna.pgate1) v(xcore.xbootna.cascode1) v(xcore.xbootna.auxnode1) v(xcore.xbootna.enb0)
++ v(xcore.xbootna.stack0) v(xcore.xbootna.en0) v(xcore.xbootna.boost0) v(xcore.xbootna.bottom0) v(xcore.xbootna.gate0) v(xcore.xbootna.pgate0)
++ v(xcore.xbootna.cascode0) v(xcore.xbootna.auxnode0) v(xcore.xtopa.smpb) v(xcore.xtopa.hold) v(xcore.xtopa.boost) v(xcore.xtopa.bottom)
++ v(xcore.xtopa.gate) v(xcore.xtopa.pgate) v(xcore.xtopa.cascode) v(xcore.xtopb.gate)
+
+.control
+set wr_vecnames
+set wr_singlescale
+
+* Tracking runs 3.2 ns ahead of the edge. At ss and 85 C the kick of the boost capacitors at the
+* start of tracking needs that long to settle well below 0.1 ps, and the settled fraction depends on
+* the code. The 50 ps step limit only applies to the smooth ramp, since edges set their own steps.
+let tsample = 3.3e-9
+let rampstart = tsample - 1.3e-9
+let before = tsample - 0.1e-9
+let heldfrom = tsample + 0.7e-9
+let stoptime = tsample + 0.75e-9
+alterparam tsample=$&tsample
+
+* gain from the sampled input to the held top plates, code 0
+alterparam direction=0
+alterparam level=0.1
+reset
+tran 50p $&stoptime
+meas tran heldpa avg v(topp_a) from=$&heldfrom to=$&stoptime
+meas tran heldna avg v(topn_a) from=$&heldfrom to=$&stoptime
+meas tran heldpb avg v(topp_b) from=$&heldfrom to=$&stoptime
+meas tran heldnb avg v(topn_b) from=$&heldfrom to=$&stoptime
+meas tran levelp find v(inpsource) at=$&before
+meas tran leveln find v(innsource) at=$&before
+let levelin = levelp - leveln
+let helda = (heldpa - heldna)*1e6
+let heldb = (heldpb - heldnb)*1e6
+echo "trimlevel $&levelin $&helda $&heldb"
+destroy all
+alterparam level=0
+
+* rising and falling ramps at every code
+foreach direction 1 -1
+  foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+    let word = $code
+    let bit4 = floor(word/16)
+    let bit3 = floor(word/8) - 2*floor(word/16)
+    let bit2 = floor(word/4) - 2*floor(word/8)
+    let bit1 = floor(word/2) - 2*floor(word/4)
+    let bit0 = word - 2*floor(word/2)
+    alterparam direction=$direction
+    alterparam code4=$&bit4
+    alterparam code3=$&bit3
+    alterparam code2=$&bit2
+    alterparam code1=$&bit1
+    alterparam code0=$&bit0
+    reset
+    tran 50p $&stoptime
+
+    * node voltages for the device check at codes 0, 21 and 31
+    if word = 0 or word = 21 or word = 31
+      set nodefile = stress_{$direction}_{$code}.txt
+      wrdata $nodefile all
+    end
+
+    meas tran heldpa avg v(topp_a) from=$&heldfrom to=$&stoptime
+    meas tran heldna avg v(topn_a) from=$&heldfrom to=$&stoptime
+    meas tran heldpb avg v(topp_b) from=$&heldfrom to=$&stoptime
+    meas tran heldnb avg v(topn_b) from=$&heldfrom to=$&stoptime
+    meas tran supply find v(vdd) at=$&rampstart
+    let halfsupply = supply/2
+    meas tran nominal when v(smpsource)=$&halfsupply fall=1
+    meas tran higha find v(xcore.xtopa.gate) at=$&before
+    meas tran highb find v(xcore.xtopb.gate) at=$&before
+    let halfa = higha/2
+    let halfb = highb/2
+    meas tran edgea when v(xcore.xtopa.gate)=$&halfa fall=1
+    meas tran edgeb when v(xcore.xtopb.gate)=$&halfb fall=1
+    meas tran startp find v(inpsource) at=$&rampstart
+    meas tran startn find v(innsource) at=$&rampstart
+    meas tran stopp find v(inpsource) at=$&before
+    meas tran stopn find v(innsource) at=$&before
+    let slope = ((stopp - stopn) - (startp - startn))/((before - rampstart)*1e9)
+    let helda = (heldpa - heldna)*1e6
+    let heldb = (heldpb - heldnb)*1e6
+    let latenessa = (edgea - nominal)*1e12
+    let latenessb = (edgeb - nominal)*1e12
+    echo "trimrun $direction $code $&helda $&heldb $&latenessa $&latenessb $&slope"
+    destroy all
+  end
+end
+.endc
+.end

@@ -1,0 +1,162 @@
+* bootswitch
+.subckt bootswitch vin trk trim4 trim3 trim2 trim1 trim0 b8 b7 b6 b5 b4 b3 b2 b1 b0 vdd vss
+
+* main bootstrap
+xtrkp trkb trk vdd vdd sg13_lv_pmos w=4u l=0.13u
+xtrkn trkb trk vss vss sg13_lv_nmos w=2u l=0.13u
+* Slow fall keeps every bottom plate grounded until the gates have charged, else the
+* bottom plates are pulled below ground before the followers take them to vin.
+xholdp hold trk vdd vdd sg13_lv_pmos w=1u l=0.13u
+xholdn hold trk vss vss sg13_lv_nmos w=0.3u l=1u
+* 0.6 pf against about 90 ff of gate and junction load gives vgs near 0.87 vdd
+xcap boost bottom cap_cmim w=20u l=20u
+xpre vdd gate boost boost sg13_lv_pmos w=2u l=0.13u
+* sinks the gate charging current while hold is high
+xbot bottom hold vss vss sg13_lv_nmos w=12u l=0.13u ng=3
+xfol vin gate bottom vss sg13_lv_nmos w=2u l=0.13u
+xlift gate pgate boost boost sg13_lv_pmos w=4u l=0.13u
+xpgup pgate trk vdd vdd sg13_lv_pmos w=1u l=0.13u
+xpgfol pgate gate bottom vss sg13_lv_nmos w=0.5u l=0.13u
+xpgkick pgate trk bottom vss sg13_lv_nmos w=0.5u l=0.13u
+* gate off within about 60 ps of trk, before the drivers turn on
+xcas gate vdd cascode vss sg13_lv_nmos w=8u l=0.13u ng=2
+xoff cascode trkb vss vss sg13_lv_nmos w=8u l=0.13u ng=2
+* holds the cascode source at vdd while tracking, so the cascode never sees more than vdd
+xcasup cascode trkb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+
+* main branches, about 60 ps each with the switch at a fifth of the branch
+xmain7 vin gate node7 vss sg13_lv_nmos w=26u l=0.13u ng=8
+xrmain7 node7 b7 vss rppd w=4u l=1.98u
+xmain6 vin gate node6 vss sg13_lv_nmos w=13u l=0.13u ng=4
+xrmain6 node6 b6 vss rppd w=2u l=1.91u
+xmain5 vin gate node5 vss sg13_lv_nmos w=6.5u l=0.13u ng=2
+xrmain5 node5 b5 vss rppd w=1u l=1.9u
+xmain4 vin gate node4 vss sg13_lv_nmos w=3.25u l=0.13u
+xrmain4 node4 b4 vss rppd w=0.5u l=1.76u
+* bits 3 and below are shortened for the wire and driver load on their plates
+xmain3 vin gate node3 vss sg13_lv_nmos w=1.62u l=0.13u
+xrmain3 node3 b3 vss rppd w=0.5u l=3.21u
+xmain2 vin gate node2 vss sg13_lv_nmos w=0.8u l=0.13u
+xrmain2 node2 b2 vss rppd w=0.5u l=5.72u
+xmain1 vin gate node1 vss sg13_lv_nmos w=0.8u l=0.13u
+xrmain1 node1 b1 vss rppd w=0.5u l=7.75u
+xmain0 vin gate node0 vss sg13_lv_nmos w=0.8u l=0.13u
+xrmain0 node0 b0 vss rppd w=0.5u l=10.2u
+xmain8 vin gate node8 vss sg13_lv_nmos w=0.8u l=0.13u
+xrmain8 node8 b8 vss rppd w=0.5u l=10.2u
+
+* Each aux branch has its own bootstrap, so a disabled aux gate sits at ground with its
+* boost node at vdd, and the main boost capacitor sees the same load at every code.
+
+* aux 4 on bit 7, enabled by trk and trim4
+xnandp4a enb4 trk vdd vdd sg13_lv_pmos w=1u l=0.13u
+xnandp4b enb4 trim4 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xnandn4a enb4 trk stack4 vss sg13_lv_nmos w=1u l=0.13u
+xnandn4b stack4 trim4 vss vss sg13_lv_nmos w=1u l=0.13u
+xenp4 en4 enb4 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xenn4 en4 enb4 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xcap4 boost4 bottom4 cap_cmim w=15.5u l=15.5u
+xpre4 vdd gate4 boost4 boost4 sg13_lv_pmos w=0.5u l=0.13u
+xbot4 bottom4 enb4 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xhold4 bottom4 hold vss vss sg13_lv_nmos w=6u l=0.13u ng=2
+xfol4 vin gate4 bottom4 vss sg13_lv_nmos w=0.5u l=0.13u
+xlift4 gate4 pgate4 boost4 boost4 sg13_lv_pmos w=2u l=0.13u
+xpgup4 pgate4 en4 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xpgfol4 pgate4 gate4 bottom4 vss sg13_lv_nmos w=0.5u l=0.13u
+xpgkick4 pgate4 en4 bottom4 vss sg13_lv_nmos w=0.5u l=0.13u
+xcas4 gate4 vdd cascode4 vss sg13_lv_nmos w=8u l=0.13u ng=2
+xoff4 cascode4 enb4 vss vss sg13_lv_nmos w=8u l=0.13u ng=2
+xcasup4 cascode4 enb4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+* close to the main branch resistance, so enabling it cuts the bit 7 time constant by about 25 ps
+xaux4 vin gate4 auxnode4 vss sg13_lv_nmos w=40u l=0.13u ng=12
+xraux4 auxnode4 b7 vss rppd w=4u l=1.96u
+
+* aux 3 on bit 6, enabled by trk and trim3
+xnandp3a enb3 trk vdd vdd sg13_lv_pmos w=1u l=0.13u
+xnandp3b enb3 trim3 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xnandn3a enb3 trk stack3 vss sg13_lv_nmos w=1u l=0.13u
+xnandn3b stack3 trim3 vss vss sg13_lv_nmos w=1u l=0.13u
+xenp3 en3 enb3 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xenn3 en3 enb3 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xcap3 boost3 bottom3 cap_cmim w=11.4u l=11.4u
+xpre3 vdd gate3 boost3 boost3 sg13_lv_pmos w=0.5u l=0.13u
+xbot3 bottom3 enb3 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xhold3 bottom3 hold vss vss sg13_lv_nmos w=2u l=0.13u
+xfol3 vin gate3 bottom3 vss sg13_lv_nmos w=0.5u l=0.13u
+xlift3 gate3 pgate3 boost3 boost3 sg13_lv_pmos w=1u l=0.13u
+xpgup3 pgate3 en3 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xpgfol3 pgate3 gate3 bottom3 vss sg13_lv_nmos w=0.5u l=0.13u
+xpgkick3 pgate3 en3 bottom3 vss sg13_lv_nmos w=0.5u l=0.13u
+xcas3 gate3 vdd cascode3 vss sg13_lv_nmos w=4u l=0.13u ng=2
+xoff3 cascode3 enb3 vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xcasup3 cascode3 enb3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xaux3 vin gate3 auxnode3 vss sg13_lv_nmos w=20u l=0.13u ng=6
+xraux3 auxnode3 b6 vss rppd w=2u l=1.9u
+
+* aux 2 on bit 5, enabled by trk and trim2
+xnandp2a enb2 trk vdd vdd sg13_lv_pmos w=1u l=0.13u
+xnandp2b enb2 trim2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xnandn2a enb2 trk stack2 vss sg13_lv_nmos w=1u l=0.13u
+xnandn2b stack2 trim2 vss vss sg13_lv_nmos w=1u l=0.13u
+xenp2 en2 enb2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xenn2 en2 enb2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xcap2 boost2 bottom2 cap_cmim w=8.7u l=8.7u
+xpre2 vdd gate2 boost2 boost2 sg13_lv_pmos w=0.5u l=0.13u
+xbot2 bottom2 enb2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xhold2 bottom2 hold vss vss sg13_lv_nmos w=1u l=0.13u
+xfol2 vin gate2 bottom2 vss sg13_lv_nmos w=0.5u l=0.13u
+xlift2 gate2 pgate2 boost2 boost2 sg13_lv_pmos w=1u l=0.13u
+xpgup2 pgate2 en2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xpgfol2 pgate2 gate2 bottom2 vss sg13_lv_nmos w=0.5u l=0.13u
+xpgkick2 pgate2 en2 bottom2 vss sg13_lv_nmos w=0.5u l=0.13u
+xcas2 gate2 vdd cascode2 vss sg13_lv_nmos w=2u l=0.13u
+xoff2 cascode2 enb2 vss vss sg13_lv_nmos w=2u l=0.13u
+xcasup2 cascode2 enb2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xaux2 vin gate2 auxnode2 vss sg13_lv_nmos w=10u l=0.13u ng=3
+xraux2 auxnode2 b5 vss rppd w=1u l=1.77u
+
+* aux 1 on bit 4, enabled by trk and trim1
+xnandp1a enb1 trk vdd vdd sg13_lv_pmos w=1u l=0.13u
+xnandp1b enb1 trim1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xnandn1a enb1 trk stack1 vss sg13_lv_nmos w=1u l=0.13u
+xnandn1b stack1 trim1 vss vss sg13_lv_nmos w=1u l=0.13u
+xenp1 en1 enb1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xenn1 en1 enb1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xcap1 boost1 bottom1 cap_cmim w=7u l=7u
+xpre1 vdd gate1 boost1 boost1 sg13_lv_pmos w=0.5u l=0.13u
+xbot1 bottom1 enb1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xhold1 bottom1 hold vss vss sg13_lv_nmos w=1u l=0.13u
+xfol1 vin gate1 bottom1 vss sg13_lv_nmos w=0.5u l=0.13u
+xlift1 gate1 pgate1 boost1 boost1 sg13_lv_pmos w=1u l=0.13u
+xpgup1 pgate1 en1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xpgfol1 pgate1 gate1 bottom1 vss sg13_lv_nmos w=0.5u l=0.13u
+xpgkick1 pgate1 en1 bottom1 vss sg13_lv_nmos w=0.5u l=0.13u
+xcas1 gate1 vdd cascode1 vss sg13_lv_nmos w=1u l=0.13u
+xoff1 cascode1 enb1 vss vss sg13_lv_nmos w=1u l=0.13u
+xcasup1 cascode1 enb1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xaux1 vin gate1 auxnode1 vss sg13_lv_nmos w=5u l=0.13u ng=2
+xraux1 auxnode1 b4 vss rppd w=0.5u l=1.41u
+
+* aux 0 on bit 3, enabled by trk and trim0
+xnandp0a enb0 trk vdd vdd sg13_lv_pmos w=1u l=0.13u
+xnandp0b enb0 trim0 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xnandn0a enb0 trk stack0 vss sg13_lv_nmos w=1u l=0.13u
+xnandn0b stack0 trim0 vss vss sg13_lv_nmos w=1u l=0.13u
+xenp0 en0 enb0 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xenn0 en0 enb0 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xcap0 boost0 bottom0 cap_cmim w=6u l=6u
+xpre0 vdd gate0 boost0 boost0 sg13_lv_pmos w=0.5u l=0.13u
+xbot0 bottom0 enb0 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xhold0 bottom0 hold vss vss sg13_lv_nmos w=1u l=0.13u
+xfol0 vin gate0 bottom0 vss sg13_lv_nmos w=0.5u l=0.13u
+xlift0 gate0 pgate0 boost0 boost0 sg13_lv_pmos w=1u l=0.13u
+xpgup0 pgate0 en0 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xpgfol0 pgate0 gate0 bottom0 vss sg13_lv_nmos w=0.5u l=0.13u
+xpgkick0 pgate0 en0 bottom0 vss sg13_lv_nmos w=0.5u l=0.13u
+xcas0 gate0 vdd cascode0 vss sg13_lv_nmos w=1u l=0.13u
+xoff0 cascode0 enb0 vss vss sg13_lv_nmos w=1u l=0.13u
+xcasup0 cascode0 enb0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xaux0 vin gate0 auxnode0 vss sg13_lv_nmos w=2.5u l=0.13u ng=1
+xraux0 auxnode0 b3 vss rppd w=0.5u l=1.69u
+
+.ends bootswitch

@@ -1,0 +1,145 @@
+import numpy as np
+import pytest
+
+import trim_delay
+from waveforms import WaveformError, read_table
+
+CASES = __import__("pathlib").Path(__file__).parent / "cases"
+
+
+def case_log():
+    return (CASES / "trim_run.log").read_text()
+
+
+def figures_of(text):
+    level, runs = trim_delay.read_log(text)
+    delay, gains = trim_delay.delays(level, runs)
+    return trim_delay.trim_figures(delay, runs), delay, gains
+
+
+def swap_channels(text):
+    lines = []
+    for line in text.split("\n"):
+        words = line.split()
+        if words and words[0] == "trimlevel":
+            words[2], words[3] = words[3], words[2]
+        elif words and words[0] == "trimrun":
+            words[3], words[4] = words[4], words[3]
+            words[5], words[6] = words[6], words[5]
+        lines.append(" ".join(words))
+    return "\n".join(lines)
+
+
+def edit_run(text, direction, code, column, value):
+    lines = []
+    for line in text.split("\n"):
+        words = line.split()
+        if words[:3] == ["trimrun", str(direction), str(code)]:
+            words[column] = value
+        lines.append(" ".join(words))
+    return "\n".join(lines)
+
+
+def test_known_delays_and_figures():
+    found, delay, gains = figures_of(case_log())
+    assert gains["a"] == pytest.approx(0.94, abs=1e-4)
+    assert gains["b"] == pytest.approx(0.92, abs=1e-4)
+    assert delay["a"][0] == pytest.approx(101.0, abs=2e-3)
+    assert delay["b"][31] == pytest.approx(99.5 - 1.125 * 31, abs=2e-3)
+    assert found["range_ps"] == pytest.approx(1.125 * 31, abs=3e-3)
+    assert found["step_max_ps"] == pytest.approx(1.25, abs=3e-3)
+    assert found["step_min_ps"] == pytest.approx(1.125, abs=3e-3)
+    assert found["edge_shift_ps"] == pytest.approx(0.05, abs=1e-6)
+
+
+def test_swapped_ramps_give_negative_delays():
+    rows = {tuple(line.split()[1:3]): line.split() for line in case_log().split("\n") if line.startswith("trimrun")}
+    text = case_log()
+    for code in range(32):
+        rising, falling = rows[("1", str(code))], rows[("-1", str(code))]
+        text = edit_run(text, 1, code, 3, falling[3])
+        text = edit_run(text, -1, code, 3, rising[3])
+    _, delay, _ = figures_of(text)
+    assert delay["a"][0] == pytest.approx(-101.0, abs=2e-3)
+    assert delay["b"][0] == pytest.approx(99.5, abs=2e-3)
+
+
+def test_worse_channel_in_either_order():
+    forward, _, _ = figures_of(case_log())
+    backward, _, _ = figures_of(swap_channels(case_log()))
+    assert forward == pytest.approx(backward, abs=3e-3)
+    assert backward["range_ps"] == pytest.approx(1.125 * 31, abs=3e-3)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_smallest_and_largest_step_from_either_channel(swap):
+    text = case_log()
+    # raise channel a's delay at code 10 by 2 ps: step 9 grows, step 10 turns negative
+    for direction, sign in ((1, 1), (-1, -1)):
+        line = next(l for l in text.split("\n") if l.startswith(f"trimrun {direction} 10 "))
+        held = float(line.split()[3]) + sign * 0.94 * 375 * 2.0
+        text = edit_run(text, direction, 10, 3, f"{held:g}")
+    if swap:
+        text = swap_channels(text)
+    found, _, _ = figures_of(text)
+    assert found["step_max_ps"] == pytest.approx(1.25 + 2.0, abs=3e-3)
+    assert found["step_min_ps"] == pytest.approx(1.25 - 2.0, abs=3e-3)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_edge_shift_from_either_channel(swap):
+    text = edit_run(case_log(), -1, 20, 5, "67.4")
+    if swap:
+        text = swap_channels(text)
+    found, _, _ = figures_of(text)
+    assert found["edge_shift_ps"] == pytest.approx(0.399, abs=1e-6)
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "twice", "no_gain", "flat_ramp"])
+def test_bad_logs_fail(damage):
+    text = case_log()
+    if damage == "missing":
+        text = "\n".join(line for line in text.split("\n") if not line.startswith("trimrun -1 17 "))
+    elif damage == "garbled":
+        text = edit_run(text, 1, 3, 4, "12.3.4")
+    elif damage == "twice":
+        text += "\ntrimrun 1 3 1 1 67 67 0.375\n"
+    elif damage == "no_gain":
+        text = "\n".join(line for line in text.split("\n") if not line.startswith("trimlevel"))
+    else:
+        text = edit_run(text, -1, 0, 7, "0.375")
+    with pytest.raises(WaveformError):
+        figures_of(text)
+
+
+def test_device_voltages_known_answer():
+    cells = trim_delay.subcircuits(CASES / "trim_cells.spice")
+    table = read_table(CASES / "trim_nodes.txt")
+    worst, bulk = trim_delay.stress(table, cells, "core", ("xcell",))
+    assert worst == pytest.approx(2.1)
+    assert bulk == pytest.approx(2.2)
+
+
+def test_device_voltages_missing_node_fails():
+    cells = trim_delay.subcircuits(CASES / "trim_cells.spice")
+    table = read_table(CASES / "trim_nodes.txt")
+    del table["xcore.xcell.g"]
+    with pytest.raises(WaveformError):
+        trim_delay.stress(table, cells, "core", ("xcell",))
+
+
+def test_main_fails_without_figures(tmp_path, capsys):
+    (tmp_path / "run.log").write_text(edit_run(case_log(), 1, 3, 4, "nan?"))
+    assert trim_delay.main(["trim_delay.py", str(tmp_path)]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_main_fails_without_node_files(tmp_path, capsys):
+    (tmp_path / "run.log").write_text(case_log())
+    assert trim_delay.main(["trim_delay.py", str(tmp_path)]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_main_fails_without_log(tmp_path, capsys):
+    assert trim_delay.main(["trim_delay.py", str(tmp_path)]) == 1
+    assert capsys.readouterr().out == ""

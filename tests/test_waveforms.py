@@ -1,0 +1,35 @@
+import numpy as np
+import pytest
+
+from waveforms import WaveformError, crossings, read_table, value_at
+
+CASES = __import__("pathlib").Path(__file__).parent / "cases"
+
+
+def test_crossings_rising_and_falling():
+    time = np.linspace(0, 1e-6, 10001)
+    value = np.sin(2 * np.pi * 1e6 * time)
+    assert crossings(time, value, 0.5, rising=True) == pytest.approx([1 / 12 * 1e-6], abs=1e-10)
+    assert crossings(time, value, 0.5, rising=False) == pytest.approx([5 / 12 * 1e-6], abs=1e-10)
+
+
+def test_value_at_outside_fails():
+    with pytest.raises(WaveformError):
+        value_at(np.array([0, 1.0]), np.array([0, 1.0]), [2.0])
+
+
+def test_read_table():
+    table = read_table(CASES / "wrdata_good.txt", ["v(a)"])
+    assert table["v(a)"] == pytest.approx([0.0, 0.6, 1.2])
+    assert table["time"][-1] == pytest.approx(2e-9)
+
+
+@pytest.mark.parametrize("name", ["wrdata_garbled.txt", "wrdata_short_row.txt", "no_such_file.txt"])
+def test_bad_tables_fail(name):
+    with pytest.raises(WaveformError):
+        read_table(CASES / name)
+
+
+def test_missing_column_fails():
+    with pytest.raises(WaveformError):
+        read_table(CASES / "wrdata_good.txt", ["v(b)"])
