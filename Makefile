@@ -38,3 +38,27 @@ $(LOGIC_BUILD)/tb_gates.vvp: tests/logic/tb_sar_ctrl.sv $(LOGIC_BUILD)/sar_ctrl_
 logic_test: $(LOGIC_BUILD)/tb_rtl.vvp $(LOGIC_BUILD)/tb_gates.vvp
 	vvp -n $(LOGIC_BUILD)/tb_rtl.vvp
 	vvp -n $(LOGIC_BUILD)/tb_gates.vvp
+
+# converter: set-up, tests and sign-off
+.PHONY: all setup test converter signoff
+.DEFAULT_GOAL := all
+
+all: logic
+
+setup:
+	for tool in ngspice iverilog vvp yosys sta signoff; do \
+	  command -v $$tool > /dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	python3 -c "import numpy" || python3 -m pip install --quiet numpy
+	python3 -m pytest --version > /dev/null 2>&1 || python3 -m pip install --quiet pytest
+	$(MAKE) all
+
+converter: logic
+	signoff sim signoff/skewtrim.toml adc_dynamic --corner tt
+
+signoff: logic
+	signoff run signoff/skewtrim.toml
+
+test: logic
+	python3 -m pytest -q tests
+	$(MAKE) logic_test
+	$(MAKE) signoff
