@@ -21,7 +21,7 @@ SETTLE = 60e-9
 FULL_SCALE = 0.8
 
 RECORDS = {
-    "static": {"samples": 32, "cycles": 1, "amplitude": 0.99},
+    "static": {"samples": 32, "cycles": 2, "amplitude": 0.99},
     "dynamic": {"samples": 64, "cycles": 7, "amplitude": 0.95},
     "power": {"samples": 8, "cycles": 7, "amplitude": 0.95},
 }
@@ -32,6 +32,12 @@ def setting(name, default=None):
     if value is None:
         raise WaveformError(f"SIGNOFF_{name} is not set; run this through signoff")
     return value
+
+
+def input_frequency(kind):
+    """Coherent input: exactly `cycles` periods in the record, one word every 20 ns."""
+    record = RECORDS[kind]
+    return record["cycles"] / (record["samples"] * WORD)
 
 
 def plate_nodes(channel):
@@ -55,7 +61,7 @@ def logic_wrapper(folder):
 
 def deck(kind, corner, vdd, vref, trim_a, trim_b, folder):
     record = RECORDS[kind]
-    fin = record["cycles"] / record["samples"] * 2 / WORD
+    fin = input_frequency(kind)
     amplitude = record["amplitude"] * vref / 2
     stop = SETTLE + record["samples"] * WORD + 2 * WORD
     pins = []

@@ -41,7 +41,7 @@ The main job alone, the converter at tt printing its 64 codes and its SNDR, is `
 
 | Bench | Kind | What it measures | Runs in CI | CPU time a run |
 |---|---|---|---|---|
-| `adc_static` | command (`benches/converter.py static`) | 32 interleaved samples of a 1.5625 MHz sine at 99% of full scale: largest code error against the ideal code at each sampling instant, lowest top-plate voltage, largest DAC residue at a strobe | 3 corners + 5 mismatch samples | CPU_STATIC |
+| `adc_static` | command (`benches/converter.py static`) | 32 interleaved samples of a 3.125 MHz sine (two periods) at 99% of full scale: largest code error against the ideal code at each sampling instant, lowest top-plate voltage, largest DAC residue at a strobe | 3 corners + 5 mismatch samples | CPU_STATIC |
 | `adc_dynamic` | command (`benches/converter.py dynamic`) | 64-sample coherent sine at 7/64 x 50 MHz, SNDR | tt | CPU_DYNAMIC |
 | `power` | command (`benches/converter.py power`) | supply and reference power over four conversions per channel | tt | CPU_POWER |
 | `trim` | deck and post (`benches/trim.sp`, `benches/trim_delay.py`) | held values of rising and falling ramps at all 32 codes: trim range, largest and smallest step, sampling-edge movement, largest device voltage | 3 corners at -40 and 85 C + 5 mismatch samples | CPU_TRIM |
