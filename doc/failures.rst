@@ -27,3 +27,8 @@ Whole-converter runs too slow for CI
 ------------------------------------
 
 The first converter run at tt did not finish 300 ns of transient in 20 minutes. ngspice lowers ``trtol`` from 7 to 1 whenever an XSPICE device is present, and the project's ``reltol`` of 1e-4 tightened the steps further. The converter decks set ``xtrtol`` to 7 and ``reltol`` to 1e-3, ngspice's defaults, which was 2.6 times faster on the same interval. The error on the top plates is then about 0.4 mV (0.07 LSB).
+
+Dynamic record at twice the intended frequency
+----------------------------------------------
+
+The converter bench first computed the input frequency from the channel period instead of the word period, so the 64-sample record held 14 periods at 10.9 MHz and the SNDR was read in bin 7, where there was no signal. The frequency is now a function of its own (one word every 20 ns) with a test of both records, 7/64 of 50 MHz for the dynamic one and 3.125 MHz for the static one.
