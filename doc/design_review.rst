@@ -61,9 +61,9 @@ The plan was reviewed before design by reviewers who had only the requirements a
      - high
      - An undecided comparison (a residue within microvolts of zero) leaves the bit at its trial and never raises the next trial, so the next strobe repeats the comparison and stores it one bit lower, an error of up to 64 LSB.
      - An undecided bit keeps its trial value, which is one consistent decision on both sides (q high, qb low). The next trial is raised at the end of the strobe whether or not a decision came, and a stale decision cannot reach the next cell once the pointer moves.
-     - The ``bitcells`` block testbench with a comparator that never decides.
+     - The ``bitcells_loop`` testbench with a comparator that never decides, as the rows ``undecided_bit`` and ``decided_code`` at every corner.
    * - SR2
      - high
      - The convert window that gates the strobe changes on the strobe's own falling edge after logic delay, so a strobe can fire while tracking or start late.
      - ``phasegen`` registers the convert window on the rising clock edge, beside the sampling flip-flop, and gates the strobe with that copy, which changes only while the strobe is inactive.
-     - ``adc_static`` and ``adc_dynamic`` fail on any wrong code, and the phase generator testbench prints the strobe count and the first strobe time.
+     - The ``phasegen_timing`` testbench as the row ``strobe_idle`` (no strobe while tracking) at every corner. It also prints the first strobe time.

@@ -24,7 +24,34 @@ Channels A and B each convert at 25 MS/s from the 250 MHz clock, B half a channe
 
 Every figure below comes from the schematic (transistor level, no layout yet) unless stated, and names its run. Rows and limits are those of the specification, whose locked copy is `signoff/skewtrim.limits.toml`. Open rows stand in `signoff/pending`.
 
-RESULTS_TABLE
+Run S is the whole `signoff run signoff/skewtrim.toml` of 2026-12-20 in a clean clone (commit 2816d15 and its successors up to the pending list, with identical circuits). Run D is `signoff sim signoff/skewtrim.toml adc_dynamic --corner tt` of the same day, after the input frequency was corrected.
+
+| Row | Limit | Figure | Where | Source, run |
+|---|---|---|---|---|
+| sndr_5mhz | 42 dB or more at tt | 49.80 dB | tt | schematic, run D |
+| static_codes | 3 LSB or less | 0.645 (tt), 0.711 (ss_cold), 0.750 (ff_hot) LSB | 3 corners | schematic, run S |
+| static_codes_mismatch | 3 LSB or less | 2.747 LSB worst of 5 samples (2.747, 2.473, 0.648, 1.786, 1.269) | tt | schematic, run S |
+| trim_range | 20 ps or more | 29.01 ps worst (ff_hot, -40 C), 46.33 ps largest (ss_cold, 85 C) | 3 corners x 2 temperatures | schematic, run S |
+| trim_step | 2.5 ps or less | 1.995 ps worst (ss_cold, 85 C) | 3 corners x 2 temperatures | schematic, run S |
+| trim_monotonic | 0 ps or more | -0.232 ps at ss_cold, 85 C (unmet, pending); 0.794 ps or more elsewhere | 3 corners x 2 temperatures | schematic, run S |
+| edge_shift | 0.3 ps or less | 0.090 ps worst (ss_cold, 85 C) | 3 corners x 2 temperatures | schematic, run S |
+| trim_range_mismatch | 20 ps or more | 35.31 ps worst of 5 samples | tt | schematic, run S |
+| trim_step_mismatch | 2.5 ps or less | 1.303 ps worst of 5 samples | tt | schematic, run S |
+| trim_monotonic_mismatch | 0 ps or more | 0.906 ps worst of 5 samples | tt | schematic, run S |
+| edge_shift_mismatch | 0.3 ps or less | 0.084 ps worst of 5 samples | tt | schematic, run S |
+| power | 1.4 mW or less at tt | transistors 0.358 mW (supply 0.322, reference 0.036); routed logic not built (pending) | tt | schematic, run S |
+| skew_spur, model_agreement, sndr_24mhz_trimmed (stretch) | | not measured, the model is not built (pending) | | |
+| logic_bench, logic_reset, flow rows | | not measured, not built (pending) | | |
+
+The project's own rows, for the review cases of the bit loop and the strobe window:
+
+| Row | Limit | Figure | Source, run |
+|---|---|---|---|
+| undecided_bit | code 93 | 93 at tt, ss_cold and ff_hot | schematic, run S (`benches/blocks/bitcells_loop.sp`) |
+| decided_code | code 178 | 178 at all three corners | schematic, run S |
+| strobe_idle | 0.1 V or less | 1.1 mV worst (ff_hot) | schematic, run S (`benches/blocks/phasegen_timing.sp`) |
+
+Figures printed without a row, from run S: lowest top plate 0.7 mV (tt), 7.7 mV (ss_cold) and -6.8 mV (ff_hot) against the 0 V budget of the plan, largest DAC residue at a strobe 0.05 LSB (tt), 1.0 LSB (ss_cold) and 0.08 LSB (ff_hot) against its 0.25 LSB budget, and the largest voltage across two terminals of a core device in the trim bench, 1.48 V (ff_hot, -40 C), which is a spike at a switching edge above the 1.32 V supply.
 
 ## Commands
 
@@ -41,12 +68,12 @@ The main job alone, the converter at tt printing its 64 codes and its SNDR, is `
 
 | Bench | Kind | What it measures | Runs in CI | CPU time a run |
 |---|---|---|---|---|
-| `adc_static` | command (`benches/converter.py static`) | 32 interleaved samples of a 3.125 MHz sine (two periods) at 99% of full scale: largest code error against the ideal code at each sampling instant, lowest top-plate voltage, largest DAC residue at a strobe | 3 corners + 5 mismatch samples | CPU_STATIC |
-| `adc_dynamic` | command (`benches/converter.py dynamic`) | 64-sample coherent sine at 7/64 x 50 MHz, SNDR | tt | CPU_DYNAMIC |
-| `power` | command (`benches/converter.py power`) | supply and reference power over four conversions per channel | tt | CPU_POWER |
-| `trim` | deck and post (`benches/trim.sp`, `benches/trim_delay.py`) | held values of rising and falling ramps at all 32 codes: trim range, largest and smallest step, sampling-edge movement, largest device voltage | 3 corners at -40 and 85 C + 5 mismatch samples | CPU_TRIM |
+| `adc_static` | command (`benches/converter.py static`) | 32 interleaved samples of a 3.125 MHz sine (two periods) at 99% of full scale: largest code error against the ideal code at each sampling instant, lowest top-plate voltage, largest DAC residue at a strobe | 3 corners + 5 mismatch samples | 29 min (tt), 41 min (ss_cold) |
+| `adc_dynamic` | command (`benches/converter.py dynamic`) | 64-sample coherent sine at 7/64 x 50 MHz, SNDR | tt | 55 min |
+| `power` | command (`benches/converter.py power`) | supply and reference power over four conversions per channel | tt | 11 min |
+| `trim` | deck and post (`benches/trim.sp`, `benches/trim_delay.py`) | held values of rising and falling ramps at all 32 codes: trim range, largest and smallest step, sampling-edge movement, largest device voltage | 3 corners at -40 and 85 C + 5 mismatch samples | 13 to 15 min |
 
-The whole-converter benches run the logic in Icarus through ngspice's d_cosim. The bridges carry the clock-to-output delays and slews of the synthesised netlist at each corner's Liberty (`synth/bridges.py`). They set ngspice's default tolerances (`reltol` 1e-3, `trtol` 7, which d_cosim would otherwise lower to 1), since the top plates then carry 0.4 mV of error, 0.07 LSB. The whole `make test` took CPU_CI.
+The whole-converter benches hold both trim codes at 16 and run the logic in Icarus through ngspice's d_cosim. The bridges carry the clock-to-output delays and slews of the synthesised netlist at each corner's Liberty (`synth/bridges.py`). They set ngspice's default tolerances (`reltol` 1e-3, `trtol` 7, which d_cosim would otherwise lower to 1), since the top plates then carry 0.4 mV of error, 0.07 LSB. The times above are CPU minutes of one run while eight ran at once, one a core. The whole `make test` in a clean clone took CI_TIME on 8 cores, most of it the single 64-sample converter run, which starts first.
 
 Block testbenches used while designing are in `benches/blocks/` and are run by hand with ngspice.
 
