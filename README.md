@@ -24,7 +24,7 @@ Channels A and B each convert at 25 MS/s from the 250 MHz clock, B half a channe
 
 Every figure below comes from the schematic (transistor level, no layout yet) unless stated, and names its run. Rows and limits are those of the specification, whose locked copy is `signoff/skewtrim.limits.toml`. Open rows stand in `signoff/pending`.
 
-Run S is the whole `signoff run signoff/skewtrim.toml` of 2026-12-20 in a clean clone (commit 2816d15 and its successors up to the pending list, with identical circuits). Run D is `signoff sim signoff/skewtrim.toml adc_dynamic --corner tt` of the same day, after the input frequency was corrected.
+Run S is the whole `.ci/run` of 2026-12-20 in a clean clone of commit 2fda593, which ended `SIGNOFF OPEN` (every failure stands in `signoff/pending`). Run D is `signoff sim signoff/skewtrim.toml adc_dynamic --corner tt` of the same day on the same circuits, which gave the same SNDR as run S.
 
 | Row | Limit | Figure | Where | Source, run |
 |---|---|---|---|---|
@@ -73,7 +73,7 @@ The main job alone, the converter at tt printing its 64 codes and its SNDR, is `
 | `power` | command (`benches/converter.py power`) | supply and reference power over four conversions per channel | tt | 11 min |
 | `trim` | deck and post (`benches/trim.sp`, `benches/trim_delay.py`) | held values of rising and falling ramps at all 32 codes: trim range, largest and smallest step, sampling-edge movement, largest device voltage | 3 corners at -40 and 85 C + 5 mismatch samples | 13 to 15 min |
 
-The whole-converter benches hold both trim codes at 16 and run the logic in Icarus through ngspice's d_cosim. The bridges carry the clock-to-output delays and slews of the synthesised netlist at each corner's Liberty (`synth/bridges.py`). They set ngspice's default tolerances (`reltol` 1e-3, `trtol` 7, which d_cosim would otherwise lower to 1), since the top plates then carry 0.4 mV of error, 0.07 LSB. The times above are CPU minutes of one run while eight ran at once, one a core. The whole `make test` in a clean clone took CI_TIME on 8 cores, most of it the single 64-sample converter run, which starts first.
+The whole-converter benches hold both trim codes at 16 and run the logic in Icarus through ngspice's d_cosim. The bridges carry the clock-to-output delays and slews of the synthesised netlist at each corner's Liberty (`synth/bridges.py`). They set ngspice's default tolerances (`reltol` 1e-3, `trtol` 7, which d_cosim would otherwise lower to 1), since the top plates then carry 0.4 mV of error, 0.07 LSB. The times above are CPU minutes of one run while eight ran at once, one a core. The whole `make test` in a clean clone took 72 minutes on 8 cores (run S), against the 30 minutes aimed at, most of it the single 64-sample converter run, which starts first.
 
 Block testbenches used while designing are in `benches/blocks/` and are run by hand with ngspice.
 
