@@ -18,7 +18,6 @@ UPPER_LEVELS = ["core", "channel", "skewtrim_adc"]
 CLOCK = 4e-9
 WORD = 20e-9
 SETTLE = 60e-9
-FULL_SCALE = 0.8
 
 RECORDS = {
     "static": {"samples": 32, "cycles": 2, "amplitude": 0.99},

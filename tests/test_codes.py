@@ -124,4 +124,3 @@ def test_worst_strobe_in_either_order():
 def test_residue_needs_nine_plates():
     with pytest.raises(WaveformError):
         dac_residue_lsb(np.zeros(8), np.zeros(8), VREF)
-
