@@ -62,3 +62,8 @@ test: logic
 	python3 -m pytest -q tests
 	$(MAKE) logic_test
 	$(MAKE) signoff
+
+# block benches at the crossed corners, outside CI
+.PHONY: crossed
+crossed:
+	python3 benches/crossed.py
