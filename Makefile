@@ -52,8 +52,11 @@ setup:
 	python3 -m pytest --version > /dev/null 2>&1 || python3 -m pip install --quiet pytest
 	$(MAKE) all
 
+# the 64-sample record in four runs at once, each from its own start-up; signoff run keeps it whole
+PIECES ?= 4
+
 converter: logic
-	signoff sim signoff/skewtrim.toml adc_dynamic --corner tt
+	PIECES=$(PIECES) signoff sim signoff/skewtrim.toml adc_dynamic --corner tt
 
 signoff: logic
 	signoff run signoff/skewtrim.toml

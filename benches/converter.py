@@ -17,7 +17,21 @@ ROOT = Path(__file__).resolve().parents[1]
 UPPER_LEVELS = ["core", "channel", "skewtrim_adc"]
 CLOCK = 4e-9
 WORD = 20e-9
-SETTLE = 60e-9
+
+# start-up: supply ramp from 1 to 5 ns, reset released at 8 ns, so the counter leaves reset at
+# 12.5 ns and A samples first at 20.5 ns. The first conversion of each channel tracks with the
+# reset value of its trim code, so the record starts with A's second conversion.
+RAMP = (1e-9, 5e-9)
+RESET = 8e-9
+SETTLE = RESET + 40e-9
+FIRST_EDGE = RESET + 52.5e-9
+
+# a word is valid from 32 to 36 ns after its sampling edge
+LAST_WORD = 38e-9
+
+# the input keeps its sample values from the longer start-up (reset at 20 ns, 17 degrees at time 0)
+PHASE = 17
+EARLIER = 12e-9
 
 RECORDS = {
     "static": {"samples": 32, "cycles": 2, "amplitude": 0.99},
@@ -39,6 +53,25 @@ def input_frequency(kind):
     return record["cycles"] / (record["samples"] * WORD)
 
 
+def input_phase(kind, first=0):
+    """Degrees at time 0 that put sample `first` of the record on the record's first sampling edge."""
+    return (PHASE + 360 * input_frequency(kind) * (EARLIER + first * WORD)) % 360
+
+
+def stop_time(count):
+    return FIRST_EDGE + (count - 1) * WORD + LAST_WORD
+
+
+def pieces(count, number):
+    """(first sample, samples) of each piece; every piece starts on channel A, so its size is even."""
+    pairs = count // 2
+    if count % 2 or not 1 <= number <= pairs:
+        raise WaveformError(f"{count} samples do not split into {number} pieces starting on channel A")
+    sizes = [2 * (pairs // number + (index < pairs % number)) for index in range(number)]
+    firsts = np.cumsum([0] + sizes[:-1])
+    return [(int(first), size) for first, size in zip(firsts, sizes)]
+
+
 def plate_nodes(channel):
     return [f"xadc.b{side}{channel}{bit}" for side in "pn" for bit in range(8, -1, -1)]
 
@@ -58,16 +91,18 @@ def logic_wrapper(folder):
     return folder / "logic.spice"
 
 
-def deck(kind, corner, vdd, vref, trim_a, trim_b, folder):
+def deck(kind, corner, vdd, vref, trim_a, trim_b, folder, first=0, count=None):
     record = RECORDS[kind]
     fin = input_frequency(kind)
+    phase = input_phase(kind, first)
     amplitude = record["amplitude"] * vref / 2
-    stop = SETTLE + record["samples"] * WORD + 2 * WORD
+    stop = stop_time(record["samples"] if count is None else count)
+    ramp = f"0 0 {RAMP[0]:g} 0 {RAMP[1]:g}"
     pins = []
     for channel, code in (("a", trim_a), ("b", trim_b)):
         for bit in range(5):
             level = vdd if code >> bit & 1 else 0
-            pins.append(f"vtrim_{channel}{bit} trim_{channel}{bit} 0 pwl(0 0 10n {level:g})")
+            pins.append(f"vtrim_{channel}{bit} trim_{channel}{bit} 0 pwl({ramp} {level:g})")
     saves = ["data%d" % bit for bit in range(8)] + ["valid", "channel", "vinp_src", "vinn_src", "xadc.smp_a", "xadc.smp_b"]
     measures = []
     if kind == "static":
@@ -87,19 +122,19 @@ def deck(kind, corner, vdd, vref, trim_a, trim_b, folder):
     text += [
         "",
         "* supply ramp, references through 5 ohm, clock and input through 50 ohm",
-        f"vsupply supply 0 pwl(0 0 1n 0 11n {vdd:g})",
+        f"vsupply supply 0 pwl({ramp} {vdd:g})",
         "rsupply supply vdd 0.5",
-        f"vreference reference 0 pwl(0 0 1n 0 11n {vref:g})",
+        f"vreference reference 0 pwl({ramp} {vref:g})",
         "rreference reference vref 5",
-        "vcommon common 0 pwl(0 0 1n 0 11n 0.6)",
+        f"vcommon common 0 pwl({ramp} 0.6)",
         "rcommon common vcm 5",
         f"vclock clock 0 pulse(0 {vdd:g} 0.5n 40p 40p {CLOCK / 2 - 40e-12:g} {CLOCK:g})",
         "rclock clock clk 50",
-        f"vreset reset 0 pwl(0 0 20n 0 20.1n {vdd:g})",
+        f"vreset reset 0 pwl(0 0 {RESET:g} 0 {RESET + 0.1e-9:g} {vdd:g})",
         "rreset reset rst_n 1k",
         *pins,
-        f"vinp vinp_src 0 sin(0.6 {amplitude:g} {fin:.9g} 0 0 17)",
-        f"vinn vinn_src 0 sin(0.6 {-amplitude:g} {fin:.9g} 0 0 17)",
+        f"vinp vinp_src 0 sin(0.6 {amplitude:g} {fin:.9g} 0 0 {phase:.9g})",
+        f"vinn vinn_src 0 sin(0.6 {-amplitude:g} {fin:.9g} 0 0 {phase:.9g})",
         "rinp vinp_src vinp 50",
         "rinn vinn_src vinn 50",
         "xadc vinp vinn vref vcm clk rst_n " + " ".join(f"trim_a{bit}" for bit in range(4, -1, -1)) + " "
@@ -115,7 +150,8 @@ def deck(kind, corner, vdd, vref, trim_a, trim_b, folder):
         "set wr_vecnames",
         "option numdgt=7",
         "save " + " ".join(f"v({node})" for node in saves) + (" i(vsupply) i(vreference)" if kind == "power" else ""),
-        f"tran 100p {stop:g}",
+        "* steps up to 1 ns while nothing switches; tran's default limit is its 100 ps print step",
+        f"tran 100p {stop:g} 0 1n",
         *measures,
         "wrdata waves.txt " + " ".join(f"v({node})" for node in saves),
         "quit",
@@ -125,21 +161,35 @@ def deck(kind, corner, vdd, vref, trim_a, trim_b, folder):
     return "\n".join(text) + "\n"
 
 
-def simulate(kind):
-    corner, folder = setting("CORNER"), Path(setting("DIR"))
-    vdd, vref = float(setting("VDD")), float(setting("VREF", "0.8"))
+def supplies():
+    return float(setting("VDD")), float(setting("VREF", "0.8"))
+
+
+def launch(kind, folder, first=0, count=None):
+    vdd, vref = supplies()
     trim_a, trim_b = int(os.environ.get("TRIM_A", "16")), int(os.environ.get("TRIM_B", "16"))
-    (folder / "converter.sp").write_text(deck(kind, corner, vdd, vref, trim_a, trim_b, folder))
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "converter.sp").write_text(deck(kind, setting("CORNER"), vdd, vref, trim_a, trim_b, folder, first, count))
+    with open(folder / "converter.log", "w") as output:
+        return subprocess.Popen(["ngspice", "-b", "converter.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+
+
+def collect(process, folder):
+    status = process.wait()
     log = folder / "converter.log"
-    with open(log, "w") as output:
-        done = subprocess.run(["ngspice", "-b", "converter.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     trouble = [line for line in text.split("\n") if re.search(r"(?i)^\s*error|timestep too small|aborted|fatal", line)]
-    if done.returncode or trouble:
+    if status or trouble:
         print("\n".join(trouble[:20]))
-        raise WaveformError(f"ngspice failed (exit {done.returncode}); see {log}")
+        raise WaveformError(f"ngspice failed (exit {status}); see {log}")
     table = {name.replace("v(", "").rstrip(")").replace("xadc.", ""): value for name, value in read_table(folder / "waves.txt").items()}
-    return table, text, vdd, vref
+    return table, text
+
+
+def simulate(kind):
+    folder = Path(setting("DIR"))
+    table, text = collect(launch(kind, folder), folder)
+    return (table, text) + supplies()
 
 
 def converted(table, vdd, vref, count):
@@ -177,9 +227,24 @@ def static():
 
 
 def dynamic():
-    table, _, vdd, vref = simulate("dynamic")
+    """The record in one run, or with PIECES=N in N runs at once, each from its own start-up."""
     record = RECORDS["dynamic"]
-    codes, channels, instants, vid = converted(table, vdd, vref, record["samples"])
+    number = os.environ.get("PIECES", "1")
+    if not number.isdigit():
+        raise WaveformError(f"PIECES={number} is not a count")
+    split = pieces(record["samples"], int(number))
+    folder, (vdd, vref) = Path(setting("DIR")), supplies()
+    folders = [folder] if len(split) == 1 else [folder / f"piece{index}" for index in range(len(split))]
+    runs = [launch("dynamic", where, first, count) for where, (first, count) in zip(folders, split)]
+    codes = []
+    try:
+        for process, where, (first, count) in zip(runs, folders, split):
+            table, _ = collect(process, where)
+            codes += list(converted(table, vdd, vref, count)[0])
+    finally:
+        for process in runs:
+            if process.poll() is None:
+                process.kill()
     print("codes " + " ".join(str(code) for code in codes))
     figure("sndr_db", sndr_db(codes, record["cycles"]))
 
