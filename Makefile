@@ -52,8 +52,8 @@ setup:
 	python3 -m pytest --version > /dev/null 2>&1 || python3 -m pip install --quiet pytest
 	$(MAKE) all
 
-# the 64-sample record in four runs at once, each from its own start-up; signoff run keeps it whole
-PIECES ?= 4
+# the 64-sample record in three runs at once, each from its own start-up; signoff run keeps it whole
+PIECES ?= 3
 
 converter: logic
 	PIECES=$(PIECES) signoff sim signoff/skewtrim.toml adc_dynamic --corner tt

@@ -17,21 +17,8 @@ ROOT = Path(__file__).resolve().parents[1]
 UPPER_LEVELS = ["core", "channel", "skewtrim_adc"]
 CLOCK = 4e-9
 WORD = 20e-9
-
-# start-up: supply ramp from 1 to 5 ns, reset released at 8 ns, so the counter leaves reset at
-# 12.5 ns and A samples first at 20.5 ns. The first conversion of each channel tracks with the
-# reset value of its trim code, so the record starts with A's second conversion.
-RAMP = (1e-9, 5e-9)
-RESET = 8e-9
-SETTLE = RESET + 40e-9
-FIRST_EDGE = RESET + 52.5e-9
-
-# a word is valid from 32 to 36 ns after its sampling edge
-LAST_WORD = 38e-9
-
-# the input keeps its sample values from the longer start-up (reset at 20 ns, 17 degrees at time 0)
+SETTLE = 60e-9
 PHASE = 17
-EARLIER = 12e-9
 
 RECORDS = {
     "static": {"samples": 32, "cycles": 2, "amplitude": 0.99},
@@ -55,11 +42,11 @@ def input_frequency(kind):
 
 def input_phase(kind, first=0):
     """Degrees at time 0 that put sample `first` of the record on the record's first sampling edge."""
-    return (PHASE + 360 * input_frequency(kind) * (EARLIER + first * WORD)) % 360
+    return (PHASE + 360 * input_frequency(kind) * first * WORD) % 360
 
 
 def stop_time(count):
-    return FIRST_EDGE + (count - 1) * WORD + LAST_WORD
+    return SETTLE + count * WORD + 2 * WORD
 
 
 def pieces(count, number):
@@ -97,12 +84,11 @@ def deck(kind, corner, vdd, vref, trim_a, trim_b, folder, first=0, count=None):
     phase = input_phase(kind, first)
     amplitude = record["amplitude"] * vref / 2
     stop = stop_time(record["samples"] if count is None else count)
-    ramp = f"0 0 {RAMP[0]:g} 0 {RAMP[1]:g}"
     pins = []
     for channel, code in (("a", trim_a), ("b", trim_b)):
         for bit in range(5):
             level = vdd if code >> bit & 1 else 0
-            pins.append(f"vtrim_{channel}{bit} trim_{channel}{bit} 0 pwl({ramp} {level:g})")
+            pins.append(f"vtrim_{channel}{bit} trim_{channel}{bit} 0 pwl(0 0 10n {level:g})")
     saves = ["data%d" % bit for bit in range(8)] + ["valid", "channel", "vinp_src", "vinn_src", "xadc.smp_a", "xadc.smp_b"]
     measures = []
     if kind == "static":
@@ -122,15 +108,15 @@ def deck(kind, corner, vdd, vref, trim_a, trim_b, folder, first=0, count=None):
     text += [
         "",
         "* supply ramp, references through 5 ohm, clock and input through 50 ohm",
-        f"vsupply supply 0 pwl({ramp} {vdd:g})",
+        f"vsupply supply 0 pwl(0 0 1n 0 11n {vdd:g})",
         "rsupply supply vdd 0.5",
-        f"vreference reference 0 pwl({ramp} {vref:g})",
+        f"vreference reference 0 pwl(0 0 1n 0 11n {vref:g})",
         "rreference reference vref 5",
-        f"vcommon common 0 pwl({ramp} 0.6)",
+        "vcommon common 0 pwl(0 0 1n 0 11n 0.6)",
         "rcommon common vcm 5",
         f"vclock clock 0 pulse(0 {vdd:g} 0.5n 40p 40p {CLOCK / 2 - 40e-12:g} {CLOCK:g})",
         "rclock clock clk 50",
-        f"vreset reset 0 pwl(0 0 {RESET:g} 0 {RESET + 0.1e-9:g} {vdd:g})",
+        f"vreset reset 0 pwl(0 0 20n 0 20.1n {vdd:g})",
         "rreset reset rst_n 1k",
         *pins,
         f"vinp vinp_src 0 sin(0.6 {amplitude:g} {fin:.9g} 0 0 {phase:.9g})",
@@ -150,8 +136,7 @@ def deck(kind, corner, vdd, vref, trim_a, trim_b, folder, first=0, count=None):
         "set wr_vecnames",
         "option numdgt=7",
         "save " + " ".join(f"v({node})" for node in saves) + (" i(vsupply) i(vreference)" if kind == "power" else ""),
-        "* steps up to 1 ns while nothing switches; tran's default limit is its 100 ps print step",
-        f"tran 100p {stop:g} 0 1n",
+        f"tran 100p {stop:g}",
         *measures,
         "wrdata waves.txt " + " ".join(f"v({node})" for node in saves),
         "quit",

@@ -3,7 +3,7 @@ import math
 import pytest
 
 import converter
-from converter import FIRST_EDGE, RESET, SETTLE, WORD, input_frequency, input_phase, pieces, stop_time
+from converter import WORD, input_frequency, input_phase, pieces, stop_time
 from waveforms import WaveformError
 
 
@@ -15,29 +15,26 @@ def test_static_record_is_two_periods():
     assert input_frequency("static") == pytest.approx(3.125e6)
 
 
-def test_static_input_phase():
-    assert input_phase("static") == pytest.approx(30.5)
+def test_whole_record_keeps_its_phase():
+    assert input_phase("static") == pytest.approx(17)
+    assert input_phase("dynamic") == pytest.approx(17)
 
 
 @pytest.mark.parametrize("kind", ["static", "dynamic"])
-@pytest.mark.parametrize("first", [0, 22, 48])
-def test_samples_meet_the_sine_where_the_longer_start_up_had_them(kind, first):
+@pytest.mark.parametrize("first", [22, 48])
+def test_piece_samples_meet_the_sine_where_the_whole_record_had_them(kind, first):
     frequency = input_frequency(kind)
+    edge = 72.5e-9
     for sample in (0, 1, 9):
-        here = math.radians(input_phase(kind, first)) + 2 * math.pi * frequency * (FIRST_EDGE + sample * WORD)
-        before = math.radians(17) + 2 * math.pi * frequency * (72.5e-9 + (first + sample) * WORD)
-        assert math.sin(here) == pytest.approx(math.sin(before), abs=1e-9)
+        piece = math.radians(input_phase(kind, first)) + 2 * math.pi * frequency * (edge + sample * WORD)
+        whole = math.radians(input_phase(kind)) + 2 * math.pi * frequency * (edge + (first + sample) * WORD)
+        assert math.sin(piece) == pytest.approx(math.sin(whole), abs=1e-9)
+    assert input_phase(kind, first) != pytest.approx(input_phase(kind))
 
 
-def test_record_starts_with_the_second_conversion_of_a():
-    b_first = RESET + 32.5e-9
-    assert b_first < SETTLE - 5e-9 < FIRST_EDGE
-    assert FIRST_EDGE == pytest.approx(60.5e-9)
-
-
-def test_stop_follows_the_last_valid_pulse():
-    assert stop_time(32) == pytest.approx(718.5e-9)
-    assert 36e-9 < stop_time(64) - (FIRST_EDGE + 63 * WORD) < 40e-9
+def test_stop_leaves_two_words_after_the_record():
+    assert stop_time(32) == pytest.approx(740e-9)
+    assert stop_time(22) == pytest.approx(540e-9)
 
 
 def test_pieces_start_on_channel_a_and_cover_the_record():
