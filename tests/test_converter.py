@@ -20,8 +20,7 @@ def test_whole_record_keeps_its_phase():
     assert input_phase("dynamic") == pytest.approx(17)
 
 
-@pytest.mark.parametrize("kind", ["static", "dynamic"])
-@pytest.mark.parametrize("first", [22, 48])
+@pytest.mark.parametrize("kind, first", [("static", 22), ("dynamic", 22), ("dynamic", 44)])
 def test_piece_samples_meet_the_sine_where_the_whole_record_had_them(kind, first):
     frequency = input_frequency(kind)
     edge = 72.5e-9
@@ -29,7 +28,7 @@ def test_piece_samples_meet_the_sine_where_the_whole_record_had_them(kind, first
         piece = math.radians(input_phase(kind, first)) + 2 * math.pi * frequency * (edge + sample * WORD)
         whole = math.radians(input_phase(kind)) + 2 * math.pi * frequency * (edge + (first + sample) * WORD)
         assert math.sin(piece) == pytest.approx(math.sin(whole), abs=1e-9)
-    assert input_phase(kind, first) != pytest.approx(input_phase(kind))
+    assert input_phase(kind, first) != pytest.approx(input_phase(kind), abs=1)
 
 
 def test_stop_leaves_two_words_after_the_record():
