@@ -32,3 +32,8 @@ Dynamic record at twice the intended frequency
 ----------------------------------------------
 
 The converter bench first computed the input frequency from the channel period instead of the word period, so the 64-sample record held 14 periods at 10.9 MHz and the SNDR was read in bin 7, where there was no signal. The frequency is now a function of its own (one word every 20 ns) with a test of both records, 7/64 of 50 MHz for the dynamic one and 3.125 MHz for the static one.
+
+Shorter converter start-up stopped at ff_hot
+--------------------------------------------
+
+To cut the run time, the converter decks were given a 4 ns supply ramp, a reset released at 8 ns instead of 20 ns, a record ending 38 ns after its last sampling edge instead of 47.5 ns, and a 1 ns step limit in place of the 100 ps that ``tran 100p`` sets by default. At tt and ss_cold the 32 static codes were unchanged, and the lowest top plate and the DAC residue moved by 0.06 mV and 0.016 LSB at most. At ff_hot the run stopped at 131 ns with ``timestep too small``. Which of the changes caused it was not separated, because each single change needs four more converter runs. The decks keep the start-up, tail and step limit they had before.
