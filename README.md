@@ -66,16 +66,71 @@ The main job alone, the converter at tt printing its 64 codes and its SNDR, is `
 
 ## Benches
 
-| Bench | Kind | What it measures | Runs in CI | CPU time a run |
-|---|---|---|---|---|
-| `adc_static` | command (`benches/converter.py static`) | 32 interleaved samples of a 3.125 MHz sine (two periods) at 99% of full scale: largest code error against the ideal code at each sampling instant, lowest top-plate voltage, largest DAC residue at a strobe | 3 corners + 5 mismatch samples | 29 min (tt), 41 min (ss_cold) |
-| `adc_dynamic` | command (`benches/converter.py dynamic`) | 64-sample coherent sine at 7/64 x 50 MHz, SNDR | tt | 55 min |
-| `power` | command (`benches/converter.py power`) | supply and reference power over four conversions per channel | tt | 11 min |
-| `trim` | deck and post (`benches/trim.sp`, `benches/trim_delay.py`) | held values of rising and falling ramps at all 32 codes: trim range, largest and smallest step, sampling-edge movement, largest device voltage | 3 corners at -40 and 85 C + 5 mismatch samples | 13 to 15 min |
+| Bench | Kind | What it measures | Runs in CI |
+|---|---|---|---|
+| `adc_static` | command (`benches/converter.py static`) | 32 interleaved samples of a 3.125 MHz sine (two periods) at 99% of full scale: largest code error against the ideal code at each sampling instant, lowest top-plate voltage, largest DAC residue at a strobe | 3 corners + 5 mismatch samples |
+| `adc_dynamic` | command (`benches/converter.py dynamic`) | 64-sample coherent sine at 7/64 x 50 MHz, SNDR | tt |
+| `power` | command (`benches/converter.py power`) | supply and reference power over four conversions per channel | tt |
+| `trim` | deck and post (`benches/trim.sp`, `benches/trim_delay.py`) | held values of rising and falling ramps at all 32 codes: trim range, largest and smallest step, sampling-edge movement, largest device voltage | 3 corners at -40 and 85 C + 5 mismatch samples |
+| `bitcells_loop` | deck (`benches/blocks/bitcells_loop.sp`) | bit-cell array with an undecided comparison and with every comparison decided | 3 corners |
+| `phasegen_timing` | deck (`benches/blocks/phasegen_timing.sp`) | highest strobe voltage while a channel tracks | 3 corners |
 
-The whole-converter benches hold both trim codes at 16 and run the logic in Icarus through ngspice's d_cosim. The bridges carry the clock-to-output delays and slews of the synthesised netlist at each corner's Liberty (`synth/bridges.py`). They set ngspice's default tolerances (`reltol` 1e-3, `trtol` 7, which d_cosim would otherwise lower to 1), since the top plates then carry 0.4 mV of error, 0.07 LSB. The times above are CPU minutes of one run while eight ran at once, one a core. The whole `make test` in a clean clone took 72 minutes on 8 cores (run S), against the 30 minutes aimed at, most of it the single 64-sample converter run, which starts first.
+The whole-converter benches hold both trim codes at 16 and run the logic in Icarus through ngspice's d_cosim. The bridges carry the clock-to-output delays and slews of the synthesised netlist at each corner's Liberty (`synth/bridges.py`). They set ngspice's default tolerances (`reltol` 1e-3, `trtol` 7, which d_cosim would otherwise lower to 1), since the top plates then carry 0.4 mV of error, 0.07 LSB. The supply, reference and common mode ramp up from 1 to 11 ns and reset is released at 20 ns. The first conversion of each channel tracks with the reset value of its trim code, so a record starts with channel A's second conversion (72.7 ns at tt) and the run ends two words after the record.
+
+`make converter` runs the 64-sample record as three ngspice runs at once (`PIECES=3` by default, `make converter PIECES=1` for one run). Each piece has its own folder under the run folder, its own start-up, and 22, 22 or 20 samples. The input phase of each piece is set so that its samples fall on the same instants of the same sine as in the whole record, and the codes are joined in order before the SNDR is computed. Inside `signoff run` the bench stays one run, because signoff already gives every core a run. Note that `make converter` exits with status 1 while the model is missing, since `signoff sim` then reports the `model_agreement` row as not measured.
 
 Block testbenches used while designing are in `benches/blocks/` and are run by hand with ngspice.
+
+### Run time
+
+The table counts every run of the specification as it will stand, including the configuration of the drawn core, the model, the flow and the four planted faults. CPU minutes a run were measured with `/usr/bin/time` around `signoff sim` while six to nine simulations shared the 8 cores, as in CI, on the schematic of commit 3aed4ad (runs M1 to M4 below, and B1 and B2 for the two block benches at tt), or are taken from run S. A run on an idle core is 1.35 to 1.6 times faster. The extracted core is expected to cost 1.2 times the schematic's time in every bench that holds it (an estimate, since capacitance-only extraction adds no devices and device evaluation is 85% of the time). Rows marked as estimates are stages not built yet.
+
+| Bench | Runs | CPU-min a run | CPU-min in all | Basis |
+|---|---|---|---|---|
+| adc_dynamic | 1 (tt) | 62 | 62 | 50.8 measured (M4), x 1.2, plus about 1 for the model (estimate) |
+| adc_static | 8 (3 corners + 5 samples at tt) | 32 to 46 | 274 | 26.5 (tt, M1), 38.4 (ss_cold, M2), 31.1 (ff_hot, M3), samples as tt, x 1.2 |
+| trim | 11 (3 corners x 2 temperatures + 5 samples) | 17 | 185 | 13 to 15 measured (run S), x 1.2 |
+| power | 1 (tt) | 13 | 13 | 11 measured (run S), x 1.2 |
+| bitcells_loop | 3 (3 corners) | 1.0 | 3 | measured at tt (B1) |
+| phasegen_timing | 3 (3 corners) | 0.5 | 1.5 | measured at tt (B2) |
+| skew_trim | 15 (3 corners x 5 samples) | 3 | 45 | estimate |
+| logic_bench, logic_reset, flow | 1 each | 5 | 15 | estimate |
+| faults of the converter configuration | 6 (trim-path circuit fault on a trim row) + 15 (model-moving circuit fault on skew_spur) + 1 (logic fault on logic_bench) | 3 to 17 | 151 | estimate |
+| core_edge (configuration of the core) | 6 (3 corners x 2 temperatures) | 2 | 12 | estimate |
+| layout fault on core_edge | 6 | 2 | 12 | estimate |
+| DRC, LVS and extraction of the core | 1 | 5 | 5 | estimate |
+| flow in the build | 1 | 10 | 10 | estimate |
+| Total | 81 | | about 790 | |
+
+signoff starts every run of the rows at once on a queue served by one worker a core. The queue follows the order of the [[spec]] rows, the locked file's first, and not the order of the [[bench]] entries. Because the locked file begins with `sndr_5mhz`, the single `adc_dynamic` run, the longest, starts first. Each bench's `minutes` (its time-out) is about 1.5 times its expected run time on the extracted core with eight runs at once. The faults are tried after every row has run, each in its own signoff run, with the cores shared among the faults of a configuration (two each for three faults).
+
+On 8 cores the clean-clone `.ci/run` is then expected to take about 12 minutes for the build and the flow, 82 for the rows, 50 for the faults and 9 for the configuration of the core, about 153 minutes in all. That is over both the 90-minute budget of the plan and the 120-minute landing limit. The faults' time is set by the trim-path fault, whose six trim runs take three rounds on its two cores. Aimed at a bench of about 2 minutes, it would leave the model fault's 15 skew_trim runs (24 minutes) as the longest, for about 127 minutes in all, and halving the trim run as well gives about 116. On 2 cores the same work would take about 300 minutes, with each run at its idle speed.
+
+### Faster settings
+
+A faster deck is adopted only if the same runs give the same codes at every corner, the same SNDR within 0.1 dB, and the lowest top plate and the DAC residue within the resolution of their budgets. The comparison was made on the circuits of commit 3aed4ad, with the benches of that commit (before) and of commit e85b509 (candidate), on the schematic. The candidate combined four cuts: the supply ramp from 1 to 5 ns, reset released at 8 ns instead of 20 ns, the record ending 38 ns after its last sampling edge instead of 47.5 ns, and a step limit of 1 ns in place of the 100 ps that `tran 100p` sets by default. The input phase was shifted so that every sample met the sine at the same value.
+
+| Run | Deck | Codes | code_error_lsb | top_min_v | dac_residue_lsb | sndr_db | CPU-min | Wall min |
+|---|---|---|---|---|---|---|---|---|
+| M1, adc_static tt | before | reference | 0.644725 | 0.727 mV | 0.0485 | | 26.5 | 29.7 |
+| C1, adc_static tt | candidate | all 32 equal | 0.644716 | 0.709 mV | 0.0647 | | 25.8 | 25.9 |
+| M2, adc_static ss_cold | before | reference | 0.711148 | 7.665 mV | 0.9982 | | 38.4 | 41.8 |
+| C2, adc_static ss_cold | candidate | all 32 equal | 0.711142 | 7.723 mV | 1.0098 | | 30.7 | 31.7 |
+| M3, adc_static ff_hot | before | reference | 0.749595 | -6.841 mV | 0.0846 | | 31.1 | 33.3 |
+| C3, adc_static ff_hot | candidate | stopped at 131 ns, timestep too small | | | | | 6.0 | 6.5 |
+| M4, adc_dynamic tt | before | reference | | | | 49.8049 | 50.8 | 54.3 |
+| C4, adc_dynamic tt | candidate | stopped by hand after 34 CPU-min, once C3 had failed | | | | | | |
+
+The candidate was not adopted, and the decks keep the start-up, tail and step limit of commit 3aed4ad. At tt and ss_cold it kept every code and moved the top plate by 0.06 mV and the residue by 0.016 LSB at most, well inside the 0.07 LSB that the tolerances allow, but at ff_hot it stopped, and the cut that made it stop was not separated. Its CPU time fell by 3% at tt and 20% at ss_cold, though the two pairs of runs did not share the same load, and it wrote 6 to 10% fewer time points.
+
+The pieced record was compared with the whole one on the same circuits, with the benches of commit aaedec2, whose whole-record deck is that of commit 3aed4ad:
+
+| Run | Codes | sndr_db | CPU-min | Wall min |
+|---|---|---|---|---|
+| M4, whole record, one run | reference | 49.8049 | 50.8 | 54.3 |
+| P1, three pieces at once (`PIECES=3`) | all 64 equal | 49.8049 | 63.9 in all | 22.8 |
+
+The three start-ups cost 26% more CPU time than the whole record, and `make converter` takes about 23 minutes instead of 54 with other simulations on the machine.
 
 ## Ports
 
