@@ -119,7 +119,7 @@ A faster deck is adopted only if the same runs give the same codes at every corn
 | M3, adc_static ff_hot | before | reference | 0.749595 | -6.841 mV | 0.0846 | | 31.1 | 33.3 |
 | C3, adc_static ff_hot | candidate | stopped at 131 ns, timestep too small | | | | | 6.0 | 6.5 |
 | M4, adc_dynamic tt | before | reference | | | | 49.8049 | 50.8 | 54.3 |
-| C4, adc_dynamic tt | candidate | stopped by hand after 34 CPU-min, once C3 had failed | | | | | | |
+| C4, adc_dynamic tt | candidate | not completed, stopped after 31 CPU-min once C3 had failed | | | | | | |
 
 The candidate was not adopted, and the decks keep the start-up, tail and step limit of commit 3aed4ad. At tt and ss_cold it kept every code and moved the top plate by 0.06 mV and the residue by 0.016 LSB at most, well inside the 0.07 LSB that the tolerances allow, but at ff_hot it stopped, and the cut that made it stop was not separated. Its CPU time fell by 3% at tt and 20% at ss_cold, though the two pairs of runs did not share the same load, and it wrote 6 to 10% fewer time points.
 
