@@ -36,4 +36,4 @@ The converter bench first computed the input frequency from the channel period i
 Shorter converter start-up stopped at ff_hot
 --------------------------------------------
 
-To cut the run time, the converter decks were given a 4 ns supply ramp, a reset released at 8 ns instead of 20 ns, a record ending 38 ns after its last sampling edge instead of 47.5 ns, and a 1 ns step limit in place of the 100 ps that ``tran 100p`` sets by default. At tt and ss_cold the 32 static codes were unchanged, and the lowest top plate and the DAC residue moved by 0.06 mV and 0.016 LSB at most. At ff_hot the run stopped at 131 ns with ``timestep too small``. Which of the changes caused it was not separated, because each single change needs four more converter runs. The decks keep the start-up, tail and step limit they had before.
+To cut the run time, the converter decks were given a 4 ns supply ramp, a reset released at 8 ns instead of 20 ns, a record ending 38 ns after its last sampling edge instead of 47.5 ns, and a 1 ns step limit in place of the 100 ps that ``tran 100p`` sets by default. At tt and ss_cold the 32 static codes were unchanged, and the lowest top plate and the DAC residue moved by 0.06 mV and 0.016 LSB at most. At ff_hot the run stopped at 131 ns with ``timestep too small``, and a 250 ns run of the same deck stopped at the same instant. The shorter start-up with the 100 ps limit, and the 1 ns limit with the longer start-up, each ran through the first 250 ns at ff_hot. The stop therefore depends on the step history of the combination rather than on one change, and a deck change can only be judged by running it at every corner. The decks keep the start-up, tail and step limit they had before.

@@ -121,7 +121,7 @@ A faster deck is adopted only if the same runs give the same codes at every corn
 | M4, adc_dynamic tt | before | reference | | | | 49.8049 | 50.8 | 54.3 |
 | C4, adc_dynamic tt | candidate | not completed, stopped after 31 CPU-min once C3 had failed | | | | | | |
 
-The candidate was not adopted, and the decks keep the start-up, tail and step limit of commit 3aed4ad. At tt and ss_cold it kept every code and moved the top plate by 0.06 mV and the residue by 0.016 LSB at most, well inside the 0.07 LSB that the tolerances allow, but at ff_hot it stopped, and the cut that made it stop was not separated. Its CPU time fell by 3% at tt and 20% at ss_cold, though the two pairs of runs did not share the same load, and it wrote 6 to 10% fewer time points.
+The candidate was not adopted, and the decks keep the start-up, tail and step limit of commit 3aed4ad. At tt and ss_cold it kept every code and moved the top plate by 0.06 mV and the residue by 0.016 LSB at most, well inside the 0.07 LSB that the tolerances allow, but at ff_hot it stopped. The 250 ns runs D1 to D3 at ff_hot, with the same deck cut short, show that the stop needs both kinds of change: the shorter start-up and tail with the 100 ps limit (D1, 8.8 CPU-min) and the 1 ns limit with the 20 ns reset (D2, 8.4 CPU-min) ran through, while the candidate (D3) stopped at 130.93 ns again. The single cuts were not run over whole records at every corner, so neither is adopted. Its CPU time fell by 3% at tt and 20% at ss_cold, though the two pairs of runs did not share the same load, and it wrote 6 to 10% fewer time points.
 
 The pieced record was compared with the whole one on the same circuits, with the benches of commit aaedec2, whose whole-record deck is that of commit 3aed4ad:
 
