@@ -18,6 +18,7 @@ UPPER_LEVELS = ["core", "channel", "skewtrim_adc"]
 CLOCK = 4e-9
 WORD = 20e-9
 SETTLE = 60e-9
+PHASE = 17
 
 RECORDS = {
     "static": {"samples": 32, "cycles": 2, "amplitude": 0.99},
@@ -39,6 +40,25 @@ def input_frequency(kind):
     return record["cycles"] / (record["samples"] * WORD)
 
 
+def input_phase(kind, first=0):
+    """Degrees at time 0 that put sample `first` of the record on the record's first sampling edge."""
+    return (PHASE + 360 * input_frequency(kind) * first * WORD) % 360
+
+
+def stop_time(count):
+    return SETTLE + count * WORD + 2 * WORD
+
+
+def pieces(count, number):
+    """(first sample, samples) of each piece; every piece starts on channel A, so its size is even."""
+    pairs = count // 2
+    if count % 2 or not 1 <= number <= pairs:
+        raise WaveformError(f"{count} samples do not split into {number} pieces starting on channel A")
+    sizes = [2 * (pairs // number + (index < pairs % number)) for index in range(number)]
+    firsts = np.cumsum([0] + sizes[:-1])
+    return [(int(first), size) for first, size in zip(firsts, sizes)]
+
+
 def plate_nodes(channel):
     return [f"xadc.b{side}{channel}{bit}" for side in "pn" for bit in range(8, -1, -1)]
 
@@ -58,11 +78,12 @@ def logic_wrapper(folder):
     return folder / "logic.spice"
 
 
-def deck(kind, corner, vdd, vref, trim_a, trim_b, folder):
+def deck(kind, corner, vdd, vref, trim_a, trim_b, folder, first=0, count=None):
     record = RECORDS[kind]
     fin = input_frequency(kind)
+    phase = input_phase(kind, first)
     amplitude = record["amplitude"] * vref / 2
-    stop = SETTLE + record["samples"] * WORD + 2 * WORD
+    stop = stop_time(record["samples"] if count is None else count)
     pins = []
     for channel, code in (("a", trim_a), ("b", trim_b)):
         for bit in range(5):
@@ -98,8 +119,8 @@ def deck(kind, corner, vdd, vref, trim_a, trim_b, folder):
         f"vreset reset 0 pwl(0 0 20n 0 20.1n {vdd:g})",
         "rreset reset rst_n 1k",
         *pins,
-        f"vinp vinp_src 0 sin(0.6 {amplitude:g} {fin:.9g} 0 0 17)",
-        f"vinn vinn_src 0 sin(0.6 {-amplitude:g} {fin:.9g} 0 0 17)",
+        f"vinp vinp_src 0 sin(0.6 {amplitude:g} {fin:.9g} 0 0 {phase:.9g})",
+        f"vinn vinn_src 0 sin(0.6 {-amplitude:g} {fin:.9g} 0 0 {phase:.9g})",
         "rinp vinp_src vinp 50",
         "rinn vinn_src vinn 50",
         "xadc vinp vinn vref vcm clk rst_n " + " ".join(f"trim_a{bit}" for bit in range(4, -1, -1)) + " "
@@ -125,21 +146,35 @@ def deck(kind, corner, vdd, vref, trim_a, trim_b, folder):
     return "\n".join(text) + "\n"
 
 
-def simulate(kind):
-    corner, folder = setting("CORNER"), Path(setting("DIR"))
-    vdd, vref = float(setting("VDD")), float(setting("VREF", "0.8"))
+def supplies():
+    return float(setting("VDD")), float(setting("VREF", "0.8"))
+
+
+def launch(kind, folder, first=0, count=None):
+    vdd, vref = supplies()
     trim_a, trim_b = int(os.environ.get("TRIM_A", "16")), int(os.environ.get("TRIM_B", "16"))
-    (folder / "converter.sp").write_text(deck(kind, corner, vdd, vref, trim_a, trim_b, folder))
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "converter.sp").write_text(deck(kind, setting("CORNER"), vdd, vref, trim_a, trim_b, folder, first, count))
+    with open(folder / "converter.log", "w") as output:
+        return subprocess.Popen(["ngspice", "-b", "converter.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+
+
+def collect(process, folder):
+    status = process.wait()
     log = folder / "converter.log"
-    with open(log, "w") as output:
-        done = subprocess.run(["ngspice", "-b", "converter.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     trouble = [line for line in text.split("\n") if re.search(r"(?i)^\s*error|timestep too small|aborted|fatal", line)]
-    if done.returncode or trouble:
+    if status or trouble:
         print("\n".join(trouble[:20]))
-        raise WaveformError(f"ngspice failed (exit {done.returncode}); see {log}")
+        raise WaveformError(f"ngspice failed (exit {status}); see {log}")
     table = {name.replace("v(", "").rstrip(")").replace("xadc.", ""): value for name, value in read_table(folder / "waves.txt").items()}
-    return table, text, vdd, vref
+    return table, text
+
+
+def simulate(kind):
+    folder = Path(setting("DIR"))
+    table, text = collect(launch(kind, folder), folder)
+    return (table, text) + supplies()
 
 
 def converted(table, vdd, vref, count):
@@ -177,9 +212,24 @@ def static():
 
 
 def dynamic():
-    table, _, vdd, vref = simulate("dynamic")
+    """The record in one run, or with PIECES=N in N runs at once, each from its own start-up."""
     record = RECORDS["dynamic"]
-    codes, channels, instants, vid = converted(table, vdd, vref, record["samples"])
+    number = os.environ.get("PIECES", "1")
+    if not number.isdigit():
+        raise WaveformError(f"PIECES={number} is not a count")
+    split = pieces(record["samples"], int(number))
+    folder, (vdd, vref) = Path(setting("DIR")), supplies()
+    folders = [folder] if len(split) == 1 else [folder / f"piece{index}" for index in range(len(split))]
+    runs = [launch("dynamic", where, first, count) for where, (first, count) in zip(folders, split)]
+    codes = []
+    try:
+        for process, where, (first, count) in zip(runs, folders, split):
+            table, _ = collect(process, where)
+            codes += list(converted(table, vdd, vref, count)[0])
+    finally:
+        for process in runs:
+            if process.poll() is None:
+                process.kill()
     print("codes " + " ".join(str(code) for code in codes))
     figure("sndr_db", sndr_db(codes, record["cycles"]))
 
