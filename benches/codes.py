@@ -75,3 +75,47 @@ def dac_residue_lsb(plates_p, plates_n, vref, attenuation=1.0):
         return plates - np.where(plates > vref / 2, vref, 0.0)
     residue = (error(plates_p) - error(plates_n)) @ weights / weights.sum()
     return float(np.max(np.abs(residue)) * attenuation / lsb(vref))
+
+
+def line_fit(codes, vid, vref):
+    """Offset (LSB at mid-scale) and gain of the codes against the ideal line, and the largest error left after removing both."""
+    codes = np.asarray(codes, float)
+    vid = np.asarray(vid, float)
+    if codes.shape != vid.shape or codes.size < 3:
+        raise WaveformError("a line fit needs three or more codes, each with its input")
+    if not (np.all(np.isfinite(codes)) and np.all(np.isfinite(vid))):
+        raise WaveformError("a code or an input is not finite")
+    position = ideal_position(vid, vref) - LEVELS / 2
+    if np.ptp(position) < 1:
+        raise WaveformError("the inputs span less than one code, so the gain is undefined")
+    error = codes + 0.5 - LEVELS / 2
+    gain, offset = np.polyfit(position, error, 1)
+    rest = float(np.max(np.abs(error - gain * position - offset)))
+    return float(offset), float(gain), rest
+
+
+def strobe_positions(strobes, gap=6e-9):
+    """Place of each strobe within its conversion (0 for the MSB), counted from the last pause longer than gap."""
+    strobes = np.asarray(strobes, float)
+    if strobes.size == 0 or np.any(np.diff(strobes) <= 0):
+        raise WaveformError("strobe times are missing or not rising")
+    place = np.zeros(strobes.size, int)
+    for index in range(1, strobes.size):
+        place[index] = 0 if strobes[index] - strobes[index - 1] > gap else place[index - 1] + 1
+    if place.max() >= BITS:
+        raise WaveformError(f"{place.max() + 1} strobes in one conversion, {BITS} expected")
+    return place
+
+
+def residue_by_bit(plates_p, plates_n, places, vref):
+    """Largest residue at the strobes that decide each bit, as {bit: LSB}, MSB at place 0."""
+    places = np.asarray(places, int)
+    plates_p, plates_n = np.atleast_2d(plates_p), np.atleast_2d(plates_n)
+    if len(places) != len(plates_p):
+        raise WaveformError("one place is needed for each strobe")
+    found = {}
+    for place in range(BITS):
+        chosen = places == place
+        if np.any(chosen):
+            found[BITS - 1 - place] = dac_residue_lsb(plates_p[chosen], plates_n[chosen], vref)
+    return found

@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from codes import code_error_lsb, dac_residue_lsb, ideal_code, sampling_instants, words
+from codes import line_fit, lsb, residue_by_bit, strobe_positions
 from spectrum import sndr_db
 from waveforms import WaveformError, crossings, figure, read_table, value_at
 
@@ -161,8 +162,9 @@ def static():
     for code, channel, instant, value in zip(codes, channels, instants, vid):
         print(f"word {'ab'[channel]} {instant * 1e9:9.3f} ns  vid {value:+.4f} V  code {code:3d}  ideal {int(ideal_code(value, vref)):3d}")
     figure("code_error_lsb", code_error_lsb(codes, vid, vref))
+    static_parts(codes, channels, vid, vref)
     time = table["time"]
-    lowest, residue = [], []
+    lowest, residue, by_bit = [], [], {}
     for channel in "ab":
         strobes = crossings(time, table[f"strobe_{channel}"], vdd / 2, rising=True)
         strobes = strobes[(strobes > SETTLE) & (strobes < time[-1])]
@@ -172,8 +174,27 @@ def static():
         lowest.append(min(table[f"topp_{channel}"][conversion].min(), table[f"topn_{channel}"][conversion].min()))
         sides = [np.column_stack([value_at(time, table[f"b{side}{channel}{bit}"], strobes) for bit in range(8, -1, -1)]) for side in "pn"]
         residue.append(dac_residue_lsb(sides[0], sides[1], vref))
+        for bit, value in residue_by_bit(sides[0], sides[1], strobe_positions(strobes), vref).items():
+            by_bit[bit] = max(by_bit.get(bit, 0.0), value)
     figure("top_min_v", min(lowest))
     figure("dac_residue_lsb", max(residue))
+    if sorted(by_bit) != list(range(8)):
+        raise WaveformError("some bit was never strobed")
+    for bit in range(7, -1, -1):
+        figure(f"dac_residue_bit{bit}_lsb", by_bit[bit])
+
+
+def static_parts(codes, channels, vid, vref):
+    """Each channel's offset and gain against the ideal line, and the largest error left after removing them."""
+    rest = []
+    for number, name in enumerate("ab"):
+        chosen = channels == number
+        offset, gain, left = line_fit(codes[chosen], vid[chosen], vref)
+        figure(f"offset_{name}_lsb", offset)
+        figure(f"offset_{name}_mv", offset * lsb(vref) * 1e3)
+        figure(f"gain_{name}", gain)
+        rest.append(left)
+    figure("fit_error_lsb", max(rest))
 
 
 def dynamic():

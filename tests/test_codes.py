@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from codes import code_error_lsb, dac_residue_lsb, ideal_code, lsb, sampling_instants, words
+from codes import (code_error_lsb, dac_residue_lsb, ideal_code, line_fit, lsb, residue_by_bit, sampling_instants,
+                   strobe_positions, words)
 from waveforms import WaveformError
 
 VREF = 0.8
@@ -124,3 +125,94 @@ def test_worst_strobe_in_either_order():
 def test_residue_needs_nine_plates():
     with pytest.raises(WaveformError):
         dac_residue_lsb(np.zeros(8), np.zeros(8), VREF)
+
+
+def sine_codes(offset=0.0, gain=1.0, count=32):
+    vid = 0.99 * VREF * np.sin(2 * np.pi * np.arange(count) / count + 0.1)
+    shifted = gain * vid + offset * lsb(VREF)
+    return ideal_code(shifted, VREF), vid
+
+
+def test_fit_finds_an_offset_of_two_codes():
+    codes, vid = sine_codes(offset=2.0)
+    offset, gain, rest = line_fit(codes, vid, VREF)
+    assert offset == pytest.approx(2.0, abs=0.2)
+    assert gain == pytest.approx(1.0, abs=0.003)
+    assert 0.4 < rest < 0.6
+
+
+def test_fit_keeps_the_sign_of_a_negative_offset():
+    codes, vid = sine_codes(offset=-3.0)
+    assert line_fit(codes, vid, VREF)[0] == pytest.approx(-3.0, abs=0.2)
+
+
+def test_fit_finds_a_gain_of_two_percent():
+    codes, vid = sine_codes(gain=0.98)
+    offset, gain, rest = line_fit(codes, vid, VREF)
+    assert gain == pytest.approx(0.98, abs=0.003)
+    assert offset == pytest.approx(0.0, abs=0.1)
+    assert rest < 0.6
+
+
+def test_fit_error_shows_one_wrong_code():
+    codes, vid = sine_codes()
+    codes[5] += 4
+    assert line_fit(codes, vid, VREF)[2] > 3
+
+
+def test_fit_needs_matching_finite_inputs():
+    codes, vid = sine_codes()
+    with pytest.raises(WaveformError):
+        line_fit(codes[:-1], vid, VREF)
+    with pytest.raises(WaveformError):
+        line_fit(codes[:2], vid[:2], VREF)
+    vid[3] = np.nan
+    with pytest.raises(WaveformError):
+        line_fit(codes, vid, VREF)
+
+
+def test_fit_needs_a_spread_of_inputs():
+    with pytest.raises(WaveformError):
+        line_fit([128, 128, 128], [0.0, 0.001, 0.002], VREF)
+
+
+def burst(start, count=8, step=4e-9):
+    return start + step * np.arange(count)
+
+
+def test_strobe_places_restart_after_each_pause():
+    strobes = np.concatenate([burst(62e-9), burst(102e-9), burst(142e-9, 3)])
+    places = strobe_positions(strobes)
+    assert list(places[:8]) == list(range(8))
+    assert list(places[8:16]) == list(range(8))
+    assert list(places[16:]) == [0, 1, 2]
+
+
+def test_strobe_places_refuse_nine_in_a_row_or_none():
+    with pytest.raises(WaveformError):
+        strobe_positions(burst(62e-9, 9))
+    with pytest.raises(WaveformError):
+        strobe_positions(np.array([]))
+
+
+def test_residue_lands_on_the_bit_being_decided():
+    rows_p = np.vstack([settled(0x80)] * 8)
+    rows_n = np.vstack([settled(0x7F)] * 8)
+    rows_p[2, 3] -= 2e-3
+    found = residue_by_bit(rows_p, rows_n, np.arange(8), VREF)
+    assert found[5] == pytest.approx(0.125 * 2e-3 / 6.25e-3)
+    assert max(value for bit, value in found.items() if bit != 5) == pytest.approx(0, abs=1e-12)
+
+
+def test_residue_by_bit_keeps_the_worst_strobe_in_either_order():
+    rows_p = np.vstack([settled(0x80)] * 2)
+    rows_n = np.vstack([settled(0x7F)] * 2)
+    rows_p[1, 1] -= 1e-3
+    first = residue_by_bit(rows_p, rows_n, [0, 0], VREF)[7]
+    second = residue_by_bit(rows_p[::-1], rows_n, [0, 0], VREF)[7]
+    assert first == second == pytest.approx(0.5 * 1e-3 / 6.25e-3)
+
+
+def test_residue_by_bit_needs_a_place_for_each_strobe():
+    with pytest.raises(WaveformError):
+        residue_by_bit(np.vstack([settled(1)] * 3), np.vstack([settled(1)] * 3), [0, 1], VREF)
