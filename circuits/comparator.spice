@@ -6,7 +6,8 @@ xstrobe_p strobe_b strobe vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 xstrobe_n strobe_b strobe vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * tail and input pair
-xtail tail strobe_b vdd vdd sg13_lv_pmos w=10u l=0.13u ng=4
+* narrow tail holds the pair near threshold, so its length mismatch and the latch's matter less
+xtail tail strobe_b vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
 * 4 um2 a side, since larger pairs kick the top plates too hard
 xinput_p drain_n inp tail vdd sg13_lv_pmos w=20u l=0.2u ng=4
 xinput_n drain_p inn tail vdd sg13_lv_pmos w=20u l=0.2u ng=4
