@@ -107,6 +107,20 @@ def strobe_positions(strobes, gap=6e-9):
     return place
 
 
+def strobes_after(strobes, start, gap=6e-9):
+    """Strobes later than start and their places, counted from the start of the conversion that holds the first of them."""
+    strobes = np.asarray(strobes, float)
+    first = int(np.searchsorted(strobes, start, side="right"))
+    if first >= strobes.size:
+        raise WaveformError("no strobe after the start-up")
+    begin = first
+    while begin > 0 and strobes[begin] - strobes[begin - 1] <= gap:
+        begin -= 1
+    places = strobe_positions(strobes[begin:], gap)
+    later = strobes[begin:] > start
+    return strobes[begin:][later], places[later]
+
+
 def residue_by_bit(plates_p, plates_n, places, vref):
     """Largest residue at the strobes that decide each bit, as {bit: LSB}, MSB at place 0."""
     places = np.asarray(places, int)

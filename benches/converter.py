@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from codes import code_error_lsb, dac_residue_lsb, ideal_code, sampling_instants, words
-from codes import line_fit, lsb, residue_by_bit, strobe_positions
+from codes import line_fit, lsb, residue_by_bit, strobes_after
 from spectrum import sndr_db
 from waveforms import WaveformError, crossings, figure, read_table, value_at
 
@@ -167,14 +167,14 @@ def static():
     lowest, residue, by_bit = [], [], {}
     for channel in "ab":
         strobes = crossings(time, table[f"strobe_{channel}"], vdd / 2, rising=True)
-        strobes = strobes[(strobes > SETTLE) & (strobes < time[-1])]
+        strobes, places = strobes_after(strobes[strobes < time[-1]], SETTLE)
         conversion = np.zeros_like(time, bool)
         for start in strobes:
             conversion |= (time > start - 2e-9) & (time < start + 2e-9)
         lowest.append(min(table[f"topp_{channel}"][conversion].min(), table[f"topn_{channel}"][conversion].min()))
         sides = [np.column_stack([value_at(time, table[f"b{side}{channel}{bit}"], strobes) for bit in range(8, -1, -1)]) for side in "pn"]
         residue.append(dac_residue_lsb(sides[0], sides[1], vref))
-        for bit, value in residue_by_bit(sides[0], sides[1], strobe_positions(strobes), vref).items():
+        for bit, value in residue_by_bit(sides[0], sides[1], places, vref).items():
             by_bit[bit] = max(by_bit.get(bit, 0.0), value)
     figure("top_min_v", min(lowest))
     figure("dac_residue_lsb", max(residue))

@@ -32,3 +32,22 @@ Dynamic record at twice the intended frequency
 ----------------------------------------------
 
 The converter bench first computed the input frequency from the channel period instead of the word period, so the 64-sample record held 14 periods at 10.9 MHz and the SNDR was read in bin 7, where there was no signal. The frequency is now a function of its own (one word every 20 ns) with a test of both records, 7/64 of 50 MHz for the dynamic one and 3.125 MHz for the static one.
+
+Channel offset three times the comparator's bench figure
+--------------------------------------------------------
+
+In the first two mismatch samples at tt each channel carried its own offset, up to 14 mV, where the comparator's block bench gave 3.1 mV rms. The static bench now splits the error into each channel's offset and gain and what is left after removing them. In sample 1 that gave +14.1 mV for channel A and +3.9 mV for B, with 0.57 LSB left, so the error was offset alone. Channel A's comparator decided for ``topn`` above ``topp`` from -9.5 mV, read on its top plates 20 ps before each strobe, and the differential moved by less than 1 mV during the integration, so the threshold itself was offset.
+
+The drawn parameters of that comparator's devices were read from the converter netlist and placed in the floating-input block bench (``benches/blocks/comparator_floating.sp``). It gave -9.8 mV with floating top plates and -9.7 mV driven through 50 ohm, and channel B's gave -2.5 mV against -3.2 mV in the converter. Floating inputs, kickback, the common mode (0.38 to 0.55 V), the top-plate switches and the loads were therefore not the cause: the threshold was the comparator's own, for devices drawn further out than the block bench's seeds. Removing the mismatch of one group at a time showed that the input pair's length (194.7 against 200.6 nm, the kit's 2 nm absolute length spread on 0.2 um) gave -5.3 mV and the latch PMOS -3.3 mV. The tail switch let the tail rise to nearly VDD, so the input pair ran at about 0.4 V of overdrive, where a current mismatch becomes a large input offset.
+
+The tail is now 3u instead of 10u. The pair then runs near threshold, and the same drawn devices give -6.4 mV (A) and -1.0 mV (B). A longer input pair (0.3 or 0.4 um) or a larger latch PMOS gained less than 1 mV more and took the decision at 3 mV past 1 ns at ss_cold. The narrow tail gives 949 ps there, against 749 ps before.
+
+DAC residue at the first strobe at ss_cold
+------------------------------------------
+
+At ss_cold the residue at the strobe deciding bit 7 was 1.0 LSB, while every later strobe stayed within 0.16 LSB. The first strobe comes 1.7 ns after ``en``, when every bottom plate leaves the input at once, and the PMOS drivers to vref have little overdrive at -40 C. The 0.3u PMOS of the dummy and bits 1 and 0 drive wire and switch loads several times their own capacitors, and bit 1's plate was still 0.22 V short of vref at the strobe. While those plates crept up they dragged the top plate, and through it the MSB plate, which was still 8 mV off ground. The dummy and LSB PMOS are now 0.8 to 1.2u. Bits 7 to 3 are 1.5 times wider on both sides, which keeps their NMOS matched to their PMOS in on-resistance. The enable inverter is twice as wide. The residue at ss_cold fell to 0.12 LSB, still at bit 7.
+
+Top plates below ground at ff_hot
+---------------------------------
+
+When ``smp`` falls, the channel charge of the plate switches pulls both top plates down by about 42 mV (ss_cold run). At the strobe edge the kickback-cancel devices then dip the top plates by another 20 mV before the input pair lifts them. For a near full-scale input the lowest plate went to -6.8 mV at ff_hot. The top switch now has a 22 fF return capacitor on each top plate, driven by an edge that rises about 0.3 ns after ``smp`` falls, once the switches are off. The top-plate common mode at the strobes rose from 0.39 V to 0.44 V in the floating-input bench, and the lowest top plate at ss_cold from 7.7 mV to 71 mV.

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from codes import (code_error_lsb, dac_residue_lsb, ideal_code, line_fit, lsb, residue_by_bit, sampling_instants,
-                   strobe_positions, words)
+                   strobe_positions, strobes_after, words)
 from waveforms import WaveformError
 
 VREF = 0.8
@@ -216,3 +216,15 @@ def test_residue_by_bit_keeps_the_worst_strobe_in_either_order():
 def test_residue_by_bit_needs_a_place_for_each_strobe():
     with pytest.raises(WaveformError):
         residue_by_bit(np.vstack([settled(1)] * 3), np.vstack([settled(1)] * 3), [0, 1], VREF)
+
+
+def test_places_count_from_a_conversion_that_began_before_the_start():
+    strobes = np.concatenate([burst(34.9e-9), burst(74.9e-9)])
+    kept, places = strobes_after(strobes, 60e-9)
+    assert kept[0] == pytest.approx(62.9e-9)
+    assert list(places) == [7] + list(range(8))
+
+
+def test_places_need_a_strobe_after_the_start():
+    with pytest.raises(WaveformError):
+        strobes_after(burst(10e-9), 60e-9)
