@@ -39,7 +39,7 @@ xdrv8_pe b8 en_b up8 vref sg13_lv_pmos w=0.8u ng=1 l=0.13u
 xdrv8_ne b8 en down8 vss sg13_lv_nmos w=0.15u ng=1 l=0.13u
 xdrv8_nd down8 dn8 vss vss sg13_lv_nmos w=0.15u ng=1 l=0.13u
 
-* 1.5 ns from en to the first strobe at ss_cold, when every plate moves at once
+* sized for the 1.7 ns from en to the first strobe at ss_cold, when every plate moves at once
 xdrv7_pd up7 dn7 vref vref sg13_lv_pmos w=24u ng=6 l=0.13u
 xdrv7_pe b7 en_b up7 vref sg13_lv_pmos w=24u ng=6 l=0.13u
 xdrv7_ne b7 en down7 vss sg13_lv_nmos w=4u ng=1 l=0.13u

@@ -27,13 +27,15 @@ xshort topp gate topn vss sg13_lv_nmos w=25u l=0.13u ng=6
 xcmp topp gate vcm vss sg13_lv_nmos w=12.5u l=0.13u ng=3
 xcmn topn gate vcm vss sg13_lv_nmos w=12.5u l=0.13u ng=3
 
-* injection return: the plate switches leave about 27 fC on each top plate as they open, so a
-* delayed edge puts it back through a capacitor once they are off, which keeps the top plates
-* near the comparator's 0.43 v and above ground at the msb trial
+* injection return: the plate switches pull both top plates down about 40 mv as they open, so a
+* delayed edge puts the charge back through a capacitor once they are off. this keeps the top
+* plates near the comparator's 0.43 v and above ground at the msb trial.
+* long pmos delays the edge until the plate switches are off
 xlagp lag_a smp vdd vdd sg13_lv_pmos w=0.3u l=1u
 xlagn lag_a smp vss vss sg13_lv_nmos w=0.3u l=0.13u
 xlag2p lag_b lag_a vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xlag2n lag_b lag_a vss vss sg13_lv_nmos w=0.3u l=0.13u
+* drives the two return capacitors
 xlag3p lag lag_b vdd vdd sg13_lv_pmos w=2u l=0.13u
 xlag3n lag lag_b vss vss sg13_lv_nmos w=1u l=0.13u
 * 22 fF each, matched to the switch charge at tt

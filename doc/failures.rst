@@ -50,4 +50,4 @@ At ss_cold the residue at the strobe deciding bit 7 was 1.0 LSB, while every lat
 Top plates below ground at ff_hot
 ---------------------------------
 
-When ``smp`` falls, the channel charge of the plate switches pulls both top plates down by about 42 mV (ss_cold run). At the strobe edge the kickback-cancel devices then dip the top plates by another 20 mV before the input pair lifts them. For a near full-scale input the lowest plate went to -6.8 mV at ff_hot. The top switch now has a 22 fF return capacitor on each top plate, driven by an edge that rises about 0.3 ns after ``smp`` falls, once the switches are off. The top-plate common mode at the strobes rose from 0.39 V to 0.44 V in the floating-input bench, and the lowest top plate at ss_cold from 7.7 mV to 71 mV.
+When ``smp`` falls, the channel charge of the plate switches pulls both top plates down by about 42 mV (ss_cold run). At the strobe edge the kickback-cancel devices then dip the top plates by another 20 mV before the input pair lifts them. For a near full-scale input the lowest plate went to -6.8 mV at ff_hot. The top switch now has a 22 fF return capacitor on each top plate, driven by an edge that a long-channel inverter delays until the switches are off. The top-plate common mode at the strobes rose from 0.39 V to 0.44 V in the floating-input bench, and the lowest top plate at ss_cold from 7.7 mV to 71 mV.
