@@ -40,7 +40,7 @@ In the first two mismatch samples at tt each channel carried its own offset, up 
 
 The drawn parameters of that comparator's devices were read from the converter netlist and placed in the floating-input block bench (``benches/blocks/comparator_floating.sp``). It gave -9.8 mV with floating top plates and -9.7 mV driven through 50 ohm, and channel B's gave -2.5 mV against -3.2 mV in the converter. Floating inputs, kickback, the common mode (0.38 to 0.55 V), the top-plate switches and the loads were therefore not the cause: the threshold was the comparator's own, for devices drawn further out than the block bench's seeds. Removing the mismatch of one group at a time showed that the input pair's length (194.7 against 200.6 nm, the kit's 2 nm absolute length spread on 0.2 um) gave -5.3 mV and the latch PMOS -3.3 mV. The tail switch let the tail rise to nearly VDD, so the input pair ran at about 0.4 V of overdrive, where a current mismatch becomes a large input offset.
 
-The tail is now 3u instead of 10u. The pair then runs near threshold, and the same drawn devices give -6.4 mV (A) and -1.0 mV (B). A longer input pair (0.3 or 0.4 um) or a larger latch PMOS gained less than 1 mV more and took the decision at 3 mV past 1 ns at ss_cold. The narrow tail gives 949 ps there, against 749 ps before. With these changes sample 1 at tt read a worst code error of 1.61 LSB, with channel offsets of +3.1 mV (A) and -7.8 mV (B). The added top-switch devices move the mismatch draws, so this sample's comparators are not the ones above.
+The tail is now 3u instead of 10u. The pair then runs near threshold, and the same drawn devices give -6.4 mV (A) and -1.0 mV (B). A longer input pair (0.3 or 0.4 um) or a larger latch PMOS gained less than 1 mV more and took the decision at 3 mV past 1 ns at ss_cold. The narrow tail gives 949 ps there, against 749 ps before. Over seeds 1 to 8 of the floating-input bench the offset fell from 3.06 to 2.35 mV rms, still above the 2 mV budget. With these changes sample 1 at tt read a worst code error of 1.61 LSB, with channel offsets of +3.1 mV (A) and -7.8 mV (B). The added top-switch devices move the mismatch draws, so this sample's comparators are not the ones above.
 
 DAC residue at the first strobe at ss_cold
 ------------------------------------------
