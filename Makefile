@@ -62,3 +62,17 @@ test: logic
 	python3 -m pytest -q tests
 	$(MAKE) logic_test
 	$(MAKE) signoff
+
+# trim sweeps outside the sign-off rows: carry steps over 30 seeds at tt (DR5), and
+# device voltages at ff_hot with inputs at 2 Vppd (DR7)
+.PHONY: dr5 dr7
+
+# The carry run measures 15 codes and holds no range or step figure, so the rows that
+# signoff judges on it are not met by design; the summary below is the result.
+dr5:
+	-signoff sim signoff/skewtrim.toml trim --corner tt --at temp=27 --at mode=1 --samples 30 -j 2 --out build/dr5
+	python3 benches/trim_delay.py carries build/dr5/spec/trim/*_sample_*
+
+dr7:
+	-signoff sim signoff/skewtrim.toml trim --corner ff_hot --at temp=-40 --at mode=2 --samples 0 --out build/dr7
+	python3 benches/trim_delay.py build/dr7/spec/trim/*

@@ -3,41 +3,67 @@ skew trim of the core, held values of rising and falling ramps at every trim cod
 .include ../circuits/bootswitch.spice
 .include ../circuits/topswitch.spice
 .include ../circuits/cdac.spice
+.include ../circuits/phasegen.spice
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 
 .option method=gear reltol=1e-4
 .param vdd=1.2 vref=0.8
+.param mode=0
 .param direction=1 level=0 code4=0 code3=0 code2=0 code1=0 code0=0
-.param tsample=3.3n slope=0.375e9
+.param tsample=4.35n preroll=1.6n slope=0.375e9
 
-* supplies and references
-vsupply vdd 0 {vdd}
+* supply through 0.5 ohm as on the converter benches, references through 5 ohm
+vsupply supply 0 {vdd}
+rsupply supply vdd 0.5
 vrefsource refsource 0 {vref}
 rref refsource vref 5
 vcmsource cmsource 0 0.6
 rcm cmsource vcm 5
 
-* Differential ramp through zero at the nominal sampling edge, or a level for the gain run.
-* It starts 1.6 ns ahead of the edge, after the step at the start of tracking has settled.
-vinpsource inpsource 0 pwl(0 {0.6+(level-direction*slope*1.6n)/2} {tsample-1.6n} {0.6+(level-direction*slope*1.6n)/2}
+* decoupling and wire loads as placed in the converter
+xcdd0 vdd 0 cap_cmim w=60u l=60u
+xcdd1 vdd 0 cap_cmim w=60u l=60u
+xcref0 vref 0 cap_cmim w=60u l=60u
+xcref1 vref 0 cap_cmim w=60u l=60u
+xcref2 vref 0 cap_cmim w=60u l=60u
+xcref3 vref 0 cap_cmim w=60u l=60u
+xccm0 vcm 0 cap_cmim w=60u l=60u
+xccm1 vcm 0 cap_cmim w=60u l=60u
+xwref vref 0 cparasitic c=40f
+xwcm vcm 0 cparasitic c=40f
+xwclk clk 0 cparasitic c=20f
+
+* Differential ramp through zero near the sampling edge, or a level for the gain and stress runs.
+* It starts well after the step at the start of tracking has settled.
+vinpsource inpsource 0 pwl(0 {0.6+(level-direction*slope*preroll)/2} {tsample-preroll} {0.6+(level-direction*slope*preroll)/2}
 + {tsample+2n} {0.6+(level+direction*slope*2n)/2})
-vinnsource innsource 0 pwl(0 {0.6-(level-direction*slope*1.6n)/2} {tsample-1.6n} {0.6-(level-direction*slope*1.6n)/2}
+vinnsource innsource 0 pwl(0 {0.6-(level-direction*slope*preroll)/2} {tsample-preroll} {0.6-(level-direction*slope*preroll)/2}
 + {tsample+2n} {0.6-(level+direction*slope*2n)/2})
 rinp inpsource vinp 50
 rinn innsource vinn 50
 
-* phases, both channels sampling together
-vsmp smpsource 0 pwl(0 0 60p 0 90p {vdd} {tsample-15p} {vdd} {tsample+15p} 0)
-vtrk trksource 0 pwl(0 0 60p 0 90p {vdd} {tsample+135p} {vdd} {tsample+165p} 0)
-ven ensource 0 pwl(0 {vdd} 30p 0 {tsample+285p} 0 {tsample+315p} {vdd})
-rsmpa smpsource smp_a 50
-rsmpb smpsource smp_b 50
-rtrka trksource trk_a 50
-rtrkb trksource trk_b 50
-rena ensource en_a 50
-renb ensource en_b 50
+* bench clock, rising at 0.1 ns (tracking starts) and 4.1 ns (sampling edge)
+vclock clocksource 0 pulse(0 {vdd} 0.1n 40p 40p 1.96n 4n)
+rclock clocksource clk 50
+
+* Windows as the logic drives them, 350 ps after the falling clock edge. Both channels track
+* together, and the convert window opens at the sampling edge so that en reads the held charge.
+vtrack tracksource 0 pwl(0 {vdd} 2.45n {vdd} 2.53n 0)
+vconvert convertsource 0 pwl(0 0 2.45n 0 2.53n {vdd})
+rwina0 tracksource win_a0 1k
+rwinb0 tracksource win_b0 1k
+rwina1 convertsource win_a1 1k
+rwinb1 convertsource win_b1 1k
+
+xphase clk win_a1 win_a0 win_b1 win_b0 smp_a trk_a en_a strobe_a smp_b trk_b en_b strobe_b clk_logic vdd 0 phasegen
+xwstra strobe_a 0 cparasitic c=20f
+xwstrb strobe_b 0 cparasitic c=20f
+
+* The slave latches of the window registers float while the clock is low, so the operating point
+* starts them as at the end of a conversion (convert window on, track window off).
+.ic v(xphase.qta)=0 v(xphase.qtb)=0 v(xphase.qca)={vdd} v(xphase.qcb)={vdd}
 
 * trim code, same for both channels
 vcode4 codesource4 0 {vdd*code4}
@@ -55,6 +81,9 @@ rcodeb3 codesource3 aux_b3 50
 rcodeb2 codesource2 aux_b2 50
 rcodeb1 codesource1 aux_b1 50
 rcodeb0 codesource0 aux_b0 50
+
+* run selector read back by the control block: 0 every code, 1 carry codes only, 2 device stress
+vmode modeflag 0 {mode}
 
 xcore vinp vinn vcm smp_a trk_a aux_a4 aux_a3 aux_a2 aux_a1 aux_a0 smp_b trk_b aux_b4 aux_b3 aux_b2 aux_b1 aux_b0
 + topp_a topn_a topp_b topn_b
@@ -75,7 +104,7 @@ rfloatna topn_a vcm 1g
 rfloatpb topp_b vcm 1g
 rfloatnb topn_b vcm 1g
 
-.save v(inpsource) v(innsource) v(smpsource) v(vinp) v(vinn) v(vcm)
+.save v(inpsource) v(innsource) v(clocksource) v(supply) v(modeflag) v(vinp) v(vinn) v(vcm)
 + v(vdd) v(trk_a) v(smp_a) v(aux_a4) v(aux_a3) v(aux_a2)
 + v(aux_a1) v(aux_a0) v(topp_a) v(topn_a) v(topp_b) v(topn_b)
 + v(bpa8) v(bpa7) v(bpa6) v(bpa5) v(bpa4) v(bpa3)
@@ -108,21 +137,25 @@ rfloatnb topn_b vcm 1g
 set wr_vecnames
 set wr_singlescale
 
-* Tracking runs 3.2 ns ahead of the edge. At ss and 85 C the kick of the boost capacitors at the
-* start of tracking needs that long to settle well below 0.1 ps, and the settled fraction depends on
-* the code. The 50 ps step limit only applies to the smooth ramp, since edges set their own steps.
-let tsample = 3.3e-9
-let rampstart = tsample - 1.3e-9
+* The 50 ps step limit only applies to the smooth ramp, since edges set their own steps.
+* At ss and 85 C the sampling edge comes 0.38 ns after the clock edge and the drivers that en
+* turns on are still settling 0.6 ns later, so the held charge is read from 1.1 ns after tsample.
+let tsample = 4.35e-9
+let preroll = 1.6e-9
+let rampstart = tsample - preroll + 0.3e-9
 let before = tsample - 0.1e-9
-let heldfrom = tsample + 0.7e-9
-let stoptime = tsample + 0.75e-9
+let heldfrom = tsample + 1.1e-9
+let stoptime = tsample + 1.25e-9
 alterparam tsample=$&tsample
+alterparam preroll=$&preroll
 
 * gain from the sampled input to the held top plates, code 0
 alterparam direction=0
 alterparam level=0.1
 reset
 tran 50p $&stoptime
+let mode = v(modeflag)[0]
+set runmode = $&mode
 meas tran heldpa avg v(topp_a) from=$&heldfrom to=$&stoptime
 meas tran heldna avg v(topn_a) from=$&heldfrom to=$&stoptime
 meas tran heldpb avg v(topp_b) from=$&heldfrom to=$&stoptime
@@ -132,29 +165,52 @@ meas tran leveln find v(innsource) at=$&before
 let levelin = levelp - leveln
 let helda = (heldpa - heldna)*1e6
 let heldb = (heldpb - heldnb)*1e6
+echo "trimmode $runmode"
 echo "trimlevel $&levelin $&helda $&heldb"
 destroy all
 alterparam level=0
 
-* rising and falling ramps at every code
-foreach direction 1 -1
-  foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+* codes of each run: all 32, the codes on either side of every carry, or the device stress set
+set codes = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 )
+set directions = ( 1 -1 )
+if $runmode = 1
+  set codes = ( 0 3 4 7 8 11 12 15 16 19 20 23 24 27 28 )
+end
+if $runmode = 2
+  set codes = ( 0 31 21 )
+end
+
+foreach direction $directions
+  foreach code $codes
     let word = $code
     let bit4 = floor(word/16)
     let bit3 = floor(word/8) - 2*floor(word/16)
     let bit2 = floor(word/4) - 2*floor(word/8)
     let bit1 = floor(word/2) - 2*floor(word/4)
     let bit0 = word - 2*floor(word/2)
-    alterparam direction=$direction
     alterparam code4=$&bit4
     alterparam code3=$&bit3
     alterparam code2=$&bit2
     alterparam code1=$&bit1
     alterparam code0=$&bit0
+    if $runmode = 2
+      * inputs held at 2 Vppd, either sign
+      alterparam direction=0
+      alterparam level=$direction
+    else
+      alterparam direction=$direction
+    end
     reset
     tran 50p $&stoptime
 
     * node voltages for the device check at codes 0, 21 and 31
+    if $runmode = 2
+      set nodefile = dr7_{$direction}_{$code}.txt
+      wrdata $nodefile all
+      echo "trimstress $direction $code"
+      destroy all
+      continue
+    end
     if word = 0 or word = 21 or word = 31
       set nodefile = stress_{$direction}_{$code}.txt
       wrdata $nodefile all
@@ -164,9 +220,9 @@ foreach direction 1 -1
     meas tran heldna avg v(topn_a) from=$&heldfrom to=$&stoptime
     meas tran heldpb avg v(topp_b) from=$&heldfrom to=$&stoptime
     meas tran heldnb avg v(topn_b) from=$&heldfrom to=$&stoptime
-    meas tran supply find v(vdd) at=$&rampstart
+    meas tran supply find v(supply) at=$&rampstart
     let halfsupply = supply/2
-    meas tran nominal when v(smpsource)=$&halfsupply fall=1
+    meas tran nominal when v(clocksource)=$&halfsupply rise=2
     meas tran higha find v(xcore.xtopa.gate) at=$&before
     meas tran highb find v(xcore.xtopb.gate) at=$&before
     let halfa = higha/2
@@ -186,5 +242,6 @@ foreach direction 1 -1
     destroy all
   end
 end
+rusage all
 .endc
 .end

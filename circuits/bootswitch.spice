@@ -55,7 +55,9 @@ xnandn4a enb4 trk stack4 vss sg13_lv_nmos w=1u l=0.13u
 xnandn4b stack4 trim4 vss vss sg13_lv_nmos w=1u l=0.13u
 xenp4 en4 enb4 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xenn4 en4 enb4 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xcap4 boost4 bottom4 cap_cmim w=15.5u l=15.5u
+* Boost capacitors of aux 4 to 2 are sized for the gate drive of aux 1 and 0 (0.88 vdd), so every
+* aux switch keeps the same share of its branch at low overdrive and the weights stay binary at ss.
+xcap4 boost4 bottom4 cap_cmim w=18.2u l=18.2u
 xpre4 vdd gate4 boost4 boost4 sg13_lv_pmos w=0.5u l=0.13u
 xbot4 bottom4 enb4 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xhold4 bottom4 hold vss vss sg13_lv_nmos w=6u l=0.13u ng=2
@@ -67,9 +69,9 @@ xpgkick4 pgate4 en4 bottom4 vss sg13_lv_nmos w=0.5u l=0.13u
 xcas4 gate4 vdd cascode4 vss sg13_lv_nmos w=8u l=0.13u ng=2
 xoff4 cascode4 enb4 vss vss sg13_lv_nmos w=8u l=0.13u ng=2
 xcasup4 cascode4 enb4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-* close to the main branch resistance, so enabling it cuts the bit 7 time constant by about 25 ps
+* slightly below the main branch resistance, so bit 4 weighs a little above binary at every corner
 xaux4 vin gate4 auxnode4 vss sg13_lv_nmos w=40u l=0.13u ng=12
-xraux4 auxnode4 b7 vss rppd w=4u l=1.96u
+xraux4 auxnode4 b7 vss rppd w=4u l=1.9u
 
 * aux 3 on bit 6, enabled by trk and trim3
 xnandp3a enb3 trk vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -78,7 +80,8 @@ xnandn3a enb3 trk stack3 vss sg13_lv_nmos w=1u l=0.13u
 xnandn3b stack3 trim3 vss vss sg13_lv_nmos w=1u l=0.13u
 xenp3 en3 enb3 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xenn3 en3 enb3 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xcap3 boost3 bottom3 cap_cmim w=11.4u l=11.4u
+* same gate drive as aux 0
+xcap3 boost3 bottom3 cap_cmim w=12.5u l=12.5u
 xpre3 vdd gate3 boost3 boost3 sg13_lv_pmos w=0.5u l=0.13u
 xbot3 bottom3 enb3 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xhold3 bottom3 hold vss vss sg13_lv_nmos w=2u l=0.13u
@@ -100,7 +103,8 @@ xnandn2a enb2 trk stack2 vss sg13_lv_nmos w=1u l=0.13u
 xnandn2b stack2 trim2 vss vss sg13_lv_nmos w=1u l=0.13u
 xenp2 en2 enb2 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xenn2 en2 enb2 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xcap2 boost2 bottom2 cap_cmim w=8.7u l=8.7u
+* same gate drive as aux 0
+xcap2 boost2 bottom2 cap_cmim w=9.35u l=9.35u
 xpre2 vdd gate2 boost2 boost2 sg13_lv_pmos w=0.5u l=0.13u
 xbot2 bottom2 enb2 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xhold2 bottom2 hold vss vss sg13_lv_nmos w=1u l=0.13u
@@ -157,6 +161,7 @@ xcas0 gate0 vdd cascode0 vss sg13_lv_nmos w=1u l=0.13u
 xoff0 cascode0 enb0 vss vss sg13_lv_nmos w=1u l=0.13u
 xcasup0 cascode0 enb0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xaux0 vin gate0 auxnode0 vss sg13_lv_nmos w=2.5u l=0.13u ng=1
-xraux0 auxnode0 b3 vss rppd w=0.5u l=1.69u
+* lengthened so the lsb step stays below the carries into bit 1 at ss and 85 c
+xraux0 auxnode0 b3 vss rppd w=0.5u l=2.36u
 
 .ends bootswitch

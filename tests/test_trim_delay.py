@@ -12,7 +12,7 @@ def case_log():
 
 
 def figures_of(text):
-    level, runs = trim_delay.read_log(text)
+    _, level, runs = trim_delay.read_log(text)
     delay, gains = trim_delay.delays(level, runs)
     return trim_delay.trim_figures(delay, runs), delay, gains
 
@@ -95,10 +95,14 @@ def test_edge_shift_from_either_channel(swap):
     assert found["edge_shift_ps"] == pytest.approx(0.399, abs=1e-6)
 
 
-@pytest.mark.parametrize("damage", ["missing", "garbled", "twice", "no_gain", "flat_ramp"])
+@pytest.mark.parametrize("damage", ["missing", "garbled", "twice", "no_gain", "flat_ramp", "no_mode", "bad_mode"])
 def test_bad_logs_fail(damage):
     text = case_log()
-    if damage == "missing":
+    if damage == "no_mode":
+        text = text.replace("trimmode 0\n", "")
+    elif damage == "bad_mode":
+        text = text.replace("trimmode 0\n", "trimmode 7\n")
+    elif damage == "missing":
         text = "\n".join(line for line in text.split("\n") if not line.startswith("trimrun -1 17 "))
     elif damage == "garbled":
         text = edit_run(text, 1, 3, 4, "12.3.4")
@@ -112,12 +116,74 @@ def test_bad_logs_fail(damage):
         figures_of(text)
 
 
+def carry_log(text, shift=0.0):
+    """The case log cut to the carry codes, with channel a's codes 8 to 31 moved by shift ps."""
+    lines = []
+    for line in text.replace("trimmode 0", "trimmode 1").split("\n"):
+        words = line.split()
+        if words and words[0] == "trimrun":
+            if int(words[2]) not in trim_delay.CARRY_CODES:
+                continue
+            if int(words[2]) >= 8:
+                words[3] = f"{float(words[3]) + int(words[1]) * 0.94 * 375 * shift:g}"
+        lines.append(" ".join(words))
+    return "\n".join(lines)
+
+
+def test_carry_steps_known_answer():
+    mode, level, runs = trim_delay.read_log(carry_log(case_log(), shift=-3.0))
+    assert mode == 1
+    steps = trim_delay.carry_steps(trim_delay.delays(level, runs)[0])
+    assert steps["a"][7] == pytest.approx(1.25 + 3.0, abs=3e-3)
+    assert steps["a"][15] == pytest.approx(1.25, abs=3e-3)
+    assert steps["b"][7] == pytest.approx(1.125, abs=3e-3)
+
+
+def test_carry_log_with_all_codes_fails():
+    with pytest.raises(WaveformError):
+        trim_delay.read_log(case_log().replace("trimmode 0", "trimmode 1"))
+
+
+def test_carry_summary_known_answer():
+    samples = [{"a": {step: 1.0 for step in trim_delay.CARRY_STEPS},
+                "b": {step: 3.0 for step in trim_delay.CARRY_STEPS}} for _ in range(2)]
+    samples[1]["b"][15] = -1.0
+    summary = trim_delay.carry_summary(samples)
+    mean, sigma, lowest = summary[15]
+    assert mean == pytest.approx(1.0)
+    assert sigma == pytest.approx(np.std([1, 3, 1, -1], ddof=1))
+    assert lowest == pytest.approx(-1.0)
+    assert summary[7] == pytest.approx((2.0, np.std([1, 3, 1, 3], ddof=1), 1.0))
+
+
+def test_carry_summary_needs_two_samples():
+    with pytest.raises(WaveformError):
+        trim_delay.carry_summary([{"a": {}, "b": {}}])
+
+
 def test_device_voltages_known_answer():
     cells = trim_delay.subcircuits(CASES / "trim_cells.spice")
     table = read_table(CASES / "trim_nodes.txt")
     worst, bulk = trim_delay.stress(table, cells, "core", ("xcell",))
-    assert worst == pytest.approx(2.1)
-    assert bulk == pytest.approx(2.2)
+    assert worst[:3] == pytest.approx((2.1, "xcell.xn g-s", 1e-9))
+    assert bulk[:3] == pytest.approx((2.2, "xcell.xn g-b", 1e-9))
+
+
+def test_device_voltages_worst_in_either_order(tmp_path):
+    text = (CASES / "trim_cells.spice").read_text()
+    device, capacitor = "xn a g b vss sg13_lv_nmos w=1u l=0.13u\n", "xc g a cap_cmim w=2u l=2u\n"
+    (tmp_path / "cells.spice").write_text(text.replace(device + capacitor, capacitor + device))
+    cells = trim_delay.subcircuits(tmp_path / "cells.spice")
+    worst, _ = trim_delay.stress(read_table(CASES / "trim_nodes.txt"), cells, "core", ("xcell",))
+    assert worst[:3] == pytest.approx((2.1, "xcell.xn g-s", 1e-9))
+
+
+def test_time_above_the_limit():
+    cells = trim_delay.subcircuits(CASES / "trim_cells.spice")
+    table = read_table(CASES / "trim_nodes_long.txt")
+    worst, _ = trim_delay.stress(table, cells, "core", ("xcell",), limit=1.2)
+    assert worst[:2] == pytest.approx((2.1, "xcell.xn g-s"))
+    assert worst[3] == pytest.approx(2e-9)
 
 
 def test_device_voltages_missing_node_fails():
