@@ -208,37 +208,36 @@ foreach direction $directions
       set nodefile = dr7_{$direction}_{$code}.txt
       wrdata $nodefile all
       echo "trimstress $direction $code"
-      destroy all
-      continue
-    end
-    if word = 0 or word = 21 or word = 31
-      set nodefile = stress_{$direction}_{$code}.txt
-      wrdata $nodefile all
-    end
+    else
+      if word = 0 or word = 21 or word = 31
+        set nodefile = stress_{$direction}_{$code}.txt
+        wrdata $nodefile all
+      end
 
-    meas tran heldpa avg v(topp_a) from=$&heldfrom to=$&stoptime
-    meas tran heldna avg v(topn_a) from=$&heldfrom to=$&stoptime
-    meas tran heldpb avg v(topp_b) from=$&heldfrom to=$&stoptime
-    meas tran heldnb avg v(topn_b) from=$&heldfrom to=$&stoptime
-    meas tran supply find v(supply) at=$&rampstart
-    let halfsupply = supply/2
-    meas tran nominal when v(clocksource)=$&halfsupply rise=2
-    meas tran higha find v(xcore.xtopa.gate) at=$&before
-    meas tran highb find v(xcore.xtopb.gate) at=$&before
-    let halfa = higha/2
-    let halfb = highb/2
-    meas tran edgea when v(xcore.xtopa.gate)=$&halfa fall=1
-    meas tran edgeb when v(xcore.xtopb.gate)=$&halfb fall=1
-    meas tran startp find v(inpsource) at=$&rampstart
-    meas tran startn find v(innsource) at=$&rampstart
-    meas tran stopp find v(inpsource) at=$&before
-    meas tran stopn find v(innsource) at=$&before
-    let slope = ((stopp - stopn) - (startp - startn))/((before - rampstart)*1e9)
-    let helda = (heldpa - heldna)*1e6
-    let heldb = (heldpb - heldnb)*1e6
-    let latenessa = (edgea - nominal)*1e12
-    let latenessb = (edgeb - nominal)*1e12
-    echo "trimrun $direction $code $&helda $&heldb $&latenessa $&latenessb $&slope"
+      meas tran heldpa avg v(topp_a) from=$&heldfrom to=$&stoptime
+      meas tran heldna avg v(topn_a) from=$&heldfrom to=$&stoptime
+      meas tran heldpb avg v(topp_b) from=$&heldfrom to=$&stoptime
+      meas tran heldnb avg v(topn_b) from=$&heldfrom to=$&stoptime
+      meas tran supply find v(supply) at=$&rampstart
+      let halfsupply = supply/2
+      meas tran nominal when v(clocksource)=$&halfsupply rise=2
+      meas tran higha find v(xcore.xtopa.gate) at=$&before
+      meas tran highb find v(xcore.xtopb.gate) at=$&before
+      let halfa = higha/2
+      let halfb = highb/2
+      meas tran edgea when v(xcore.xtopa.gate)=$&halfa fall=1
+      meas tran edgeb when v(xcore.xtopb.gate)=$&halfb fall=1
+      meas tran startp find v(inpsource) at=$&rampstart
+      meas tran startn find v(innsource) at=$&rampstart
+      meas tran stopp find v(inpsource) at=$&before
+      meas tran stopn find v(innsource) at=$&before
+      let slope = ((stopp - stopn) - (startp - startn))/((before - rampstart)*1e9)
+      let helda = (heldpa - heldna)*1e6
+      let heldb = (heldpb - heldnb)*1e6
+      let latenessa = (edgea - nominal)*1e12
+      let latenessb = (edgeb - nominal)*1e12
+      echo "trimrun $direction $code $&helda $&heldb $&latenessa $&latenessb $&slope"
+    end
     destroy all
   end
 end

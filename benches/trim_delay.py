@@ -226,13 +226,13 @@ def stress(table, cells, top, instances, limit=math.inf):
 def device_voltages(folder, cells, prefix="stress", codes=STRESS_CODES):
     """Worst terminal pair and worst bulk pair of each node file, keyed by (direction, code).
 
-    Time above the supply is counted against the supply as the node file holds it.
+    Time above the supply is counted against the highest supply voltage in the node file.
     """
     found = {}
     for direction in (1, -1):
         for code in codes:
             table = read_table(Path(folder) / f"{prefix}_{direction}_{code}.txt", ("vdd",))
-            limit = float(np.min(table["vdd"]))
+            limit = float(np.max(table["vdd"]))
             found[(direction, code)] = stress(table, cells, "core", ("xbootpa", "xbootna", "xtopa"), limit)
     return found
 

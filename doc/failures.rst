@@ -32,3 +32,22 @@ Dynamic record at twice the intended frequency
 ----------------------------------------------
 
 The converter bench first computed the input frequency from the channel period instead of the word period, so the 64-sample record held 14 periods at 10.9 MHz and the SNDR was read in bin 7, where there was no signal. The frequency is now a function of its own (one word every 20 ns) with a test of both records, 7/64 of 50 MHz for the dynamic one and 3.125 MHz for the static one.
+
+Negative carry step at slow and hot
+-----------------------------------
+
+The first trim weights gave a step of -0.23 ps at the carry from code 15 to 16 at ss and 85 C, where bit 4 is enabled and bits 0 to 3 are released. The weights at that corner were 2.0, 3.2, 6.7, 11.7 and 22.8 ps from bit 0 to bit 4, so bit 4 fell 0.8 ps short of the four bits below it, and a bit's own step moved by up to 0.7 ps with the other bits (code 5 to 6 gave 0.56 ps against 1.22 ps for code 1 to 2). At ff and -40 C the weights were binary within 3 percent and every step was 0.80 ps or more.
+
+Two effects made bit 4 short only at slow and hot. The aux 4 boost capacitor was small for its 40 um switch, so its gate drive was 0.84 of the supply against 0.88 for aux 0 and 1, and at 1.08 V with the body effect of a 0.6 V input the aux 4 switch then held a larger share of its branch than the small aux switches did. The aux bootstraps also settle slowly at that corner: the bottom plate of the aux 4 boost capacitor was still 66 mV behind the input when the ramp started, and the bench with 3.2 ns of tracking read bit 2 0.7 ps heavier than the bench with the phase generator and 4 ns of tracking does on the same circuit.
+
+The boost capacitors of aux 2 to 4 are now sized for the same gate drive as aux 0 and 1, the aux 4 resistor is 3 percent shorter, so bit 4 weighs a little above binary, and the aux 0 resistor is 40 percent longer, which lowers the least significant step below the carries into bit 1. On the phase-generator bench at ss and 85 C the smallest step is now 0.83 ps and the largest 1.74 ps.
+
+Held values read before the drivers settled
+-------------------------------------------
+
+The first trim bench with the phase generator read the top plates 0.7 ns after the nominal edge, as the bench with ideal phases had done. At ss and 85 C the sampling edge comes 0.38 ns after the clock edge and ``en`` rises about 0.3 ns later, so the bit 7 drivers were still slewing at 0.1 V per 50 ps during the read, and the rising-ramp held values of adjacent codes scattered by the equivalent of several picoseconds. The held value is now averaged from 1.1 to 1.25 ns after the nominal edge. Note that ngspice's ``avg`` measure fails with "out of interval" when its window holds fewer than two time points, which a 50 ps window at the end of a run with a 50 ps step limit can do.
+
+Rising ramps alone gave different steps
+---------------------------------------
+
+Dropping the falling ramps would halve the cost of a trim run, since a step is a difference of held values and the offset cancels. On the ss and 85 C run of the first bench, however, the offset and injection term (the mean of the rising and falling held values) moved by the equivalent of 0.58 ps from code to code, and steps from the rising ramps alone differed by up to 0.48 ps from the steps of both ramps. Both ramps are kept.
