@@ -51,3 +51,13 @@ Rising ramps alone gave different steps
 ---------------------------------------
 
 Dropping the falling ramps would halve the cost of a trim run, since a step is a difference of held values and the offset cancels. On the ss and 85 C run of the first bench, however, the offset and injection term (the mean of the rising and falling held values) moved by the equivalent of 0.58 ps from code to code, and steps from the rising ramps alone differed by up to 0.48 ps from the steps of both ramps. Both ramps are kept.
+
+Edge shift read from time-step noise
+------------------------------------
+
+With the phase generator in the trim bench, the sampling edge at ff and -40 C moved by 0.31 ps across the codes. Most codes lay within 0.02 ps of each other, and the outliers (up to -0.29 ps) fell on single runs: code 6 read 169.72 ps with the rising ramp and 169.98 ps with the falling one. Rerun with a 10 ps step limit, the outlying codes read 169.93 and 169.95 ps, within 0.03 ps of code 0, and their held values moved by the equivalent of up to 0.25 ps. The 50 ps step limit therefore leaves about 0.3 ps of timing noise in a bench whose edge is generated inside the circuit, and each run with a 10 ps limit costs about 2.8 times as much. Forcing time points every 5 ps around the edge with a breakpoint source was worse (0.8 ps off), because every breakpoint restarts the integration at first order. The 50 ps limit is kept for now, so the edge-shift figure at ff and -40 C is unmet on this bench.
+
+Device voltage above the supply at the sampling edge
+----------------------------------------------------
+
+At ff and -40 C the device-voltage check of the trim bench read 1.48 V across drain and source of the cascoded pull-down (``xoff``) in the top switch, for 11 ps at the falling edge of ``smp``. The rising ``smpb`` couples through the gate-drain capacitance of the 16 um ``xoff`` and of ``xcasup`` into the cascode node while ``xcasup`` turns off and before ``xoff`` conducts, so that node rises about 0.16 V above the supply. The same happens in the input switch, and with inputs at 2 Vppd the input switch reads 1.69 V across drain and source of its cascode (``xcas``) for 24 ps, because the cascode node reaches ground while the gate node is still at the input plus 0.83 of the supply. A narrower pull-down (3 um against 8 um) only lowered this to 1.64 V and slowed the gate fall by 47 ps. Neither is mended yet. Both need a change in the turn-off path, such as a second cascode device or a pull-down that follows the gate.
