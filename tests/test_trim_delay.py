@@ -209,3 +209,30 @@ def test_main_fails_without_node_files(tmp_path, capsys):
 def test_main_fails_without_log(tmp_path, capsys):
     assert trim_delay.main(["trim_delay.py", str(tmp_path)]) == 1
     assert capsys.readouterr().out == ""
+
+
+def test_stress_run_fails_without_node_files(tmp_path, capsys):
+    (tmp_path / "run.log").write_text("trimmode 2\ntrimlevel 0.1 -97000 -94500\ntrimstress 1 0\n")
+    assert trim_delay.main(["trim_delay.py", str(tmp_path)]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_carry_summary_fails_on_a_full_run(tmp_path, capsys):
+    (tmp_path / "run.log").write_text(case_log())
+    assert trim_delay.main(["trim_delay.py", "carries", str(tmp_path), str(tmp_path)]) == 1
+    assert "carry" not in capsys.readouterr().out
+
+
+def test_carry_summary_of_two_runs(tmp_path, capsys):
+    folders = []
+    for index, shift in enumerate((-1.0, -3.0)):
+        folder = tmp_path / f"sample_{index}"
+        folder.mkdir()
+        (folder / "run.log").write_text(carry_log(case_log(), shift=shift))
+        folders.append(str(folder))
+    assert trim_delay.main(["trim_delay.py", "carries", *folders]) == 0
+    row = next(line for line in capsys.readouterr().out.split("\n") if line.startswith(" 7 to  8"))
+    mean, sigma, lowest = map(float, row.split()[3:])
+    assert mean == pytest.approx((2.25 + 4.25 + 1.125 * 2) / 4, abs=3e-3)
+    assert lowest == pytest.approx(1.125, abs=3e-3)
+    assert sigma == pytest.approx(np.std([2.25, 4.25, 1.125, 1.125], ddof=1), abs=3e-3)
