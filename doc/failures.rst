@@ -55,7 +55,7 @@ Dropping the falling ramps would halve the cost of a trim run, since a step is a
 Edge shift read from time-step noise
 ------------------------------------
 
-With the phase generator in the trim bench, the sampling edge at ff and -40 C moved by 0.31 ps across the codes. Most codes lay within 0.02 ps of each other, and the outliers (up to -0.29 ps) fell on single runs: code 6 read 169.72 ps with the rising ramp and 169.98 ps with the falling one. Rerun with a 10 ps step limit, the outlying codes read 169.93 and 169.95 ps, within 0.03 ps of code 0, and their held values moved by the equivalent of up to 0.25 ps. The 50 ps step limit therefore leaves about 0.3 ps of timing noise in a bench whose edge is generated inside the circuit, and each run with a 10 ps limit costs about 2.8 times as much. Forcing time points every 5 ps around the edge with a breakpoint source was worse (0.8 ps off), because every breakpoint restarts the integration at first order. At ss and -40 C the edges of the 64 ramp runs fell on three levels about 0.25 ps apart (380.1, 380.35 and 380.6 ps), unrelated to the code, and the figure read 0.69 ps. The 50 ps limit is kept for now, so the edge-shift figure is unmet at both corners at -40 C on this bench.
+With the phase generator in the trim bench, the sampling edge at ff and -40 C moved by 0.31 ps across the codes. Most codes lay within 0.02 ps of each other, and the outliers (up to -0.29 ps) fell on single runs: code 6 read 169.72 ps with the rising ramp and 169.98 ps with the falling one. Rerun with a 10 ps step limit, the outlying codes read 169.93 and 169.95 ps, within 0.03 ps of code 0, and their held values moved by the equivalent of up to 0.25 ps. The 50 ps step limit therefore leaves about 0.3 ps of timing noise in a bench whose edge is generated inside the circuit, and each run with a 10 ps limit costs about 2.8 times as much. Forcing time points every 5 ps around the edge with a breakpoint source was worse (0.8 ps off), because every breakpoint restarts the integration at first order. At ss and -40 C the edges of the 64 ramp runs fell on three levels about 0.25 ps apart (380.1, 380.35 and 380.6 ps), unrelated to the code, and the figure read 0.69 ps. The 50 ps limit is kept for now, so the edge-shift figure is unmet on this bench at ss and -40 C, ff and -40 C and tt and 85 C (0.69, 0.31 and 0.49 ps).
 
 Device voltage above the supply at the sampling edge
 ----------------------------------------------------
