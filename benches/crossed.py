@@ -4,6 +4,7 @@
 Runs each block's shortest bench once at the crossed corners and prints every figure against its budget.
 """
 
+import os
 import re
 import subprocess
 import sys
@@ -12,7 +13,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 MODELS = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models"
-JOBS = 2
+JOBS = max(1, (os.cpu_count() or 2) // 2)
 
 # name: transistors, supply, temperature, resistors and capacitors
 CROSSINGS = {

@@ -56,3 +56,32 @@ Top plates below ground at ff_hot
 ---------------------------------
 
 When ``smp`` falls, the channel charge of the plate switches pulls both top plates down by about 42 mV (ss_cold run). At the strobe edge the kickback-cancel devices then dip the top plates by another 20 mV before the input pair lifts them. For a near full-scale input the lowest plate went to -6.8 mV at ff_hot. The top switch now has a 22 fF return capacitor on each top plate, driven by an edge that a long-channel inverter delays until the switches are off. The top-plate common mode at the strobes rose from 0.39 V to 0.44 V in the floating-input bench, and the lowest top plate from 7.7 mV to 71 mV at ss_cold and from -6.8 mV to 55 mV at ff_hot.
+
+Negative carry step at slow and hot
+-----------------------------------
+
+The first trim weights gave a step of -0.23 ps at the carry from code 15 to 16 at ss and 85 C, where bit 4 is enabled and bits 0 to 3 are released. The weights at that corner were 2.0, 3.2, 6.7, 11.7 and 22.8 ps from bit 0 to bit 4, so bit 4 fell 0.8 ps short of the four bits below it, and a bit's own step moved by up to 0.7 ps with the other bits (code 5 to 6 gave 0.56 ps against 1.22 ps for code 1 to 2). At ff and -40 C the weights were binary within 3 percent and every step was 0.80 ps or more.
+
+Two effects made bit 4 short only at slow and hot. The aux 4 boost capacitor was small for its 40 um switch, so its gate drive was 0.84 of the supply against 0.88 for aux 0 and 1, and at 1.08 V with the body effect of a 0.6 V input the aux 4 switch then held a larger share of its branch than the small aux switches did. The aux bootstraps also settle slowly at that corner: the bottom plate of the aux 4 boost capacitor was still 66 mV behind the input when the ramp started, and the bench with 3.2 ns of tracking read bit 2 0.7 ps heavier than the bench with the phase generator and 4 ns of tracking does on the same circuit.
+
+The boost capacitors of aux 2 to 4 are now sized for the same gate drive as aux 0 and 1, the aux 4 resistor is 3 percent shorter, so bit 4 weighs a little above binary, and the aux 0 resistor is 40 percent longer, which lowers the least significant step below the carries into bit 1. On the phase-generator bench at ss and 85 C the smallest step is now 0.83 ps and the largest 1.74 ps.
+
+Held values read before the drivers settled
+-------------------------------------------
+
+The first trim bench with the phase generator read the top plates 0.7 ns after the nominal edge, as the bench with ideal phases had done. At ss and 85 C the sampling edge comes 0.38 ns after the clock edge and ``en`` rises about 0.3 ns later, so the bit 7 drivers were still slewing at 0.1 V per 50 ps during the read, and the rising-ramp held values of adjacent codes scattered by the equivalent of several picoseconds. The held value is now averaged from 1.1 to 1.25 ns after the nominal edge. Note that ngspice's ``avg`` measure fails with "out of interval" when its window holds fewer than two time points, which a 50 ps window at the end of a run with a 50 ps step limit can do.
+
+Rising ramps alone gave different steps
+---------------------------------------
+
+Dropping the falling ramps would halve the cost of a trim run, since a step is a difference of held values and the offset cancels. On the ss and 85 C run of the first bench, however, the offset and injection term (the mean of the rising and falling held values) moved by the equivalent of 0.58 ps from code to code, and steps from the rising ramps alone differed by up to 0.48 ps from the steps of both ramps. Both ramps are kept.
+
+Edge shift read from time-step noise
+------------------------------------
+
+With the phase generator in the trim bench, the sampling edge at ff and -40 C moved by 0.31 ps across the codes. Most codes lay within 0.02 ps of each other, and the outliers (up to -0.29 ps) fell on single runs: code 6 read 169.72 ps with the rising ramp and 169.98 ps with the falling one. Rerun with a 10 ps step limit, the outlying codes read 169.93 and 169.95 ps, within 0.03 ps of code 0, and their held values moved by the equivalent of up to 0.25 ps. The 50 ps step limit therefore leaves about 0.3 ps of timing noise in a bench whose edge is generated inside the circuit, and each run with a 10 ps limit costs about 2.8 times as much. Forcing time points every 5 ps around the edge with a breakpoint source was worse (0.8 ps off), because every breakpoint restarts the integration at first order. At ss and -40 C the edges of the 64 ramp runs fell on three levels about 0.25 ps apart (380.1, 380.35 and 380.6 ps), unrelated to the code, and the figure read 0.69 ps. The 50 ps limit is kept for now, so the edge-shift figure is unmet on this bench at ss and -40 C, ff and -40 C and tt and 85 C (0.69, 0.31 and 0.49 ps).
+
+Device voltage above the supply at the sampling edge
+----------------------------------------------------
+
+At ff and -40 C the device-voltage check of the trim bench read 1.48 V across drain and source of the cascoded pull-down (``xoff``) in the top switch, for 11 ps at the falling edge of ``smp``. The rising ``smpb`` couples through the gate-drain capacitance of the 16 um ``xoff`` and of ``xcasup`` into the cascode node while ``xcasup`` turns off and before ``xoff`` conducts, so that node rises about 0.16 V above the supply. The same happens in the input switch, and with inputs at 2 Vppd the input switch reads 1.69 V across drain and source of its cascode (``xcas``) for 24 ps, because the cascode node reaches ground while the gate node is still at the input plus 0.83 of the supply. A narrower pull-down (3 um against 8 um) only lowered this to 1.64 V and slowed the gate fall by 47 ps. Neither is mended yet. Both need a change in the turn-off path, such as a second cascode device or a pull-down that follows the gate.
