@@ -36,7 +36,7 @@ The plan was reviewed before design by reviewers who had only the requirements a
      - medium
      - Switch mismatch of 1.7 to 5% gives the carry step 15 to 16 a spread of about 0.47 ps against a nominal 0.92 ps, so monotonicity fails in about one sample in four.
      - Resistor-set branches, unit instances instead of copies, and a boost load that does not change with the code.
-     - ``trim`` under mismatch (locked rows). The 30-seed make target comes with the corner work.
+     - ``trim`` under mismatch (locked rows). ``make dr5`` runs 30 seeds at tt and prints the mean, spread and lowest value of the carries into bits 2 to 4. It is built but has not been run, since it costs about 7 CPU-hours.
    * - DR6
      - medium
      - The image spur read in one FFT bin of a noisy 512-sample record has a floor near -72 dBc, so the spur row would fail about one run in ten.
@@ -46,7 +46,7 @@ The plan was reviewed before design by reviewers who had only the requirements a
      - medium
      - At ff_hot with vin at 1.0 V the boost node reaches 2.24 V, and a disabled aux gate held at ground puts that across one device.
      - Each aux switch has its own small bootstrap, enabled by the track phase and its trim bit, so no device sees more than VDD.
-     - ``trim`` prints ``device_v_max``. The 2 Vppd converter run at ff_hot comes with the corner work.
+     - ``trim`` prints ``device_v_max``. ``make dr7`` runs the trim bench at ff_hot and -40 C with inputs at 2 Vppd for codes 0, 31 and 21 and names the worst device and terminals for each (see FC6).
    * - DR8
      - low
      - The model adds noise that the transient transistors lack, which costs about 0.6 dB of the 1.5 dB agreement by itself.
@@ -56,7 +56,7 @@ The plan was reviewed before design by reviewers who had only the requirements a
      - low
      - A trim pin that changes within 0.6 ns of a sampling edge disturbs that sample, and a 15 to 16 change passes through other codes.
      - ``sar_ctrl`` synchronises the trim pins and passes them to a channel's aux enables only on the falling edge of its cycle 1, while its input switches are open.
-     - The logic testbench checks when ``aux`` may change. The converter run with toggled pins comes with the corner work.
+     - The logic testbench checks when ``aux`` may change. The converter run with toggled pins is not built yet.
    * - SR1
      - high
      - An undecided comparison (a residue within microvolts of zero) leaves the bit at its trial and never raises the next trial, so the next strobe repeats the comparison and stores it one bit lower, an error of up to 64 LSB.
@@ -67,3 +67,68 @@ The plan was reviewed before design by reviewers who had only the requirements a
      - The convert window that gates the strobe changes on the strobe's own falling edge after logic delay, so a strobe can fire while tracking or start late.
      - ``phasegen`` registers the convert window on the rising clock edge, beside the sampling flip-flop, and gates the strobe with that copy, which changes only while the strobe is inactive.
      - The ``phasegen_timing`` testbench as the row ``strobe_idle`` (no strobe while tracking) at every corner. It also prints the first strobe time.
+
+Review of the first cut
+-----------------------
+
+The first cut was read as netlists and waveforms, from one static run at tt and one at its first mismatch sample, one trim run at ss_cold and 100 ns of the converter with four sets of simulator options. The findings and their repairs are listed below, with later findings on the CPU plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 34 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - FC1
+     - high
+     - The whole clean-clone run took 72 minutes and about 490 CPU-minutes on 8 cores, and ``make converter`` 55 minutes, before the extracted core, the model, the flow and the faults are added.
+     - A CPU table of the whole specification in the README. ``make converter`` runs its record in three pieces at once (23 minutes, codes and SNDR equal to the whole record). A shorter start-up and tail with a 1 ns step limit kept every code at tt and ss_cold but stopped at ff_hot, so the converter decks are unchanged. Not met: the table expects about 150 minutes for the finished specification.
+     - The README's CPU table, its comparison of settings and the clean-clone time.
+   * - FC2
+     - high
+     - Smallest trim step -0.23 ps at ss_cold and 85 C, at the carry from code 15 to 16, where bit 4 weighed 0.8 ps less than bits 0 to 3.
+     - The aux 2 to 4 boost capacitors give every aux switch the same gate drive, the aux 4 resistor is 3% shorter and the aux 0 resistor 40% longer. Smallest step 0.71 ps or more at every corner and temperature.
+     - The ``trim`` rows at both temperatures and under mismatch. ``make dr5`` for the carry spread (not run).
+   * - FC3
+     - medium
+     - DAC residue at the first strobe 1.0 LSB at ss_cold, against the 0.25 LSB budget, from undersized PMOS drivers of the dummy and low bits.
+     - Wider drivers on every bit and a stronger enable inverter.
+     - ``adc_static`` prints the residue of each bit at every corner.
+   * - FC4
+     - high
+     - Worst mismatch sample 2.75 of 3 LSB, with a channel offset near 10 mV rms. The comparator's own threshold was offset: its input pair ran at 0.4 V of overdrive behind a wide tail switch, so the kit's length mismatch and the latch PMOS mismatch gave up to 10 mV.
+     - The tail switch is narrowed from 10 to 3 um, so the pair runs near threshold. Offset 2.35 mV rms in the floating-input bench against the 2 mV budget (pending).
+     - ``adc_static`` prints each channel's offset and gain and the error left after them, in every sample. ``benches/blocks/comparator_floating.sp``.
+   * - FC5
+     - medium
+     - The trim bench drove the sampling edge from ideal sources on an ideal supply, so a code-dependent droop could not move the edge.
+     - ``phasegen`` drives the core from the bench clock through 50 ohm, the supply comes through 0.5 ohm with the converter's decoupling, and the edge is read at the top-switch gate against the clock edge. The bench then shows about 0.25 ps of time-step noise in the edge, and ``edge_shift`` misses at three of six points (pending).
+     - The ``edge_shift`` rows.
+   * - FC6
+     - medium
+     - 1.48 V across two terminals of a core device at ff_hot and -40 C.
+     - Named: drain to source of the cascoded pull-down ``xoff`` of the top switch, for 11 ps at the fall of ``smp``, and 1.69 V for 24 ps on the cascode ``xcas`` of the input switch at 2 Vppd. Not mended yet (pending).
+     - ``make dr7`` and the trim bench's device monitor.
+   * - FC7
+     - low
+     - Lowest top plate -6.8 mV at ff_hot, from the charge of the plate switches as they open and the strobe-edge dip of the kickback-cancel devices.
+     - A 22 fF return capacitor on each top plate, driven once the switches are off.
+     - ``adc_static`` prints ``top_min_v`` at every corner.
+   * - CR1
+     - high
+     - Counting every run at the first cut's rates gives about 770 CPU-minutes, over the run time the plan allows.
+     - The CPU table counts every run. Faults are aimed at short benches: the bit-cell fault reruns ``bitcells_loop`` (1 CPU-minute a corner).
+     - The README's CPU table and the clean-clone time.
+   * - CR2
+     - high
+     - Splitting ``adc_dynamic`` inside signoff would run its pieces in series or oversubscribe the cores.
+     - The bench stays one run inside signoff and starts first. Only ``make converter`` runs pieces.
+     - The clean-clone time.
+   * - CR3
+     - high
+     - Corners, mismatch and layout in one stage need about 2,500 CPU-minutes before any repair, and a layout drawn while the trim weights change fails LVS.
+     - The corners are closed on the schematic first, and the core is drawn from the schematic that they leave.
+     - The order of the work.
