@@ -85,3 +85,8 @@ Device voltage above the supply at the sampling edge
 ----------------------------------------------------
 
 At ff and -40 C the device-voltage check of the trim bench read 1.48 V across drain and source of the cascoded pull-down (``xoff``) in the top switch, for 11 ps at the falling edge of ``smp``. The rising ``smpb`` couples through the gate-drain capacitance of the 16 um ``xoff`` and of ``xcasup`` into the cascode node while ``xcasup`` turns off and before ``xoff`` conducts, so that node rises about 0.16 V above the supply. The same happens in the input switch, and with inputs at 2 Vppd the input switch reads 1.69 V across drain and source of its cascode (``xcas``) for 24 ps, because the cascode node reaches ground while the gate node is still at the input plus 0.83 of the supply. A narrower pull-down (3 um against 8 um) only lowered this to 1.64 V and slowed the gate fall by 47 ps. Neither is mended yet. Both need a change in the turn-off path, such as a second cascode device or a pull-down that follows the gate.
+
+Trim device check missing the new top-switch nodes
+--------------------------------------------------
+
+The trim bench saves a written list of core nodes for its device-voltage check, and the post-processing reads every device of the core from the netlist. The return-capacitor driver added to the top switch brought three new nodes (``lag_a``, ``lag_b``, ``lag``) that the list did not hold, so every trim run of the first clean-clone run after the repairs stopped in the post-processing with "the node file lacks xcore.xtopa.lag_a". The nodes are now saved. Note that any new inner node of ``bootswitch`` or ``topswitch`` must be added to that list.

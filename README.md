@@ -71,7 +71,7 @@ The main job alone, the converter at tt printing its 64 codes and its SNDR, is `
 | `adc_static` | command (`benches/converter.py static`) | 32 interleaved samples of a 3.125 MHz sine (two periods) at 99% of full scale: largest code error against the ideal code at each sampling instant, lowest top-plate voltage, largest DAC residue at a strobe | 3 corners + 5 mismatch samples |
 | `adc_dynamic` | command (`benches/converter.py dynamic`) | 64-sample coherent sine at 7/64 x 50 MHz, SNDR | tt |
 | `power` | command (`benches/converter.py power`) | supply and reference power over four conversions per channel | tt |
-| `trim` | deck and post (`benches/trim.sp`, `benches/trim_delay.py`) | held values of rising and falling ramps at all 32 codes: trim range, largest and smallest step, sampling-edge movement, largest device voltage | 3 corners at -40 and 85 C + 5 mismatch samples |
+| `trim` | deck and post (`benches/trim.sp`, `benches/trim_delay.py`) | core, DAC arrays and phase generator from the bench clock through 50 ohm, supply through 0.5 ohm: held values of rising and falling ramps at all 32 codes, trim range, largest and smallest step, sampling edge at the top-switch gate against the clock edge, largest device voltage | 3 corners at -40 and 85 C + 5 mismatch samples |
 | `bitcells_loop` | deck (`benches/blocks/bitcells_loop.sp`) | bit-cell array with an undecided comparison and with every comparison decided | 3 corners |
 | `phasegen_timing` | deck (`benches/blocks/phasegen_timing.sp`) | highest strobe voltage while a channel tracks | 3 corners |
 
@@ -80,6 +80,17 @@ The whole-converter benches hold both trim codes at 16 and run the logic in Icar
 `make converter` runs the 64-sample record as three ngspice runs at once (`PIECES=3` by default, `make converter PIECES=1` for one run). Each piece has its own folder under the run folder, its own start-up, and 22, 22 or 20 samples. The input phase of each piece is set so that its samples fall on the same instants of the same sine as in the whole record, and the codes are joined in order before the SNDR is computed. Inside `signoff run` the bench stays one run, because signoff already gives every core a run. Note that `make converter` exits with status 1 while the model is missing, since `signoff sim` then reports the `model_agreement` row as not measured.
 
 Block testbenches used while designing are in `benches/blocks/` and are run by hand with ngspice.
+
+The planted fault `tests/faults/bit6_clear_wrong_latch.patch` wires the clear switch of bit 6 to the latch of bit 5. signoff applies it to a copy and reruns `decided_code` (`bitcells_loop`) at every corner, which then reads 242 instead of 178.
+
+### Make targets outside CI
+
+| Target | What it runs | Result |
+|---|---|---|
+| `make crossed` | each block's shortest testbench at six crossed corners (`benches/crossed.py`) | `doc/crossed_corners.rst`: one miss, the top-plate switches at 52.7 ohm at ss, 1.08 V, -40 C with bcs capacitors |
+| `make dr7` | trim bench at ff_hot and -40 C with inputs at 2 Vppd, codes 0, 31 and 21, worst device and terminals per code | 1.684, 1.687 and 1.687 V drain to source on the input-switch cascode `xbootpa.xcas`, for 23 to 24 ps above 1.32 V (schematic, trim circuits of commit 3b9f963) |
+| `make dr5` | trim with 30 seeds at tt, mean, spread and lowest value of the carries into bits 2 to 4 | not run yet (about 7 CPU-hours) |
+| `make converter` | the 64-sample record at tt in three pieces | codes and SNDR equal to the whole record (run P1 below) |
 
 ### Run time
 
@@ -95,7 +106,7 @@ The table counts every run of the specification as it will stand, including the 
 | phasegen_timing | 3 (3 corners) | 0.5 | 1.5 | measured at tt (B2) |
 | skew_trim | 15 (3 corners x 5 samples) | 3 | 45 | estimate |
 | logic_bench, logic_reset, flow | 1 each | 5 | 15 | estimate |
-| faults of the converter configuration | 6 (trim-path circuit fault on a trim row) + 15 (model-moving circuit fault on skew_spur) + 1 (logic fault on logic_bench) | 3 to 17 | 151 | estimate |
+| faults of the converter configuration | 3 (bit-cell fault on decided_code) + 15 (model-moving circuit fault on skew_spur) + 1 (logic fault on logic_bench) | 1 to 3 | 51 | 1 measured for the bit-cell fault, the others estimates |
 | core_edge (configuration of the core) | 6 (3 corners x 2 temperatures) | 2 | 12 | estimate |
 | layout fault on core_edge | 6 | 2 | 12 | estimate |
 | DRC, LVS and extraction of the core | 1 | 5 | 5 | estimate |
