@@ -85,7 +85,7 @@ The first cut was read as netlists and waveforms, from one static run at tt and 
    * - FC1
      - high
      - The whole clean-clone run took 72 minutes and about 490 CPU-minutes on 8 cores, and ``make converter`` 55 minutes, before the extracted core, the model, the flow and the faults are added.
-     - A CPU table of the whole specification in the README. ``make converter`` runs its record in three pieces at once (23 minutes, codes and SNDR equal to the whole record). A shorter start-up and tail with a 1 ns step limit kept every code at tt and ss_cold but stopped at ff_hot, so the converter decks are unchanged. Not met: the table expects about 150 minutes for the finished specification.
+     - A CPU table of the whole specification in the README. ``make converter`` runs its record in three pieces at once (23 minutes, codes and SNDR equal to the whole record). A shorter start-up and tail with a 1 ns step limit kept every code at tt and ss_cold but stopped at ff_hot, so the converter decks are unchanged. Not met: the clean-clone run takes about 95 minutes and the table expects about 155 for the finished specification.
      - The README's CPU table, its comparison of settings and the clean-clone time.
    * - FC2
      - high

@@ -90,3 +90,8 @@ Trim device check missing the new top-switch nodes
 --------------------------------------------------
 
 The trim bench saves a written list of core nodes for its device-voltage check, and the post-processing reads every device of the core from the netlist. The return-capacitor driver added to the top switch brought three new nodes (``lag_a``, ``lag_b``, ``lag``) that the list did not hold, so every trim run of the first clean-clone run after the repairs stopped in the post-processing with "the node file lacks xcore.xtopa.lag_a". The nodes are now saved. Note that any new inner node of ``bootswitch`` or ``topswitch`` must be added to that list.
+
+Mismatch sample 1 stopped in the converter
+------------------------------------------
+
+After the corner repairs, the static record of mismatch sample 1 at tt stopped at 63.2 ns with "timestep too small" in the clean-clone run, while the other four samples and every corner ran through. At that instant channel B's comparator is halfway through a decision (``decb`` at 0.68 V) while the logic's convert-window outputs of channel A are switching. The same sample with the first-cut bootstrap sizes had run through, and every device added since (the return-capacitor driver, the resized boost capacitors) moves the mismatch draws, so the draw itself is new. The cause has not been found, and the row stands in ``signoff/pending``. Changing the converter decks' tolerances would need the comparison at every corner that any deck change needs.

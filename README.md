@@ -22,24 +22,17 @@ Channels A and B each convert at 25 MS/s from the 250 MHz clock, B half a channe
 
 ## Results
 
-Every figure below comes from the schematic (transistor level, no layout yet) unless stated, and names its run. Rows and limits are those of the specification, whose locked copy is `signoff/skewtrim.limits.toml`. Open rows stand in `signoff/pending`.
+Every figure below comes from the schematic (transistor level, no layout yet) and names its run. Rows and limits are those of the specification, whose locked copy is `signoff/skewtrim.limits.toml`. Open rows stand in `signoff/pending`.
 
-Run S is the whole `.ci/run` of 2026-12-20 in a clean clone of commit 2fda593, which ended `SIGNOFF OPEN` (every failure stands in `signoff/pending`). Run D is `signoff sim signoff/skewtrim.toml adc_dynamic --corner tt` of the same day on the same circuits, which gave the same SNDR as run S.
+Run C is the whole `.ci/run` of 2026-12-21 in a clean clone of commit 84a9997. Its trim runs stopped in the post-processing (`doc/failures.rst`, the top-switch nodes missing from the device check) and were then ended. Run T is the trim bench of commit 81bd3da, which saves those nodes, run with `signoff sim signoff/skewtrim.toml trim` at the three corners at -40 and 85 C and with 5 mismatch samples at tt, on the same circuits as run C.
 
 | Row | Limit | Figure | Where | Source, run |
 |---|---|---|---|---|
-| sndr_5mhz | 42 dB or more at tt | 49.80 dB | tt | schematic, run D |
-| static_codes | 3 LSB or less | 0.645 (tt), 0.711 (ss_cold), 0.750 (ff_hot) LSB | 3 corners | schematic, run S |
-| static_codes_mismatch | 3 LSB or less | 2.747 LSB worst of 5 samples (2.747, 2.473, 0.648, 1.786, 1.269) | tt | schematic, run S |
-| trim_range | 20 ps or more | 29.01 ps worst (ff_hot, -40 C), 46.33 ps largest (ss_cold, 85 C) | 3 corners x 2 temperatures | schematic, run S |
-| trim_step | 2.5 ps or less | 1.995 ps worst (ss_cold, 85 C) | 3 corners x 2 temperatures | schematic, run S |
-| trim_monotonic | 0 ps or more | -0.232 ps at ss_cold, 85 C (unmet, pending); 0.794 ps or more elsewhere | 3 corners x 2 temperatures | schematic, run S |
-| edge_shift | 0.3 ps or less | 0.090 ps worst (ss_cold, 85 C) | 3 corners x 2 temperatures | schematic, run S |
-| trim_range_mismatch | 20 ps or more | 35.31 ps worst of 5 samples | tt | schematic, run S |
-| trim_step_mismatch | 2.5 ps or less | 1.303 ps worst of 5 samples | tt | schematic, run S |
-| trim_monotonic_mismatch | 0 ps or more | 0.906 ps worst of 5 samples | tt | schematic, run S |
-| edge_shift_mismatch | 0.3 ps or less | 0.084 ps worst of 5 samples | tt | schematic, run S |
-| power | 1.4 mW or less at tt | transistors 0.358 mW (supply 0.322, reference 0.036); routed logic not built (pending) | tt | schematic, run S |
+| sndr_5mhz | 42 dB or more at tt | 49.99 dB | tt | schematic, run C |
+| static_codes | 3 LSB or less | 0.646 (tt), 0.531 (ss_cold), 0.582 (ff_hot) LSB | 3 corners | schematic, run C |
+| static_codes_mismatch | 3 LSB or less | 2.211 LSB worst of samples 2 to 5 (1.214, 1.267, 2.211, 0.787); sample 1 stopped at 63.2 ns with "timestep too small" (pending) | tt | schematic, run C |
+TRIMROWS
+| power | 1.4 mW or less at tt | transistors 0.365 mW (supply 0.327, reference 0.038); routed logic not built (pending) | tt | schematic, run C |
 | skew_spur, model_agreement, sndr_24mhz_trimmed (stretch) | | not measured, the model is not built (pending) | | |
 | logic_bench, logic_reset, flow rows | | not measured, not built (pending) | | |
 
@@ -47,11 +40,20 @@ The project's own rows, for the review cases of the bit loop and the strobe wind
 
 | Row | Limit | Figure | Source, run |
 |---|---|---|---|
-| undecided_bit | code 93 | 93 at tt, ss_cold and ff_hot | schematic, run S (`benches/blocks/bitcells_loop.sp`) |
-| decided_code | code 178 | 178 at all three corners | schematic, run S |
-| strobe_idle | 0.1 V or less | 1.1 mV worst (ff_hot) | schematic, run S (`benches/blocks/phasegen_timing.sp`) |
+| undecided_bit | code 93 | 93 at tt, ss_cold and ff_hot | schematic, run C (`benches/blocks/bitcells_loop.sp`) |
+| decided_code | code 178 | 178 at all three corners | schematic, run C |
+| strobe_idle | 0.1 V or less | 1.1 mV worst (ff_hot) | schematic, run C (`benches/blocks/phasegen_timing.sp`) |
 
-Figures printed without a row, from run S: lowest top plate 0.7 mV (tt), 7.7 mV (ss_cold) and -6.8 mV (ff_hot) against the 0 V budget of the plan, largest DAC residue at a strobe 0.05 LSB (tt), 1.0 LSB (ss_cold) and 0.08 LSB (ff_hot) against its 0.25 LSB budget, and the largest voltage across two terminals of a core device in the trim bench, 1.48 V (ff_hot, -40 C), which is a spike at a switching edge above the 1.32 V supply.
+`adc_static` also prints the parts of the code error and the plan's budgets, from run C:
+
+| Figure | Budget | tt | ss_cold | ff_hot | samples 2 to 5 at tt |
+|---|---|---|---|---|---|
+| channel offsets A / B (mV) | 6 mV (3 sigma) | +0.78 / 0.00 | 0.00 / 0.00 | 0.00 / +0.78 | up to +5.47 (A) and +10.16 (B, sample 4) |
+| error left after each channel's offset and gain (LSB) | | 0.45 | 0.60 | 0.48 | 0.52 or less |
+| largest DAC residue at a strobe (LSB) | 0.25 | 0.069 | 0.130 | 0.085 | 0.093 or less |
+| lowest top plate (mV) | 0 or more | 62.8 | 70.2 | 54.2 | 61.9 or more |
+
+The offset of sample 4's channel B (10.2 mV) is the comparator's own, whose offset is 2.35 mV rms in the floating-input testbench against the 2 mV budget (pending).
 
 ## Commands
 
@@ -100,7 +102,7 @@ The table counts every run of the specification as it will stand, including the 
 |---|---|---|---|---|
 | adc_dynamic | 1 (tt) | 62 | 62 | 50.8 measured (M4), x 1.2, plus about 1 for the model (estimate) |
 | adc_static | 8 (3 corners + 5 samples at tt) | 32 to 46 | 274 | 26.5 (tt, M1), 38.4 (ss_cold, M2), 31.1 (ff_hot, M3), samples as tt, x 1.2 |
-| trim | 11 (3 corners x 2 temperatures + 5 samples) | 17 | 185 | 13 to 15 measured (run S), x 1.2 |
+| trim | 11 (3 corners x 2 temperatures + 5 samples) | 36 | 400 | about 30 with eight runs at once (run C, and 26 to 35 in the runs of commit 3b9f963), x 1.2 |
 | power | 1 (tt) | 13 | 13 | 11 measured (run S), x 1.2 |
 | bitcells_loop | 3 (3 corners) | 1.0 | 3 | measured at tt (B1) |
 | phasegen_timing | 3 (3 corners) | 0.5 | 1.5 | measured at tt (B2) |
@@ -111,11 +113,11 @@ The table counts every run of the specification as it will stand, including the 
 | layout fault on core_edge | 6 | 2 | 12 | estimate |
 | DRC, LVS and extraction of the core | 1 | 5 | 5 | estimate |
 | flow in the build | 1 | 10 | 10 | estimate |
-| Total | 81 | | about 790 | |
+| Total | 78 | | about 905 | |
 
 signoff starts every run of the rows at once on a queue served by one worker a core. The queue follows the order of the [[spec]] rows, the locked file's first, and not the order of the [[bench]] entries. Because the locked file begins with `sndr_5mhz`, the single `adc_dynamic` run, the longest, starts first. Each bench's `minutes` (its time-out) is about 1.5 times its expected run time on the extracted core with eight runs at once. The faults are tried after every row has run, each in its own signoff run, with the cores shared among the faults of a configuration (two each for three faults).
 
-On 8 cores the clean-clone `.ci/run` is then expected to take about 12 minutes for the build and the flow, 82 for the rows, 50 for the faults and 9 for the configuration of the core, about 153 minutes in all. That is over both the 90-minute budget of the plan and the 120-minute landing limit. The faults' time is set by the trim-path fault, whose six trim runs take three rounds on its two cores. Aimed at a bench of about 2 minutes, it would leave the model fault's 15 skew_trim runs (24 minutes) as the longest, for about 127 minutes in all, and halving the trim run as well gives about 116. On 2 cores the same work would take about 300 minutes, with each run at its idle speed.
+The trim bench drives the core from the phase generator, and its runs simulate 5.6 ns a code against 4.05 ns before, so a trim run now costs about twice what it did at the first cut. Run C, the clean-clone `.ci/run` of commit 84a9997, took 73 minutes, but its trim runs stopped in the post-processing and its last four trim runs were ended about 10 minutes after they started. With those four runs complete the same work takes about 95 minutes on 8 cores, over the 90-minute budget of the plan. For the finished specification the table gives about 12 minutes for the build and the flow, 109 for the rows, 24 for the faults (the model fault's 15 skew_trim runs on two cores) and 9 for the configuration of the core, about 155 minutes in all, over the 120-minute landing limit. The trim bench is the largest cost (44% of the table), and a trim run with fewer codes or one ramp direction has not yet held its figures within 0.05 ps. On 2 cores the same work would take about 350 minutes.
 
 ### Faster settings
 
