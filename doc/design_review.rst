@@ -110,7 +110,7 @@ The first cut was read as netlists and waveforms, from one static run at tt and 
    * - FC6
      - medium
      - 1.48 V across two terminals of a core device at ff_hot and -40 C.
-     - Named: drain to source of the cascoded pull-down ``xoff`` of the top switch, for 11 ps at the fall of ``smp``, and 1.69 V for 24 ps on the cascode ``xcas`` of the input switch at 2 Vppd. Not mended yet (pending).
+     - Named: drain to source of the cascoded pull-down ``xoff`` of the top switch, for 11 ps at the fall of ``smp``, and 1.69 V for 24 ps on the cascode ``xcas`` of the input switch at 2 Vppd. The FC7 return-capacitor driver adds 1.71 V on ``xlagp`` for 213 ps. Not mended yet (pending).
      - ``make dr7`` and the trim bench's device monitor.
    * - FC7
      - low

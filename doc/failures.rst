@@ -95,3 +95,8 @@ Mismatch sample 1 stopped in the converter
 ------------------------------------------
 
 After the corner repairs, the static record of mismatch sample 1 at tt stopped at 63.2 ns with "timestep too small" in the clean-clone run, while the other four samples and every corner ran through. At that instant channel B's comparator is halfway through a decision (``decb`` at 0.68 V) while the logic's convert-window outputs of channel A are switching. The same sample with the first-cut bootstrap sizes had run through, and every device added since (the return-capacitor driver, the resized boost capacitors) moves the mismatch draws, so the draw itself is new. The cause has not been found, and the row stands in ``signoff/pending``. Changing the converter decks' tolerances would need the comparison at every corner that any deck change needs.
+
+Return-capacitor driver above the supply
+----------------------------------------
+
+The trim bench of the repaired circuits reads 1.71 V across drain and source of ``xlagp``, the PMOS of the first inverter of the top switch's return-capacitor driver, for 213 ps at ff and -40 C. The 22 fF return capacitors, added so the top plates stay above ground, couple the top-plate step back into the driver while its long-channel first stage is still slewing. The driver has not been mended yet, and the device voltage stands in ``signoff/pending``.

@@ -31,7 +31,14 @@ Run C is the whole `.ci/run` of 2026-12-21 in a clean clone of commit 84a9997. I
 | sndr_5mhz | 42 dB or more at tt | 49.99 dB | tt | schematic, run C |
 | static_codes | 3 LSB or less | 0.646 (tt), 0.531 (ss_cold), 0.582 (ff_hot) LSB | 3 corners | schematic, run C |
 | static_codes_mismatch | 3 LSB or less | 2.211 LSB worst of samples 2 to 5 (1.214, 1.267, 2.211, 0.787); sample 1 stopped at 63.2 ns with "timestep too small" (pending) | tt | schematic, run C |
-TRIMROWS
+| trim_range | 20 ps or more | 29.59 ps worst (ff_hot, -40 C), 46.19 ps largest (ss_cold, 85 C) | 3 corners x 2 temperatures | schematic, run T |
+| trim_step | 2.5 ps or less | 1.848 ps worst (ss_cold, -40 C) | 3 corners x 2 temperatures | schematic, run T |
+| trim_monotonic | 0 ps or more | 0.657 ps worst (ff_hot, -40 C) | 3 corners x 2 temperatures | schematic, run T |
+| edge_shift | 0.3 ps or less | 0.643 ps (ss_cold, -40 C) and 0.558 ps (tt, 85 C), unmet and pending; 0.151 to 0.292 ps at the other four points | 3 corners x 2 temperatures | schematic, run T |
+| trim_range_mismatch | 20 ps or more | 35.83 ps worst of 5 samples | tt | schematic, run T |
+| trim_step_mismatch | 2.5 ps or less | 1.673 ps worst of 5 samples | tt | schematic, run T |
+| trim_monotonic_mismatch | 0 ps or more | 0.848 ps worst of 5 samples | tt | schematic, run T |
+| edge_shift_mismatch | 0.3 ps or less | 0.295 ps worst of 5 samples | tt | schematic, run T |
 | power | 1.4 mW or less at tt | transistors 0.365 mW (supply 0.327, reference 0.038); routed logic not built (pending) | tt | schematic, run C |
 | skew_spur, model_agreement, sndr_24mhz_trimmed (stretch) | | not measured, the model is not built (pending) | | |
 | logic_bench, logic_reset, flow rows | | not measured, not built (pending) | | |
@@ -53,7 +60,7 @@ The project's own rows, for the review cases of the bit loop and the strobe wind
 | largest DAC residue at a strobe (LSB) | 0.25 | 0.069 | 0.130 | 0.085 | 0.093 or less |
 | lowest top plate (mV) | 0 or more | 62.8 | 70.2 | 54.2 | 61.9 or more |
 
-The offset of sample 4's channel B (10.2 mV) is the comparator's own, whose offset is 2.35 mV rms in the floating-input testbench against the 2 mV budget (pending).
+The offset of sample 4's channel B (10.2 mV) is the comparator's own, whose offset is 2.35 mV rms in the floating-input testbench against the 2 mV budget (pending). The edge-shift figures of the trim bench carry about 0.25 ps of time-step noise (`doc/failures.rst`), so the 0.292 and 0.295 ps readings are met with no margin. The trim bench's largest device voltage in run T is 1.71 V across drain and source of `xlagp` in the top switch's return-capacitor driver, for 213 ps at ff_hot and -40 C, above the 1.32 V supply and the plan's VDD budget (pending).
 
 ## Commands
 
@@ -164,7 +171,7 @@ The three start-ups cost 26% more CPU time than the whole record, and `make conv
 |---|---|
 | `circuits/` | one subcircuit a file: the leaf blocks listed in signoff, `core`, `channel`, `skewtrim_adc`, and the d_cosim wrapper of the logic |
 | `rtl/`, `synth/` | `sar_ctrl` in SystemVerilog, its Yosys script and the bridge-delay extraction |
-| `benches/` | the sign-off benches and the measurement code |
-| `tests/` | pytest tests of the measurement code, the logic testbench, and the test inputs in `tests/cases/` |
-| `doc/` | the design review table and the record of design failures |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `benches/` | the sign-off benches, the measurement code and the crossed-corner runner (`crossed.py`) |
+| `tests/` | pytest tests of the measurement code, the logic testbench, the test inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `doc/` | the design review table, the record of design failures and the crossed-corner runs |
+| `signoff/` | the configuration, the locked limits (the converter's and the drawn core's) and the pending list |
