@@ -48,6 +48,13 @@ rinn innsource vinn 50
 vclock clocksource 0 pulse(0 {vdd} 0.1n 40p 40p 1.96n 4n)
 rclock clocksource clk 50
 
+* Time-point grid: breakpoints every 10 ps from before the sampling clock edge to after the
+* top-switch gate has fallen, so every code meets the same time points along the edge. With
+* only the step control, the edge moved by up to 0.6 ps from code to code at one setting.
+.param gridstart=4.05n gridstop=4.65n
+vgrid gridsource 0 pulse(0 1m {gridstart} 10p 10p 10p 40p {floor((gridstop-gridstart)/40p+0.5)})
+rgrid gridsource 0 1k
+
 * Windows as the logic drives them, 350 ps after the falling clock edge. Both channels track
 * together, and the convert window opens at the sampling edge so that en reads the held charge.
 vtrack tracksource 0 pwl(0 {vdd} 2.45n {vdd} 2.53n 0)
@@ -104,36 +111,37 @@ rfloatna topn_a vcm 1g
 rfloatpb topp_b vcm 1g
 rfloatnb topn_b vcm 1g
 
-.save v(inpsource) v(innsource) v(clocksource) v(supply) v(modeflag) v(vinp) v(vinn) v(vcm)
-+ v(vdd) v(trk_a) v(smp_a) v(aux_a4) v(aux_a3) v(aux_a2)
-+ v(aux_a1) v(aux_a0) v(topp_a) v(topn_a) v(topp_b) v(topn_b)
-+ v(bpa8) v(bpa7) v(bpa6) v(bpa5) v(bpa4) v(bpa3)
-+ v(bpa2) v(bpa1) v(bpa0) v(bna8) v(bna7) v(bna6)
-+ v(bna5) v(bna4) v(bna3) v(bna2) v(bna1) v(bna0)
-+ v(xcore.xbootpa.trkb) v(xcore.xbootpa.hold) v(xcore.xbootpa.boost) v(xcore.xbootpa.bottom) v(xcore.xbootpa.gate) v(xcore.xbootpa.pgate)
-+ v(xcore.xbootpa.cascode) v(xcore.xbootpa.node7) v(xcore.xbootpa.node6) v(xcore.xbootpa.node5) v(xcore.xbootpa.node4) v(xcore.xbootpa.node3)
-+ v(xcore.xbootpa.node2) v(xcore.xbootpa.node1) v(xcore.xbootpa.node0) v(xcore.xbootpa.node8) v(xcore.xbootpa.enb4) v(xcore.xbootpa.stack4)
-+ v(xcore.xbootpa.en4) v(xcore.xbootpa.boost4) v(xcore.xbootpa.bottom4) v(xcore.xbootpa.gate4) v(xcore.xbootpa.pgate4) v(xcore.xbootpa.cascode4)
-+ v(xcore.xbootpa.auxnode4) v(xcore.xbootpa.enb3) v(xcore.xbootpa.stack3) v(xcore.xbootpa.en3) v(xcore.xbootpa.boost3) v(xcore.xbootpa.bottom3)
-+ v(xcore.xbootpa.gate3) v(xcore.xbootpa.pgate3) v(xcore.xbootpa.cascode3) v(xcore.xbootpa.auxnode3) v(xcore.xbootpa.enb2) v(xcore.xbootpa.stack2)
-+ v(xcore.xbootpa.en2) v(xcore.xbootpa.boost2) v(xcore.xbootpa.bottom2) v(xcore.xbootpa.gate2) v(xcore.xbootpa.pgate2) v(xcore.xbootpa.cascode2)
-+ v(xcore.xbootpa.auxnode2) v(xcore.xbootpa.enb1) v(xcore.xbootpa.stack1) v(xcore.xbootpa.en1) v(xcore.xbootpa.boost1) v(xcore.xbootpa.bottom1)
-+ v(xcore.xbootpa.gate1) v(xcore.xbootpa.pgate1) v(xcore.xbootpa.cascode1) v(xcore.xbootpa.auxnode1) v(xcore.xbootpa.enb0) v(xcore.xbootpa.stack0)
-+ v(xcore.xbootpa.en0) v(xcore.xbootpa.boost0) v(xcore.xbootpa.bottom0) v(xcore.xbootpa.gate0) v(xcore.xbootpa.pgate0) v(xcore.xbootpa.cascode0)
-+ v(xcore.xbootpa.auxnode0) v(xcore.xbootna.trkb) v(xcore.xbootna.hold) v(xcore.xbootna.boost) v(xcore.xbootna.bottom) v(xcore.xbootna.gate)
-+ v(xcore.xbootna.pgate) v(xcore.xbootna.cascode) v(xcore.xbootna.node7) v(xcore.xbootna.node6) v(xcore.xbootna.node5) v(xcore.xbootna.node4)
-+ v(xcore.xbootna.node3) v(xcore.xbootna.node2) v(xcore.xbootna.node1) v(xcore.xbootna.node0) v(xcore.xbootna.node8) v(xcore.xbootna.enb4)
-+ v(xcore.xbootna.stack4) v(xcore.xbootna.en4) v(xcore.xbootna.boost4) v(xcore.xbootna.bottom4) v(xcore.xbootna.gate4) v(xcore.xbootna.pgate4)
-+ v(xcore.xbootna.cascode4) v(xcore.xbootna.auxnode4) v(xcore.xbootna.enb3) v(xcore.xbootna.stack3) v(xcore.xbootna.en3) v(xcore.xbootna.boost3)
-+ v(xcore.xbootna.bottom3) v(xcore.xbootna.gate3) v(xcore.xbootna.pgate3) v(xcore.xbootna.cascode3) v(xcore.xbootna.auxnode3) v(xcore.xbootna.enb2)
-+ v(xcore.xbootna.stack2) v(xcore.xbootna.en2) v(xcore.xbootna.boost2) v(xcore.xbootna.bottom2) v(xcore.xbootna.gate2) v(xcore.xbootna.pgate2)
-+ v(xcore.xbootna.cascode2) v(xcore.xbootna.auxnode2) v(xcore.xbootna.enb1) v(xcore.xbootna.stack1) v(xcore.xbootna.en1) v(xcore.xbootna.boost1)
-+ v(xcore.xbootna.bottom1) v(xcore.xbootna.gate1) v(xcore.xbootna.pgate1) v(xcore.xbootna.cascode1) v(xcore.xbootna.auxnode1) v(xcore.xbootna.enb0)
-+ v(xcore.xbootna.stack0) v(xcore.xbootna.en0) v(xcore.xbootna.boost0) v(xcore.xbootna.bottom0) v(xcore.xbootna.gate0) v(xcore.xbootna.pgate0)
-+ v(xcore.xbootna.cascode0) v(xcore.xbootna.auxnode0) v(xcore.xtopa.smpb) v(xcore.xtopa.hold) v(xcore.xtopa.boost) v(xcore.xtopa.bottom)
-+ v(xcore.xtopa.gate) v(xcore.xtopa.pgate) v(xcore.xtopa.cascode) v(xcore.xtopa.lag_a) v(xcore.xtopa.lag_b) v(xcore.xtopa.lag)
-+ v(xcore.xtopb.gate)
-
+* saved nodes, written by python3 benches/trim_delay.py deck from the core's netlist
+.save v(aux_a0) v(aux_a1) v(aux_a2) v(aux_a3) v(aux_a4) v(bna0)
++ v(bna1) v(bna2) v(bna3) v(bna4) v(bna5) v(bna6)
++ v(bna7) v(bna8) v(bpa0) v(bpa1) v(bpa2) v(bpa3)
++ v(bpa4) v(bpa5) v(bpa6) v(bpa7) v(bpa8) v(clocksource)
++ v(innsource) v(inpsource) v(modeflag) v(smp_a) v(supply) v(topn_a)
++ v(topn_b) v(topp_a) v(topp_b) v(trk_a) v(vcm) v(vdd)
++ v(vinn) v(vinp) v(xcore.xbootna.auxnode0) v(xcore.xbootna.auxnode1) v(xcore.xbootna.auxnode2) v(xcore.xbootna.auxnode3)
++ v(xcore.xbootna.auxnode4) v(xcore.xbootna.boost) v(xcore.xbootna.boost0) v(xcore.xbootna.boost1) v(xcore.xbootna.boost2) v(xcore.xbootna.boost3)
++ v(xcore.xbootna.boost4) v(xcore.xbootna.bottom) v(xcore.xbootna.bottom0) v(xcore.xbootna.bottom1) v(xcore.xbootna.bottom2) v(xcore.xbootna.bottom3)
++ v(xcore.xbootna.bottom4) v(xcore.xbootna.cascode) v(xcore.xbootna.cascode0) v(xcore.xbootna.cascode1) v(xcore.xbootna.cascode2) v(xcore.xbootna.cascode3)
++ v(xcore.xbootna.cascode4) v(xcore.xbootna.en0) v(xcore.xbootna.en1) v(xcore.xbootna.en2) v(xcore.xbootna.en3) v(xcore.xbootna.en4)
++ v(xcore.xbootna.enb0) v(xcore.xbootna.enb1) v(xcore.xbootna.enb2) v(xcore.xbootna.enb3) v(xcore.xbootna.enb4) v(xcore.xbootna.gate)
++ v(xcore.xbootna.gate0) v(xcore.xbootna.gate1) v(xcore.xbootna.gate2) v(xcore.xbootna.gate3) v(xcore.xbootna.gate4) v(xcore.xbootna.hold)
++ v(xcore.xbootna.node0) v(xcore.xbootna.node1) v(xcore.xbootna.node2) v(xcore.xbootna.node3) v(xcore.xbootna.node4) v(xcore.xbootna.node5)
++ v(xcore.xbootna.node6) v(xcore.xbootna.node7) v(xcore.xbootna.node8) v(xcore.xbootna.pgate) v(xcore.xbootna.pgate0) v(xcore.xbootna.pgate1)
++ v(xcore.xbootna.pgate2) v(xcore.xbootna.pgate3) v(xcore.xbootna.pgate4) v(xcore.xbootna.stack0) v(xcore.xbootna.stack1) v(xcore.xbootna.stack2)
++ v(xcore.xbootna.stack3) v(xcore.xbootna.stack4) v(xcore.xbootna.trkb) v(xcore.xbootpa.auxnode0) v(xcore.xbootpa.auxnode1) v(xcore.xbootpa.auxnode2)
++ v(xcore.xbootpa.auxnode3) v(xcore.xbootpa.auxnode4) v(xcore.xbootpa.boost) v(xcore.xbootpa.boost0) v(xcore.xbootpa.boost1) v(xcore.xbootpa.boost2)
++ v(xcore.xbootpa.boost3) v(xcore.xbootpa.boost4) v(xcore.xbootpa.bottom) v(xcore.xbootpa.bottom0) v(xcore.xbootpa.bottom1) v(xcore.xbootpa.bottom2)
++ v(xcore.xbootpa.bottom3) v(xcore.xbootpa.bottom4) v(xcore.xbootpa.cascode) v(xcore.xbootpa.cascode0) v(xcore.xbootpa.cascode1) v(xcore.xbootpa.cascode2)
++ v(xcore.xbootpa.cascode3) v(xcore.xbootpa.cascode4) v(xcore.xbootpa.en0) v(xcore.xbootpa.en1) v(xcore.xbootpa.en2) v(xcore.xbootpa.en3)
++ v(xcore.xbootpa.en4) v(xcore.xbootpa.enb0) v(xcore.xbootpa.enb1) v(xcore.xbootpa.enb2) v(xcore.xbootpa.enb3) v(xcore.xbootpa.enb4)
++ v(xcore.xbootpa.gate) v(xcore.xbootpa.gate0) v(xcore.xbootpa.gate1) v(xcore.xbootpa.gate2) v(xcore.xbootpa.gate3) v(xcore.xbootpa.gate4)
++ v(xcore.xbootpa.hold) v(xcore.xbootpa.node0) v(xcore.xbootpa.node1) v(xcore.xbootpa.node2) v(xcore.xbootpa.node3) v(xcore.xbootpa.node4)
++ v(xcore.xbootpa.node5) v(xcore.xbootpa.node6) v(xcore.xbootpa.node7) v(xcore.xbootpa.node8) v(xcore.xbootpa.pgate) v(xcore.xbootpa.pgate0)
++ v(xcore.xbootpa.pgate1) v(xcore.xbootpa.pgate2) v(xcore.xbootpa.pgate3) v(xcore.xbootpa.pgate4) v(xcore.xbootpa.stack0) v(xcore.xbootpa.stack1)
++ v(xcore.xbootpa.stack2) v(xcore.xbootpa.stack3) v(xcore.xbootpa.stack4) v(xcore.xbootpa.trkb) v(xcore.xtopa.boost) v(xcore.xtopa.bottom)
++ v(xcore.xtopa.cascode) v(xcore.xtopa.gate) v(xcore.xtopa.hold) v(xcore.xtopa.lag) v(xcore.xtopa.lag_a) v(xcore.xtopa.lag_b)
++ v(xcore.xtopa.pgate) v(xcore.xtopa.smpb) v(xcore.xtopb.gate)
+* end of saved nodes
 .control
 set wr_vecnames
 set wr_singlescale
@@ -147,8 +155,12 @@ let rampstart = tsample - preroll + 0.3e-9
 let before = tsample - 0.1e-9
 let heldfrom = tsample + 1.1e-9
 let stoptime = tsample + 1.25e-9
+let gridstart = 4.05e-9
+let gridstop = 4.65e-9
 alterparam tsample=$&tsample
 alterparam preroll=$&preroll
+alterparam gridstart=$&gridstart
+alterparam gridstop=$&gridstop
 
 * gain from the sampled input to the held top plates, code 0
 alterparam direction=0
@@ -166,8 +178,14 @@ meas tran leveln find v(innsource) at=$&before
 let levelin = levelp - leveln
 let helda = (heldpa - heldna)*1e6
 let heldb = (heldpb - heldnb)*1e6
+meas tran supply find v(supply) at=$&rampstart
+let halfsupply = supply/2
+meas tran nominal when v(clocksource)=$&halfsupply rise=2
+let gridfrom = (gridstart - nominal)*1e12
+let gridto = (gridstop - nominal)*1e12
 echo "trimmode $runmode"
 echo "trimlevel $&levelin $&helda $&heldb"
+echo "trimgrid $&gridfrom $&gridto"
 destroy all
 alterparam level=0
 
@@ -175,6 +193,7 @@ alterparam level=0
 set codes = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 )
 set directions = ( 1 -1 )
 if $runmode = 1
+  * carry codes, written by python3 benches/trim_delay.py deck
   set codes = ( 0 3 4 7 8 11 12 15 16 19 20 23 24 27 28 )
 end
 if $runmode = 2

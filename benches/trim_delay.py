@@ -17,6 +17,18 @@ CARRY_STEPS = (3, 7, 11, 15, 19, 23, 27)
 CARRY_CODES = (0,) + tuple(sorted({code for step in CARRY_STEPS for code in (step, step + 1)}))
 MODES = {0: tuple(range(CODES)), 1: CARRY_CODES, 2: ()}
 ROOT = Path(__file__).resolve().parents[1]
+DECK = ROOT / "benches" / "trim.sp"
+
+# device check of one channel, and the deck's own probes
+CHECKED = ("xbootpa", "xbootna", "xtopa")
+PROBES = ("inpsource", "innsource", "clocksource", "supply", "modeflag",
+          "topp_a", "topn_a", "topp_b", "topn_b", "xcore.xtopa.gate", "xcore.xtopb.gate")
+SAVES_BEGIN = "* saved nodes, written by python3 benches/trim_delay.py deck from the core's netlist"
+SAVES_END = "* end of saved nodes"
+CARRY_LINE = "  * carry codes, written by python3 benches/trim_delay.py deck"
+
+# an edge must lie this far inside the deck's time-point grid
+GRID_MARGIN_PS = 30.0
 
 
 def _numbers(words, line):
@@ -71,6 +83,27 @@ def read_log(text):
     if extra:
         raise WaveformError(f"run {extra[0]} does not belong to mode {mode}")
     return mode, levels[0], runs
+
+
+def read_grid(text):
+    """Start and stop of the deck's time-point grid in ps from the clock edge."""
+    grids = [line.split()[1:] for line in text.split("\n") if line.split()[:1] == ["trimgrid"]]
+    if len(grids) != 1 or len(grids[0]) != 2:
+        raise WaveformError(f"the log needs one grid line with 2 numbers, found {grids}")
+    start, stop = _numbers(grids[0], "trimgrid " + " ".join(grids[0]))
+    if not start < 0 < stop:
+        raise WaveformError(f"the grid from {start:g} to {stop:g} ps does not span the clock edge")
+    return start, stop
+
+
+def check_grid(runs, grid):
+    """Fail if a sampling edge falls outside the time-point grid, or too near its end."""
+    start, stop = grid
+    for key, values in runs.items():
+        for channel, edge in zip(CHANNELS, values[2:4]):
+            if not start + GRID_MARGIN_PS <= edge <= stop - GRID_MARGIN_PS:
+                raise WaveformError(f"run {key}, channel {channel}: edge at {edge:g} ps lies outside "
+                                    f"the grid from {start:g} to {stop:g} ps")
 
 
 def delays(level, runs):
@@ -173,6 +206,57 @@ TERMINALS = {
 }
 
 
+def vector_name(cells, top, instance, node):
+    """Name of the vector that holds node of the given instance of top, or None for ground.
+
+    ngspice saves the top cell's ports under the nets of the same name on the bench, and
+    inner nodes as xcore.INSTANCE.NODE.
+    """
+    placed = {name: (nodes, model) for name, nodes, model in cells[top][1]}
+    if instance not in placed:
+        raise WaveformError(f"{top} has no instance {instance}")
+    nets, model = placed[instance]
+    outside = dict(zip(cells[model][0], nets))
+    if node not in outside:
+        return f"xcore.{instance}.{node}"
+    net = outside[node]
+    if net == "vss":
+        return None
+    return net if net in cells[top][0] else f"xcore.{net}"
+
+
+def saved_nodes(cells, instances=CHECKED, probes=PROBES):
+    """Vectors that the trim bench must save: its probes and every node of the checked core instances."""
+    names = set(probes)
+    placed = {name: model for name, _, model in cells["core"][1]}
+    for instance in instances:
+        if instance not in placed:
+            raise WaveformError(f"core has no instance {instance}")
+        for _, nodes, kind in cells[placed[instance]][1]:
+            for node in nodes[:len(TERMINALS.get(kind, nodes))]:
+                name = vector_name(cells, "core", instance, node)
+                if name:
+                    names.add(name)
+    return sorted(names)
+
+
+def deck_text(text, cells):
+    """The trim deck with its saved nodes and carry codes written afresh."""
+    lines = text.split("\n")
+    try:
+        first = lines.index(SAVES_BEGIN) + 1
+        last = lines.index(SAVES_END)
+        carry = lines.index(CARRY_LINE) + 1
+    except ValueError:
+        raise WaveformError("the trim deck lacks the markers of its written parts") from None
+    names = [f"v({name})" for name in saved_nodes(cells)]
+    rows = [" ".join(names[start:start + 6]) for start in range(0, len(names), 6)]
+    saves = [".save " + rows[0]] + ["+ " + row for row in rows[1:]]
+    indent = lines[carry][:len(lines[carry]) - len(lines[carry].lstrip())]
+    lines[carry] = indent + "set codes = ( " + " ".join(map(str, CARRY_CODES)) + " )"
+    return "\n".join(lines[:first] + saves + lines[last:])
+
+
 def stress(table, cells, top, instances, limit=math.inf):
     """Largest voltage across two terminals of any device in the named instances of top, and across a MOS bulk pair.
 
@@ -182,23 +266,16 @@ def stress(table, cells, top, instances, limit=math.inf):
     (vss is ground) and inner nodes as xcore.INSTANCE.NODE.
     """
     worst, worst_bulk = (0.0, "", 0.0, 0.0), (0.0, "", 0.0, 0.0)
-    top_ports = cells[top][0]
-    placed = {name: (nodes, model) for name, nodes, model in cells[top][1]}
+    placed = {name: model for name, _, model in cells[top][1]}
     for instance in instances:
         if instance not in placed:
             raise WaveformError(f"{top} has no instance {instance}")
-        nets, model = placed[instance]
-        ports, devices = cells[model]
-        outside = dict(zip(ports, nets))
+        devices = cells[placed[instance]][1]
 
         def wave(node):
-            if node in outside:
-                net = outside[node]
-                if net == "vss":
-                    return np.zeros_like(table["time"])
-                name = net if net in top_ports else f"xcore.{net}"
-            else:
-                name = f"xcore.{instance}.{node}"
+            name = vector_name(cells, top, instance, node)
+            if name is None:
+                return np.zeros_like(table["time"])
             if name not in table:
                 raise WaveformError(f"the node file lacks {name}")
             return table[name]
@@ -233,7 +310,7 @@ def device_voltages(folder, cells, prefix="stress", codes=STRESS_CODES):
         for code in codes:
             table = read_table(Path(folder) / f"{prefix}_{direction}_{code}.txt", ("vdd",))
             limit = float(np.max(table["vdd"]))
-            found[(direction, code)] = stress(table, cells, "core", ("xbootpa", "xbootna", "xtopa"), limit)
+            found[(direction, code)] = stress(table, cells, "core", CHECKED, limit)
     return found
 
 
@@ -308,6 +385,14 @@ def main(argv):
         for step, (mean, sigma, lowest) in summary.items():
             print(f"{step:2d} to {step + 1:2d}  {mean:8.3f}  {sigma:9.3f}  {lowest:10.3f}")
         return 0
+    if len(argv) > 1 and argv[1] == "deck":
+        try:
+            text = deck_text(DECK.read_text(), core_cells())
+        except WaveformError as error:
+            print(f"trim_delay: {error}", file=sys.stderr)
+            return 1
+        DECK.write_text(text)
+        return 0
     folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
     try:
         try:
@@ -315,6 +400,8 @@ def main(argv):
         except OSError as error:
             raise WaveformError(f"cannot read the bench log: {error}") from None
         mode, level, runs = read_log(text)
+        if mode != 2:
+            check_grid(runs, read_grid(text))
         if mode == 0:
             found, lines = trim_run(folder, level, runs)
         elif mode == 1:

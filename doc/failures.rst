@@ -89,7 +89,12 @@ At ff and -40 C the device-voltage check of the trim bench read 1.48 V across dr
 Trim device check missing the new top-switch nodes
 --------------------------------------------------
 
-The trim bench saves a written list of core nodes for its device-voltage check, and the post-processing reads every device of the core from the netlist. The return-capacitor driver added to the top switch brought three new nodes (``lag_a``, ``lag_b``, ``lag``) that the list did not hold, so every trim run of the first clean-clone run after the repairs stopped in the post-processing with "the node file lacks xcore.xtopa.lag_a". The nodes are now saved. Note that any new inner node of ``bootswitch`` or ``topswitch`` must be added to that list.
+The trim bench saves a written list of core nodes for its device-voltage check, and the post-processing reads every device of the core from the netlist. The return-capacitor driver added to the top switch brought three new nodes (``lag_a``, ``lag_b``, ``lag``) that the list did not hold, so every trim run of the first clean-clone run after the repairs stopped in the post-processing with "the node file lacks xcore.xtopa.lag_a". The list is now written from the core's netlist by ``python3 benches/trim_delay.py deck``, and a unit test fails when the deck's list differs from what the netlist needs.
+
+Edge shift mended with a time-point grid over the whole edge chain
+------------------------------------------------------------------
+
+On 12 codes at ss and -40 C, with the rising ramp only, the edge read 381.49 to 382.08 ps with the 50 ps step limit alone. Breakpoints every 5 ps over the last 180 ps before the gate edge left the same spread (380.89 to 381.44 ps), so the timing noise builds up along the chain from the clock buffer to the top-switch gate, not in the final fall. A grid of breakpoints every 10 ps from 70 ps before the clock edge to 530 ps after it gave 381.256 to 381.282 ps for about 5% more run time, and every 5 ps gave 381.304 to 381.334 ps for 32% more. The trim bench now carries the 10 ps grid as a pulse source with no load on the circuit, and the post-processing fails if an edge falls within 30 ps of either end of the grid. Over all 64 ramp runs at ss and -40 C the edge shift fell from 0.643 to 0.092 ps and the run time stayed about the same (33.7 minutes against 36.6 in the earlier run under a different load). The steps also lost part of their noise: the largest step read 1.625 ps against 1.848 ps.
 
 Mismatch sample 1 stopped in the converter
 ------------------------------------------

@@ -236,3 +236,52 @@ def test_carry_summary_of_two_runs(tmp_path, capsys):
     assert mean == pytest.approx((2.25 + 4.25 + 1.125 * 2) / 4, abs=3e-3)
     assert lowest == pytest.approx(1.125, abs=3e-3)
     assert sigma == pytest.approx(np.std([2.25, 4.25, 1.125, 1.125], ddof=1), abs=3e-3)
+
+
+def test_grid_known_answer():
+    assert trim_delay.read_grid(case_log()) == pytest.approx((-70.0, 530.0))
+    _, _, runs = trim_delay.read_log(case_log())
+    trim_delay.check_grid(runs, (-70.0, 530.0))
+
+
+@pytest.mark.parametrize("grid", [(-70.0, 90.0), (40.0, 530.0)])
+def test_edge_outside_the_grid_fails(grid):
+    _, _, runs = trim_delay.read_log(case_log())
+    with pytest.raises(WaveformError):
+        trim_delay.check_grid(runs, grid)
+
+
+@pytest.mark.parametrize("line", ["", "trimgrid -70.0", "trimgrid -70.0 5x0", "trimgrid 10.0 530.0",
+                                  "trimgrid -70.0 530.0\ntrimgrid -70.0 530.0"])
+def test_bad_grid_lines_fail(line):
+    text = case_log().replace("trimgrid -70.0 530.0", line)
+    with pytest.raises(WaveformError):
+        trim_delay.read_grid(text)
+
+
+def test_main_fails_on_an_edge_outside_the_grid(tmp_path, capsys):
+    (tmp_path / "run.log").write_text(case_log().replace("trimgrid -70.0 530.0", "trimgrid -70.0 60.0"))
+    assert trim_delay.main(["trim_delay.py", str(tmp_path)]) == 1
+    assert "grid" in capsys.readouterr().err
+
+
+def test_deck_is_written_from_the_circuits():
+    text = trim_delay.DECK.read_text()
+    assert trim_delay.deck_text(text, trim_delay.core_cells()) == text
+
+
+def test_saved_nodes_follow_a_new_inner_node(tmp_path):
+    cells = trim_delay.subcircuits(CASES / "trim_cells.spice")
+    assert trim_delay.saved_nodes(cells, ("xcell",), ("probe",)) == ["probe", "top", "vin", "xcore.xcell.g"]
+    text = (CASES / "trim_cells.spice").read_text()
+    (tmp_path / "cells.spice").write_text(text.replace(".ends cell", "xp g spare vdd vdd sg13_lv_pmos w=1u l=0.13u\n.ends cell"))
+    cells = trim_delay.subcircuits(tmp_path / "cells.spice")
+    assert "xcore.xcell.spare" in trim_delay.saved_nodes(cells, ("xcell",), ())
+    with pytest.raises(WaveformError):
+        trim_delay.saved_nodes(cells, ("xnone",), ())
+
+
+def test_deck_without_markers_fails():
+    text = trim_delay.DECK.read_text().replace(trim_delay.SAVES_END, "* nodes end")
+    with pytest.raises(WaveformError):
+        trim_delay.deck_text(text, trim_delay.core_cells())
