@@ -84,3 +84,13 @@ dr5:
 dr7:
 	-signoff sim signoff/skewtrim.toml trim --corner ff_hot --at temp=-40 --at mode=2 --samples 0 --out build/dr7
 	python3 benches/trim_delay.py build/dr7/spec/trim/*
+
+# converter runs of the design review at tt, outside CI: a 2.0 Vppd sine that must clip at
+# both rails (DR1), and trim pins toggled at the sampling edges against fixed codes (DR9)
+.PHONY: dr1 dr9
+
+dr1: logic
+	signoff sim signoff/review.toml overrange --corner tt --samples 0 --out build/dr1
+
+dr9: logic
+	signoff sim signoff/review.toml trim_toggle --corner tt --samples 0 --out build/dr9

@@ -133,3 +133,39 @@ def residue_by_bit(plates_p, plates_n, places, vref):
         if np.any(chosen):
             found[BITS - 1 - place] = dac_residue_lsb(plates_p[chosen], plates_n[chosen], vref)
     return found
+
+
+def whole_codes(codes):
+    """Codes as integers, refusing anything that is not a whole number from 0 to 255."""
+    values = np.asarray(codes, float)
+    if values.ndim != 1 or values.size == 0:
+        raise WaveformError("a record of codes is empty or not a list")
+    if not np.all(np.isfinite(values)) or np.any(values != np.round(values)) or np.any((values < 0) | (values >= LEVELS)):
+        raise WaveformError("a code is not a whole number from 0 to 255")
+    return values.astype(int)
+
+
+def fold_back_codes(codes, vid, vref):
+    """Largest distance from its rail of a code whose input lies beyond full scale (0 when every such code clips)."""
+    codes = whole_codes(codes)
+    vid = np.asarray(vid, float)
+    if codes.shape != vid.shape or not np.all(np.isfinite(vid)):
+        raise WaveformError("codes and inputs differ in number, or an input is not finite")
+    position = vid / lsb(vref) + LEVELS / 2
+    high, low = position >= LEVELS, position < 0
+    if not (high.any() and low.any()):
+        raise WaveformError("the record does not pass full scale at both ends")
+    return int(max(np.max(LEVELS - 1 - codes[high]), np.max(codes[low])))
+
+
+def disturbed_words(toggled, *fixed):
+    """Words of the toggled run outside the span of the same word in the fixed-code runs, and the farthest one's distance."""
+    toggled = whole_codes(toggled)
+    if not fixed:
+        raise WaveformError("no fixed-code run to compare with")
+    runs = [whole_codes(codes) for codes in fixed]
+    if any(codes.shape != toggled.shape for codes in runs):
+        raise WaveformError("the runs differ in number of words")
+    runs = np.array(runs)
+    distance = np.maximum(runs.min(axis=0) - toggled, toggled - runs.max(axis=0)).clip(min=0)
+    return int(np.count_nonzero(distance)), int(distance.max())

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Usage: converter.py static|dynamic|power"""
+"""Usage: converter.py static|dynamic|power|clip|toggle"""
 
 import os
 import re
@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from codes import code_error_lsb, dac_residue_lsb, ideal_code, sampling_instants, words
+from codes import code_error_lsb, dac_residue_lsb, disturbed_words, fold_back_codes, ideal_code, sampling_instants, words
 from codes import line_fit, lsb, residue_by_bit, strobes_after
 from spectrum import sndr_db
 from waveforms import WaveformError, crossings, figure, read_table, value_at
@@ -25,7 +25,16 @@ RECORDS = {
     "static": {"samples": 32, "cycles": 2, "amplitude": 0.99},
     "dynamic": {"samples": 64, "cycles": 7, "amplitude": 0.95},
     "power": {"samples": 8, "cycles": 7, "amplitude": 0.95},
+    "clip": {"samples": 16, "cycles": 3, "amplitude": 1.25},
+    "toggle": {"samples": 16, "cycles": 7, "amplitude": 0.95},
 }
+
+# trim toggling: the two codes, the toggle offsets from a sampling edge, and the spread of the bits
+TOGGLE_CODES = (15, 16)
+TOGGLE_OFFSETS = (-0.25e-9, 0.25e-9)
+BIT_SKEW = 50e-12
+TRIM_EDGE = 50e-12
+TOGGLE_REACH = 0.5e-9
 
 
 def setting(name, default=None):
@@ -79,22 +88,57 @@ def logic_wrapper(folder):
     return folder / "logic.spice"
 
 
+def trim_sources(channel, steps, vdd):
+    """PWL sources of one channel's trim pins from a code, or from (time, code) steps whose first time is 0.
+
+    The pins rise with the supply to the first code by 10 ns. Each later step moves
+    bit k at its time plus (k - 2) times BIT_SKEW, so a carry passes through other codes.
+    """
+    steps = [(0.0, steps)] if isinstance(steps, (int, np.integer)) else list(steps)
+    times = [time for time, _ in steps]
+    if not steps or times[0] != 0 or any(later - earlier <= 1e-9 for earlier, later in zip(times, times[1:])):
+        raise WaveformError("trim steps must start at time 0 and lie more than 1 ns apart")
+    if times[1:] and times[1] < 11e-9:
+        raise WaveformError("a trim step comes before the supply is up")
+    if any(not 0 <= code < 32 for _, code in steps):
+        raise WaveformError("a trim code lies outside 0 to 31")
+    lines = []
+    for bit in range(5):
+        def level(code):
+            return vdd if code >> bit & 1 else 0
+        points = [(0.0, 0), (10e-9, level(steps[0][1]))]
+        for (_, old), (time, new) in zip(steps, steps[1:]):
+            if level(old) != level(new):
+                edge = time + (bit - 2) * BIT_SKEW
+                points += [(edge, level(old)), (edge + TRIM_EDGE, level(new))]
+        text = " ".join(f"{time:.12g} {value:g}" for time, value in points)
+        lines.append(f"vtrim_{channel}{bit} trim_{channel}{bit} 0 pwl({text})")
+    return lines
+
+
+def toggle_steps(edges, codes=TOGGLE_CODES):
+    """Steps that swap between the two codes near every edge, alternately before and after it."""
+    steps = [(0.0, codes[0])]
+    for index, edge in enumerate(sorted(edges)):
+        steps.append((edge + TOGGLE_OFFSETS[index % len(TOGGLE_OFFSETS)], codes[(index + 1) % 2]))
+    return steps
+
+
 def deck(kind, corner, vdd, vref, trim_a, trim_b, folder, first=0, count=None):
     record = RECORDS[kind]
     fin = input_frequency(kind)
     phase = input_phase(kind, first)
     amplitude = record["amplitude"] * vref / 2
     stop = stop_time(record["samples"] if count is None else count)
-    pins = []
-    for channel, code in (("a", trim_a), ("b", trim_b)):
-        for bit in range(5):
-            level = vdd if code >> bit & 1 else 0
-            pins.append(f"vtrim_{channel}{bit} trim_{channel}{bit} 0 pwl(0 0 10n {level:g})")
+    pins = trim_sources("a", trim_a, vdd) + trim_sources("b", trim_b, vdd)
     saves = ["data%d" % bit for bit in range(8)] + ["valid", "channel", "vinp_src", "vinn_src", "xadc.smp_a", "xadc.smp_b"]
     measures = []
-    if kind == "static":
+    if kind in ("static", "clip"):
         saves += ["xadc.strobe_a", "xadc.strobe_b", "xadc.topp_a", "xadc.topn_a", "xadc.topp_b", "xadc.topn_b"]
+    if kind == "static":
         saves += plate_nodes("a") + plate_nodes("b")
+    if kind == "toggle":
+        saves += [f"trim_{channel}{bit}" for channel in "ab" for bit in range(5)]
     if kind == "power":
         start, end = SETTLE, SETTLE + 8 * WORD
         measures = [f"meas tran supply_a avg i(vsupply) from={start:g} to={end:g}",
@@ -151,9 +195,11 @@ def supplies():
     return float(setting("VDD")), float(setting("VREF", "0.8"))
 
 
-def launch(kind, folder, first=0, count=None):
+def launch(kind, folder, first=0, count=None, trims=None):
     vdd, vref = supplies()
-    trim_a, trim_b = int(os.environ.get("TRIM_A", "16")), int(os.environ.get("TRIM_B", "16"))
+    if trims is None:
+        trims = int(os.environ.get("TRIM_A", "16")), int(os.environ.get("TRIM_B", "16"))
+    trim_a, trim_b = trims
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "converter.sp").write_text(deck(kind, setting("CORNER"), vdd, vref, trim_a, trim_b, folder, first, count))
     with open(folder / "converter.log", "w") as output:
@@ -194,29 +240,46 @@ def converted(table, vdd, vref, count):
 def static():
     table, _, vdd, vref = simulate("static")
     codes, channels, instants, vid = converted(table, vdd, vref, RECORDS["static"]["samples"])
-    for code, channel, instant, value in zip(codes, channels, instants, vid):
-        print(f"word {'ab'[channel]} {instant * 1e9:9.3f} ns  vid {value:+.4f} V  code {code:3d}  ideal {int(ideal_code(value, vref)):3d}")
+    print_words(codes, channels, instants, vid, vref)
     figure("code_error_lsb", code_error_lsb(codes, vid, vref))
     static_parts(codes, channels, vid, vref)
     time = table["time"]
-    lowest, residue, by_bit = [], [], {}
+    residue, by_bit = [], {}
+    figure("top_min_v", lowest_top_plate(table, vdd))
     for channel in "ab":
-        strobes = crossings(time, table[f"strobe_{channel}"], vdd / 2, rising=True)
-        strobes, places = strobes_after(strobes[strobes < time[-1]], SETTLE)
-        conversion = np.zeros_like(time, bool)
-        for start in strobes:
-            conversion |= (time > start - 2e-9) & (time < start + 2e-9)
-        lowest.append(min(table[f"topp_{channel}"][conversion].min(), table[f"topn_{channel}"][conversion].min()))
+        strobes, places = record_strobes(table, vdd, channel)
         sides = [np.column_stack([value_at(time, table[f"b{side}{channel}{bit}"], strobes) for bit in range(8, -1, -1)]) for side in "pn"]
         residue.append(dac_residue_lsb(sides[0], sides[1], vref))
         for bit, value in residue_by_bit(sides[0], sides[1], places, vref).items():
             by_bit[bit] = max(by_bit.get(bit, 0.0), value)
-    figure("top_min_v", min(lowest))
     figure("dac_residue_lsb", max(residue))
     if sorted(by_bit) != list(range(8)):
         raise WaveformError("some bit was never strobed")
     for bit in range(7, -1, -1):
         figure(f"dac_residue_bit{bit}_lsb", by_bit[bit])
+
+
+def record_strobes(table, vdd, channel):
+    time = table["time"]
+    strobes = crossings(time, table[f"strobe_{channel}"], vdd / 2, rising=True)
+    return strobes_after(strobes[strobes < time[-1]], SETTLE)
+
+
+def lowest_top_plate(table, vdd):
+    """Lowest top-plate voltage of either channel within 2 ns of a strobe after the start-up."""
+    time = table["time"]
+    lowest = []
+    for channel in "ab":
+        conversion = np.zeros_like(time, bool)
+        for start in record_strobes(table, vdd, channel)[0]:
+            conversion |= (time > start - 2e-9) & (time < start + 2e-9)
+        lowest.append(min(table[f"topp_{channel}"][conversion].min(), table[f"topn_{channel}"][conversion].min()))
+    return min(lowest)
+
+
+def print_words(codes, channels, instants, vid, vref):
+    for code, channel, instant, value in zip(codes, channels, instants, vid):
+        print(f"word {'ab'[channel]} {instant * 1e9:9.3f} ns  vid {value:+.4f} V  code {code:3d}  ideal {int(ideal_code(value, vref)):3d}")
 
 
 def static_parts(codes, channels, vid, vref):
@@ -266,8 +329,80 @@ def power():
     figure("transistor_mw", (supply * vdd + reference * vref) * 1e3)
 
 
+def clip():
+    """Input beyond full scale at both ends: the codes must stay at their rails."""
+    table, _, vdd, vref = simulate("clip")
+    codes, channels, instants, vid = converted(table, vdd, vref, RECORDS["clip"]["samples"])
+    print_words(codes, channels, instants, vid, vref)
+    figure("fold_back_codes", fold_back_codes(codes, vid, vref))
+    figure("top_min_v", lowest_top_plate(table, vdd))
+
+
+def sampling_edges(table, vdd, start, stop):
+    edges = [crossings(table["time"], table[name], vdd / 2, rising=False) for name in ("smp_a", "smp_b")]
+    edges = np.sort(np.concatenate(edges))
+    return edges[(edges > start) & (edges < stop)]
+
+
+def toggle_reach(table, vdd, edges):
+    """Largest distance from a trim pin's crossing to the nearest sampling edge, and the number of crossings."""
+    edges = np.asarray(edges, float)
+    if edges.size == 0:
+        raise WaveformError("no sampling edge to toggle at")
+    crossed = [crossings(table["time"], table[f"trim_{channel}{bit}"], vdd / 2, rising=rising)
+               for channel in "ab" for bit in range(5) for rising in (True, False)]
+    crossed = np.concatenate(crossed)
+    crossed = crossed[crossed > 11e-9]
+    if crossed.size == 0:
+        raise WaveformError("the trim pins never toggled")
+    return float(np.max(np.min(np.abs(crossed[:, None] - edges[None, :]), axis=1))), int(crossed.size)
+
+
+def toggle():
+    """Words with the trim pins swapped near every sampling edge, against the same words at either fixed code."""
+    count = RECORDS["toggle"]["samples"]
+    folder, (vdd, vref) = Path(setting("DIR")), supplies()
+    runs = {code: folder / f"fixed{code}" for code in TOGGLE_CODES}
+    fixed, tables = {}, {}
+    started = {code: launch("toggle", where, trims=(code, code)) for code, where in runs.items()}
+    try:
+        for code, where in runs.items():
+            tables[code] = collect(started[code], where)[0]
+            fixed[code] = converted(tables[code], vdd, vref, count)
+    finally:
+        for process in started.values():
+            if process.poll() is None:
+                process.kill()
+
+    # toggles from the word before the record to the last word of it
+    first = fixed[TOGGLE_CODES[0]]
+    edges = sampling_edges(tables[TOGGLE_CODES[0]], vdd, first[2][0] - WORD - 1e-9, first[2][-1] + 1e-9)
+    steps = toggle_steps(edges)
+    where = folder / "toggled"
+    table = collect(launch("toggle", where, trims=(steps, steps)), where)[0]
+    codes, channels, instants, vid = converted(table, vdd, vref, count)
+    for code, (other_codes, other_channels, other_instants, _) in fixed.items():
+        if np.any(other_channels != channels) or np.max(np.abs(other_instants - instants)) > 1e-9:
+            raise WaveformError(f"the words of the toggled run and the run at code {code} do not line up")
+    reach, crossed = toggle_reach(table, vdd, sampling_edges(table, vdd, 0, np.inf))
+    meant = 2 * sum(bin(old ^ new).count("1") for (_, old), (_, new) in zip(steps, steps[1:]))
+    if reach > TOGGLE_REACH or crossed != meant:
+        raise WaveformError(f"{crossed} trim pin crossings, the farthest {reach * 1e9:.3f} ns from a sampling edge; "
+                            f"{meant} within {TOGGLE_REACH * 1e9:g} ns were meant")
+
+    print("code " + " ".join(f"{code:>3d}" for code in TOGGLE_CODES) + " toggled")
+    for number in range(count):
+        print(f"word {'ab'[channels[number]]} {instants[number] * 1e9:9.3f} ns  "
+              + " ".join(f"{fixed[code][0][number]:3d}" for code in TOGGLE_CODES) + f" {codes[number]:3d}")
+    disturbed, distance = disturbed_words(codes, *(fixed[code][0] for code in TOGGLE_CODES))
+    figure("toggle_reach_ns", reach * 1e9)
+    figure("fixed_code_spread", int(np.max(np.abs(fixed[TOGGLE_CODES[0]][0] - fixed[TOGGLE_CODES[1]][0]))))
+    figure("disturbed_words", disturbed)
+    figure("disturbed_codes", distance)
+
+
 def main():
-    benches = {"static": static, "dynamic": dynamic, "power": power}
+    benches = {"static": static, "dynamic": dynamic, "power": power, "clip": clip, "toggle": toggle}
     if len(sys.argv) != 2 or sys.argv[1] not in benches:
         print(__doc__, file=sys.stderr)
         return 2

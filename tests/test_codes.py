@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from codes import (code_error_lsb, dac_residue_lsb, ideal_code, line_fit, lsb, residue_by_bit, sampling_instants,
-                   strobe_positions, strobes_after, words)
+from codes import (code_error_lsb, dac_residue_lsb, disturbed_words, fold_back_codes, ideal_code, line_fit, lsb,
+                   residue_by_bit, sampling_instants, strobe_positions, strobes_after, words)
 from waveforms import WaveformError
 
 VREF = 0.8
@@ -228,3 +228,92 @@ def test_places_count_from_a_conversion_that_began_before_the_start():
 def test_places_need_a_strobe_after_the_start():
     with pytest.raises(WaveformError):
         strobes_after(burst(10e-9), 60e-9)
+
+
+def overrange():
+    vid = 1.0 * np.sin(2 * np.pi * np.arange(16) / 16 + 0.3)
+    return ideal_code(vid, VREF), vid
+
+
+def test_clipped_sine_folds_back_by_nothing():
+    codes, vid = overrange()
+    assert {0, 255} <= set(codes)
+    assert fold_back_codes(codes, vid, VREF) == 0
+
+
+@pytest.mark.parametrize("rail, shift", [(255, -3), (0, 3)])
+def test_code_off_its_rail_by_three(rail, shift):
+    codes, vid = overrange()
+    beyond = np.nonzero(codes == rail)[0]
+    codes[beyond[1]] += shift
+    assert fold_back_codes(codes, vid, VREF) == 3
+
+
+def test_worst_fold_back_in_either_order():
+    codes, vid = overrange()
+    high, low = np.nonzero(codes == 255)[0], np.nonzero(codes == 0)[0]
+    first, second = codes.copy(), codes.copy()
+    first[high[0]], first[low[0]] = 250, 2
+    second[high[0]], second[low[0]] = 253, 5
+    assert fold_back_codes(first, vid, VREF) == fold_back_codes(second, vid, VREF) == 5
+
+
+def test_code_below_full_scale_is_not_judged():
+    codes, vid = overrange()
+    inside = np.nonzero(np.abs(vid) < 0.5)[0]
+    codes[inside[0]] = 128
+    assert fold_back_codes(codes, vid, VREF) == 0
+
+
+def test_input_exactly_at_the_lower_edge_is_within_full_scale():
+    vid = np.array([-0.8, -0.9, 0.9])
+    assert fold_back_codes([5, 0, 255], vid, VREF) == 0
+
+
+def test_swapped_input_sign_is_a_full_fold_back():
+    codes, vid = overrange()
+    assert fold_back_codes(codes, -vid, VREF) == 255
+
+
+@pytest.mark.parametrize("codes, vid", [
+    ([0, 255], [-0.9, 0.7]),
+    ([0, 255], [-0.9]),
+    ([0, 255], [-0.9, np.nan]),
+    ([0, 256], [-0.9, 0.9]),
+    ([0, 254.5], [-0.9, 0.9]),
+    ([], []),
+])
+def test_fold_back_of_a_bad_record_fails(codes, vid):
+    with pytest.raises(WaveformError):
+        fold_back_codes(codes, vid, VREF)
+
+
+def test_toggled_words_equal_to_either_run_are_undisturbed():
+    low, high = [10, 20, 30, 40], [10, 21, 30, 42]
+    assert disturbed_words([10, 21, 30, 40], low, high) == (0, 0)
+    assert disturbed_words([10, 20, 30, 41], low, high) == (0, 0)
+
+
+def test_toggled_word_outside_both_runs():
+    low, high = [10, 20, 30, 40], [10, 21, 30, 42]
+    assert disturbed_words([10, 23, 29, 40], low, high) == (2, 2)
+    assert disturbed_words([10, 23, 29, 40], high, low) == (2, 2)
+
+
+def test_worst_disturbed_word_in_either_order():
+    fixed = [100] * 4
+    assert disturbed_words([103, 100, 99, 100], fixed, fixed) == disturbed_words([99, 100, 103, 100], fixed, fixed) == (2, 3)
+
+
+@pytest.mark.parametrize("toggled, fixed", [
+    ([1, 2, 3], [[1, 2, 3], [1, 2]]),
+    ([1, 2], [[1, 2, 3]]),
+    ([1, 2, 3], []),
+    ([1, -2, 3], [[1, 2, 3]]),
+    ([1, 2.5, 3], [[1, 2, 3]]),
+    ([1, 2, 3], [[1, np.nan, 3]]),
+    ([], [[]]),
+])
+def test_bad_runs_fail(toggled, fixed):
+    with pytest.raises(WaveformError):
+        disturbed_words(toggled, *fixed)

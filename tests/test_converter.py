@@ -1,5 +1,6 @@
 import math
 
+import numpy as np
 import pytest
 
 import converter
@@ -53,3 +54,144 @@ def test_garbled_piece_count_fails(monkeypatch, value):
     monkeypatch.setenv("PIECES", value)
     with pytest.raises(WaveformError):
         converter.dynamic()
+
+
+def pwl_levels(line, times):
+    numbers = [float(word) for word in line.split("pwl(")[1].rstrip(")").split()]
+    return np.interp(times, numbers[0::2], numbers[1::2])
+
+
+def pin_code(lines, time):
+    return sum(int(pwl_levels(line, [time])[0] > 0.6) << bit for bit, line in enumerate(lines))
+
+
+def test_clip_record_is_two_volts_peak_to_peak():
+    assert 2 * converter.RECORDS["clip"]["amplitude"] * 0.8 == pytest.approx(2.0)
+
+
+def test_fixed_trim_pins_hold_their_code():
+    lines = converter.trim_sources("a", 22, 1.2)
+    assert [line.split()[0] for line in lines] == [f"vtrim_a{bit}" for bit in range(5)]
+    assert pin_code(lines, 5e-9) == 0
+    assert pin_code(lines, 10e-9) == pin_code(lines, 400e-9) == 22
+
+
+def test_toggles_alternate_codes_on_both_sides_of_each_edge():
+    edges = [100e-9, 120e-9, 140e-9]
+    steps = converter.toggle_steps(edges)
+    assert [code for _, code in steps] == [15, 16, 15, 16]
+    assert [time for time, _ in steps[1:]] == pytest.approx([99.75e-9, 120.25e-9, 139.75e-9])
+    lines = converter.trim_sources("b", steps, 1.2)
+    assert [pin_code(lines, time) for time in (90e-9, 110e-9, 130e-9, 150e-9)] == [15, 16, 15, 16]
+
+
+def test_carry_passes_through_other_codes_within_half_a_nanosecond():
+    lines = converter.trim_sources("a", [(0.0, 15), (100e-9, 16)], 1.2)
+    crossings = [100e-9 + (bit - 2) * converter.BIT_SKEW + converter.TRIM_EDGE / 2 for bit in range(5)]
+    passing = [pin_code(lines, time) for time in (99.8e-9, 99.97e-9, 100.06e-9, 100.12e-9, 100.2e-9)]
+    assert passing == [15, 14, 8, 0, 16]
+    for bit, line in enumerate(lines):
+        assert pwl_levels(line, [crossings[bit]])[0] == pytest.approx(0.6)
+    assert max(abs(time - 100e-9) for time in crossings) < 0.5e-9
+
+
+@pytest.mark.parametrize("steps", [[(1e-9, 15)], [(0.0, 15), (5e-9, 16)], [(0.0, 15), (50e-9, 16), (50.5e-9, 15)],
+                                   [(0.0, 15), (50e-9, 32)], [(0.0, -1)], []])
+def test_impossible_trim_steps_fail(steps):
+    with pytest.raises(WaveformError):
+        converter.trim_sources("a", steps, 1.2)
+
+
+def toggled_table(offset, edges=(100e-9, 120e-9)):
+    time = np.arange(0, 200e-9, 10e-12)
+    table = {"time": time}
+    for channel in "ab":
+        for bit, line in enumerate(converter.trim_sources(channel, converter.toggle_steps(np.add(edges, offset)), 1.2)):
+            table[f"trim_{channel}{bit}"] = pwl_levels(line, time)
+    return table
+
+
+def test_toggle_reach_from_the_nearest_edge():
+    reach, crossed = converter.toggle_reach(toggled_table(0.0), 1.2, [60e-9, 100e-9, 120e-9])
+    assert crossed == 20
+    assert reach == pytest.approx(0.25e-9 + 2 * converter.BIT_SKEW + converter.TRIM_EDGE / 2, abs=15e-12)
+
+
+def test_toggle_far_from_an_edge_is_seen():
+    reach, _ = converter.toggle_reach(toggled_table(2e-9), 1.2, [120e-9, 100e-9])
+    assert reach > 1.5e-9
+
+
+def test_toggle_reach_needs_edges_and_toggles():
+    with pytest.raises(WaveformError):
+        converter.toggle_reach(toggled_table(0.0), 1.2, [])
+    with pytest.raises(WaveformError):
+        converter.toggle_reach(toggled_table(0.0, edges=()), 1.2, [100e-9])
+
+
+class Started:
+    def __init__(self, trims):
+        self.trims = trims
+
+    def poll(self):
+        return 0
+
+
+def converter_table(trims, code_of, edge_shift=0.0):
+    """Outputs of a 16-word run with the sampling edges 20 ns apart and each word 25 ns after its edge."""
+    time = np.arange(0, converter.stop_time(16), 20e-12)
+    table = {"time": time, "vinp_src": 0.6 + 0.3 * np.sin(2e7 * time)}
+    table["vinn_src"] = 1.2 - table["vinp_src"]
+    for name, first in (("smp_a", 62.3e-9), ("smp_b", 82.3e-9)):
+        table[name] = np.where((time - first - edge_shift) % 40e-9 < 20e-9, 0.0, 1.2)
+    table["valid"], table["channel"] = np.zeros_like(time), np.zeros_like(time)
+    for bit in range(8):
+        table[f"data{bit}"] = np.zeros_like(time)
+    for word in range(17):
+        inside = (time >= 87.3e-9 + word * 20e-9) & (time < 91.3e-9 + word * 20e-9)
+        table["valid"][inside], table["channel"][inside] = 1.2, 1.2 * (word % 2)
+        for bit in range(8):
+            table[f"data{bit}"][inside] = 1.2 * (code_of(word) >> bit & 1)
+    for channel, steps in zip("ab", trims):
+        for bit, line in enumerate(converter.trim_sources(channel, steps, 1.2)):
+            table[f"trim_{channel}{bit}"] = pwl_levels(line, time)
+    return table
+
+
+def run_toggle(monkeypatch, tmp_path, toggled_code, edge_shift=0.0):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setattr(converter, "launch", lambda kind, folder, trims: Started(trims))
+
+    def collect(started, folder):
+        code = started.trims[0]
+        if isinstance(code, int):
+            return converter_table(started.trims, lambda word: 100 + word + (code == 16) * (word == 5)), ""
+        return converter_table(started.trims, toggled_code, edge_shift), ""
+
+    monkeypatch.setattr(converter, "collect", collect)
+    converter.toggle()
+
+
+def test_toggled_run_inside_the_fixed_runs_is_undisturbed(monkeypatch, tmp_path, capsys):
+    run_toggle(monkeypatch, tmp_path, lambda word: 100 + word + (word == 5))
+    printed = capsys.readouterr().out
+    assert "disturbed_words = 0\n" in printed and "disturbed_codes = 0\n" in printed
+    assert "fixed_code_spread = 1\n" in printed
+    assert float(printed.split("toggle_reach_ns = ")[1].split()[0]) < 0.5
+
+
+def test_toggled_run_finds_a_word_two_codes_off(monkeypatch, tmp_path, capsys):
+    run_toggle(monkeypatch, tmp_path, lambda word: 100 + word + 2 * (word == 7))
+    printed = capsys.readouterr().out
+    assert "disturbed_words = 1\n" in printed and "disturbed_codes = 2\n" in printed
+
+
+def test_toggles_away_from_the_edges_fail(monkeypatch, tmp_path):
+    with pytest.raises(WaveformError, match="crossings"):
+        run_toggle(monkeypatch, tmp_path, lambda word: 100 + word, edge_shift=0.8e-9)
+
+
+def test_toggled_words_that_do_not_line_up_fail(monkeypatch, tmp_path):
+    with pytest.raises(WaveformError, match="line up"):
+        run_toggle(monkeypatch, tmp_path, lambda word: 100 + word, edge_shift=3e-9)
