@@ -117,10 +117,20 @@ def trim_sources(channel, steps, vdd):
 
 
 def toggle_steps(edges, codes=TOGGLE_CODES):
-    """Steps that swap between the two codes near every edge, alternately before and after it."""
+    """Steps that swap between the two codes near every other edge, alternately before and after it.
+
+    The logic loads a channel's aux enables only from a code that has stood for two
+    clocks, so a swap at a channel's own sampling edge reaches the other channel
+    alone, and a swap at every edge would leave each channel at one code. The swaps
+    sit at the even edges in the first half and at the odd edges in the second, so
+    each channel's own edges are toggled in one half and its code alternates from
+    word to word in the other.
+    """
+    edges = sorted(edges)
     steps = [(0.0, codes[0])]
-    for index, edge in enumerate(sorted(edges)):
-        steps.append((edge + TOGGLE_OFFSETS[index % len(TOGGLE_OFFSETS)], codes[(index + 1) % 2]))
+    for index, edge in enumerate(edges):
+        if index % 2 == (2 * index >= len(edges)):
+            steps.append((edge + TOGGLE_OFFSETS[(len(steps) - 1) % len(TOGGLE_OFFSETS)], codes[len(steps) % 2]))
     return steps
 
 
@@ -138,7 +148,7 @@ def deck(kind, corner, vdd, vref, trim_a, trim_b, folder, first=0, count=None):
     if kind == "static":
         saves += plate_nodes("a") + plate_nodes("b")
     if kind == "toggle":
-        saves += [f"trim_{channel}{bit}" for channel in "ab" for bit in range(5)]
+        saves += [f"{pin}_{channel}{bit}" for pin in ("trim", "xadc.aux") for channel in "ab" for bit in range(5)]
     if kind == "power":
         start, end = SETTLE, SETTLE + 8 * WORD
         measures = [f"meas tran supply_a avg i(vsupply) from={start:g} to={end:g}",
@@ -358,6 +368,26 @@ def toggle_reach(table, vdd, edges):
     return float(np.max(np.min(np.abs(crossed[:, None] - edges[None, :]), axis=1))), int(crossed.size)
 
 
+def aux_codes(table, vdd, channels, instants):
+    """Code on each word's aux enables at its sampling instant."""
+    codes = np.zeros(len(instants), int)
+    for number, name in enumerate("ab"):
+        chosen = np.asarray(channels) == number
+        for bit in range(5):
+            key = f"aux_{name}{bit}"
+            if key not in table:
+                raise WaveformError(f"the waveforms lack {key}")
+            codes[chosen] += (value_at(table["time"], table[key], np.asarray(instants)[chosen]) > vdd / 2).astype(int) << bit
+    return codes
+
+
+def aux_switches(aux, channels, allowed=TOGGLE_CODES):
+    """Words sampled at another aux code than the channel's word before, and words sampled at a code outside allowed."""
+    aux, channels = np.asarray(aux, int), np.asarray(channels, int)
+    switched = sum(int(np.count_nonzero(np.diff(aux[channels == number]))) for number in (0, 1))
+    return switched, int(np.count_nonzero(~np.isin(aux, allowed)))
+
+
 def toggle():
     """Words with the trim pins swapped near every sampling edge, against the same words at either fixed code."""
     count = RECORDS["toggle"]["samples"]
@@ -390,12 +420,16 @@ def toggle():
         raise WaveformError(f"{crossed} trim pin crossings, the farthest {reach * 1e9:.3f} ns from a sampling edge; "
                             f"{meant} within {TOGGLE_REACH * 1e9:g} ns were meant")
 
-    print("code " + " ".join(f"{code:>3d}" for code in TOGGLE_CODES) + " toggled")
+    aux = aux_codes(table, vdd, channels, instants)
+    print("code " + " ".join(f"{code:>3d}" for code in TOGGLE_CODES) + " toggled  aux")
     for number in range(count):
         print(f"word {'ab'[channels[number]]} {instants[number] * 1e9:9.3f} ns  "
-              + " ".join(f"{fixed[code][0][number]:3d}" for code in TOGGLE_CODES) + f" {codes[number]:3d}")
+              + " ".join(f"{fixed[code][0][number]:3d}" for code in TOGGLE_CODES) + f" {codes[number]:3d}      {aux[number]:3d}")
     disturbed, distance = disturbed_words(codes, *(fixed[code][0] for code in TOGGLE_CODES))
+    switched, stray = aux_switches(aux, channels)
     figure("toggle_reach_ns", reach * 1e9)
+    figure("aux_switched_words", switched)
+    figure("aux_stray_words", stray)
     figure("fixed_code_spread", int(np.max(np.abs(fixed[TOGGLE_CODES[0]][0] - fixed[TOGGLE_CODES[1]][0]))))
     figure("disturbed_words", disturbed)
     figure("disturbed_codes", distance)

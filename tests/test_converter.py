@@ -76,13 +76,19 @@ def test_fixed_trim_pins_hold_their_code():
     assert pin_code(lines, 10e-9) == pin_code(lines, 400e-9) == 22
 
 
-def test_toggles_alternate_codes_on_both_sides_of_each_edge():
-    edges = [100e-9, 120e-9, 140e-9]
-    steps = converter.toggle_steps(edges)
-    assert [code for _, code in steps] == [15, 16, 15, 16]
-    assert [time for time, _ in steps[1:]] == pytest.approx([99.75e-9, 120.25e-9, 139.75e-9])
+def test_toggles_alternate_codes_on_both_sides_of_every_other_edge():
+    edges = [100e-9 + 20e-9 * index for index in range(8)]
+    steps = converter.toggle_steps(edges[::-1])
+    assert [code for _, code in steps] == [15, 16, 15, 16, 15]
+    assert [time for time, _ in steps[1:]] == pytest.approx([99.75e-9, 140.25e-9, 199.75e-9, 240.25e-9])
     lines = converter.trim_sources("b", steps, 1.2)
-    assert [pin_code(lines, time) for time in (90e-9, 110e-9, 130e-9, 150e-9)] == [15, 16, 15, 16]
+    assert [pin_code(lines, time) for time in (90e-9, 110e-9, 150e-9, 210e-9, 250e-9)] == [15, 16, 15, 16, 15]
+
+
+def test_toggles_reach_both_channels_edges():
+    edges = [100e-9 + 20e-9 * index for index in range(17)]
+    changes = [round((time - 100e-9) / 20e-9) for time, _ in converter.toggle_steps(edges)[1:]]
+    assert changes == [0, 2, 4, 6, 8, 9, 11, 13, 15]
 
 
 def test_carry_passes_through_other_codes_within_half_a_nanosecond():
@@ -155,7 +161,25 @@ def converter_table(trims, code_of, edge_shift=0.0):
     for channel, steps in zip("ab", trims):
         for bit, line in enumerate(converter.trim_sources(channel, steps, 1.2)):
             table[f"trim_{channel}{bit}"] = pwl_levels(line, time)
+    for name, first in (("a", 62.3e-9), ("b", 82.3e-9)):
+        code = 16
+        aux = np.full(time.size, code)
+        for load in np.arange(first + edge_shift + 8e-9, time[-1], 40e-9):
+            now, before = (pin_code_of([pwl_levels_of(table, name, bit) for bit in range(5)], time, when)
+                           for when in (load - 6e-9, load - 10e-9))
+            code = now if now == before else code
+            aux[time >= load] = code
+        for bit in range(5):
+            table[f"aux_{name}{bit}"] = 1.2 * (aux >> bit & 1)
     return table
+
+
+def pwl_levels_of(table, channel, bit):
+    return table[f"trim_{channel}{bit}"]
+
+
+def pin_code_of(levels, time, when):
+    return sum(int(np.interp(when, time, level) > 0.6) << bit for bit, level in enumerate(levels))
 
 
 def run_toggle(monkeypatch, tmp_path, toggled_code, edge_shift=0.0):
@@ -178,6 +202,8 @@ def test_toggled_run_inside_the_fixed_runs_is_undisturbed(monkeypatch, tmp_path,
     printed = capsys.readouterr().out
     assert "disturbed_words = 0\n" in printed and "disturbed_codes = 0\n" in printed
     assert "fixed_code_spread = 1\n" in printed
+    assert "aux_stray_words = 0\n" in printed
+    assert int(printed.split("aux_switched_words = ")[1].split()[0]) >= 4
     assert float(printed.split("toggle_reach_ns = ")[1].split()[0]) < 0.5
 
 
@@ -195,3 +221,32 @@ def test_toggles_away_from_the_edges_fail(monkeypatch, tmp_path):
 def test_toggled_words_that_do_not_line_up_fail(monkeypatch, tmp_path):
     with pytest.raises(WaveformError, match="line up"):
         run_toggle(monkeypatch, tmp_path, lambda word: 100 + word, edge_shift=3e-9)
+
+
+def aux_table(codes_a, codes_b, loads):
+    time = np.arange(0, 100e-9, 0.1e-9)
+    table = {"time": time}
+    for name, codes in (("a", codes_a), ("b", codes_b)):
+        aux = np.select([time < load for load in loads], codes[:-1], codes[-1])
+        for bit in range(5):
+            table[f"aux_{name}{bit}"] = 1.2 * (aux >> bit & 1)
+    return table
+
+
+def test_aux_code_read_at_each_words_sampling_instant():
+    table = aux_table([15, 16, 15], [16, 16, 31], [30e-9, 60e-9])
+    aux = converter.aux_codes(table, 1.2, [0, 1, 0, 1, 0, 1], [10e-9, 20e-9, 40e-9, 50e-9, 70e-9, 80e-9])
+    assert list(aux) == [15, 16, 16, 16, 15, 31]
+    assert converter.aux_switches(aux, [0, 1, 0, 1, 0, 1]) == (3, 1)
+
+
+def test_aux_switches_in_either_order():
+    channels = [0, 1, 0, 1]
+    assert converter.aux_switches([15, 16, 16, 16], channels) == converter.aux_switches([16, 16, 15, 16], channels) == (1, 0)
+
+
+def test_aux_codes_need_every_enable():
+    table = aux_table([15, 16, 15], [16, 16, 31], [30e-9, 60e-9])
+    del table["aux_b3"]
+    with pytest.raises(WaveformError):
+        converter.aux_codes(table, 1.2, [0, 1], [10e-9, 20e-9])
