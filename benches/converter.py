@@ -404,9 +404,11 @@ def toggle():
             if process.poll() is None:
                 process.kill()
 
-    # toggles from the word before the record to the last word of it
+    # Toggles start at the record's first word. The channel that converts after the
+    # start-up has loaded its aux enables only once by then, and a swap at its first
+    # load would leave it at the reset code for one more word.
     first = fixed[TOGGLE_CODES[0]]
-    edges = sampling_edges(tables[TOGGLE_CODES[0]], vdd, first[2][0] - WORD - 1e-9, first[2][-1] + 1e-9)
+    edges = sampling_edges(tables[TOGGLE_CODES[0]], vdd, first[2][0] - 1e-9, first[2][-1] + 1e-9)
     steps = toggle_steps(edges)
     where = folder / "toggled"
     table = collect(launch("toggle", where, trims=(steps, steps)), where)[0]
