@@ -404,9 +404,9 @@ def toggle():
             if process.poll() is None:
                 process.kill()
 
-    # Toggles start at the record's first word. The channel that converts after the
-    # start-up has loaded its aux enables only once by then, and a swap at its first
-    # load would leave it at the reset code for one more word.
+    # Toggles start at the record's first word. Channel B first loads its aux enables
+    # just after the word before the record is sampled, and a swap at that edge skips
+    # the load, so its first record word would be sampled at the reset code.
     first = fixed[TOGGLE_CODES[0]]
     edges = sampling_edges(tables[TOGGLE_CODES[0]], vdd, first[2][0] - 1e-9, first[2][-1] + 1e-9)
     steps = toggle_steps(edges)

@@ -100,3 +100,13 @@ Return-capacitor driver above the supply
 ----------------------------------------
 
 The trim bench of the repaired circuits reads 1.71 V across drain and source of ``xlagp``, the PMOS of the first inverter of the top switch's return-capacitor driver, for 213 ps at ff and -40 C. The 22 fF return capacitors, added so the top plates stay above ground, couple the top-plate step back into the driver while its long-channel first stage is still slewing. The driver has not been mended yet, and the device voltage stands in ``signoff/pending``.
+
+Trim toggles at every sampling edge left the aux codes still
+------------------------------------------------------------
+
+The first trim-toggle run of the design review swapped both channels' trim pins between codes 15 and 16 at every sampling edge, and its 16 words equalled those of the fixed-code runs. The logic, however, loads a channel's aux enables only from a code that has stood for two clocks, so a swap at a channel's own sampling edge is skipped by that channel and taken up by the other. With a swap at every edge, each channel was loaded at every conversion with the code set at the other channel's edges, which is always the same code. That run therefore showed that pin edges near the sampling edges disturb no word, but not that a code change reaches the aux enables. The aux enables were not saved in it, so this follows from the logic and from a model of it in the tests, not from the run. The bench now swaps at every other edge, reads the aux code of every word, and has a row that needs at least one word to change code.
+
+Trim toggle at channel B's first load left one word at code 0
+-------------------------------------------------------------
+
+The second trim-toggle run started its swaps at the sampling edge of the word before the record, which belongs to channel B, 0.25 ns before the edge. After reset, channel B first loads its aux enables 6.3 ns after that edge, and the code was still moving through the synchroniser, so the load was skipped. Channel B then sampled the first word of its record with the aux enables at their reset code of 0, and the run read one word outside codes 15 and 16. The word itself equalled those of the fixed-code runs, and every later word of both channels was sampled at 15 or 16. This is start-up behaviour of the logic, not a disturbance of the kind that the design review asks about, so the swaps now start at the first word of the record. Note that every word sampled before a channel's first load uses code 0 even with static pins. In the fixed-code runs the words sampled at 32.7 ns (channel A) and 52.7 ns (channel B) see code 0, and the loads follow at 39.0 and 59.0 ns. Both words lie before the records of the converter benches, which start at 72.7 ns.

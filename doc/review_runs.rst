@@ -1,7 +1,7 @@
 Design review runs
 ==================
 
-Two rows of the design review are checked with whole-converter runs at tt that lie outside CI. They are started with ``make dr1`` and ``make dr9``, which run the benches ``overrange`` and ``trim_toggle`` of ``signoff/review.toml``. That configuration includes ``signoff/skewtrim.toml`` and adds the two benches and one row on each, so ``signoff sim`` fails the target when its row is not met. Both benches are commands of ``benches/converter.py`` and use the converter deck of the sign-off benches (logic in d_cosim, ngspice's default tolerances) with records of 16 words.
+Two rows of the design review are checked with whole-converter runs at tt that lie outside CI. They are started with ``make dr1`` and ``make dr9``, which run the benches ``overrange`` and ``trim_toggle`` of ``signoff/review.toml``. That configuration includes ``signoff/skewtrim.toml`` and adds the two benches and their rows, so ``signoff sim`` fails the target when a row is not met. Both benches are commands of ``benches/converter.py`` and use the converter deck of the sign-off benches (logic in d_cosim, ngspice's default tolerances) with records of 16 words.
 
 .. list-table::
    :header-rows: 1
@@ -18,7 +18,7 @@ Two rows of the design review are checked with whole-converter runs at tt that l
    * - ``dr9``
      - ``trim_toggle``
      - sine of 0.95 times full scale, seven periods in 16 words, run at fixed codes 15 and 16 and with the trim pins toggled between them
-     - ``disturbed_words`` at most 0
+     - ``disturbed_words`` and ``aux_stray_words`` at most 0, ``aux_switched_words`` at least 1
 
 Over-range input (DR1)
 ----------------------
@@ -28,14 +28,42 @@ Over-range input (DR1)
 Trim pins toggled at the sampling edges (DR9)
 ---------------------------------------------
 
-The bench first converts the record with both channels' trim pins fixed at code 15 and at code 16, in two runs at once. From the first of these it takes every sampling edge (the fall of ``smp_a`` or ``smp_b``) from the word before the record to its last word. The third run swaps both channels between the two codes at each of those edges, alternately 0.25 ns before and 0.25 ns after it. The five bits of a step are spread 50 ps apart (bit 0 first), so a step from 15 to 16 passes through 14, 12, 8 and 0, as pins with skewed bits would.
+The bench first converts the record with both channels' trim pins fixed at code 15 and at code 16, in two runs at once. From the first of these it takes the sampling edges (the fall of ``smp_a`` or ``smp_b``) of the 16 words. The third run swaps both channels between the two codes at every other one of those edges, alternately 0.25 ns before and 0.25 ns after it. The five bits of a step are spread 50 ps apart (bit 0 first), so a step from 15 to 16 passes through 14, 12, 8 and 0, as pins with skewed bits would.
 
-The toggled run must place every crossing of a trim pin within 0.5 ns of one of its own sampling edges, with the number of crossings that the steps ask for, and its words must line up with those of the fixed runs (same channel, sampling instants within 1 ns). Otherwise the bench fails. A toggled word is disturbed when it lies outside the span of the same word in the two fixed runs. ``disturbed_words`` counts those words and ``disturbed_codes`` is the largest distance from the span. ``fixed_code_spread`` (the largest difference between the fixed runs) and ``toggle_reach_ns`` (the largest distance from a pin crossing to a sampling edge) are printed with them.
+A channel loads its aux enables 6.3 ns after its own sampling edge (seen in the fixed-code runs), and only from a code that has stood in the synchroniser for two clocks. A swap at a channel's own sampling edge is therefore taken up by the other channel alone, and a swap at every edge would leave each channel at one code. The swaps sit at the even edges in the first half of the record and at the odd edges in the second. Each channel has its own sampling edges toggled in one half, and its code alternates from word to word in the other.
+
+The toggled run must place every crossing of a trim pin within 0.5 ns of one of its own sampling edges, with the number of crossings that the steps ask for, and its words must line up with those of the fixed runs (same channel, sampling instants within 1 ns). Otherwise the bench fails. The bench prints these figures:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 10 64
+
+   * - Figure
+     - Row
+     - Meaning
+   * - ``disturbed_words``
+     - at most 0
+     - toggled words outside the span of the same word in the two fixed runs
+   * - ``disturbed_codes``
+     -
+     - largest distance of a toggled word from that span
+   * - ``aux_switched_words``
+     - at least 1
+     - toggled words whose aux code at the sampling instant differs from that of the channel's word before, so the swaps reached the aux enables
+   * - ``aux_stray_words``
+     - at most 0
+     - toggled words sampled with an aux code other than 15 or 16
+   * - ``fixed_code_spread``
+     -
+     - largest difference between the words of the two fixed runs
+   * - ``toggle_reach_ns``
+     -
+     - largest distance from a trim pin crossing to a sampling edge
 
 Results
 -------
 
-The figures below come from the schematic at tt and 27 C (no mismatch sample), from one run of each target on the benches of commit 611c273 and the circuits of commit e211a6c. Each ngspice run took 15 to 17 minutes on one core while the machine held five to seven other simulations. Both rows are met.
+The figures below come from the schematic at tt and 27 C (no mismatch sample), from one run of each target on the circuits of commit e211a6c. The over-range run used the benches of commit 611c273 and the trim-toggle run those of commit 92fe71a. Each ngspice run took 15 to 17 minutes on one core while the machine held five to seven other simulations. Every row is met.
 
 .. list-table::
    :header-rows: 1
@@ -62,14 +90,22 @@ The figures below come from the schematic at tt and 27 C (no mismatch sample), f
      - 0
      -
    * - ``dr9``
+     - ``aux_switched_words``
+     - 9
+     - each channel's code alternates from word to word in the half where the other channel's edges are toggled
+   * - ``dr9``
+     - ``aux_stray_words``
+     - 0
+     - every record word is sampled at code 15 or 16
+   * - ``dr9``
      - ``fixed_code_spread``
      - 0
      - codes 15 and 16 give the same 16 words
    * - ``dr9``
      - ``toggle_reach_ns``
-     - 0.376 ns
-     - 170 pin crossings at 17 sampling edges, 52.4 to 372.6 ns
+     - 0.375 ns
+     - 80 pin crossings at 8 sampling edges, 72.4 to 373.1 ns
 
 In the over-range run the top plates stay above ground for every word up to 1.08 times full scale (lowest +28.5 mV). They fall below ground only for the words at 1.21 and 1.24 times full scale (-14.5 to -26.2 mV), which lie outside the 1.1 times full scale that the design review sets for the plates. The codes of the words within full scale differ from the ideal code by one at most.
 
-Because codes 15 and 16 give identical words for this record, the toggle run can show a disturbance but not which code a word was converted with. The aux enables are not saved, so the run does not show that the synchronised code reached them between the toggles.
+Because codes 15 and 16 give identical words for this record, the toggle run shows that no word is disturbed, while the aux codes show that the swaps reached the enables. It does not show a code change in the words themselves, which would need codes whose words differ.
