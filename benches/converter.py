@@ -120,8 +120,8 @@ def toggle_steps(edges, codes=TOGGLE_CODES):
     """Steps that swap between the two codes near every other edge, alternately before and after it.
 
     The logic loads a channel's aux enables only from a code that has stood for two
-    clocks, so a swap at a channel's own sampling edge reaches the other channel
-    alone, and a swap at every edge would leave each channel at one code. The swaps
+    clocks, so a swap at a channel's own sampling edge misses that channel's next
+    load, and a swap at every edge would leave each channel at one code. The swaps
     sit at the even edges in the first half and at the odd edges in the second, so
     each channel's own edges are toggled in one half and its code alternates from
     word to word in the other.

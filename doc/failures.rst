@@ -104,7 +104,7 @@ The trim bench of the repaired circuits reads 1.71 V across drain and source of 
 Trim toggles at every sampling edge left the aux codes still
 ------------------------------------------------------------
 
-The first trim-toggle run of the design review swapped both channels' trim pins between codes 15 and 16 at every sampling edge, and its 16 words equalled those of the fixed-code runs. The logic, however, loads a channel's aux enables only from a code that has stood for two clocks, so a swap at a channel's own sampling edge is skipped by that channel and taken up by the other. With a swap at every edge, each channel was loaded at every conversion with the code set at the other channel's edges, which is always the same code. That run therefore showed that pin edges near the sampling edges disturb no word, but not that a code change reaches the aux enables. The aux enables were not saved in it, so this follows from the logic and from a model of it in the tests, not from the run. The bench now swaps at every other edge, reads the aux code of every word, and has a row that needs at least one word to change code.
+The first trim-toggle run of the design review swapped both channels' trim pins between codes 15 and 16 at every sampling edge, and its 16 words equalled those of the fixed-code runs. The logic, however, loads a channel's aux enables only from a code that has stood for two clocks, so a swap at a channel's own sampling edge misses that channel's next load. With a swap at every edge, each channel was loaded at every conversion with the code set at the other channel's edges, which is always the same code. That run therefore showed that pin edges near the sampling edges disturb no word, but not that a code change reaches the aux enables. The aux enables were not saved in it, so this follows from the logic and from a model of it in the tests, not from the run. The bench now swaps at every other edge, reads the aux code of every word, and has a row that needs at least one word to change code.
 
 Trim toggle at channel B's first load left one word at code 0
 -------------------------------------------------------------

@@ -30,7 +30,7 @@ Trim pins toggled at the sampling edges (DR9)
 
 The bench first converts the record with both channels' trim pins fixed at code 15 and at code 16, in two runs at once. From the first of these it takes the sampling edges (the fall of ``smp_a`` or ``smp_b``) of the 16 words. The third run swaps both channels between the two codes at every other one of those edges, alternately 0.25 ns before and 0.25 ns after it. The five bits of a step are spread 50 ps apart (bit 0 first), so a step from 15 to 16 passes through 14, 12, 8 and 0, as pins with skewed bits would.
 
-A channel loads its aux enables 6.3 ns after its own sampling edge (seen in the fixed-code runs), and only from a code that has stood in the synchroniser for two clocks. A swap at a channel's own sampling edge is therefore taken up by the other channel alone, and a swap at every edge would leave each channel at one code. The swaps sit at the even edges in the first half of the record and at the odd edges in the second. Each channel has its own sampling edges toggled in one half, and its code alternates from word to word in the other.
+A channel loads its aux enables 6.3 ns after its own sampling edge (seen in the fixed-code runs), and only from a code that has stood in the synchroniser for two clocks. A swap at a channel's own sampling edge therefore does not reach that channel at that conversion, and a swap at every edge would leave each channel at one code. The swaps sit at the even edges in the first half of the record and at the odd edges in the second. Each channel has its own sampling edges toggled in one half, and its code alternates from word to word in the other.
 
 The toggled run must place every crossing of a trim pin within 0.5 ns of one of its own sampling edges, with the number of crossings that the steps ask for, and its words must line up with those of the fixed runs (same channel, sampling instants within 1 ns). Otherwise the bench fails. The bench prints these figures:
 
