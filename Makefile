@@ -94,3 +94,9 @@ dr1: logic
 
 dr9: logic
 	signoff sim signoff/review.toml trim_toggle --corner tt --samples 0 --out build/dr9
+
+# comparator offset over mismatch seeds of the floating-input bench, two runs at once
+.PHONY: comparator_seeds
+SEEDS ?= 16
+comparator_seeds:
+	python3 benches/comparator_seeds.py 1 $(SEEDS) 2

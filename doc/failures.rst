@@ -99,7 +99,87 @@ On 12 codes at ss and -40 C, with the rising ramp only, the edge read 381.49 to 
 Mismatch sample 1 stopped in the converter
 ------------------------------------------
 
-After the corner repairs, the static record of mismatch sample 1 at tt stopped at 63.2 ns with "timestep too small" in the clean-clone run, while the other four samples and every corner ran through. At that instant channel B's comparator is halfway through a decision (``decb`` at 0.68 V) while the logic's convert-window outputs of channel A are switching. The same sample with the first-cut bootstrap sizes had run through, and every device added since (the return-capacitor driver, the resized boost capacitors) moves the mismatch draws, so the draw itself is new. The cause has not been found, and the row stands in ``signoff/pending``. Changing the converter decks' tolerances would need the comparison at every corner that any deck change needs.
+After the corner repairs, the static record of mismatch sample 1 at tt stopped at 63.2 ns with "timestep too small" in the clean-clone run, while the other four samples and every corner ran through. At that instant channel B's comparator is halfway through a decision (``decb`` at 0.68 V) while the logic's convert-window outputs of channel A are switching. The same sample with the first-cut bootstrap sizes had run through, and every device added since (the return-capacitor driver, the resized boost capacitors) moves the mismatch draws, so the draw itself is new. Changing the converter decks' tolerances would need the comparison at every corner that any deck change needs.
+
+The stop was reproduced with the deck and header of that run, and also with the record cut to 64 ns. In the last accepted step (54 ps) ``decb`` of channel B rose from 0.16 to 0.68 V. Channel A's comparator was leaving an almost balanced strobe at the same moment, with its latch nodes still at 0.51 and 0.47 V 450 ps after its strobe and 0.1 mV across its top plates, and the phase generator's track register of channel A (node ``ma``) was slewing after ``win_a0`` rose. The next step failed down to the smallest step ngspice allows, and ngspice named no node ("cause unrecorded"), which points to a convergence test inside a device model rather than a node's. No node lay outside -0.22 to 1.41 V. The stacked nodes of the bit cells, which have no dc path while both of their devices are off, sat about 0.2 V below ground or above the supply.
+
+A 10 aF capacitor on every node stopped the run at the same instant. A 1 Tohm resistor on every node, or logic input delays of 10 ps in place of 1 ps, each ran through 64 ns, but both change the step history, as the shorter start-up did at ff_hot, so neither shows the cause. With the resized comparator of the next section, whose narrower tail and wider buffer change the draws of sample 1's comparators, sample 1 ran through with a worst code error of 1.467 LSB (channel offsets +3.1 mV for A and -6.2 mV for B). That comparator was not adopted, and a change of draws would not have mended the cause, so the stop remains and the cause has not been found.
+
+Comparator offset read over too few seeds
+-----------------------------------------
+
+The floating-input bench gave 2.35 mV rms over seeds 1 to 8 after the tail was narrowed. A copy of that bench with its inputs driven through 50 ohm and one strobe per bisection step, which read 2.44 mV over the same seeds, read 3.00 mV rms over seeds 1 to 40, so eight seeds had understated the spread. The floating-input bench itself read 2.57 mV rms over seeds 1 to 16 (``make comparator_seeds``).
+
+With the mismatch left on one group of devices at a time (seeds 1 to 40 each), the latch PMOS gave 1.79 mV rms, the input pair 1.44 mV, the latch NMOS 0.69 mV, the first output buffer 0.28 mV and the reset devices 0.19 mV, and the tail, strobe inverter and kickback-cancel devices less than 0.05 mV. Note that a device whose mismatch is switched off with ``mm_ok=0`` takes no random draw, so every later device of that run draws a different value. The group runs therefore give spreads that can be compared, but not offsets that can be compared seed by seed with the full run.
+
+Every device that the offset could be bought with also slows the decision or lifts the kickback. The table gives the decision at 3 mV at ss_cold (comparator speed bench, budget 1 ns, 949 ps before) and the common-mode lift of the floating top plates at the end of the strobe (18.2 mV before).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Offset rms, seeds 1 to 40
+     - Decision at ss_cold
+     - Top-plate lift
+   * - latch PMOS 2u/0.2u (from 2u/0.13u)
+     - 1.61 mV for that group alone
+     - 1032 ps
+     - 18.2 mV
+   * - latch PMOS 4u/0.13u
+     - 1.51 mV for that group alone
+     - 1039 ps
+     - 18.2 mV
+   * - latch PMOS 4u/0.26u, latch NMOS 2.4u/0.25u
+     -
+     - 1221 ps
+     -
+   * - as above, input pair 30u/0.2u, cancel devices 12u/0.2u
+     -
+     - 1293 ps
+     -
+   * - input pair 40u/0.2u, cancel devices 16u/0.2u
+     -
+     - 1152 ps
+     - 33.8 mV
+   * - input pair 20u/0.3u, cancel devices 8u/0.3u
+     -
+     - 1024 ps
+     - 23.8 mV
+   * - strobe inverter twice as wide
+     -
+     - 913 ps
+     - 18.2 mV, with a dip of 62 mV at the strobe edge against 43 mV
+   * - first output buffer twice as wide
+     -
+     - 930 ps
+     - 18.2 mV
+   * - first output buffer 3 times as wide, tail 2.5u
+     -
+     - 996 ps
+     - 18.2 mV
+   * - latch PMOS 3u/0.13u, latch NMOS 2.4u/0.25u, buffer twice as wide
+     - 2.85 mV
+     - 1004 ps
+     - 18.2 mV
+   * - as above with a 3.5u tail
+     - 2.96 mV
+     - 958 ps
+     - 18.1 mV
+   * - tail 2u, buffer twice as wide
+     -
+     - 1067 ps
+     - 18.3 mV
+   * - tail 2.5u, buffer twice as wide
+     - 2.82 mV
+     - 986 ps
+     - 18.2 mV
+
+The best of these, a 2.5u tail with the first output buffer twice as wide, read 2.50 mV rms over seeds 1 to 16 of the floating-input bench against 2.57 mV, and took the decision at 3 mV in 986 ps at ss_cold and 983 ps at ss with bcs capacitors at -40 C, against 949 ps. It was not adopted, because it spends 37 of the 51 ps left under the 1 ns budget for 0.07 mV of offset. The comparator keeps its 3u tail, at 2.57 mV rms over seeds 1 to 16, well above the 2 mV budget. Doubling the area of the latch PMOS, the largest share, only took that share from 1.79 to 1.51 mV, and every change that bought more offset cost more decision time at ss_cold than the 1 ns budget leaves or lifted the top plates further. The budget therefore needs more gain ahead of the latch than a resized comparator of this kind gives.
+
+Worst mismatch sample held by one channel's comparator
+------------------------------------------------------
+
+Mismatch sample 4 at tt read a worst code error of 2.21 LSB, over the 2 LSB budget, with channel B offset by +10.2 mV (1.62 LSB) and 0.52 LSB left after each channel's offset and gain are removed. The resized comparator of the previous section (not adopted) gave the same figure, 2.211 LSB, with the same channel offsets to 0.01 LSB, so the narrower tail and wider buffer did not move that comparator's threshold. Samples 2 and 3 also kept their figures (1.214 and 1.267 LSB). Bringing the sample within budget needs at least 0.21 LSB (1.3 mV at the input) off channel B's offset, about half the rms of the comparator's whole offset, which no resizing above gave within the decision-time budget. The sample stays at 2.21 LSB, under the 3 LSB limit.
 
 Return-capacitor driver above the supply
 ----------------------------------------
