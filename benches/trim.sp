@@ -132,7 +132,7 @@ rfloatnb topn_b vcm 1g
 + v(xcore.xbootna.stack0) v(xcore.xbootna.en0) v(xcore.xbootna.boost0) v(xcore.xbootna.bottom0) v(xcore.xbootna.gate0) v(xcore.xbootna.pgate0)
 + v(xcore.xbootna.cascode0) v(xcore.xbootna.auxnode0) v(xcore.xtopa.smpb) v(xcore.xtopa.hold) v(xcore.xtopa.boost) v(xcore.xtopa.bottom)
 + v(xcore.xtopa.gate) v(xcore.xtopa.pgate) v(xcore.xtopa.cascode) v(xcore.xtopa.lag_a) v(xcore.xtopa.lag_b) v(xcore.xtopa.lag)
-+ v(xcore.xtopb.gate)
++ v(xcore.xtopa.hold_r) v(xcore.xtopa.lag_r) v(xcore.xtopb.gate)
 
 .control
 set wr_vecnames

@@ -12,6 +12,7 @@ from waveforms import WaveformError, figure, read_table
 CODES = 32
 CHANNELS = ("a", "b")
 STRESS_CODES = (0, 21, 31)
+CHECKED = ("xbootpa", "xbootna", "xtopa")
 # codes on either side of the carries into bits 2, 3 and 4, with code 0 for the offset
 CARRY_STEPS = (3, 7, 11, 15, 19, 23, 27)
 CARRY_CODES = (0,) + tuple(sorted({code for step in CARRY_STEPS for code in (step, step + 1)}))
@@ -233,8 +234,54 @@ def device_voltages(folder, cells, prefix="stress", codes=STRESS_CODES):
         for code in codes:
             table = read_table(Path(folder) / f"{prefix}_{direction}_{code}.txt", ("vdd",))
             limit = float(np.max(table["vdd"]))
-            found[(direction, code)] = stress(table, cells, "core", ("xbootpa", "xbootna", "xtopa"), limit)
+            found[(direction, code)] = stress(table, cells, "core", CHECKED, limit)
     return found
+
+
+def needed_nodes(cells, top, instances):
+    """Node vectors that stress() reads for the named instances of top."""
+    top_ports = cells[top][0]
+    placed = {name: (nodes, model) for name, nodes, model in cells[top][1]}
+    needed = set()
+    for instance in instances:
+        if instance not in placed:
+            raise WaveformError(f"{top} has no instance {instance}")
+        nets, model = placed[instance]
+        ports, devices = cells[model]
+        outside = dict(zip(ports, nets))
+        for device, nodes, kind in devices:
+            if kind not in TERMINALS:
+                raise WaveformError(f"{model}.{device}: unknown device {kind}")
+            for node in nodes[:len(TERMINALS[kind])]:
+                net = outside.get(node)
+                if net == "vss":
+                    continue
+                if net is None:
+                    needed.add(f"xcore.{instance}.{node}")
+                else:
+                    needed.add(net if net in top_ports else f"xcore.{net}")
+    return needed
+
+
+def saved_nodes(deck):
+    """Node names of the .save lines of a deck, lower case."""
+    text = re.sub(r"\n\+", " ", deck)
+    lines = [line for line in text.split("\n") if line.lower().startswith(".save")]
+    if not lines:
+        raise WaveformError("the deck has no .save line")
+    names = set()
+    for line in lines:
+        for word in line.split()[1:]:
+            match = re.fullmatch(r"v\(([^()]+)\)", word.lower())
+            if not match:
+                raise WaveformError(f"cannot read the saved vector {word}")
+            names.add(match.group(1))
+    return names
+
+
+def unsaved_nodes(deck, cells, top="core", instances=CHECKED):
+    """Nodes that the device check needs and the deck does not save, sorted."""
+    return sorted(needed_nodes(cells, top, instances) - saved_nodes(deck))
 
 
 def core_cells():

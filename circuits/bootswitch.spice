@@ -2,7 +2,9 @@
 .subckt bootswitch vin trk trim4 trim3 trim2 trim1 trim0 b8 b7 b6 b5 b4 b3 b2 b1 b0 vdd vss
 
 * main bootstrap
-xtrkp trkb trk vdd vdd sg13_lv_pmos w=4u l=0.13u
+* Weak pull-up ramps trkb, so xoff takes the cascode source down no faster than the boosted
+* gate can follow. With 4 um the cascode saw 1.68 v at 2 vppd, ff and -40 c.
+xtrkp trkb trk vdd vdd sg13_lv_pmos w=1u l=0.13u
 xtrkn trkb trk vss vss sg13_lv_nmos w=2u l=0.13u
 * Slow fall keeps every bottom plate grounded until the gates have charged, else the
 * bottom plates are pulled below ground before the followers take them to vin.
@@ -18,11 +20,12 @@ xlift gate pgate boost boost sg13_lv_pmos w=4u l=0.13u
 xpgup pgate trk vdd vdd sg13_lv_pmos w=1u l=0.13u
 xpgfol pgate gate bottom vss sg13_lv_nmos w=0.5u l=0.13u
 xpgkick pgate trk bottom vss sg13_lv_nmos w=0.5u l=0.13u
-* gate off within about 60 ps of trk, before the drivers turn on
-xcas gate vdd cascode vss sg13_lv_nmos w=8u l=0.13u ng=2
+* gate below 0.6 v about 350 ps after the bench clock edge at ff and -40 c
+* twice the pull-down width, so the cascode source stays up while the gate is high
+xcas gate vdd cascode vss sg13_lv_nmos w=16u l=0.13u ng=4
 xoff cascode trkb vss vss sg13_lv_nmos w=8u l=0.13u ng=2
-* holds the cascode source at vdd while tracking, so the cascode never sees more than vdd
-xcasup cascode trkb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+* follower holds the cascode source a threshold below vdd while tracking, so trkb cannot kick it above vdd
+xcasup vdd trk cascode vss sg13_lv_nmos w=0.5u l=0.13u
 
 * main branches, about 60 ps each with the switch at a fifth of the branch
 xmain7 vin gate node7 vss sg13_lv_nmos w=26u l=0.13u ng=8
@@ -49,7 +52,8 @@ xrmain8 node8 b8 vss rppd w=0.5u l=10.2u
 * boost node at vdd, and the main boost capacitor sees the same load at every code.
 
 * aux 4 on bit 7, enabled by trk and trim4
-xnandp4a enb4 trk vdd vdd sg13_lv_pmos w=1u l=0.13u
+* half-width pull-up slows enb, so the aux gate falls with its cascode source
+xnandp4a enb4 trk vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xnandp4b enb4 trim4 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xnandn4a enb4 trk stack4 vss sg13_lv_nmos w=1u l=0.13u
 xnandn4b stack4 trim4 vss vss sg13_lv_nmos w=1u l=0.13u
@@ -67,14 +71,15 @@ xpgup4 pgate4 en4 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xpgfol4 pgate4 gate4 bottom4 vss sg13_lv_nmos w=0.5u l=0.13u
 xpgkick4 pgate4 en4 bottom4 vss sg13_lv_nmos w=0.5u l=0.13u
 xcas4 gate4 vdd cascode4 vss sg13_lv_nmos w=8u l=0.13u ng=2
-xoff4 cascode4 enb4 vss vss sg13_lv_nmos w=8u l=0.13u ng=2
+* half the cascode width keeps the cascode source up while the boosted gate falls
+xoff4 cascode4 enb4 vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 xcasup4 cascode4 enb4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 * slightly below the main branch resistance, so bit 4 weighs a little above binary at every corner
 xaux4 vin gate4 auxnode4 vss sg13_lv_nmos w=40u l=0.13u ng=12
 xraux4 auxnode4 b7 vss rppd w=4u l=1.9u
 
 * aux 3 on bit 6, enabled by trk and trim3
-xnandp3a enb3 trk vdd vdd sg13_lv_pmos w=1u l=0.13u
+xnandp3a enb3 trk vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xnandp3b enb3 trim3 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xnandn3a enb3 trk stack3 vss sg13_lv_nmos w=1u l=0.13u
 xnandn3b stack3 trim3 vss vss sg13_lv_nmos w=1u l=0.13u
@@ -91,13 +96,13 @@ xpgup3 pgate3 en3 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xpgfol3 pgate3 gate3 bottom3 vss sg13_lv_nmos w=0.5u l=0.13u
 xpgkick3 pgate3 en3 bottom3 vss sg13_lv_nmos w=0.5u l=0.13u
 xcas3 gate3 vdd cascode3 vss sg13_lv_nmos w=4u l=0.13u ng=2
-xoff3 cascode3 enb3 vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xoff3 cascode3 enb3 vss vss sg13_lv_nmos w=2u l=0.13u
 xcasup3 cascode3 enb3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xaux3 vin gate3 auxnode3 vss sg13_lv_nmos w=20u l=0.13u ng=6
 xraux3 auxnode3 b6 vss rppd w=2u l=1.9u
 
 * aux 2 on bit 5, enabled by trk and trim2
-xnandp2a enb2 trk vdd vdd sg13_lv_pmos w=1u l=0.13u
+xnandp2a enb2 trk vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xnandp2b enb2 trim2 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xnandn2a enb2 trk stack2 vss sg13_lv_nmos w=1u l=0.13u
 xnandn2b stack2 trim2 vss vss sg13_lv_nmos w=1u l=0.13u
@@ -114,13 +119,13 @@ xpgup2 pgate2 en2 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xpgfol2 pgate2 gate2 bottom2 vss sg13_lv_nmos w=0.5u l=0.13u
 xpgkick2 pgate2 en2 bottom2 vss sg13_lv_nmos w=0.5u l=0.13u
 xcas2 gate2 vdd cascode2 vss sg13_lv_nmos w=2u l=0.13u
-xoff2 cascode2 enb2 vss vss sg13_lv_nmos w=2u l=0.13u
+xoff2 cascode2 enb2 vss vss sg13_lv_nmos w=1u l=0.13u
 xcasup2 cascode2 enb2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xaux2 vin gate2 auxnode2 vss sg13_lv_nmos w=10u l=0.13u ng=3
 xraux2 auxnode2 b5 vss rppd w=1u l=1.77u
 
 * aux 1 on bit 4, enabled by trk and trim1
-xnandp1a enb1 trk vdd vdd sg13_lv_pmos w=1u l=0.13u
+xnandp1a enb1 trk vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xnandp1b enb1 trim1 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xnandn1a enb1 trk stack1 vss sg13_lv_nmos w=1u l=0.13u
 xnandn1b stack1 trim1 vss vss sg13_lv_nmos w=1u l=0.13u
@@ -136,13 +141,13 @@ xpgup1 pgate1 en1 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xpgfol1 pgate1 gate1 bottom1 vss sg13_lv_nmos w=0.5u l=0.13u
 xpgkick1 pgate1 en1 bottom1 vss sg13_lv_nmos w=0.5u l=0.13u
 xcas1 gate1 vdd cascode1 vss sg13_lv_nmos w=1u l=0.13u
-xoff1 cascode1 enb1 vss vss sg13_lv_nmos w=1u l=0.13u
+xoff1 cascode1 enb1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xcasup1 cascode1 enb1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xaux1 vin gate1 auxnode1 vss sg13_lv_nmos w=5u l=0.13u ng=2
 xraux1 auxnode1 b4 vss rppd w=0.5u l=1.41u
 
 * aux 0 on bit 3, enabled by trk and trim0
-xnandp0a enb0 trk vdd vdd sg13_lv_pmos w=1u l=0.13u
+xnandp0a enb0 trk vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xnandp0b enb0 trim0 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xnandn0a enb0 trk stack0 vss sg13_lv_nmos w=1u l=0.13u
 xnandn0b stack0 trim0 vss vss sg13_lv_nmos w=1u l=0.13u
@@ -158,7 +163,7 @@ xpgup0 pgate0 en0 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xpgfol0 pgate0 gate0 bottom0 vss sg13_lv_nmos w=0.5u l=0.13u
 xpgkick0 pgate0 en0 bottom0 vss sg13_lv_nmos w=0.5u l=0.13u
 xcas0 gate0 vdd cascode0 vss sg13_lv_nmos w=1u l=0.13u
-xoff0 cascode0 enb0 vss vss sg13_lv_nmos w=1u l=0.13u
+xoff0 cascode0 enb0 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xcasup0 cascode0 enb0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xaux0 vin gate0 auxnode0 vss sg13_lv_nmos w=2.5u l=0.13u ng=1
 * lengthened so the lsb step stays below the carries into bit 1 at ss and 85 c

@@ -100,3 +100,48 @@ Return-capacitor driver above the supply
 ----------------------------------------
 
 The trim bench of the repaired circuits reads 1.71 V across drain and source of ``xlagp``, the PMOS of the first inverter of the top switch's return-capacitor driver, for 213 ps at ff and -40 C. The 22 fF return capacitors, added so the top plates stay above ground, couple the top-plate step back into the driver while its long-channel first stage is still slewing. The driver has not been mended yet, and the device voltage stands in ``signoff/pending``.
+
+Return-capacitor driver kicked by its own long gate
+---------------------------------------------------
+
+The waveforms of the trim bench at ff and -40 C showed that the 1.71 V on ``xlagp`` did not come from the top plates. ``lag_a`` fell to -0.35 V at the fall of ``smp`` and rose to 1.70 V at its rise, before the return edge had moved. The first stage was a 0.3u/1u PMOS switched by ``smp``, and its 0.3 um2 gate coupled each ``smp`` edge into ``lag_a``, which carries only the gates of the second stage. The long device now sits between vdd and a short switched PMOS with its gate at ground, so no long gate moves with ``smp``, and a 2 fF capacitor on ``lag_a`` sets the delay together with it. The ``hold`` node of the top switch had the same fault on its long pull-down (``hold`` at -0.12 V) and got the same cure. On the iteration deck at ff and -40 C every device of the driver stayed at 1.40 V or less, which is the overshoot of ``smp`` itself as the phase generator delivers it, and the return edge came 37 ps later than before.
+
+Cascode node of the top switch kicked above the supply
+------------------------------------------------------
+
+The rising ``smpb`` couples through the gate-drain capacitance of the 16 um ``xoff`` into the cascode node before ``xoff`` conducts, and the 0.5 um PMOS that held the node at vdd could not absorb it, so the node reached 1.47 V at ff and -40 C. A PMOS twice as wide only made the excursion longer (76 ps against 11 ps) and slowed the sampling edge by 1.4 ps. The node is now held by an NMOS follower a threshold below vdd while ``smp`` is high. The same kick then peaks at 1.14 V, and the sampling edge comes 3 ps earlier, since the pull-down starts from a lower node. The follower lets the gate charge part of the cascode node at the start of tracking, which lowers the tracked gate by about 6 mV, and the differential switch resistance at ss, 1.08 V, -40 C with bcs capacitors rose from 52.7 to 53.8 ohm before the switches were widened.
+
+Input-switch cascode at 2 Vppd
+------------------------------
+
+With inputs at 2 Vppd the boosted gate of the main bootstrap starts its fall from about 2.1 V while the lift device is still on, so the gate drags the boost capacitor with it. A strong ``xoff`` takes the cascode node to 0.5 V within 10 ps, and the cascode ``xcas`` then holds 1.68 V between drain and source. The changes below were each tried on one stress run at code 0 (ff, -40 C, 2 Vppd), with the gate crossing 0.6 V against the bench clock edge as the cost:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - ``xcas`` drain to source
+     - Gate at 0.6 V
+   * - none
+     - 1.68 V
+     - 324 ps
+   * - ``xcas`` 16 um, ``xoff`` 4 um
+     - 1.53 V
+     - 340 ps
+   * - the same with an NMOS follower on the cascode node
+     - 1.51 V
+     - 337 ps
+   * - ``xcas`` 16 um, ``xoff`` 8 um, ``xtrkp`` 1 um
+     - 1.47 V
+     - 350 ps
+   * - the same with ``xtrkp`` 0.5 um
+     - below 1.40 V
+     - 390 ps
+   * - ``xtrkp`` 1 um and ``hold`` pull-up 3 um
+     - below 1.40 V, but 1.47 V from gate to source of ``xfol``
+     - 347 ps
+   * - ``xtrkp`` 1 um and ``hold`` pull-up 2 um
+     - 1.41 V, but 1.61 V on the aux 1 cascode at code 31
+     - 348 ps
+
+A faster ``hold`` pulls the boost bottom plates down before the gates can follow, which loads the stress onto the followers and the aux cascodes instead. The aux cascodes read 1.50 to 1.53 V at code 31 before any change and up to 1.63 V with the slower ``trkb``. Halving the aux NAND pull-ups (slower ``enb``) brought them to 1.53 V, and halving each aux ``xoff`` as well to 1.45 V. The circuit keeps ``xtrkp`` at 1 um, ``xcas`` at 16 um, the NMOS follower, and the halved aux pull-ups and pull-downs. The worst cascode then reads 1.47 V for 21 ps, below the model's 1.5 V but above VDD. Meeting VDD needs a turn-off path whose first current is small while the gate is above the supply, for example a weak pull-down that starts the fall before ``xoff``.

@@ -194,6 +194,32 @@ def test_device_voltages_missing_node_fails():
         trim_delay.stress(table, cells, "core", ("xcell",))
 
 
+def test_saved_nodes_cover_the_device_check():
+    cells = trim_delay.subcircuits(CASES / "trim_cells.spice")
+    deck = (CASES / "trim_save.sp").read_text()
+    assert trim_delay.needed_nodes(cells, "core", ("xcell",)) == {"vin", "top", "xcore.xcell.g"}
+    renamed = deck.replace("v(in) v(out)", "v(vin) v(top)")
+    assert trim_delay.unsaved_nodes(renamed, cells, "core", ("xcell",)) == []
+    assert trim_delay.unsaved_nodes(deck, cells, "core", ("xcell",)) == ["top", "vin"]
+    dropped = renamed.replace("+ v(xcore.xcell.g)", "")
+    assert trim_delay.unsaved_nodes(dropped, cells, "core", ("xcell",)) == ["xcore.xcell.g"]
+
+
+def test_saved_nodes_of_a_bad_deck_fail():
+    deck = (CASES / "trim_save.sp").read_text()
+    with pytest.raises(WaveformError):
+        trim_delay.saved_nodes(deck.replace(".save", "*save"))
+    with pytest.raises(WaveformError):
+        trim_delay.saved_nodes(deck.replace("v(out)", "v(out"))
+    with pytest.raises(WaveformError):
+        trim_delay.needed_nodes(trim_delay.subcircuits(CASES / "trim_cells.spice"), "core", ("xother",))
+
+
+def test_trim_bench_saves_every_checked_node():
+    deck = (trim_delay.ROOT / "benches" / "trim.sp").read_text()
+    assert trim_delay.unsaved_nodes(deck, trim_delay.core_cells()) == []
+
+
 def test_main_fails_without_figures(tmp_path, capsys):
     (tmp_path / "run.log").write_text(edit_run(case_log(), 1, 3, 4, "nan?"))
     assert trim_delay.main(["trim_delay.py", str(tmp_path)]) == 1
