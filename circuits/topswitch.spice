@@ -38,7 +38,9 @@ xcmn topn gate vcm vss sg13_lv_nmos w=15u l=0.13u ng=3
 * The long pmos with its gate at ground and the capacitor delay the edge until the plate
 * switches are off. A long pmos switched by smp coupled its gate into lag_a and drove the node
 * 0.38 v outside the rails at ff and -40 c.
-xlagr lag_r vss vdd vdd sg13_lv_pmos w=0.3u l=0.7u
+* 0.35 um lets lag settle before en steps the top plates, which pulled it 0.17 v below ground
+* through the return capacitors when the edge came later
+xlagr lag_r vss vdd vdd sg13_lv_pmos w=0.3u l=0.35u
 xlagp lag_a smp lag_r vdd sg13_lv_pmos w=0.3u l=0.13u
 xlagc lag_a vss cap_cmim w=1.2u l=1.2u
 xlagn lag_a smp vss vss sg13_lv_nmos w=0.3u l=0.13u
