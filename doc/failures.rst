@@ -104,7 +104,7 @@ The trim bench of the repaired circuits reads 1.71 V across drain and source of 
 Return-capacitor driver kicked by its own long gate
 ---------------------------------------------------
 
-The waveforms of the trim bench at ff and -40 C showed that the 1.71 V on ``xlagp`` did not come from the top plates. ``lag_a`` fell to -0.35 V at the fall of ``smp`` and rose to 1.70 V at its rise, before the return edge had moved. The first stage was a 0.3u/1u PMOS switched by ``smp``, and its 0.3 um2 gate coupled each ``smp`` edge into ``lag_a``, which carries only the gates of the second stage. The long device now sits between vdd and a short switched PMOS with its gate at ground, so no long gate moves with ``smp``, and a 2 fF capacitor on ``lag_a`` sets the delay together with it. The ``hold`` node of the top switch had the same fault on its long pull-down (``hold`` at -0.12 V) and got the same cure. On the iteration deck at ff and -40 C every device of the driver stayed at 1.40 V or less, which is the overshoot of ``smp`` itself as the phase generator delivers it, and the return edge came 37 ps later than before.
+The waveforms of the trim bench at ff and -40 C showed that the 1.71 V on ``xlagp`` did not come from the top plates. ``lag_a`` fell to -0.35 V at the fall of ``smp`` and rose to 1.70 V at its rise, before the return edge had moved. The first stage was a 0.3u/1u PMOS switched by ``smp``, and its 0.3 um2 gate coupled each ``smp`` edge into ``lag_a``, which carries only the gates of the second stage. The long device now sits between vdd and a short switched PMOS with its gate at ground, so no long gate moves with ``smp``, and a 2 fF capacitor on ``lag_a`` sets the delay together with it. The ``hold`` node of the top switch had the same fault on its long pull-down (``hold`` at -0.12 V) and got the same cure. A first version with a 0.7 um long device and the capacitor moved the return edge 37 ps later, onto the step that ``en`` puts on the top plates. The return capacitors then pulled ``lag`` 0.17 V below ground while its driver was switching, and ``xlag3p`` read 1.49 V in the trim bench at ff and -40 C. With a 0.35 um long device the edge comes 22 ps earlier than the original one, ahead of that step, and every device of the driver stays within 1.41 V, which is about the overshoot of ``smp`` itself as the phase generator delivers it.
 
 Cascode node of the top switch kicked above the supply
 ------------------------------------------------------
@@ -144,4 +144,16 @@ With inputs at 2 Vppd the boosted gate of the main bootstrap starts its fall fro
      - 1.41 V, but 1.61 V on the aux 1 cascode at code 31
      - 348 ps
 
-A faster ``hold`` pulls the boost bottom plates down before the gates can follow, which loads the stress onto the followers and the aux cascodes instead. The aux cascodes read 1.50 to 1.53 V at code 31 before any change and up to 1.63 V with the slower ``trkb``. Halving the aux NAND pull-ups (slower ``enb``) brought them to 1.53 V, and halving each aux ``xoff`` as well to 1.45 V. The circuit keeps ``xtrkp`` at 1 um, ``xcas`` at 16 um, the NMOS follower, and the halved aux pull-ups and pull-downs. The worst cascode then reads 1.47 V for 21 ps, below the model's 1.5 V but above VDD. Meeting VDD needs a turn-off path whose first current is small while the gate is above the supply, for example a weak pull-down that starts the fall before ``xoff``.
+A faster ``hold`` pulls the boost bottom plates down before the gates can follow, which loads the stress onto the followers and the aux cascodes instead. The aux cascodes read 1.50 to 1.53 V at code 31 before any change and up to 1.63 V with the slower ``trkb``. Halving the aux NAND pull-ups (slower ``enb``) brought them to 1.53 V, and halving each aux ``xoff`` as well to 1.45 V. The circuit keeps ``xtrkp`` at 1 um, ``xcas`` at 16 um, the NMOS follower, and the halved aux pull-ups and pull-downs. The worst cascode then reads 1.47 V for 22 ps, below the model's 1.5 V but above VDD. Meeting VDD needs a turn-off path whose first current is small while the gate is above the supply, for example a weak pull-down that starts the fall before ``xoff``.
+
+In the same 2 Vppd readout the P top plate falls to -0.34 V while ``lag`` sits at the supply, so each return capacitor holds 1.66 V for about 1 ns. These are MIM capacitors, to which the 1.5 V drain-to-source limit of the MOS model does not apply, but the device check holds them to VDD like every other device, and their own rating has not been checked.
+
+Top-plate switches above budget at slow and cold with bcs capacitors
+--------------------------------------------------------------------
+
+The crossed-corner runs read 52.7 ohm differential for the top-plate switches at ss, 1.08 V and -40 C with bcs capacitors, against 50 ohm. The bcs boost capacitor lifts the gate less (1.49 V against 1.52 V with wcs), and at 1.08 V and -40 C the switches have little overdrive left. The NMOS follower on the cascode node lowered the gate by another 6 mV (53.8 ohm). The switches are now 20 percent wider (30 um between the plates, 15 um to vcm), which gives 46.9 ohm at that crossing, and the return capacitors grew with them from 22 to 27 fF, since the injected charge scales with the width.
+
+Edge shift noise after the top-switch repairs
+---------------------------------------------
+
+After the top-switch changes the sampling edge at ff and -40 C comes 169.07 to 169.10 ps after the bench clock edge for 52 of the 64 ramp runs, 1.6 ps earlier than before. The other 12 runs read 0.1 to 0.33 ps earlier, at codes with no order (0, 1, 2, 6, 12 and 26 rising, 1, 7, 14, 23, 24 and 26 falling), so the edge-shift figure went from 0.292 to 0.330 ps against 0.3 ps. This is the time-step noise of the 50 ps limit described under "Edge shift read from time-step noise", and it now also misses at this corner.
