@@ -84,7 +84,7 @@ With the phase generator in the trim bench, the sampling edge at ff and -40 C mo
 Device voltage above the supply at the sampling edge
 ----------------------------------------------------
 
-At ff and -40 C the device-voltage check of the trim bench read 1.48 V across drain and source of the cascoded pull-down (``xoff``) in the top switch, for 11 ps at the falling edge of ``smp``. The rising ``smpb`` couples through the gate-drain capacitance of the 16 um ``xoff`` and of ``xcasup`` into the cascode node while ``xcasup`` turns off and before ``xoff`` conducts, so that node rises about 0.16 V above the supply. The same happens in the input switch, and with inputs at 2 Vppd the input switch reads 1.69 V across drain and source of its cascode (``xcas``) for 24 ps, because the cascode node reaches ground while the gate node is still at the input plus 0.83 of the supply. A narrower pull-down (3 um against 8 um) only lowered this to 1.64 V and slowed the gate fall by 47 ps. Neither is mended yet. Both need a change in the turn-off path, such as a second cascode device or a pull-down that follows the gate.
+At ff and -40 C the device-voltage check of the trim bench read 1.48 V across drain and source of the cascoded pull-down (``xoff``) in the top switch, for 11 ps at the falling edge of ``smp``. The rising ``smpb`` couples through the gate-drain capacitance of the 16 um ``xoff`` and of ``xcasup`` into the cascode node while ``xcasup`` turns off and before ``xoff`` conducts, so that node rises about 0.16 V above the supply. The same happens in the input switch, and with inputs at 2 Vppd the input switch reads 1.69 V across drain and source of its cascode (``xcas``) for 24 ps, because the cascode node reaches ground while the gate node is still at the input plus 0.83 of the supply. A narrower pull-down (3 um against 8 um) only lowered this to 1.64 V and slowed the gate fall by 47 ps. The later repairs are described under "Cascode node of the top switch kicked above the supply" and "Input-switch cascode at 2 Vppd".
 
 Trim device check missing the new top-switch nodes
 --------------------------------------------------
@@ -99,7 +99,7 @@ After the corner repairs, the static record of mismatch sample 1 at tt stopped a
 Return-capacitor driver above the supply
 ----------------------------------------
 
-The trim bench of the repaired circuits reads 1.71 V across drain and source of ``xlagp``, the PMOS of the first inverter of the top switch's return-capacitor driver, for 213 ps at ff and -40 C. The 22 fF return capacitors, added so the top plates stay above ground, couple the top-plate step back into the driver while its long-channel first stage is still slewing. The driver has not been mended yet, and the device voltage stands in ``signoff/pending``.
+The trim bench of the repaired circuits reads 1.71 V across drain and source of ``xlagp``, the PMOS of the first inverter of the top switch's return-capacitor driver, for 213 ps at ff and -40 C. The cause was first taken to be the top-plate step coupling back through the return capacitors. The waveforms showed another cause, described with the repair under "Return-capacitor driver kicked by its own long gate".
 
 Return-capacitor driver kicked by its own long gate
 ---------------------------------------------------
@@ -156,4 +156,4 @@ The crossed-corner runs read 52.7 ohm differential for the top-plate switches at
 Edge shift noise after the top-switch repairs
 ---------------------------------------------
 
-After the top-switch changes the sampling edge at ff and -40 C comes 169.07 to 169.10 ps after the bench clock edge for 52 of the 64 ramp runs, 1.6 ps earlier than before. The other 12 runs read 0.1 to 0.33 ps earlier, at codes with no order (0, 1, 2, 6, 12 and 26 rising, 1, 7, 14, 23, 24 and 26 falling), so the edge-shift figure went from 0.292 to 0.330 ps against 0.3 ps. This is the time-step noise of the 50 ps limit described under "Edge shift read from time-step noise", and it now also misses at this corner.
+After the top-switch changes the sampling edge at ff and -40 C comes 169.07 to 169.10 ps after the bench clock edge for 52 of the 64 ramp runs, about 1.5 ps earlier than before. The other 12 runs read 0.1 to 0.33 ps earlier, at codes with no order (0, 1, 2, 6, 12 and 26 rising, 1, 7, 14, 23, 24 and 26 falling), so the edge-shift figure went from 0.292 to 0.330 ps against 0.3 ps. This is the time-step noise of the 50 ps limit described under "Edge shift read from time-step noise", and it now also misses at this corner.
