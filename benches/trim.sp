@@ -139,8 +139,8 @@ rfloatnb topn_b vcm 1g
 + v(xcore.xbootpa.node5) v(xcore.xbootpa.node6) v(xcore.xbootpa.node7) v(xcore.xbootpa.node8) v(xcore.xbootpa.pgate) v(xcore.xbootpa.pgate0)
 + v(xcore.xbootpa.pgate1) v(xcore.xbootpa.pgate2) v(xcore.xbootpa.pgate3) v(xcore.xbootpa.pgate4) v(xcore.xbootpa.stack0) v(xcore.xbootpa.stack1)
 + v(xcore.xbootpa.stack2) v(xcore.xbootpa.stack3) v(xcore.xbootpa.stack4) v(xcore.xbootpa.trkb) v(xcore.xtopa.boost) v(xcore.xtopa.bottom)
-+ v(xcore.xtopa.cascode) v(xcore.xtopa.gate) v(xcore.xtopa.hold) v(xcore.xtopa.lag) v(xcore.xtopa.lag_a) v(xcore.xtopa.lag_b)
-+ v(xcore.xtopa.pgate) v(xcore.xtopa.smpb) v(xcore.xtopb.gate)
++ v(xcore.xtopa.cascode) v(xcore.xtopa.gate) v(xcore.xtopa.hold) v(xcore.xtopa.hold_r) v(xcore.xtopa.lag) v(xcore.xtopa.lag_a)
++ v(xcore.xtopa.lag_b) v(xcore.xtopa.lag_r) v(xcore.xtopa.pgate) v(xcore.xtopa.smpb) v(xcore.xtopb.gate)
 * end of saved nodes
 .control
 set wr_vecnames

@@ -84,7 +84,7 @@ With the phase generator in the trim bench, the sampling edge at ff and -40 C mo
 Device voltage above the supply at the sampling edge
 ----------------------------------------------------
 
-At ff and -40 C the device-voltage check of the trim bench read 1.48 V across drain and source of the cascoded pull-down (``xoff``) in the top switch, for 11 ps at the falling edge of ``smp``. The rising ``smpb`` couples through the gate-drain capacitance of the 16 um ``xoff`` and of ``xcasup`` into the cascode node while ``xcasup`` turns off and before ``xoff`` conducts, so that node rises about 0.16 V above the supply. The same happens in the input switch, and with inputs at 2 Vppd the input switch reads 1.69 V across drain and source of its cascode (``xcas``) for 24 ps, because the cascode node reaches ground while the gate node is still at the input plus 0.83 of the supply. A narrower pull-down (3 um against 8 um) only lowered this to 1.64 V and slowed the gate fall by 47 ps. Neither is mended yet. Both need a change in the turn-off path, such as a second cascode device or a pull-down that follows the gate.
+At ff and -40 C the device-voltage check of the trim bench read 1.48 V across drain and source of the cascoded pull-down (``xoff``) in the top switch, for 11 ps at the falling edge of ``smp``. The rising ``smpb`` couples through the gate-drain capacitance of the 16 um ``xoff`` and of ``xcasup`` into the cascode node while ``xcasup`` turns off and before ``xoff`` conducts, so that node rises about 0.16 V above the supply. The same happens in the input switch, and with inputs at 2 Vppd the input switch reads 1.69 V across drain and source of its cascode (``xcas``) for 24 ps, because the cascode node reaches ground while the gate node is still at the input plus 0.83 of the supply. A narrower pull-down (3 um against 8 um) only lowered this to 1.64 V and slowed the gate fall by 47 ps. The later repairs are described under "Cascode node of the top switch kicked above the supply" and "Input-switch cascode at 2 Vppd".
 
 Trim device check missing the new top-switch nodes
 --------------------------------------------------
@@ -184,7 +184,64 @@ Mismatch sample 4 at tt read a worst code error of 2.21 LSB, over the 2 LSB budg
 Return-capacitor driver above the supply
 ----------------------------------------
 
-The trim bench of the repaired circuits reads 1.71 V across drain and source of ``xlagp``, the PMOS of the first inverter of the top switch's return-capacitor driver, for 213 ps at ff and -40 C. The 22 fF return capacitors, added so the top plates stay above ground, couple the top-plate step back into the driver while its long-channel first stage is still slewing. The driver has not been mended yet, and the device voltage stands in ``signoff/pending``.
+The trim bench of the repaired circuits reads 1.71 V across drain and source of ``xlagp``, the PMOS of the first inverter of the top switch's return-capacitor driver, for 213 ps at ff and -40 C. The cause was first taken to be the top-plate step coupling back through the return capacitors. The waveforms showed another cause, described with the repair under "Return-capacitor driver kicked by its own long gate".
+
+Return-capacitor driver kicked by its own long gate
+---------------------------------------------------
+
+The waveforms of the trim bench at ff and -40 C showed that the 1.71 V on ``xlagp`` did not come from the top plates. ``lag_a`` fell to -0.35 V at the fall of ``smp`` and rose to 1.70 V at its rise, before the return edge had moved. The first stage was a 0.3u/1u PMOS switched by ``smp``, and its 0.3 um2 gate coupled each ``smp`` edge into ``lag_a``, which carries only the gates of the second stage. The long device now sits between vdd and a short switched PMOS with its gate at ground, so no long gate moves with ``smp``, and a 2 fF capacitor on ``lag_a`` sets the delay together with it. The ``hold`` node of the top switch had the same fault on its long pull-down (``hold`` at -0.12 V) and got the same cure. A first version with a 0.7 um long device and the capacitor moved the return edge 37 ps later, onto the step that ``en`` puts on the top plates. The return capacitors then pulled ``lag`` 0.17 V below ground while its driver was switching, and ``xlag3p`` read 1.49 V in the trim bench at ff and -40 C. With a 0.35 um long device the edge comes 22 ps earlier than the original one, ahead of that step, and every device of the driver stays within 1.41 V, which is about the overshoot of ``smp`` itself as the phase generator delivers it.
+
+Cascode node of the top switch kicked above the supply
+------------------------------------------------------
+
+The rising ``smpb`` couples through the gate-drain capacitance of the 16 um ``xoff`` into the cascode node before ``xoff`` conducts, and the 0.5 um PMOS that held the node at vdd could not absorb it, so the node reached 1.47 V at ff and -40 C. A PMOS twice as wide only made the excursion longer (76 ps against 11 ps) and slowed the sampling edge by 1.4 ps. The node is now held by an NMOS follower a threshold below vdd while ``smp`` is high. The same kick then peaks at 1.14 V, and the sampling edge comes 3 ps earlier, since the pull-down starts from a lower node. The follower lets the gate charge part of the cascode node at the start of tracking, which lowers the tracked gate by about 6 mV, and the differential switch resistance at ss, 1.08 V, -40 C with bcs capacitors rose from 52.7 to 53.8 ohm before the switches were widened.
+
+Input-switch cascode at 2 Vppd
+------------------------------
+
+With inputs at 2 Vppd the boosted gate of the main bootstrap starts its fall from about 2.1 V while the lift device is still on, so the gate drags the boost capacitor with it. A strong ``xoff`` takes the cascode node to 0.5 V within 10 ps, and the cascode ``xcas`` then holds 1.68 V between drain and source. The changes below were each tried on one stress run at code 0 (ff, -40 C, 2 Vppd), with the gate crossing 0.6 V against the bench clock edge as the cost:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - ``xcas`` drain to source
+     - Gate at 0.6 V
+   * - none
+     - 1.68 V
+     - 324 ps
+   * - ``xcas`` 16 um, ``xoff`` 4 um
+     - 1.53 V
+     - 340 ps
+   * - the same with an NMOS follower on the cascode node
+     - 1.51 V
+     - 337 ps
+   * - ``xcas`` 16 um, ``xoff`` 8 um, ``xtrkp`` 1 um
+     - 1.47 V
+     - 350 ps
+   * - the same with ``xtrkp`` 0.5 um
+     - below 1.40 V
+     - 390 ps
+   * - ``xtrkp`` 1 um and ``hold`` pull-up 3 um
+     - below 1.40 V, but 1.47 V from gate to source of ``xfol``
+     - 347 ps
+   * - ``xtrkp`` 1 um and ``hold`` pull-up 2 um
+     - 1.41 V, but 1.61 V on the aux 1 cascode at code 31
+     - 348 ps
+
+A faster ``hold`` pulls the boost bottom plates down before the gates can follow, which loads the stress onto the followers and the aux cascodes instead. The aux cascodes read 1.50 to 1.53 V at code 31 before any change and up to 1.63 V with the slower ``trkb``. Halving the aux NAND pull-ups (slower ``enb``) brought them to 1.53 V, and halving each aux ``xoff`` as well to 1.45 V. The circuit keeps ``xtrkp`` at 1 um, ``xcas`` at 16 um, the NMOS follower, and the halved aux pull-ups and pull-downs. The worst cascode then reads 1.47 V for 22 ps, below the model's 1.5 V but above VDD. Meeting VDD needs a turn-off path whose first current is small while the gate is above the supply, for example a weak pull-down that starts the fall before ``xoff``.
+
+In the same 2 Vppd readout the P top plate falls to -0.34 V while ``lag`` sits at the supply, so each return capacitor holds 1.66 V for about 1 ns. These are MIM capacitors, to which the 1.5 V drain-to-source limit of the MOS model does not apply, but the device check holds them to VDD like every other device, and their own rating has not been checked.
+
+Top-plate switches above budget at slow and cold with bcs capacitors
+--------------------------------------------------------------------
+
+The crossed-corner runs read 52.7 ohm differential for the top-plate switches at ss, 1.08 V and -40 C with bcs capacitors, against 50 ohm. The bcs boost capacitor lifts the gate less (1.49 V against 1.52 V with wcs), and at 1.08 V and -40 C the switches have little overdrive left. The NMOS follower on the cascode node lowered the gate by another 6 mV (53.8 ohm). The switches are now 20 percent wider (30 um between the plates, 15 um to vcm), which gives 46.9 ohm at that crossing, and the return capacitors grew with them from 22 to 27 fF, since the injected charge scales with the width.
+
+Edge shift noise after the top-switch repairs
+---------------------------------------------
+
+After the top-switch changes the sampling edge at ff and -40 C comes 169.07 to 169.10 ps after the bench clock edge for 52 of the 64 ramp runs, about 1.5 ps earlier than before. The other 12 runs read 0.1 to 0.33 ps earlier, at codes with no order (0, 1, 2, 6, 12 and 26 rising, 1, 7, 14, 23, 24 and 26 falling), so the edge-shift figure went from 0.292 to 0.330 ps against 0.3 ps. This is the time-step noise of the 50 ps limit described under "Edge shift read from time-step noise", and it now also misses at this corner. These runs were made without the time-point grid described under "Edge shift mended with a time-point grid over the whole edge chain", which came into the trim bench at the same time.
 
 Trim toggles at every sampling edge left the aux codes still
 ------------------------------------------------------------
