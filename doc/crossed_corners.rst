@@ -137,13 +137,13 @@ The figures below come from the schematic, in the run of ``make crossed`` on the
      - 20
    * - top-plate switches (ohm)
      - 50 or less
-     - 33.0
-     - 46.8
-     - 48.8
-     - 42.3
-     - 24.9
-     - **52.7**
-     - 27.7
+     - 28.9
+     - 41.0
+     - 40.6
+     - 37.6
+     - 21.8
+     - 46.9
+     - 23.8
    * - channel code error (codes)
      - 0
      - 0
@@ -163,7 +163,7 @@ The figures below come from the schematic, in the run of ``make crossed`` on the
      - 0.137
      - 0.022
 
-The first run of ``make crossed``, on the first-cut circuits (commit 3aed4ad), found three misses. The top-plate switches read 52.1 ohm at ss_hot and 53.3 ohm at ss_cold_bcs, and the channel testbench read code 251 for an input 0.5 LSB into code 250 at ff_cold. The channel miss is gone with the repaired comparator, and the top switch at ss_hot now reads 48.8 ohm. The top switch at ss_cold_bcs still misses by 2.7 ohm, because the smaller boost capacitor of the bcs corner lifts the gate less. A scratch run with the three plate switches 20% wider read 46.8 ohm there, but that change moves the sampling instant and the top-plate charge of every converter run and has not been run through the converter benches, so it is not adopted. The miss stands in ``signoff/pending``.
+The first run of ``make crossed``, on the first-cut circuits (commit 3aed4ad), found three misses. The top-plate switches read 52.1 ohm at ss_hot and 53.3 ohm at ss_cold_bcs, and the channel testbench read code 251 for an input 0.5 LSB into code 250 at ff_cold. The channel miss is gone with the repaired comparator, and the top switch at ss_hot now reads 48.8 ohm. On the circuits of the corner repairs the top switch at ss_cold_bcs still missed by 2.7 ohm (52.7 ohm), because the smaller boost capacitor of the bcs corner lifts the gate less. The plate switches are now 20% wider, with return capacitors scaled to match (``doc/failures.rst``), and the top-switch testbench of ``make crossed`` reads 46.9 ohm there. That row of the table comes from a run of the top-switch testbench alone on the circuits of commit c85fa28; the other rows come from the run on the circuits of commit 82c0935, since none of their circuits changed after it (the core is in none of those testbenches). With the wider switches ``adc_static`` at ff_hot reads the same code error (0.582 LSB) and a lowest top plate of 64.7 mV.
 
 Not run
 -------
