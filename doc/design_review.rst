@@ -100,22 +100,22 @@ The first cut was read as netlists and waveforms, from one static run at tt and 
    * - FC4
      - high
      - Worst mismatch sample 2.75 of 3 LSB, with a channel offset near 10 mV rms. The comparator's own threshold was offset: its input pair ran at 0.4 V of overdrive behind a wide tail switch, so the kit's length mismatch and the latch PMOS mismatch gave up to 10 mV.
-     - The tail switch is narrowed from 10 to 3 um, so the pair runs near threshold. Offset 2.35 mV rms in the floating-input bench against the 2 mV budget (pending).
+     - The tail switch is narrowed from 10 to 3 um, so the pair runs near threshold. Offset 2.57 mV rms over seeds 1 to 16 of the floating-input bench (``make comparator_seeds``) against the 2 mV budget (pending). Ten further sizings of the latch, pair, tail and buffers were tried (``doc/failures.rst``). The best gave 2.50 mV for 37 ps more decision time at ss_cold, against 51 ps of margin, and was not adopted.
      - ``adc_static`` prints each channel's offset and gain and the error left after them, in every sample. ``benches/blocks/comparator_floating.sp``.
    * - FC5
      - medium
      - The trim bench drove the sampling edge from ideal sources on an ideal supply, so a code-dependent droop could not move the edge.
-     - ``phasegen`` drives the core from the bench clock through 50 ohm, the supply comes through 0.5 ohm with the converter's decoupling, and the edge is read at the top-switch gate against the clock edge. The bench then shows about 0.25 ps of time-step noise in the edge, and ``edge_shift`` misses at three of six points (pending).
+     - ``phasegen`` drives the core from the bench clock through 50 ohm, the supply comes through 0.5 ohm with the converter's decoupling, and the edge is read at the top-switch gate against the clock edge. The bench then showed up to 0.6 ps of time-step noise in the edge. A pulse source with no load puts a breakpoint every 10 ps from before the clock edge to after the gate edge, so every code meets the same time points along the edge chain, and the post-processing fails if an edge lies outside that grid. At ss_cold and -40 C the edge shift fell from 0.643 to 0.092 ps for about the same run time.
      - The ``edge_shift`` rows.
    * - FC6
      - medium
      - 1.48 V across two terminals of a core device at ff_hot and -40 C.
-     - Named: drain to source of the cascoded pull-down ``xoff`` of the top switch, for 11 ps at the fall of ``smp``, and 1.69 V for 24 ps on the cascode ``xcas`` of the input switch at 2 Vppd. The FC7 return-capacitor driver adds 1.71 V on ``xlagp`` for 213 ps. Not mended yet (pending).
+     - Named: drain to source of the cascoded pull-down ``xoff`` of the top switch, for 11 ps at the fall of ``smp``, and 1.69 V for 24 ps on the cascode ``xcas`` of the input switch at 2 Vppd. The FC7 return-capacitor driver added 1.71 V on ``xlagp`` for 213 ps. Mended in part: NMOS followers hold both cascode nodes below the supply, no long gate is switched by ``smp`` in the return driver or the hold node, and the input switch turns off more gently (wider cascode, weaker ``trkb`` pull-up, halved aux pull-downs and NAND pull-ups). The trim bench at ff_hot and -40 C then reads 1.415 V at most, and ``make dr7`` 1.469 V for 22 ps on ``xcas``, below the model's 1.5 V but above the 1.32 V supply (pending). The return capacitors hold 1.66 V in the 2 Vppd readout.
      - ``make dr7`` and the trim bench's device monitor.
    * - FC7
      - low
      - Lowest top plate -6.8 mV at ff_hot, from the charge of the plate switches as they open and the strobe-edge dip of the kickback-cancel devices.
-     - A 22 fF return capacitor on each top plate, driven once the switches are off.
+     - A return capacitor on each top plate, driven once the switches are off (27 fF since the plate switches were widened for the crossed corners).
      - ``adc_static`` prints ``top_min_v`` at every corner.
    * - CR1
      - high
