@@ -1,7 +1,7 @@
 Design review runs
 ==================
 
-Two rows of the design review are checked with whole-converter runs at tt that lie outside CI. They are started with ``make dr1`` and ``make dr9``, which run the benches ``overrange`` and ``trim_toggle`` of ``signoff/review.toml``. That configuration includes ``signoff/skewtrim.toml`` and adds the two benches and their rows, so ``signoff sim`` fails the target when a row is not met. Both benches are commands of ``benches/converter.py`` and use the converter deck of the sign-off benches (logic in d_cosim, ngspice's default tolerances) with records of 16 words.
+Two rows of the design review are checked with whole-converter runs at tt that lie outside CI, and two more with sweeps of the trim bench. They are started with ``make dr1`` and ``make dr9``, which run the benches ``overrange`` and ``trim_toggle`` of ``signoff/review.toml``. That configuration includes ``signoff/skewtrim.toml`` and adds the two benches and their rows, so ``signoff sim`` fails the target when a row is not met. Both benches are commands of ``benches/converter.py`` and use the converter deck of the sign-off benches (logic in d_cosim, ngspice's default tolerances) with records of 16 words.
 
 .. list-table::
    :header-rows: 1
@@ -109,3 +109,49 @@ The figures below come from the schematic at tt and 27 C (no mismatch sample), f
 In the over-range run the top plates stay above ground for every word up to 1.08 times full scale (lowest +28.5 mV). They fall below ground only for the words at 1.21 and 1.24 times full scale (-14.5 to -26.2 mV), which lie outside the 1.1 times full scale that the design review sets for the plates. The codes of the words within full scale differ from the ideal code by one at most.
 
 Because codes 15 and 16 give identical words for this record, the toggle run shows that no word is disturbed, while the aux codes show that the swaps reached the enables. It does not show a code change in the words themselves, which would need codes whose words differ.
+
+Trim sweeps (DR5 and DR7)
+-------------------------
+
+``make dr5`` runs the trim bench at tt and 27 C in its carry mode (codes 0 and the codes on either side of each carry into bits 2 to 4, both ramps) over 30 mismatch samples, and ``python3 benches/trim_delay.py carries`` prints the mean, spread and lowest value of each carry step over both channels. The first 10 of the 30 samples were run, with ``signoff sim signoff/skewtrim.toml trim --corner tt --at temp=27 --at mode=1 --samples 10``, on the circuits and bench of commit 4a8b8e4 (before the input-switch turn-off repairs, which halved the aux pull-downs). The figures come from the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Carry
+     - Mean (ps)
+     - Sigma (ps)
+     - Lowest (ps)
+   * - 3 to 4
+     - 1.263
+     - 0.035
+     - 1.185
+   * - 7 to 8
+     - 1.325
+     - 0.101
+     - 1.183
+   * - 11 to 12
+     - 1.265
+     - 0.035
+     - 1.189
+   * - 15 to 16
+     - 1.368
+     - 0.129
+     - 1.180
+   * - 19 to 20
+     - 1.264
+     - 0.035
+     - 1.189
+   * - 23 to 24
+     - 1.326
+     - 0.101
+     - 1.183
+   * - 27 to 28
+     - 1.265
+     - 0.035
+     - 1.187
+
+The carry from 15 to 16, which the design review expected to spread by 0.47 ps about a nominal 0.92 ps, spreads by 0.129 ps about 1.368 ps, so its lowest value lies about 9 sigma above zero. The other 20 samples and a rerun on the repaired input switch have not been run (about 16 CPU-minutes a sample).
+
+``make dr7`` runs the trim bench at ff_hot and -40 C with the inputs held at plus and minus 2 Vppd for codes 0, 21 and 31 and names the worst device and terminal pair of each code. On the circuits of commit c85fa28 the worst MOS is the cascode ``xbootpa.xcas`` of the input switch, 1.469, 1.468 and 1.467 V from drain to source for codes 0, 21 and 31, above the supply for 22 ps, and the aux cascodes reach 1.456 V. This is below the model's 1.5 V but above the 1.32 V supply of the plan's budget (pending). In the same readout each return capacitor of the top switch holds 1.66 V for about 1 ns, because the P top plate falls to -0.34 V beyond full scale while the driver sits at the supply. Before the repairs the cascode read 1.684 to 1.687 V for 23 to 24 ps.
+
