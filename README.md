@@ -80,7 +80,7 @@ The main job alone, the converter at tt printing its 64 codes and its SNDR, is `
 | `adc_static` | command (`benches/converter.py static`) | 32 interleaved samples of a 3.125 MHz sine (two periods) at 99% of full scale: largest code error against the ideal code at each sampling instant, lowest top-plate voltage, largest DAC residue at a strobe | 3 corners + 5 mismatch samples |
 | `adc_dynamic` | command (`benches/converter.py dynamic`) | 64-sample coherent sine at 7/64 x 50 MHz, SNDR | tt |
 | `power` | command (`benches/converter.py power`) | supply and reference power over four conversions per channel | tt |
-| `trim` | deck and post (`benches/trim.sp`, `benches/trim_delay.py`) | core, DAC arrays and phase generator from the bench clock through 50 ohm, supply through 0.5 ohm: held values of rising and falling ramps at all 32 codes, trim range, largest and smallest step, sampling edge at the top-switch gate against the clock edge, largest device voltage | 3 corners at -40 and 85 C + 5 mismatch samples |
+| `trim` | deck and post (`benches/trim.sp`, `benches/trim_delay.py`) | core, DAC arrays and phase generator from the bench clock through 50 ohm, supply through 0.5 ohm: held values of rising and falling ramps at all 32 codes, trim range, largest and smallest step, sampling edge at the top-switch gate against the clock edge (on a 10 ps grid of forced time points through the edge chain), largest device voltage | 3 corners at -40 and 85 C + 5 mismatch samples |
 | `bitcells_loop` | deck (`benches/blocks/bitcells_loop.sp`) | bit-cell array with an undecided comparison and with every comparison decided | 3 corners |
 | `phasegen_timing` | deck (`benches/blocks/phasegen_timing.sp`) | highest strobe voltage while a channel tracks | 3 corners |
 
@@ -155,6 +155,17 @@ The pieced record was compared with the whole one on the same circuits, with the
 
 The three start-ups cost 26% more CPU time than the whole record, and `make converter` takes about 23 minutes instead of 54 with other simulations on the machine.
 
+The trim bench's time-point grid is a change of accuracy rather than a cut. It was chosen from hand runs of the trim deck of commit e211a6c at ss_cold and -40 C, codes 0 to 11 with the rising ramp only, with four runs sharing the machine with the helpers' simulations:
+
+| Grid of breakpoints | Edge, lowest to highest (ps) | CPU s |
+|---|---|---|
+| none (50 ps step limit only) | 381.486 to 382.076 | 422 |
+| 5 ps, last 180 ps before the gate edge | 380.891 to 381.436 | 415 |
+| 10 ps, from 70 ps before the clock edge to 530 ps after it (adopted) | 381.256 to 381.282 | 442 |
+| 5 ps over the same span | 381.304 to 381.334 | 557 |
+
+Over the whole bench at ss_cold and -40 C (signoff sim at commit 4a8b8e4) the edge shift fell from 0.643 to 0.092 ps and the run took 33.7 minutes against 36.6 before, under different loads.
+
 ## Ports
 
 | Port | Direction | Level | Description |
@@ -176,5 +187,5 @@ The three start-ups cost 26% more CPU time than the whole record, and `make conv
 | `rtl/`, `synth/` | `sar_ctrl` in SystemVerilog, its Yosys script and the bridge-delay extraction |
 | `benches/` | the sign-off benches, the measurement code and the crossed-corner runner (`crossed.py`) |
 | `tests/` | pytest tests of the measurement code, the logic testbench, the test inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | the design review table, the record of design failures and the crossed-corner runs |
+| `doc/` | the design review table, the record of design failures, the crossed-corner runs and the design review's make targets |
 | `signoff/` | the configuration, the locked limits (the converter's and the drawn core's) and the pending list |
