@@ -85,7 +85,7 @@ The first cut was read as netlists and waveforms, from one static run at tt and 
    * - FC1
      - high
      - The whole clean-clone run took 72 minutes and about 490 CPU-minutes on 8 cores, and ``make converter`` 55 minutes, before the extracted core, the model, the flow and the faults are added.
-     - A CPU table of the whole specification in the README. ``make converter`` runs its record in three pieces at once (23 minutes, codes and SNDR equal to the whole record). A shorter start-up and tail with a 1 ns step limit kept every code at tt and ss_cold but stopped at ff_hot, so the converter decks are unchanged. Not met: the clean-clone run takes about 95 minutes and the table expects about 155 for the finished specification.
+     - A CPU table of the whole specification in the README. ``make converter`` runs its record in three pieces at once (23 minutes, codes and SNDR equal to the whole record). A shorter start-up and tail with a 1 ns step limit kept every code at tt and ss_cold but stopped at ff_hot, so the converter decks are unchanged. The clean-clone run of commit b0e1f09 took 86 minutes. Not met: the table expects about 155 minutes for the finished specification.
      - The README's CPU table, its comparison of settings and the clean-clone time.
    * - FC2
      - high
@@ -101,7 +101,7 @@ The first cut was read as netlists and waveforms, from one static run at tt and 
      - high
      - Worst mismatch sample 2.75 of 3 LSB, with a channel offset near 10 mV rms. The comparator's own threshold was offset: its input pair ran at 0.4 V of overdrive behind a wide tail switch, so the kit's length mismatch and the latch PMOS mismatch gave up to 10 mV.
      - The tail switch is narrowed from 10 to 3 um, so the pair runs near threshold. Offset 2.57 mV rms over seeds 1 to 16 of the floating-input bench (``make comparator_seeds``) against the 2 mV budget (pending). Ten further sizings of the latch, pair, tail and buffers were tried (``doc/failures.rst``). The best gave 2.50 mV for 37 ps more decision time at ss_cold, against 51 ps of margin, and was not adopted.
-     - ``adc_static`` prints each channel's offset and gain and the error left after them, in every sample. ``benches/blocks/comparator_floating.sp``.
+     - ``adc_static`` prints each channel's offset and gain and the error left after them, in every sample. The worst of the five samples reads 1.868 LSB in the clean-clone run of commit b0e1f09, within the 2 LSB budget, while channel offsets reach 9.4 mV. ``benches/blocks/comparator_floating.sp``.
    * - FC5
      - medium
      - The trim bench drove the sampling edge from ideal sources on an ideal supply, so a code-dependent droop could not move the edge.

@@ -103,7 +103,7 @@ After the corner repairs, the static record of mismatch sample 1 at tt stopped a
 
 The stop was reproduced with the deck and header of that run, and also with the record cut to 64 ns. In the last accepted step (54 ps) ``decb`` of channel B rose from 0.16 to 0.68 V. Channel A's comparator was leaving an almost balanced strobe at the same moment, with its latch nodes still at 0.51 and 0.47 V 450 ps after its strobe and 0.1 mV across its top plates, and the phase generator's track register of channel A (node ``ma``) was slewing after ``win_a0`` rose. The next step failed down to the smallest step ngspice allows, and ngspice named no node ("cause unrecorded"), which points to a convergence test inside a device model rather than a node's. No node lay outside -0.22 to 1.41 V. The stacked nodes of the bit cells, which have no dc path while both of their devices are off, sat about 0.2 V below ground or above the supply.
 
-A 10 aF capacitor on every node stopped the run at the same instant. A 1 Tohm resistor on every node, or logic input delays of 10 ps in place of 1 ps, each ran through 64 ns, but both change the step history, as the shorter start-up did at ff_hot, so neither shows the cause. With the resized comparator of the next section, whose narrower tail and wider buffer change the draws of sample 1's comparators, sample 1 ran through with a worst code error of 1.467 LSB (channel offsets +3.1 mV for A and -6.2 mV for B). That comparator was not adopted, and a change of draws would not have mended the cause, so the stop remains and the cause has not been found.
+A 10 aF capacitor on every node stopped the run at the same instant. A 1 Tohm resistor on every node, or logic input delays of 10 ps in place of 1 ps, each ran through 64 ns, but both change the step history, as the shorter start-up did at ff_hot, so neither shows the cause. With the resized comparator of the next section, whose narrower tail and wider buffer change the draws of sample 1's comparators, sample 1 ran through with a worst code error of 1.467 LSB (channel offsets +3.1 mV for A and -6.2 mV for B). That comparator was not adopted, and a change of draws would not have mended the cause. The repairs of the core's device voltages then added devices that move the draws again, and in the clean-clone run of commit b0e1f09 sample 1 ran through with a worst code error of 1.868 LSB. The cause of the stop has not been found, so a later change can bring it back.
 
 Comparator offset read over too few seeds
 -----------------------------------------

@@ -24,22 +24,22 @@ Channels A and B each convert at 25 MS/s from the 250 MHz clock, B half a channe
 
 Every figure below comes from the schematic (transistor level, no layout yet) and names its run. Rows and limits are those of the specification, whose locked copy is `signoff/skewtrim.limits.toml`. Open rows stand in `signoff/pending`.
 
-Run C is the whole `.ci/run` of 2026-12-21 in a clean clone of commit 84a9997. Its trim runs stopped in the post-processing (`doc/failures.rst`, the top-switch nodes missing from the device check) and were then ended. Run T is the trim bench of commit 81bd3da, which saves those nodes, run with `signoff sim signoff/skewtrim.toml trim` at the three corners at -40 and 85 C and with 5 mismatch samples at tt, on the same circuits as run C.
+Run D is the whole `.ci/run` of 2026-12-21 in a clean clone of commit b0e1f09 with an empty HOME. It ended `SIGNOFF OPEN` with exit status 0 after 86 minutes on 8 cores.
 
 | Row | Limit | Figure | Where | Source, run |
 |---|---|---|---|---|
-| sndr_5mhz | 42 dB or more at tt | 49.99 dB | tt | schematic, run C |
-| static_codes | 3 LSB or less | 0.646 (tt), 0.531 (ss_cold), 0.582 (ff_hot) LSB | 3 corners | schematic, run C |
-| static_codes_mismatch | 3 LSB or less | 2.211 LSB worst of samples 2 to 5 (1.214, 1.267, 2.211, 0.787); sample 1 stopped at 63.2 ns with "timestep too small" (pending) | tt | schematic, run C |
-| trim_range | 20 ps or more | 29.59 ps worst (ff_hot, -40 C), 46.19 ps largest (ss_cold, 85 C) | 3 corners x 2 temperatures | schematic, run T |
-| trim_step | 2.5 ps or less | 1.848 ps worst (ss_cold, -40 C) | 3 corners x 2 temperatures | schematic, run T |
-| trim_monotonic | 0 ps or more | 0.657 ps worst (ff_hot, -40 C) | 3 corners x 2 temperatures | schematic, run T |
-| edge_shift | 0.3 ps or less | 0.643 ps (ss_cold, -40 C) and 0.558 ps (tt, 85 C), unmet and pending; 0.151 to 0.292 ps at the other four points | 3 corners x 2 temperatures | schematic, run T |
-| trim_range_mismatch | 20 ps or more | 35.83 ps worst of 5 samples | tt | schematic, run T |
-| trim_step_mismatch | 2.5 ps or less | 1.673 ps worst of 5 samples | tt | schematic, run T |
-| trim_monotonic_mismatch | 0 ps or more | 0.848 ps worst of 5 samples | tt | schematic, run T |
-| edge_shift_mismatch | 0.3 ps or less | 0.295 ps worst of 5 samples | tt | schematic, run T |
-| power | 1.4 mW or less at tt | transistors 0.365 mW (supply 0.327, reference 0.038); routed logic not built (pending) | tt | schematic, run C |
+| sndr_5mhz | 42 dB or more at tt | 49.98 dB | tt | schematic, run D |
+| static_codes | 3 LSB or less | 0.644 (tt), 0.529 (ss_cold), 0.582 (ff_hot) LSB | 3 corners | schematic, run D |
+| static_codes_mismatch | 3 LSB or less | 1.868 LSB worst of 5 samples (1.868, 1.611, 0.869, 1.855, 1.213) | tt | schematic, run D |
+| trim_range | 20 ps or more | 29.96 ps worst (ff_hot, -40 C), 47.20 ps largest (ss_cold, 85 C) | 3 corners x 2 temperatures | schematic, run D |
+| trim_step | 2.5 ps or less | 1.844 ps worst (ss_cold, 85 C) | 3 corners x 2 temperatures | schematic, run D |
+| trim_monotonic | 0 ps or more | 0.809 ps worst (ff_hot, -40 C) | 3 corners x 2 temperatures | schematic, run D |
+| edge_shift | 0.3 ps or less | 0.101 ps worst (ss_cold, -40 C), 0.029 to 0.100 ps elsewhere | 3 corners x 2 temperatures | schematic, run D |
+| trim_range_mismatch | 20 ps or more | 36.62 ps worst of 5 samples | tt | schematic, run D |
+| trim_step_mismatch | 2.5 ps or less | 1.586 ps worst of 5 samples | tt | schematic, run D |
+| trim_monotonic_mismatch | 0 ps or more | 1.046 ps worst of 5 samples | tt | schematic, run D |
+| edge_shift_mismatch | 0.3 ps or less | 0.061 ps worst of 5 samples | tt | schematic, run D |
+| power | 1.4 mW or less at tt | transistors 0.362 mW (supply 0.325, reference 0.037); routed logic not built (pending) | tt | schematic, run D |
 | skew_spur, model_agreement, sndr_24mhz_trimmed (stretch) | | not measured, the model is not built (pending) | | |
 | logic_bench, logic_reset, flow rows | | not measured, not built (pending) | | |
 
@@ -47,20 +47,20 @@ The project's own rows, for the review cases of the bit loop and the strobe wind
 
 | Row | Limit | Figure | Source, run |
 |---|---|---|---|
-| undecided_bit | code 93 | 93 at tt, ss_cold and ff_hot | schematic, run C (`benches/blocks/bitcells_loop.sp`) |
-| decided_code | code 178 | 178 at all three corners | schematic, run C |
-| strobe_idle | 0.1 V or less | 1.1 mV worst (ff_hot) | schematic, run C (`benches/blocks/phasegen_timing.sp`) |
+| undecided_bit | code 93 | 93 at tt, ss_cold and ff_hot | schematic, run D (`benches/blocks/bitcells_loop.sp`) |
+| decided_code | code 178 | 178 at all three corners | schematic, run D |
+| strobe_idle | 0.1 V or less | 1.1 mV worst | schematic, run D (`benches/blocks/phasegen_timing.sp`) |
 
-`adc_static` also prints the parts of the code error and the plan's budgets, from run C:
+`adc_static` also prints the parts of the code error and the plan's budgets, from run D:
 
-| Figure | Budget | tt | ss_cold | ff_hot | samples 2 to 5 at tt |
+| Figure | Budget | tt | ss_cold | ff_hot | samples 1 to 5 at tt |
 |---|---|---|---|---|---|
-| channel offsets A / B (mV) | 6 mV (3 sigma) | +0.78 / 0.00 | 0.00 / 0.00 | 0.00 / +0.78 | up to +5.47 (A) and +10.16 (B, sample 4) |
-| error left after each channel's offset and gain (LSB) | | 0.45 | 0.60 | 0.48 | 0.52 or less |
-| largest DAC residue at a strobe (LSB) | 0.25 | 0.069 | 0.130 | 0.085 | 0.093 or less |
-| lowest top plate (mV) | 0 or more | 62.8 | 70.2 | 54.2 | 61.9 or more |
+| channel offsets A / B (mV) | 6 mV (3 sigma) | +0.78 / 0.00 | 0.00 / 0.00 | 0.00 / +0.78 | up to -9.37 (A, sample 4) and +7.81 (B, sample 2) |
+| error left after each channel's offset and gain (LSB) | | 0.45 | 0.60 | 0.47 | 0.57 or less |
+| largest DAC residue at a strobe (LSB) | 0.25 | 0.051 | 0.124 | 0.084 | 0.076 or less |
+| lowest top plate (mV) | 0 or more | 72.6 | 79.7 | 64.7 | 71.2 or more |
 
-The offset of sample 4's channel B (10.2 mV) is the comparator's own, whose offset is 2.35 mV rms in the floating-input testbench against the 2 mV budget (pending). The edge-shift figures of the trim bench carry about 0.25 ps of time-step noise (`doc/failures.rst`), so the 0.292 and 0.295 ps readings are met with no margin. The trim bench's largest device voltage in run T is 1.71 V across drain and source of `xlagp` in the top switch's return-capacitor driver, for 213 ps at ff_hot and -40 C, above the 1.32 V supply and the plan's VDD budget (pending).
+The channel offsets of samples 1, 2 and 4 exceed the plan's 6 mV, since the comparator's offset is 2.57 mV rms over 16 seeds of the floating-input testbench against its 2 mV budget (pending). The worst sample is within the plan's 2 LSB static budget in run D. The mismatch draws of the converter moved when devices were added to the core, and sample 1, which stopped at 63.2 ns in the run before (`doc/failures.rst`), runs through. The trim bench's largest device voltage is 1.415 V at ff_hot, across drain and source of `xbootpa.xpgkick0` for 30 ps at -40 C and of `xtopa.xlag3p` at 85 C, below the model's 1.5 V but above the 1.32 V supply of the plan's budget (pending).
 
 ## Commands
 
@@ -112,7 +112,7 @@ The table counts every run of the specification as it will stand, including the 
 |---|---|---|---|---|
 | adc_dynamic | 1 (tt) | 62 | 62 | 50.8 measured (M4), x 1.2, plus about 1 for the model (estimate) |
 | adc_static | 8 (3 corners + 5 samples at tt) | 32 to 46 | 274 | 26.5 (tt, M1), 38.4 (ss_cold, M2), 31.1 (ff_hot, M3), samples as tt, x 1.2 |
-| trim | 11 (3 corners x 2 temperatures + 5 samples) | 36 | 400 | about 30 with eight runs at once (run C, and 26 to 35 in the runs of commit 3b9f963), x 1.2 |
+| trim | 11 (3 corners x 2 temperatures + 5 samples) | 36 | 400 | 26 to 34 with eight runs at once (run D), x 1.2 |
 | power | 1 (tt) | 13 | 13 | 11 measured (run S), x 1.2 |
 | bitcells_loop | 3 (3 corners) | 1.0 | 3 | measured at tt (B1) |
 | phasegen_timing | 3 (3 corners) | 0.5 | 1.5 | measured at tt (B2) |
@@ -127,7 +127,7 @@ The table counts every run of the specification as it will stand, including the 
 
 signoff starts every run of the rows at once on a queue served by one worker a core. The queue follows the order of the [[spec]] rows, the locked file's first, and not the order of the [[bench]] entries. Because the locked file begins with `sndr_5mhz`, the single `adc_dynamic` run, the longest, starts first. Each bench's `minutes` (its time-out) is about 1.5 times its expected run time on the extracted core with eight runs at once. The faults are tried after every row has run, each in its own signoff run, with the cores shared among the faults of a configuration (two each for three faults).
 
-The trim bench drives the core from the phase generator, and its runs simulate 5.6 ns a code against 4.05 ns before, so a trim run now costs about twice what it did at the first cut. Run C, the clean-clone `.ci/run` of commit 84a9997, took 73 minutes, but its trim runs stopped in the post-processing and its last four trim runs were ended about 10 minutes after they started. With those four runs complete the same work takes about 95 minutes on 8 cores, over the 90-minute budget of the plan. For the finished specification the table gives about 12 minutes for the build and the flow, 109 for the rows, 24 for the faults (the model fault's 15 skew_trim runs on two cores) and 9 for the configuration of the core, about 155 minutes in all, over the 120-minute landing limit. The trim bench is the largest cost (44% of the table), and a trim run with fewer codes or one ramp direction has not yet held its figures within 0.05 ps. On 2 cores the same work would take about 350 minutes.
+The trim bench drives the core from the phase generator, and its runs simulate 5.6 ns a code against 4.05 ns before, so a trim run now costs about twice what it did at the first cut. Run D, the clean-clone `.ci/run` of commit b0e1f09, took 86 minutes on 8 cores, within the 90-minute budget of the plan, and its trim runs took 26 to 34 minutes each with eight runs at once. The time-point grid of the trim bench added no measurable cost. For the finished specification the table gives about 12 minutes for the build and the flow, 109 for the rows, 24 for the faults (the model fault's 15 skew_trim runs on two cores) and 9 for the configuration of the core, about 155 minutes in all, over the 120-minute landing limit. The trim bench is the largest cost (44% of the table), and a trim run with fewer codes or one ramp direction has not yet held its figures within 0.05 ps. On 2 cores the same work would take about 350 minutes.
 
 ### Faster settings
 
