@@ -16,7 +16,7 @@ The plan was reviewed before design by reviewers who had only the requirements a
      - high
      - With vcm at 0.4 V the P top plate falls to about -0.15 V in the MSB trial for an input near full scale. The off top switch then leaks 0.5 to 2 uA at ff_hot for 4 ns, 1.4 to 2.5 LSB.
      - vcm equals the input common mode (0.6 V), so the lowest plate stays near +0.05 V. The comparator has long-channel PMOS inputs for its 0.43 V common mode.
-     - ``adc_static`` prints ``top_min_v`` at every corner. The 2.0 Vppd clipping run is a make target still to come.
+     - ``adc_static`` prints ``top_min_v`` at every corner. ``make dr1`` runs the converter with a 2.0 Vppd sine, and every word beyond full scale reads 0 or 255 (``doc/review_runs.rst``).
    * - DR2
      - high
      - A delay set by the switch resistance varies by 0.43 to 2.0 times over PVT, so range is short at ff and -40 C and steps are long at ss and 85 C, and the locked corners pair neither.
@@ -36,7 +36,7 @@ The plan was reviewed before design by reviewers who had only the requirements a
      - medium
      - Switch mismatch of 1.7 to 5% gives the carry step 15 to 16 a spread of about 0.47 ps against a nominal 0.92 ps, so monotonicity fails in about one sample in four.
      - Resistor-set branches, unit instances instead of copies, and a boost load that does not change with the code.
-     - ``trim`` under mismatch (locked rows). ``make dr5`` runs 30 seeds at tt and prints the mean, spread and lowest value of the carries into bits 2 to 4. It is built but has not been run, since it costs about 7 CPU-hours.
+     - ``trim`` under mismatch (locked rows). ``make dr5`` runs 30 seeds at tt and prints the mean, spread and lowest value of the carries into bits 2 to 4. Its first 10 seeds give a lowest carry of 1.180 ps and a largest spread of 0.129 ps (``doc/review_runs.rst``).
    * - DR6
      - medium
      - The image spur read in one FFT bin of a noisy 512-sample record has a floor near -72 dBc, so the spur row would fail about one run in ten.
@@ -56,7 +56,7 @@ The plan was reviewed before design by reviewers who had only the requirements a
      - low
      - A trim pin that changes within 0.6 ns of a sampling edge disturbs that sample, and a 15 to 16 change passes through other codes.
      - ``sar_ctrl`` synchronises the trim pins and passes them to a channel's aux enables only on the falling edge of its cycle 1, while its input switches are open.
-     - The logic testbench checks when ``aux`` may change. The converter run with toggled pins is not built yet.
+     - The logic testbench checks when ``aux`` may change. ``make dr9`` toggles the trim pins within 0.5 ns of the sampling edges and disturbs no word (``doc/review_runs.rst``).
    * - SR1
      - high
      - An undecided comparison (a residue within microvolts of zero) leaves the bit at its trial and never raises the next trial, so the next strobe repeats the comparison and stores it one bit lower, an error of up to 64 LSB.
@@ -90,8 +90,8 @@ The first cut was read as netlists and waveforms, from one static run at tt and 
    * - FC2
      - high
      - Smallest trim step -0.23 ps at ss_cold and 85 C, at the carry from code 15 to 16, where bit 4 weighed 0.8 ps less than bits 0 to 3.
-     - The aux 2 to 4 boost capacitors give every aux switch the same gate drive, the aux 4 resistor is 3% shorter and the aux 0 resistor 40% longer. Smallest step 0.71 ps or more at every corner and temperature.
-     - The ``trim`` rows at both temperatures and under mismatch. ``make dr5`` for the carry spread (not run).
+     - The aux 2 to 4 boost capacitors give every aux switch the same gate drive, the aux 4 resistor is 3% shorter and the aux 0 resistor 40% longer. Smallest step 0.809 ps or more at every corner and temperature, and 1.046 ps or more in every sample (clean-clone run of commit b0e1f09).
+     - The ``trim`` rows at both temperatures and under mismatch. ``make dr5`` for the carry spread, run over its first 10 seeds (``doc/review_runs.rst``).
    * - FC3
      - medium
      - DAC residue at the first strobe 1.0 LSB at ss_cold, against the 0.25 LSB budget, from undersized PMOS drivers of the dummy and low bits.
@@ -105,7 +105,7 @@ The first cut was read as netlists and waveforms, from one static run at tt and 
    * - FC5
      - medium
      - The trim bench drove the sampling edge from ideal sources on an ideal supply, so a code-dependent droop could not move the edge.
-     - ``phasegen`` drives the core from the bench clock through 50 ohm, the supply comes through 0.5 ohm with the converter's decoupling, and the edge is read at the top-switch gate against the clock edge. The bench then showed up to 0.6 ps of time-step noise in the edge. A pulse source with no load puts a breakpoint every 10 ps from before the clock edge to after the gate edge, so every code meets the same time points along the edge chain, and the post-processing fails if an edge lies outside that grid. At ss_cold and -40 C the edge shift fell from 0.643 to 0.092 ps for about the same run time.
+     - ``phasegen`` drives the core from the bench clock through 50 ohm, the supply comes through 0.5 ohm with the converter's decoupling, and the edge is read at the top-switch gate against the clock edge. The bench then showed up to 0.6 ps of time-step noise in the edge. A pulse source with no load puts a breakpoint every 10 ps from before the clock edge to after the gate edge, so every code meets the same time points along the edge chain, and the post-processing fails if an edge lies outside that grid. At ss_cold and -40 C the edge shift fell from 0.643 to 0.092 ps for about the same run time, and the clean-clone run of commit b0e1f09 reads 0.101 ps at most over the corners and 0.061 ps over the samples.
      - The ``edge_shift`` rows.
    * - FC6
      - medium
