@@ -228,6 +228,20 @@ def collect(process, folder):
     return table, text
 
 
+def run_together(kind, runs):
+    """Tables of runs of one record started at once, each given as (folder, launch options).
+
+    If one run fails, the others are stopped.
+    """
+    started = [launch(kind, folder, **options) for folder, options in runs]
+    try:
+        return [collect(process, folder)[0] for process, (folder, _) in zip(started, runs)]
+    finally:
+        for process in started:
+            if process.poll() is None:
+                process.kill()
+
+
 def simulate(kind):
     folder = Path(setting("DIR"))
     table, text = collect(launch(kind, folder), folder)
@@ -314,16 +328,10 @@ def dynamic():
     split = pieces(record["samples"], int(number))
     folder, (vdd, vref) = Path(setting("DIR")), supplies()
     folders = [folder] if len(split) == 1 else [folder / f"piece{index}" for index in range(len(split))]
-    runs = [launch("dynamic", where, first, count) for where, (first, count) in zip(folders, split)]
+    tables = run_together("dynamic", [(where, {"first": first, "count": count}) for where, (first, count) in zip(folders, split)])
     codes = []
-    try:
-        for process, where, (first, count) in zip(runs, folders, split):
-            table, _ = collect(process, where)
-            codes += list(converted(table, vdd, vref, count)[0])
-    finally:
-        for process in runs:
-            if process.poll() is None:
-                process.kill()
+    for table, (_, count) in zip(tables, split):
+        codes += list(converted(table, vdd, vref, count)[0])
     print("codes " + " ".join(str(code) for code in codes))
     figure("sndr_db", sndr_db(codes, record["cycles"]))
 
@@ -392,17 +400,9 @@ def toggle():
     """Words with the trim pins swapped near every sampling edge, against the same words at either fixed code."""
     count = RECORDS["toggle"]["samples"]
     folder, (vdd, vref) = Path(setting("DIR")), supplies()
-    runs = {code: folder / f"fixed{code}" for code in TOGGLE_CODES}
-    fixed, tables = {}, {}
-    started = {code: launch("toggle", where, trims=(code, code)) for code, where in runs.items()}
-    try:
-        for code, where in runs.items():
-            tables[code] = collect(started[code], where)[0]
-            fixed[code] = converted(tables[code], vdd, vref, count)
-    finally:
-        for process in started.values():
-            if process.poll() is None:
-                process.kill()
+    runs = [(folder / f"fixed{code}", {"trims": (code, code)}) for code in TOGGLE_CODES]
+    tables = dict(zip(TOGGLE_CODES, run_together("toggle", runs)))
+    fixed = {code: converted(tables[code], vdd, vref, count) for code in TOGGLE_CODES}
 
     # Toggles start at the record's first word. Channel B first loads its aux enables
     # just after the word before the record is sampled, and a swap at that edge skips
@@ -410,8 +410,7 @@ def toggle():
     first = fixed[TOGGLE_CODES[0]]
     edges = sampling_edges(tables[TOGGLE_CODES[0]], vdd, first[2][0] - 1e-9, first[2][-1] + 1e-9)
     steps = toggle_steps(edges)
-    where = folder / "toggled"
-    table = collect(launch("toggle", where, trims=(steps, steps)), where)[0]
+    table = run_together("toggle", [(folder / "toggled", {"trims": (steps, steps)})])[0]
     codes, channels, instants, vid = converted(table, vdd, vref, count)
     for code, (other_codes, other_channels, other_instants, _) in fixed.items():
         if np.any(other_channels != channels) or np.max(np.abs(other_instants - instants)) > 1e-9:
