@@ -12,7 +12,7 @@ import numpy as np
 from codes import code_error_lsb, dac_residue_lsb, disturbed_words, fold_back_codes, ideal_code, sampling_instants, words
 from codes import line_fit, lsb, residue_by_bit, strobes_after
 from spectrum import sndr_db
-from waveforms import WaveformError, crossings, figure, read_table, value_at
+from waveforms import WaveformError, crossings, figure, ngspice_trouble, read_table, value_at
 
 ROOT = Path(__file__).resolve().parents[1]
 UPPER_LEVELS = ["core", "channel", "skewtrim_adc"]
@@ -220,7 +220,7 @@ def collect(process, folder):
     status = process.wait()
     log = folder / "converter.log"
     text = log.read_text(errors="replace")
-    trouble = [line for line in text.split("\n") if re.search(r"(?i)^\s*error|timestep too small|aborted|fatal", line)]
+    trouble = ngspice_trouble(text)
     if status or trouble:
         print("\n".join(trouble[:20]))
         raise WaveformError(f"ngspice failed (exit {status}); see {log}")

@@ -200,65 +200,76 @@ if $runmode = 2
   set codes = ( 0 31 21 )
 end
 
+* The bench command starts parts of the loop at once and merges their logs. A part takes
+* every run whose count modulo runparts is runpart.
+set runpart = 0
+set runparts = 1
+let turn = 0
 foreach direction $directions
   foreach code $codes
-    let word = $code
-    let bit4 = floor(word/16)
-    let bit3 = floor(word/8) - 2*floor(word/16)
-    let bit2 = floor(word/4) - 2*floor(word/8)
-    let bit1 = floor(word/2) - 2*floor(word/4)
-    let bit0 = word - 2*floor(word/2)
-    alterparam code4=$&bit4
-    alterparam code3=$&bit3
-    alterparam code2=$&bit2
-    alterparam code1=$&bit1
-    alterparam code0=$&bit0
-    if $runmode = 2
-      * inputs held at 2 Vppd, either sign
-      alterparam direction=0
-      alterparam level=$direction
-    else
-      alterparam direction=$direction
-    end
-    reset
-    tran 50p $&stoptime
-
-    * node voltages for the device check at codes 0, 21 and 31
-    if $runmode = 2
-      set nodefile = dr7_{$direction}_{$code}.txt
-      wrdata $nodefile all
-      echo "trimstress $direction $code"
-    else
-      if word = 0 or word = 21 or word = 31
-        set nodefile = stress_{$direction}_{$code}.txt
-        wrdata $nodefile all
+    if turn = $runpart
+      let word = $code
+      let bit4 = floor(word/16)
+      let bit3 = floor(word/8) - 2*floor(word/16)
+      let bit2 = floor(word/4) - 2*floor(word/8)
+      let bit1 = floor(word/2) - 2*floor(word/4)
+      let bit0 = word - 2*floor(word/2)
+      alterparam code4=$&bit4
+      alterparam code3=$&bit3
+      alterparam code2=$&bit2
+      alterparam code1=$&bit1
+      alterparam code0=$&bit0
+      if $runmode = 2
+        * inputs held at 2 Vppd, either sign
+        alterparam direction=0
+        alterparam level=$direction
+      else
+        alterparam direction=$direction
       end
+      reset
+      tran 50p $&stoptime
 
-      meas tran heldpa avg v(topp_a) from=$&heldfrom to=$&stoptime
-      meas tran heldna avg v(topn_a) from=$&heldfrom to=$&stoptime
-      meas tran heldpb avg v(topp_b) from=$&heldfrom to=$&stoptime
-      meas tran heldnb avg v(topn_b) from=$&heldfrom to=$&stoptime
-      meas tran supply find v(supply) at=$&rampstart
-      let halfsupply = supply/2
-      meas tran nominal when v(clocksource)=$&halfsupply rise=2
-      meas tran higha find v(xcore.xtopa.gate) at=$&before
-      meas tran highb find v(xcore.xtopb.gate) at=$&before
-      let halfa = higha/2
-      let halfb = highb/2
-      meas tran edgea when v(xcore.xtopa.gate)=$&halfa fall=1
-      meas tran edgeb when v(xcore.xtopb.gate)=$&halfb fall=1
-      meas tran startp find v(inpsource) at=$&rampstart
-      meas tran startn find v(innsource) at=$&rampstart
-      meas tran stopp find v(inpsource) at=$&before
-      meas tran stopn find v(innsource) at=$&before
-      let slope = ((stopp - stopn) - (startp - startn))/((before - rampstart)*1e9)
-      let helda = (heldpa - heldna)*1e6
-      let heldb = (heldpb - heldnb)*1e6
-      let latenessa = (edgea - nominal)*1e12
-      let latenessb = (edgeb - nominal)*1e12
-      echo "trimrun $direction $code $&helda $&heldb $&latenessa $&latenessb $&slope"
+      * node voltages for the device check at codes 0, 21 and 31
+      if $runmode = 2
+        set nodefile = dr7_{$direction}_{$code}.txt
+        wrdata $nodefile all
+        echo "trimstress $direction $code"
+      else
+        if word = 0 or word = 21 or word = 31
+          set nodefile = stress_{$direction}_{$code}.txt
+          wrdata $nodefile all
+        end
+
+        meas tran heldpa avg v(topp_a) from=$&heldfrom to=$&stoptime
+        meas tran heldna avg v(topn_a) from=$&heldfrom to=$&stoptime
+        meas tran heldpb avg v(topp_b) from=$&heldfrom to=$&stoptime
+        meas tran heldnb avg v(topn_b) from=$&heldfrom to=$&stoptime
+        meas tran supply find v(supply) at=$&rampstart
+        let halfsupply = supply/2
+        meas tran nominal when v(clocksource)=$&halfsupply rise=2
+        meas tran higha find v(xcore.xtopa.gate) at=$&before
+        meas tran highb find v(xcore.xtopb.gate) at=$&before
+        let halfa = higha/2
+        let halfb = highb/2
+        meas tran edgea when v(xcore.xtopa.gate)=$&halfa fall=1
+        meas tran edgeb when v(xcore.xtopb.gate)=$&halfb fall=1
+        meas tran startp find v(inpsource) at=$&rampstart
+        meas tran startn find v(innsource) at=$&rampstart
+        meas tran stopp find v(inpsource) at=$&before
+        meas tran stopn find v(innsource) at=$&before
+        let slope = ((stopp - stopn) - (startp - startn))/((before - rampstart)*1e9)
+        let helda = (heldpa - heldna)*1e6
+        let heldb = (heldpb - heldnb)*1e6
+        let latenessa = (edgea - nominal)*1e12
+        let latenessb = (edgeb - nominal)*1e12
+        echo "trimrun $direction $code $&helda $&heldb $&latenessa $&latenessb $&slope"
+      end
+      destroy all
     end
-    destroy all
+    let turn = turn + 1
+    if turn = $runparts
+      let turn = 0
+    end
   end
 end
 rusage all

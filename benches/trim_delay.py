@@ -2,12 +2,13 @@
 import math
 import os
 import re
+import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from waveforms import WaveformError, figure, read_table
+from waveforms import WaveformError, figure, ngspice_trouble, read_table
 
 CODES = 32
 CHANNELS = ("a", "b")
@@ -29,6 +30,11 @@ CARRY_LINE = "  * carry codes, written by python3 benches/trim_delay.py deck"
 
 # an edge must lie this far inside the deck's time-point grid
 GRID_MARGIN_PS = 30.0
+
+# processes of one bench run, and the deck lines that pick a process's share of the code loop
+PARTS = 2
+PART_LINES = ("set runpart = 0", "set runparts = 1")
+SHARED = ("trimmode", "trimlevel", "trimgrid")
 
 
 def _numbers(words, line):
@@ -373,6 +379,88 @@ def summarize(folders):
     return carry_summary(samples)
 
 
+def bench_deck(text, header, netlist, part, parts, mode=None):
+    """The trim deck as one part of a run: the corner's header and cells in place of the deck's own models and cells."""
+    if not 0 <= part < parts:
+        raise WaveformError(f"no part {part} of {parts}")
+    lines = text.split("\n")
+    found = {line: 0 for line in PART_LINES + (".param vdd=1.2 vref=0.8", ".param mode=0")}
+    result = [lines[0], f'.include "{header}"', f'.include "{netlist}"']
+    for line in lines[1:]:
+        words = line.split()
+        if line in found:
+            found[line] += 1
+        if words[:1] == [".lib"] or line == ".param vdd=1.2 vref=0.8":
+            continue
+        if words[:1] == [".include"]:
+            if len(words) != 2 or not re.fullmatch(r"\.\./circuits/\w+\.spice", words[1]):
+                raise WaveformError(f"unexpected include in the trim deck: {line}")
+            if words[1] == "../circuits/core.spice":
+                result.append(f'.include "{ROOT / "circuits" / "core.spice"}"')
+            continue
+        if line == ".param mode=0" and mode is not None:
+            line = f".param mode={mode}"
+        elif line == PART_LINES[0]:
+            line = f"set runpart = {part}"
+        elif line == PART_LINES[1]:
+            line = f"set runparts = {parts}"
+        result.append(line)
+    missing = [line for line, count in found.items() if count != 1]
+    if missing:
+        raise WaveformError(f"the trim deck needs exactly one line '{missing[0]}'")
+    return "\n".join(result)
+
+
+def merge_logs(texts):
+    """One log of a run from the logs of its parts.
+
+    Every part echoes the same mode, gain run and grid, since each one runs the gain run
+    on the same sample. The first part's log is kept whole and the others add their ramp
+    and stress lines.
+    """
+    if not texts:
+        raise WaveformError("no part logs to merge")
+    shared = [[line.strip() for line in text.split("\n") if line.split()[:1] and line.split()[0] in SHARED] for text in texts]
+    if not shared[0]:
+        raise WaveformError("the first part echoes no mode, gain run or grid")
+    for index, lines in enumerate(shared[1:], 2):
+        if lines != shared[0]:
+            raise WaveformError(f"part {index} disagrees with part 1 on mode, gain run or grid")
+    added = [line.strip() for text in texts[1:] for line in text.split("\n") if line.split()[:1] in (["trimrun"], ["trimstress"])]
+    return texts[0].rstrip("\n") + "\n" + "".join(line + "\n" for line in added)
+
+
+def run_parts(folder, parts=PARTS):
+    """Run the parts of the trim deck at once in folder under signoff and write their merged run.log."""
+    header, netlist = (os.environ.get(f"SIGNOFF_{name}") for name in ("HEADER", "NETLIST"))
+    if not header or not netlist:
+        raise WaveformError("SIGNOFF_HEADER and SIGNOFF_NETLIST are not set; run this through signoff")
+    mode = os.environ.get("SIGNOFF_MODE")
+    mode = None if mode is None else int(float(mode))
+    text = DECK.read_text()
+    started = []
+    try:
+        for part in range(parts):
+            deck = folder / f"trim_{part + 1}.sp"
+            deck.write_text(bench_deck(text, header, netlist, part, parts, mode))
+            with open(folder / f"trim_{part + 1}.log", "w") as output:
+                started.append(subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT))
+        logs = []
+        for part, process in enumerate(started, 1):
+            status = process.wait()
+            log = (folder / f"trim_{part}.log").read_text(errors="replace")
+            trouble = ngspice_trouble(log)
+            if status or trouble:
+                print("\n".join(trouble[:20]), file=sys.stderr)
+                raise WaveformError(f"ngspice failed in part {part} (exit {status}); see {folder / f'trim_{part}.log'}")
+            logs.append(log)
+    finally:
+        for process in started:
+            if process.poll() is None:
+                process.kill()
+    (folder / "run.log").write_text(merge_logs(logs))
+
+
 def main(argv):
     if len(argv) > 1 and argv[1] == "carries":
         try:
@@ -393,8 +481,11 @@ def main(argv):
             return 1
         DECK.write_text(text)
         return 0
-    folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
+    running = len(argv) > 1 and argv[1] == "run"
+    folder = Path(os.environ.get("SIGNOFF_DIR", ".") if running or len(argv) < 2 else argv[1])
     try:
+        if running:
+            run_parts(folder)
         try:
             text = (folder / "run.log").read_text(errors="replace")
         except OSError as error:

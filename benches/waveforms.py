@@ -1,10 +1,18 @@
 import math
+import re
 
 import numpy as np
+
+NGSPICE_TROUBLE = re.compile(r"(?i)^\s*error|timestep too small|aborted|fatal")
 
 
 class WaveformError(ValueError):
     pass
+
+
+def ngspice_trouble(log):
+    """Lines of an ngspice log that void its run."""
+    return [line for line in log.split("\n") if NGSPICE_TROUBLE.search(line)]
 
 
 def read_table(path, needed=()):

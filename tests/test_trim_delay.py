@@ -285,3 +285,130 @@ def test_deck_without_markers_fails():
     text = trim_delay.DECK.read_text().replace(trim_delay.SAVES_END, "* nodes end")
     with pytest.raises(WaveformError):
         trim_delay.deck_text(text, trim_delay.core_cells())
+
+
+def part_deck(part=0, parts=2, mode=None, text=None):
+    text = trim_delay.DECK.read_text() if text is None else text
+    return trim_delay.bench_deck(text, "/corner/header.spice", "/corner/cells.spice", part, parts, mode)
+
+
+def test_bench_deck_takes_the_corner_and_its_part():
+    lines = part_deck(part=1, parts=2, mode=1).split("\n")
+    assert lines[1:3] == ['.include "/corner/header.spice"', '.include "/corner/cells.spice"']
+    assert not [line for line in lines if line.startswith(".lib")]
+    assert [line for line in lines if line.startswith(".include")][2].endswith('/circuits/core.spice"')
+    assert len([line for line in lines if line.startswith(".include")]) == 3
+    assert ".param vdd=1.2 vref=0.8" not in lines
+    assert ".param mode=1" in lines and ".param mode=0" not in lines
+    assert "set runpart = 1" in lines and "set runparts = 2" in lines
+
+
+def test_bench_deck_keeps_the_mode_unless_given():
+    lines = part_deck().split("\n")
+    assert ".param mode=0" in lines and "set runpart = 0" in lines
+
+
+@pytest.mark.parametrize("line", ["set runpart = 0", "set runparts = 1", ".param mode=0"])
+def test_bench_deck_without_its_lines_fails(line):
+    text = trim_delay.DECK.read_text().replace(line + "\n", "")
+    with pytest.raises(WaveformError):
+        part_deck(text=text)
+
+
+@pytest.mark.parametrize("part, parts", [(2, 2), (-1, 2)])
+def test_bench_deck_of_no_such_part_fails(part, parts):
+    with pytest.raises(WaveformError):
+        part_deck(part=part, parts=parts)
+
+
+def test_bench_deck_with_a_foreign_include_fails():
+    text = trim_delay.DECK.read_text().replace(".include ../circuits/cdac.spice", ".include /elsewhere/cdac.spice")
+    with pytest.raises(WaveformError):
+        part_deck(text=text)
+
+
+def split_log(text, parts=2):
+    """The case log dealt into part logs as the deck's loop deals them."""
+    shared = [line for line in text.split("\n") if line.split()[:1] and line.split()[0] in trim_delay.SHARED]
+    runs = [line for line in text.split("\n") if line.split()[:1] == ["trimrun"]]
+    return ["\n".join(shared + runs[part::parts]) + "\n" for part in range(parts)]
+
+
+def test_merged_parts_give_the_whole_run():
+    merged = trim_delay.merge_logs(split_log(case_log()))
+    assert trim_delay.read_log(merged) == trim_delay.read_log(case_log())
+    assert figures_of(merged)[0] == figures_of(case_log())[0]
+
+
+def test_merge_keeps_stress_lines_of_later_parts():
+    first = "trimmode 2\ntrimlevel 0.1 -97000 -94500\ntrimstress 1 0\n"
+    second = "trimmode 2\ntrimlevel 0.1 -97000 -94500\ntrimstress -1 0\n"
+    assert trim_delay.merge_logs([first, second]).count("trimstress") == 2
+
+
+def test_parts_that_disagree_fail():
+    first, second = split_log(case_log())
+    second = second.replace("trimlevel 0.1", "trimlevel 0.2")
+    with pytest.raises(WaveformError):
+        trim_delay.merge_logs([first, second])
+
+
+def test_a_missing_part_fails():
+    first, _ = split_log(case_log())
+    with pytest.raises(WaveformError):
+        trim_delay.read_log(trim_delay.merge_logs([first]))
+    with pytest.raises(WaveformError):
+        trim_delay.merge_logs([])
+
+
+def test_a_part_twice_fails():
+    first, _ = split_log(case_log())
+    with pytest.raises(WaveformError):
+        trim_delay.read_log(trim_delay.merge_logs([first, first]))
+
+
+def test_an_empty_first_part_fails():
+    with pytest.raises(WaveformError):
+        trim_delay.merge_logs(["", split_log(case_log())[1]])
+
+
+def test_run_outside_signoff_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert trim_delay.main(["trim_delay.py", "run"]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def fake_ngspice(tmp_path, monkeypatch, script):
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    (tools / "ngspice").write_text("#!/bin/sh\n" + script)
+    (tools / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{__import__('os').environ['PATH']}")
+    for name in ("HEADER", "NETLIST"):
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(tmp_path / f"{name.lower()}.spice"))
+    run = tmp_path / "run"
+    run.mkdir()
+    monkeypatch.setenv("SIGNOFF_DIR", str(run))
+    return run
+
+
+def test_a_failing_part_fails_the_run(tmp_path, monkeypatch, capsys):
+    fake_ngspice(tmp_path, monkeypatch, 'case "$2" in trim_2.sp) echo "Error: no convergence"; exit 1;; esac\n')
+    assert trim_delay.main(["trim_delay.py", "run"]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_parts_with_an_error_line_fail(tmp_path, monkeypatch, capsys):
+    fake_ngspice(tmp_path, monkeypatch, 'echo "timestep too small"\n')
+    assert trim_delay.main(["trim_delay.py", "run"]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_each_part_gets_its_share(tmp_path, monkeypatch):
+    run = fake_ngspice(tmp_path, monkeypatch, "exit 0\n")
+    with pytest.raises(WaveformError):
+        trim_delay.run_parts(run)
+    decks = [(run / f"trim_{part}.sp").read_text().split("\n") for part in (1, 2)]
+    assert "set runpart = 0" in decks[0] and "set runpart = 1" in decks[1]
+    assert all("set runparts = 2" in deck for deck in decks)

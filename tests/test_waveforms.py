@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from waveforms import WaveformError, crossings, read_table, value_at
+from waveforms import WaveformError, crossings, ngspice_trouble, read_table, value_at
 
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
 
@@ -33,3 +33,9 @@ def test_bad_tables_fail(name):
 def test_missing_column_fails():
     with pytest.raises(WaveformError):
         read_table(CASES / "wrdata_good.txt", ["v(b)"])
+
+
+def test_ngspice_trouble_lines():
+    log = "Warning: Model issue on line 366\nError on line 374\ntimestep too small; time = 1e-9\n  Reference value :  1e-9\nrun aborted\n"
+    assert ngspice_trouble(log) == ["Error on line 374", "timestep too small; time = 1e-9", "run aborted"]
+    assert ngspice_trouble("Total analysis time (seconds) = 20.6\n") == []

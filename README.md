@@ -80,13 +80,15 @@ The main job alone, the converter at tt printing its 64 codes and its SNDR, is `
 | `adc_static` | command (`benches/converter.py static`) | 32 interleaved samples of a 3.125 MHz sine (two periods) at 99% of full scale: largest code error against the ideal code at each sampling instant, lowest top-plate voltage, largest DAC residue at a strobe | 3 corners + 5 mismatch samples |
 | `adc_dynamic` | command (`benches/converter.py dynamic`) | 64-sample coherent sine at 7/64 x 50 MHz, SNDR | tt |
 | `power` | command (`benches/converter.py power`) | supply and reference power over four conversions per channel | tt |
-| `trim` | deck and post (`benches/trim.sp`, `benches/trim_delay.py`) | core, DAC arrays and phase generator from the bench clock through 50 ohm, supply through 0.5 ohm: held values of rising and falling ramps at all 32 codes, trim range, largest and smallest step, sampling edge at the top-switch gate against the clock edge (on a 10 ps grid of forced time points through the edge chain), largest device voltage | 3 corners at -40 and 85 C + 5 mismatch samples |
+| `trim` | command (`benches/trim_delay.py run`, deck `benches/trim.sp`) | core, DAC arrays and phase generator from the bench clock through 50 ohm, supply through 0.5 ohm: held values of rising and falling ramps at all 32 codes, trim range, largest and smallest step, sampling edge at the top-switch gate against the clock edge (on a 10 ps grid of forced time points through the edge chain), largest device voltage | 3 corners at -40 and 85 C + 5 mismatch samples |
 | `bitcells_loop` | deck (`benches/blocks/bitcells_loop.sp`) | bit-cell array with an undecided comparison and with every comparison decided | 3 corners |
 | `phasegen_timing` | deck (`benches/blocks/phasegen_timing.sp`) | highest strobe voltage while a channel tracks | 3 corners |
 
 The whole-converter benches hold both trim codes at 16 and run the logic in Icarus through ngspice's d_cosim. The bridges carry the clock-to-output delays and slews of the synthesised netlist at each corner's Liberty (`synth/bridges.py`). They set ngspice's default tolerances (`reltol` 1e-3, `trtol` 7, which d_cosim would otherwise lower to 1), since the top plates then carry 0.4 mV of error, 0.07 LSB. The supply, reference and common mode ramp up from 1 to 11 ns and reset is released at 20 ns. The first conversion of each channel tracks with the reset value of its trim code, so a record starts with channel A's second conversion (72.7 ns at tt) and the run ends two words after the record.
 
 `make converter` runs the 64-sample record as three ngspice runs at once (`PIECES=3` by default, `make converter PIECES=1` for one run). Each piece has its own folder under the run folder, its own start-up, and 22, 22 or 20 samples. The input phase of each piece is set so that its samples fall on the same instants of the same sine as in the whole record, and the codes are joined in order before the SNDR is computed. Inside `signoff run` the bench stays one run, because signoff already gives every core a run. Note that `make converter` exits with status 1 while the model is missing, since `signoff sim` then reports the `model_agreement` row as not measured.
+
+The trim bench runs its deck as two ngspice processes at once, each taking every other ramp run, and merges their logs before the figures are computed. Both processes repeat the gain run, and the merge fails unless they echo the same gain, mode and grid, so both hold the same corner and mismatch draw. The held values, edges and slopes of each code are the same as from one process, while the last trim runs of a CI run no longer leave three cores idle. In run T2 (`signoff sim` of the bench at tt and -40 C, 2026-12-21, schematic) all 64 ramp runs printed the same numbers as run D and the figures were equal. It took 19.4 minutes and 36.5 CPU-minutes while eight to ten simulations shared the machine. The gain run of mismatch sample 5, run through the same command by hand in device-stress mode, gave the same held values in both processes as in run D.
 
 Block testbenches used while designing are in `benches/blocks/` and are run by hand with ngspice.
 
@@ -165,6 +167,20 @@ The trim bench's time-point grid is a change of accuracy rather than a cut. It w
 | 5 ps over the same span | 381.304 to 381.334 | 557 |
 
 Over the whole bench at ss_cold and -40 C (signoff sim at commit 4a8b8e4) the edge shift fell from 0.643 to 0.092 ps and the run took 33.7 minutes against 36.6 before, under different loads.
+
+Four cuts of the trim bench were tried on 2026-12-21, on the circuits and trim deck of commit 6c1e36b. Each candidate ran codes 0, 15, 16 and 31 with both ramps at ss_cold and 85 C (the corner with the slowest tracking), three to seven runs sharing the machine. The reference is the same reduced deck unchanged, whose held values equal those of run D to every printed digit. Delays are in ps, differences are candidate minus reference, and every figure comes from the schematic:
+
+| Candidate | CPU s | Delay, codes 0 / 15 / 16 / 31 | Range (0 to 31) | Carry 15 to 16 | Edge |
+|---|---|---|---|---|---|
+| reference, 4 ns of tracking | 286 | 59.778 / 36.980 / 35.657 / 12.577 | 47.201 | 1.323 | 376.7 |
+| tracking 3 ns (first clock period 3 ns) | 292 | -0.341 / -0.271 / -0.245 / -0.074 | -0.267 | -0.026 | -0.105 |
+| tracking 2.6 ns | 283 | -2.479 / -1.397 / -0.955 / +0.439 | -2.918 | -0.442 | -0.443 |
+| reltol 3e-4 | 242 | +0.565 / +0.132 / +0.303 / +0.140 | +0.425 | -0.171 | -0.208 |
+| reltol 1e-3 | 214 | +0.805 / +0.314 / +0.536 / +0.645 | +0.160 | -0.222 | -0.450 |
+
+None holds the figures within 0.05 ps, and shorter tracking saves no CPU time at all, because the time points gather at the clock, window and sampling edges and not in the quiet tracking time between them. A third cut, ending the time-point grid 70 ps after the gate edge instead of 310 ps after it (4.41 ns in place of 4.65 ns, tt and -40 C), kept every held value within 0.3 µV but took 257.2 s against 257.5 s, since the input switches and DAC drivers that turn after the edge need the same steps without the grid. A fourth, one ramp direction with the offset of code 0 standing for every code, was worked out from the held values of run D: it would halve the runs but misses the two-ramp delays by up to 0.176 ps (ss_cold, 85 C), because the common part of the held value moves with the code. No cut was adopted, and `trim_runtime` stays pending.
+
+The same runs show how the bench's one cycle of tracking compares with the converter's two. Tracking 6 and 8 ns as one long clock cycle, and 8 ns as two 4 ns cycles as in the converter, gave delays 0.10 to 0.50 ps lower than the reference, with the range within +0.09 to +0.31 ps and the carry from 15 to 16 within 0.09 ps. Most of it is the sampling edge, which comes 0.21 to 0.45 ps later after a longer or busier tracking phase, and it is the same in both channels. Two cycles cost 18% more CPU time (338 s).
 
 ## Ports
 
