@@ -113,8 +113,20 @@ The figures below come from the schematic at tt and 27 C (no mismatch sample), f
      - ``toggle_reach_ns``
      - 0.375 ns
      - 80 pin crossings at 8 sampling edges, 72.4 to 373.1 ns
+   * - ``dr9``, final circuits
+     - ``disturbed_words``, ``disturbed_codes``
+     - 0, 0
+     - all 16 toggled words equal those of both fixed runs
+   * - ``dr9``, final circuits
+     - ``aux_switched_words``, ``aux_stray_words``
+     - 9, 0
+     -
+   * - ``dr9``, final circuits
+     - ``fixed_code_spread``, ``toggle_reach_ns``
+     - 0, 0.375 ns
+     - codes 15 and 16 still give the same 16 words
 
-The rows marked final circuits are a second ``make dr1`` of 2026-12-21 on the circuits and benches of commit 6c1e36b, whose circuits are those of the clean-clone run D. The over-range words then read as before, and every word within full scale is within one code of its ideal code. The lowest top plate of each word, taken from the run's waveforms from its sampling edge to the end of its conversion, is +38.9 mV or more up to 1.08 times full scale, and -3.4 to -15.5 mV for the four words at 1.21 and 1.24 times.
+The rows marked final circuits are a second ``make dr1`` and ``make dr9`` of 2026-12-21 on the circuits and benches of commit 6c1e36b, whose circuits are those of the clean-clone run D. The over-range words then read as before, and every word within full scale is within one code of its ideal code. The lowest top plate of each word, taken from the run's waveforms from its sampling edge to the end of its conversion, is +38.9 mV or more up to 1.08 times full scale, and -3.4 to -15.5 mV for the four words at 1.21 and 1.24 times.
 
 In the first over-range run the top plates stay above ground for every word up to 1.08 times full scale (lowest +28.5 mV). They fall below ground only for the words at 1.21 and 1.24 times full scale (-14.5 to -26.2 mV), which lie outside the 1.1 times full scale that the design review sets for the plates. The codes of the words within full scale differ from the ideal code by one at most.
 
