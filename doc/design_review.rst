@@ -36,7 +36,7 @@ The plan was reviewed before design by reviewers who had only the requirements a
      - medium
      - Switch mismatch of 1.7 to 5% gives the carry step 15 to 16 a spread of about 0.47 ps against a nominal 0.92 ps, so monotonicity fails in about one sample in four.
      - Resistor-set branches, unit instances instead of copies, and a boost load that does not change with the code.
-     - ``trim`` under mismatch (locked rows). ``make dr5`` runs 30 seeds at tt and prints the mean, spread and lowest value of the carries into bits 2 to 4. Its first 10 seeds give a lowest carry of 1.180 ps and a largest spread of 0.129 ps (``doc/review_runs.rst``).
+     - ``trim`` under mismatch (locked rows). ``make dr5`` runs 30 seeds at tt and prints the mean, spread and lowest value of the carries into bits 2 to 4. Over all 30 seeds the lowest carry is 1.112 ps and the largest spread 0.118 ps (``doc/review_runs.rst``).
    * - DR6
      - medium
      - The image spur read in one FFT bin of a noisy 512-sample record has a floor near -72 dBc, so the spur row would fail about one run in ten.
@@ -91,7 +91,7 @@ The first cut was read as netlists and waveforms, from one static run at tt and 
      - high
      - Smallest trim step -0.23 ps at ss_cold and 85 C, at the carry from code 15 to 16, where bit 4 weighed 0.8 ps less than bits 0 to 3.
      - The aux 2 to 4 boost capacitors give every aux switch the same gate drive, the aux 4 resistor is 3% shorter and the aux 0 resistor 40% longer. Smallest step 0.809 ps or more at every corner and temperature, and 1.046 ps or more in every sample (clean-clone run of commit b0e1f09).
-     - The ``trim`` rows at both temperatures and under mismatch. ``make dr5`` for the carry spread, run over its first 10 seeds (``doc/review_runs.rst``).
+     - The ``trim`` rows at both temperatures and under mismatch. ``make dr5`` for the carry spread over 30 seeds: lowest carry 1.112 ps, largest sigma 0.118 ps (``doc/review_runs.rst``).
    * - FC3
      - medium
      - DAC residue at the first strobe 1.0 LSB at ss_cold, against the 0.25 LSB budget, from undersized PMOS drivers of the dummy and low bits.

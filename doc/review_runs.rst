@@ -135,45 +135,53 @@ Because codes 15 and 16 give identical words for this record, the toggle run sho
 Trim sweeps (DR5 and DR7)
 -------------------------
 
-``make dr5`` runs the trim bench at tt and 27 C in its carry mode (codes 0 and the codes on either side of each carry into bits 2 to 4, both ramps) over 30 mismatch samples, and ``python3 benches/trim_delay.py carries`` prints the mean, spread and lowest value of each carry step over both channels. The first 10 of the 30 samples were run, with ``signoff sim signoff/skewtrim.toml trim --corner tt --at temp=27 --at mode=1 --samples 10``, on the circuits and bench of commit 4a8b8e4 (before the input-switch turn-off repairs, which halved the aux pull-downs). The figures come from the schematic:
+``make dr5`` runs the trim bench at tt and 27 C in its carry mode (codes 0 and the codes on either side of each carry into bits 2 to 4, both ramps) over 30 mismatch samples, and ``python3 benches/trim_delay.py carries`` prints the mean, spread and lowest value of each carry step over both channels. All 30 samples were run on 2026-12-21 with ``signoff sim signoff/skewtrim.toml trim --corner tt --at temp=27 --at mode=1 --samples 30 -j 4`` on the circuits and bench of commit 6c1e36b, whose circuits are those of the clean-clone run D. The run took 128 minutes and 487 CPU-minutes. The figures come from the schematic, and the nominal column is the same bench without mismatch:
 
 .. list-table::
    :header-rows: 1
 
    * - Carry
+     - Nominal (ps)
      - Mean (ps)
      - Sigma (ps)
      - Lowest (ps)
    * - 3 to 4
-     - 1.263
-     - 0.035
-     - 1.185
+     - 1.271
+     - 1.274
+     - 0.058
+     - 1.150
    * - 7 to 8
-     - 1.325
-     - 0.101
-     - 1.183
+     - 1.333
+     - 1.340
+     - 0.083
+     - 1.175
    * - 11 to 12
-     - 1.265
-     - 0.035
-     - 1.189
+     - 1.272
+     - 1.275
+     - 0.059
+     - 1.137
    * - 15 to 16
-     - 1.368
-     - 0.129
-     - 1.180
+     - 1.372
+     - 1.392
+     - 0.118
+     - 1.112
    * - 19 to 20
-     - 1.264
-     - 0.035
-     - 1.189
+     - 1.272
+     - 1.276
+     - 0.058
+     - 1.138
    * - 23 to 24
-     - 1.326
-     - 0.101
-     - 1.183
+     - 1.322
+     - 1.337
+     - 0.082
+     - 1.178
    * - 27 to 28
-     - 1.265
-     - 0.035
-     - 1.187
+     - 1.271
+     - 1.275
+     - 0.058
+     - 1.148
 
-The carry from 15 to 16, which the design review expected to spread by 0.47 ps about a nominal 0.92 ps, spreads by 0.129 ps about 1.368 ps, so its lowest value lies about 9 sigma above zero. The other 20 samples and a rerun on the repaired input switch have not been run (about 16 CPU-minutes a sample).
+The carry from 15 to 16, which the design review expected to spread by 0.47 ps about a nominal 0.92 ps, spreads by 0.118 ps about 1.392 ps, so its mean lies about 12 sigma above zero, and its lowest value over the 60 channel draws is 1.112 ps. Every carry spread is below the plan's 0.25 ps rms. The first 10 samples, run before the input-switch turn-off repairs on the circuits of commit 4a8b8e4, gave 1.180 ps at the lowest and 0.129 ps for the largest sigma.
 
 ``make dr7`` runs the trim bench at ff_hot and -40 C with the inputs held at plus and minus 2 Vppd for codes 0, 21 and 31 and names the worst device and terminal pair of each code. On the circuits of commit c85fa28 the worst MOS is the cascode ``xbootpa.xcas`` of the input switch, 1.469, 1.468 and 1.467 V from drain to source for codes 0, 21 and 31, above the supply for 22 ps, and the aux cascodes reach 1.456 V. This is below the model's 1.5 V but above the 1.32 V supply of the plan's budget (pending). In the same readout each return capacitor of the top switch holds 1.66 V for about 1 ns, because the P top plate falls to -0.34 V beyond full scale while the driver sits at the supply. Before the repairs the cascode read 1.684 to 1.687 V for 23 to 24 ps.
 
