@@ -180,7 +180,7 @@ Four cuts of the trim bench were tried on 2026-12-21, on the circuits and trim d
 
 None holds the figures within 0.05 ps, and shorter tracking saves no CPU time at all, because the time points gather at the clock, window and sampling edges and not in the quiet tracking time between them. A third cut, ending the time-point grid 70 ps after the gate edge instead of 310 ps after it (4.41 ns in place of 4.65 ns, tt and -40 C), kept every held value within 0.3 µV but took 257.2 s against 257.5 s, since the input switches and DAC drivers that turn after the edge need the same steps without the grid. A fourth, one ramp direction with the offset of code 0 standing for every code, was worked out from the held values of run D: it would halve the runs but misses the two-ramp delays by up to 0.176 ps (ss_cold, 85 C), because the common part of the held value moves with the code. No cut was adopted, and `trim_runtime` stays pending.
 
-The same runs show how the bench's one cycle of tracking compares with the converter's two. Tracking 6 and 8 ns as one long clock cycle, and 8 ns as two 4 ns cycles as in the converter, gave delays 0.10 to 0.50 ps lower than the reference, with the range within +0.09 to +0.31 ps and the carry from 15 to 16 within 0.09 ps. Most of it is the sampling edge, which comes 0.21 to 0.45 ps later after a longer or busier tracking phase, and it is the same in both channels. Two cycles cost 18% more CPU time (338 s).
+The same runs show how the bench's one cycle of tracking compares with the converter's two. Tracking 6 and 8 ns as one long clock cycle, and 8 ns as two 4 ns cycles as in the converter, moved the delays by +0.01 to -0.50 ps against the reference, with the range within +0.09 to +0.31 ps and the carry from 15 to 16 within 0.09 ps. Most of it is the sampling edge, which comes 0.21 to 0.45 ps later after a longer or busier tracking phase, and it is the same in both channels. Two cycles cost 18% more CPU time (338 s).
 
 ## Ports
 
