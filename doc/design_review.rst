@@ -85,7 +85,7 @@ The first cut was read as netlists and waveforms, from one static run at tt and 
    * - FC1
      - high
      - The whole clean-clone run took 72 minutes and about 490 CPU-minutes on 8 cores, and ``make converter`` 55 minutes, before the extracted core, the model, the flow and the faults are added.
-     - A CPU table of the whole specification in the README. ``make converter`` runs its record in three pieces at once (23 minutes, codes and SNDR equal to the whole record). A shorter start-up and tail with a 1 ns step limit kept every code at tt and ss_cold but stopped at ff_hot, so the converter decks are unchanged. The clean-clone run of commit b0e1f09 took 86 minutes. Four cuts of the trim bench (shorter tracking, a looser reltol, a shorter time-point grid, one ramp direction) saved nothing or moved the delays by more than 0.05 ps, so none was adopted. The trim bench now runs its deck as two processes at once with the same figures, so its last runs fill the machine. Not met: the table expects about 155 minutes for the finished specification.
+     - A CPU table of the whole specification in the README. ``make converter`` runs its record in three pieces at once (23 minutes, codes and SNDR equal to the whole record). A shorter start-up and tail with a 1 ns step limit kept every code at tt and ss_cold but stopped at ff_hot, so the converter decks are unchanged. The clean-clone run of commit b0e1f09 took 86 minutes. Four cuts of the trim bench (shorter tracking, a looser reltol, a shorter time-point grid, one ramp direction) saved nothing or moved the delays by more than 0.05 ps, so none was adopted. The trim bench now runs its deck as two processes at once with the same figures, so its last runs fill the machine. The clean-clone run of commit 34f76e0 took 89.6 minutes, on a machine that ran the unchanged static runs 18 to 31% slower than before. Not met: the table expects about 155 minutes for the finished specification.
      - The README's CPU table, its comparison of settings and the clean-clone time.
    * - FC2
      - high

@@ -24,7 +24,7 @@ Channels A and B each convert at 25 MS/s from the 250 MHz clock, B half a channe
 
 Every figure below comes from the schematic (transistor level, no layout yet) and names its run. Rows and limits are those of the specification, whose locked copy is `signoff/skewtrim.limits.toml`. Open rows stand in `signoff/pending`.
 
-Run D is the whole `.ci/run` of 2026-12-21 in a clean clone of commit b0e1f09 with an empty HOME. It ended `SIGNOFF OPEN` with exit status 0 after 86 minutes on 8 cores.
+Run D is the whole `.ci/run` of 2026-12-21 in a clean clone of commit b0e1f09 with an empty HOME. It ended `SIGNOFF OPEN` with exit status 0 after 86 minutes on 8 cores. Run E, the same on commit 34f76e0 later that day, with the trim bench in two processes, printed every figure of run D unchanged (its `values.csv` equals run D's) and ended `SIGNOFF OPEN` with exit status 0 after 89.6 minutes.
 
 | Row | Limit | Figure | Where | Source, run |
 |---|---|---|---|---|
@@ -114,7 +114,7 @@ The table counts every run of the specification as it will stand, including the 
 |---|---|---|---|---|
 | adc_dynamic | 1 (tt) | 62 | 62 | 50.8 measured (M4), x 1.2, plus about 1 for the model (estimate) |
 | adc_static | 8 (3 corners + 5 samples at tt) | 32 to 46 | 274 | 26.5 (tt, M1), 38.4 (ss_cold, M2), 31.1 (ff_hot, M3), samples as tt, x 1.2 |
-| trim | 11 (3 corners x 2 temperatures + 5 samples) | 36 | 400 | 26 to 34 with eight runs at once (run D), x 1.2 |
+| trim | 11 (3 corners x 2 temperatures + 5 samples) | 36 | 400 | 26 to 34 with eight runs at once (run D), x 1.2; two processes a run since run E |
 | power | 1 (tt) | 13 | 13 | 11 measured (run S), x 1.2 |
 | bitcells_loop | 3 (3 corners) | 1.0 | 3 | measured at tt (B1) |
 | phasegen_timing | 3 (3 corners) | 0.5 | 1.5 | measured at tt (B2) |
@@ -129,7 +129,9 @@ The table counts every run of the specification as it will stand, including the 
 
 signoff starts every run of the rows at once on a queue served by one worker a core. The queue follows the order of the [[spec]] rows, the locked file's first, and not the order of the [[bench]] entries. Because the locked file begins with `sndr_5mhz`, the single `adc_dynamic` run, the longest, starts first. Each bench's `minutes` (its time-out) is about 1.5 times its expected run time on the extracted core with eight runs at once. The faults are tried after every row has run, each in its own signoff run, with the cores shared among the faults of a configuration (two each for three faults).
 
-The trim bench drives the core from the phase generator, and its runs simulate 5.6 ns a code against 4.05 ns before, so a trim run now costs about twice what it did at the first cut. Run D, the clean-clone `.ci/run` of commit b0e1f09, took 86 minutes on 8 cores, within the 90-minute budget of the plan, and its trim runs took 26 to 34 minutes each with eight runs at once. The time-point grid of the trim bench added no measurable cost. For the finished specification the table gives about 12 minutes for the build and the flow, 109 for the rows, 24 for the faults (the model fault's 15 skew_trim runs on two cores) and 9 for the configuration of the core, about 155 minutes in all, over the 120-minute landing limit. The trim bench is the largest cost (44% of the table), and a trim run with fewer codes or one ramp direction has not yet held its figures within 0.05 ps. On 2 cores the same work would take about 350 minutes.
+The trim bench drives the core from the phase generator, and its runs simulate 5.6 ns a code against 4.05 ns before, so a trim run now costs about twice what it did at the first cut. Run D, the clean-clone `.ci/run` of commit b0e1f09, took 86 minutes on 8 cores, within the 90-minute budget of the plan, and its trim runs took 26 to 34 minutes each with eight runs at once. The time-point grid of the trim bench added no measurable cost. For the finished specification the table gives about 12 minutes for the build and the flow, 109 for the rows, 24 for the faults (the model fault's 15 skew_trim runs on two cores) and 9 for the configuration of the core, about 155 minutes in all, over the 120-minute landing limit. The trim bench is the largest cost (44% of the table), and none of the cuts under Faster settings held its figures within 0.05 ps. On 2 cores the same work would take about 350 minutes.
+
+Run E, the clean-clone `.ci/run` of commit 34f76e0, took 89.6 minutes and 686 CPU-minutes (`/usr/bin/time` over every process of the run), 7.65 cores on average. Its first eight runs, whose benches did not change, took 29 to 37 minutes against 24.6 to 28.2 in run D, so the machine ran 18 to 31% slower than during run D. The six trim runs at the corners, now two processes each beside the dynamic run and the last static run, took 29 to 36 minutes, and the five trim samples 23 to 26 minutes, starting 60 to 65 minutes into the run. The dynamic run then gave up cores to the trim processes and took 72.5 minutes, and the last trim sample ended at 88.5 minutes. Splitting the trim runs leaves their CPU time as it was (both processes repeat the gain run, one of its 65 transient runs), so the estimate for the finished specification stands at about 155 minutes.
 
 ### Faster settings
 
