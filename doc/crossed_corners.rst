@@ -165,7 +165,43 @@ The figures below come from the schematic, in the run of ``make crossed`` on the
 
 The first run of ``make crossed``, on the first-cut circuits (commit 3aed4ad), found three misses. The top-plate switches read 52.1 ohm at ss_hot and 53.3 ohm at ss_cold_bcs, and the channel testbench read code 251 for an input 0.5 LSB into code 250 at ff_cold. The channel miss is gone with the repaired comparator, and the top switch at ss_hot now reads 48.8 ohm. On the circuits of the corner repairs the top switch at ss_cold_bcs still missed by 2.7 ohm (52.7 ohm), because the smaller boost capacitor of the bcs corner lifts the gate less. The plate switches are now 20% wider, with return capacitors scaled to match (``doc/failures.rst``), and the top-switch testbench of ``make crossed`` reads 46.9 ohm there. That row of the table comes from a run of the top-switch testbench alone on the circuits of commit c85fa28; the other rows come from the run on the circuits of commit 82c0935, since none of their circuits changed after it (the core is in none of those testbenches). With the wider switches ``adc_static`` at ff_hot reads the same code error (0.582 LSB) and a lowest top plate of 64.7 mV.
 
-Not run
--------
+Trim bench at the crossings
+---------------------------
 
-The input switches and their trim branches have no testbench shorter than the trim bench (about 30 CPU-minutes a run). Their rows already run at -40 and 85 C at each locked corner, which covers fast and cold (least range) and slow and hot (largest step). The trim bench was not run with crossed passives or at 1.08 V with fast transistors.
+The input switches and their trim branches have no testbench shorter than the trim bench. Its rows already run at -40 and 85 C at both locked corners, which covers ss_hot and ff_cold. The three crossings left were run once on 2026-12-21 with ``python3 benches/trim_delay.py run`` by hand, on the circuits and bench of commit 34f76e0. Each used the header of the nearest locked corner from the clean-clone run E with its passives or supply swapped. The figures come from the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Budget
+     - ss_cold_bcs (ss, 1.08 V, -40 C, bcs)
+     - ff_hot_low (ff, 1.08 V, 85 C, bcs)
+     - ff_hot_wcs (ff, 1.32 V, 85 C, wcs)
+   * - ``range_ps``
+     - 20 or more
+     - 38.62
+     - 34.40
+     - 40.03
+   * - ``step_max_ps``
+     - 2.5 or less
+     - 1.447
+     - 1.252
+     - 1.525
+   * - ``step_min_ps``
+     - 0.3 or more
+     - 0.959
+     - 1.022
+     - 1.180
+   * - ``edge_shift_ps``
+     - 0.3 or less
+     - 0.110
+     - 0.051
+     - 0.039
+   * - ``device_v_max`` (V)
+     - the corner's supply
+     - 1.212
+     - 1.165
+     - **1.450**
+
+Every trim row holds at the three crossings. The device monitor reads 1.450 V from drain to source on ``xtopa.xlag3p`` of the top switch's return driver at ff_hot_wcs, 0.13 V above the 1.32 V supply, which is the device-voltage miss already open at ff_hot (1.415 V on the same device at 85 C in run D) and stays on that pending row. The run took 15 to 18 minutes and 29 to 35 CPU-minutes for each crossing, with the three crossings running at once.
