@@ -12,7 +12,7 @@ import numpy as np
 from codes import code_error_lsb, dac_residue_lsb, disturbed_words, fold_back_codes, ideal_code, sampling_instants, words
 from codes import line_fit, lsb, residue_by_bit, strobes_after
 from spectrum import sndr_db
-from waveforms import WaveformError, crossings, figure, ngspice_trouble, read_table, value_at
+from waveforms import WaveformError, crossings, figure, finish_together, ngspice_trouble, read_table, value_at
 
 ROOT = Path(__file__).resolve().parents[1]
 UPPER_LEVELS = ["core", "channel", "skewtrim_adc"]
@@ -234,12 +234,7 @@ def run_together(kind, runs):
     If one run fails, the others are stopped.
     """
     started = [launch(kind, folder, **options) for folder, options in runs]
-    try:
-        return [collect(process, folder)[0] for process, (folder, _) in zip(started, runs)]
-    finally:
-        for process in started:
-            if process.poll() is None:
-                process.kill()
+    return finish_together(started, lambda index, process: collect(process, runs[index][0])[0])
 
 
 def simulate(kind):

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from waveforms import WaveformError, figure, ngspice_trouble, read_table
+from waveforms import WaveformError, figure, finish_together, ngspice_trouble, read_table
 
 CODES = 32
 CHANNELS = ("a", "b")
@@ -35,6 +35,8 @@ GRID_MARGIN_PS = 30.0
 PARTS = 2
 PART_LINES = ("set runpart = 0", "set runparts = 1")
 SHARED = ("trimmode", "trimlevel", "trimgrid")
+# the deck's own supply, which the corner's header sets instead
+DECK_SUPPLY = ".param vdd=1.2 vref=0.8"
 
 
 def _numbers(words, line):
@@ -384,13 +386,13 @@ def bench_deck(text, header, netlist, part, parts, mode=None):
     if not 0 <= part < parts:
         raise WaveformError(f"no part {part} of {parts}")
     lines = text.split("\n")
-    found = {line: 0 for line in PART_LINES + (".param vdd=1.2 vref=0.8", ".param mode=0")}
+    found = {line: 0 for line in PART_LINES + (DECK_SUPPLY, ".param mode=0")}
     result = [lines[0], f'.include "{header}"', f'.include "{netlist}"']
     for line in lines[1:]:
         words = line.split()
         if line in found:
             found[line] += 1
-        if words[:1] == [".lib"] or line == ".param vdd=1.2 vref=0.8":
+        if words[:1] == [".lib"] or line == DECK_SUPPLY:
             continue
         if words[:1] == [".include"]:
             if len(words) != 2 or not re.fullmatch(r"\.\./circuits/\w+\.spice", words[1]):
@@ -420,13 +422,17 @@ def merge_logs(texts):
     """
     if not texts:
         raise WaveformError("no part logs to merge")
-    shared = [[line.strip() for line in text.split("\n") if line.split()[:1] and line.split()[0] in SHARED] for text in texts]
+    def keyword(line):
+        words = line.split()
+        return words[0] if words else ""
+
+    shared = [[line.strip() for line in text.split("\n") if keyword(line) in SHARED] for text in texts]
     if not shared[0]:
         raise WaveformError("the first part echoes no mode, gain run or grid")
     for index, lines in enumerate(shared[1:], 2):
         if lines != shared[0]:
             raise WaveformError(f"part {index} disagrees with part 1 on mode, gain run or grid")
-    added = [line.strip() for text in texts[1:] for line in text.split("\n") if line.split()[:1] in (["trimrun"], ["trimstress"])]
+    added = [line.strip() for text in texts[1:] for line in text.split("\n") if keyword(line) in ("trimrun", "trimstress")]
     return texts[0].rstrip("\n") + "\n" + "".join(line + "\n" for line in added)
 
 
@@ -438,27 +444,24 @@ def run_parts(folder, parts=PARTS):
     mode = os.environ.get("SIGNOFF_MODE")
     mode = None if mode is None else int(float(mode))
     text = DECK.read_text()
+    for part in range(parts):
+        (folder / f"trim_{part + 1}.sp").write_text(bench_deck(text, header, netlist, part, parts, mode))
     started = []
-    try:
-        for part in range(parts):
-            deck = folder / f"trim_{part + 1}.sp"
-            deck.write_text(bench_deck(text, header, netlist, part, parts, mode))
-            with open(folder / f"trim_{part + 1}.log", "w") as output:
-                started.append(subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT))
-        logs = []
-        for part, process in enumerate(started, 1):
-            status = process.wait()
-            log = (folder / f"trim_{part}.log").read_text(errors="replace")
-            trouble = ngspice_trouble(log)
-            if status or trouble:
-                print("\n".join(trouble[:20]), file=sys.stderr)
-                raise WaveformError(f"ngspice failed in part {part} (exit {status}); see {folder / f'trim_{part}.log'}")
-            logs.append(log)
-    finally:
-        for process in started:
-            if process.poll() is None:
-                process.kill()
-    (folder / "run.log").write_text(merge_logs(logs))
+    for part in range(1, parts + 1):
+        with open(folder / f"trim_{part}.log", "w") as output:
+            started.append(subprocess.Popen(["ngspice", "-b", f"trim_{part}.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT))
+
+    def finish(index, process):
+        status = process.wait()
+        log = folder / f"trim_{index + 1}.log"
+        printed = log.read_text(errors="replace")
+        trouble = ngspice_trouble(printed)
+        if status or trouble:
+            print("\n".join(trouble[:20]), file=sys.stderr)
+            raise WaveformError(f"ngspice failed in part {index + 1} (exit {status}); see {log}")
+        return printed
+
+    (folder / "run.log").write_text(merge_logs(finish_together(started, finish)))
 
 
 def main(argv):
@@ -481,8 +484,8 @@ def main(argv):
             return 1
         DECK.write_text(text)
         return 0
-    running = len(argv) > 1 and argv[1] == "run"
-    folder = Path(os.environ.get("SIGNOFF_DIR", ".") if running or len(argv) < 2 else argv[1])
+    running = argv[1:2] == ["run"]
+    folder = Path(argv[1]) if argv[1:] and not running else Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         if running:
             run_parts(folder)

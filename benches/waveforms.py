@@ -15,6 +15,16 @@ def ngspice_trouble(log):
     return [line for line in log.split("\n") if NGSPICE_TROUBLE.search(line)]
 
 
+def finish_together(started, finish):
+    """finish(index, process) for each of processes started at once; if one fails, the others are stopped."""
+    try:
+        return [finish(index, process) for index, process in enumerate(started)]
+    finally:
+        for process in started:
+            if process.poll() is None:
+                process.kill()
+
+
 def read_table(path, needed=()):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     try:

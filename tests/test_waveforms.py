@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from waveforms import WaveformError, crossings, ngspice_trouble, read_table, value_at
+from waveforms import WaveformError, crossings, finish_together, ngspice_trouble, read_table, value_at
 
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
 
@@ -39,3 +39,21 @@ def test_ngspice_trouble_lines():
     log = "Warning: Model issue on line 366\nError on line 374\ntimestep too small; time = 1e-9\n  Reference value :  1e-9\nrun aborted\n"
     assert ngspice_trouble(log) == ["Error on line 374", "timestep too small; time = 1e-9", "run aborted"]
     assert ngspice_trouble("Total analysis time (seconds) = 20.6\n") == []
+
+
+def test_finish_together_stops_the_others_on_a_failure():
+    import subprocess
+    started = [subprocess.Popen(["sleep", "30"]), subprocess.Popen(["sleep", "30"])]
+
+    def finish(index, process):
+        raise WaveformError(f"run {index} failed")
+
+    with pytest.raises(WaveformError, match="run 0"):
+        finish_together(started, finish)
+    assert all(process.wait(timeout=5) != 0 for process in started)
+
+
+def test_finish_together_keeps_the_order():
+    import subprocess
+    started = [subprocess.Popen(["true"]), subprocess.Popen(["true"])]
+    assert finish_together(started, lambda index, process: (index, process.wait())) == [(0, 0), (1, 0)]
