@@ -252,3 +252,13 @@ Trim toggle at channel B's first load left one word at code 0
 -------------------------------------------------------------
 
 The second trim-toggle run started its swaps at the sampling edge of the word before the record, which belongs to channel B, 0.25 ns before the edge. After reset, channel B first loads its aux enables 6.3 ns after that edge, and the code was still moving through the synchroniser, so the load was skipped. Channel B then sampled the first word of its record with the aux enables at their reset code of 0, and the run read one word outside codes 15 and 16. The word itself equalled those of the fixed-code runs, and every later word of both channels was sampled at 15 or 16. This is start-up behaviour of the logic, not a disturbance of the kind that the design review asks about, so the swaps now start at the first word of the record. Note that every word sampled before a channel's first load uses code 0 even with static pins. In the fixed-code runs the words sampled at 32.7 ns (channel A) and 52.7 ns (channel B) see code 0, and the loads follow at 39.0 and 59.0 ns. Both words lie before the records of the converter benches, which start at 72.7 ns.
+
+Return driver above the supply at fast transistors with wcs passives
+--------------------------------------------------------------------
+
+The trim bench at ff, 1.32 V and 85 C with wcs resistors and capacitors, one of the crossings that the locked rows do not cover, reads 1.450 V from drain to source on ``xtopa.xlag3p`` of the top switch's return driver, held above the supply for 1.45 ns after the sampling edge. At the locked ff_hot corner the same device reads 1.415 V at 85 C. The wcs capacitors slow the return node, so the device spends the same interval further from its rails. It is not mended. The miss is the open device-voltage item of the core and stands on its pending row.
+
+Trim bench cuts that moved the delays
+-------------------------------------
+
+The trim run was to be made cheaper without moving its figures by more than 0.05 ps. Shorter tracking gave no saving, because the time points gather at the clock, window and sampling edges, and it moved the delays by up to 0.34 ps at 3 ns. A looser reltol saved 15 to 25 percent but moved the delays by 0.57 to 0.81 ps and the 15-to-16 carry by up to 0.22 ps, since the edge and the held charge are integrated less exactly. None was adopted (README, Faster settings). The run time was shortened instead by running each trim run as two processes. This gives the same figures and shortens the CI run's end, but not its CPU time.

@@ -126,6 +126,7 @@ The table counts every run of the specification as it will stand, including the 
 | DRC, LVS and extraction of the core | 1 | 5 | 5 | estimate |
 | flow in the build | 1 | 10 | 10 | estimate |
 | Total | 78 | | about 905 | |
+| Whole clean-clone `.ci/run` today (run E, commit 34f76e0) | 1 | 686 measured | 686 | 89.6 minutes on 8 cores, within the plan's 90 |
 
 signoff starts every run of the rows at once on a queue served by one worker a core. The queue follows the order of the [[spec]] rows, the locked file's first, and not the order of the [[bench]] entries. Because the locked file begins with `sndr_5mhz`, the single `adc_dynamic` run, the longest, starts first. Each bench's `minutes` (its time-out) is about 1.5 times its expected run time on the extracted core with eight runs at once. The faults are tried after every row has run, each in its own signoff run, with the cores shared among the faults of a configuration (two each for three faults).
 
