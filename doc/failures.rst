@@ -256,7 +256,7 @@ The second trim-toggle run started its swaps at the sampling edge of the word be
 Return driver above the supply at fast transistors with wcs passives
 --------------------------------------------------------------------
 
-The trim bench at ff, 1.32 V and 85 C with wcs resistors and capacitors, one of the crossings that the locked rows do not cover, reads 1.450 V from drain to source on ``xtopa.xlag3p`` of the top switch's return driver, held above the supply for 1.45 ns after the sampling edge. At the locked ff_hot corner the same device reads 1.415 V at 85 C. The wcs capacitors slow the return node, so the device spends the same interval further from its rails. It is not mended. The miss is the open device-voltage item of the core and stands on its pending row.
+The trim bench at ff, 1.32 V and 85 C with wcs resistors and capacitors, one of the crossings that the locked rows do not cover, reads 1.450 V from drain to source on ``xtopa.xlag3p`` of the top switch's return driver, held above the supply for 1.45 ns after the sampling edge. At the locked ff_hot corner the same device reads 1.415 V at 85 C. What raises it by 35 mV with wcs passives was not traced, and it is not mended. The miss is the open device-voltage item of the core and stands on its pending row.
 
 Trim bench cuts that moved the delays
 -------------------------------------
