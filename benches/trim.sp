@@ -1,6 +1,7 @@
 skew trim of the core, held values of rising and falling ramps at every trim code
 .include ../circuits/core.spice
 .include ../circuits/bootswitch.spice
+.include ../circuits/auxenable.spice
 .include ../circuits/topswitch.spice
 .include ../circuits/cdac.spice
 .include ../circuits/phasegen.spice
@@ -118,29 +119,27 @@ rfloatnb topn_b vcm 1g
 + v(bpa4) v(bpa5) v(bpa6) v(bpa7) v(bpa8) v(clocksource)
 + v(innsource) v(inpsource) v(modeflag) v(smp_a) v(supply) v(topn_a)
 + v(topn_b) v(topp_a) v(topp_b) v(trk_a) v(vcm) v(vdd)
-+ v(vinn) v(vinp) v(xcore.xbootna.auxnode0) v(xcore.xbootna.auxnode1) v(xcore.xbootna.auxnode2) v(xcore.xbootna.auxnode3)
-+ v(xcore.xbootna.auxnode4) v(xcore.xbootna.boost) v(xcore.xbootna.boost0) v(xcore.xbootna.boost1) v(xcore.xbootna.boost2) v(xcore.xbootna.boost3)
-+ v(xcore.xbootna.boost4) v(xcore.xbootna.bottom) v(xcore.xbootna.bottom0) v(xcore.xbootna.bottom1) v(xcore.xbootna.bottom2) v(xcore.xbootna.bottom3)
-+ v(xcore.xbootna.bottom4) v(xcore.xbootna.cascode) v(xcore.xbootna.cascode0) v(xcore.xbootna.cascode1) v(xcore.xbootna.cascode2) v(xcore.xbootna.cascode3)
-+ v(xcore.xbootna.cascode4) v(xcore.xbootna.en0) v(xcore.xbootna.en1) v(xcore.xbootna.en2) v(xcore.xbootna.en3) v(xcore.xbootna.en4)
-+ v(xcore.xbootna.enb0) v(xcore.xbootna.enb1) v(xcore.xbootna.enb2) v(xcore.xbootna.enb3) v(xcore.xbootna.enb4) v(xcore.xbootna.gate)
++ v(vinn) v(vinp) v(xcore.en_a0) v(xcore.en_a1) v(xcore.en_a2) v(xcore.en_a3)
++ v(xcore.en_a4) v(xcore.enb_a0) v(xcore.enb_a1) v(xcore.enb_a2) v(xcore.enb_a3) v(xcore.enb_a4)
++ v(xcore.xbootna.auxnode0) v(xcore.xbootna.auxnode1) v(xcore.xbootna.auxnode2) v(xcore.xbootna.auxnode3) v(xcore.xbootna.auxnode4) v(xcore.xbootna.boost)
++ v(xcore.xbootna.boost0) v(xcore.xbootna.boost1) v(xcore.xbootna.boost2) v(xcore.xbootna.boost3) v(xcore.xbootna.boost4) v(xcore.xbootna.bottom)
++ v(xcore.xbootna.bottom0) v(xcore.xbootna.bottom1) v(xcore.xbootna.bottom2) v(xcore.xbootna.bottom3) v(xcore.xbootna.bottom4) v(xcore.xbootna.cascode)
++ v(xcore.xbootna.cascode0) v(xcore.xbootna.cascode1) v(xcore.xbootna.cascode2) v(xcore.xbootna.cascode3) v(xcore.xbootna.cascode4) v(xcore.xbootna.gate)
 + v(xcore.xbootna.gate0) v(xcore.xbootna.gate1) v(xcore.xbootna.gate2) v(xcore.xbootna.gate3) v(xcore.xbootna.gate4) v(xcore.xbootna.hold)
 + v(xcore.xbootna.node0) v(xcore.xbootna.node1) v(xcore.xbootna.node2) v(xcore.xbootna.node3) v(xcore.xbootna.node4) v(xcore.xbootna.node5)
 + v(xcore.xbootna.node6) v(xcore.xbootna.node7) v(xcore.xbootna.node8) v(xcore.xbootna.pgate) v(xcore.xbootna.pgate0) v(xcore.xbootna.pgate1)
-+ v(xcore.xbootna.pgate2) v(xcore.xbootna.pgate3) v(xcore.xbootna.pgate4) v(xcore.xbootna.stack0) v(xcore.xbootna.stack1) v(xcore.xbootna.stack2)
-+ v(xcore.xbootna.stack3) v(xcore.xbootna.stack4) v(xcore.xbootna.trkb) v(xcore.xbootpa.auxnode0) v(xcore.xbootpa.auxnode1) v(xcore.xbootpa.auxnode2)
-+ v(xcore.xbootpa.auxnode3) v(xcore.xbootpa.auxnode4) v(xcore.xbootpa.boost) v(xcore.xbootpa.boost0) v(xcore.xbootpa.boost1) v(xcore.xbootpa.boost2)
-+ v(xcore.xbootpa.boost3) v(xcore.xbootpa.boost4) v(xcore.xbootpa.bottom) v(xcore.xbootpa.bottom0) v(xcore.xbootpa.bottom1) v(xcore.xbootpa.bottom2)
-+ v(xcore.xbootpa.bottom3) v(xcore.xbootpa.bottom4) v(xcore.xbootpa.cascode) v(xcore.xbootpa.cascode0) v(xcore.xbootpa.cascode1) v(xcore.xbootpa.cascode2)
-+ v(xcore.xbootpa.cascode3) v(xcore.xbootpa.cascode4) v(xcore.xbootpa.en0) v(xcore.xbootpa.en1) v(xcore.xbootpa.en2) v(xcore.xbootpa.en3)
-+ v(xcore.xbootpa.en4) v(xcore.xbootpa.enb0) v(xcore.xbootpa.enb1) v(xcore.xbootpa.enb2) v(xcore.xbootpa.enb3) v(xcore.xbootpa.enb4)
-+ v(xcore.xbootpa.gate) v(xcore.xbootpa.gate0) v(xcore.xbootpa.gate1) v(xcore.xbootpa.gate2) v(xcore.xbootpa.gate3) v(xcore.xbootpa.gate4)
-+ v(xcore.xbootpa.hold) v(xcore.xbootpa.node0) v(xcore.xbootpa.node1) v(xcore.xbootpa.node2) v(xcore.xbootpa.node3) v(xcore.xbootpa.node4)
-+ v(xcore.xbootpa.node5) v(xcore.xbootpa.node6) v(xcore.xbootpa.node7) v(xcore.xbootpa.node8) v(xcore.xbootpa.pgate) v(xcore.xbootpa.pgate0)
-+ v(xcore.xbootpa.pgate1) v(xcore.xbootpa.pgate2) v(xcore.xbootpa.pgate3) v(xcore.xbootpa.pgate4) v(xcore.xbootpa.stack0) v(xcore.xbootpa.stack1)
-+ v(xcore.xbootpa.stack2) v(xcore.xbootpa.stack3) v(xcore.xbootpa.stack4) v(xcore.xbootpa.trkb) v(xcore.xtopa.boost) v(xcore.xtopa.bottom)
-+ v(xcore.xtopa.cascode) v(xcore.xtopa.gate) v(xcore.xtopa.hold) v(xcore.xtopa.hold_r) v(xcore.xtopa.lag) v(xcore.xtopa.lag_a)
-+ v(xcore.xtopa.lag_b) v(xcore.xtopa.lag_r) v(xcore.xtopa.pgate) v(xcore.xtopa.smpb) v(xcore.xtopb.gate)
++ v(xcore.xbootna.pgate2) v(xcore.xbootna.pgate3) v(xcore.xbootna.pgate4) v(xcore.xbootna.trkb) v(xcore.xbootpa.auxnode0) v(xcore.xbootpa.auxnode1)
++ v(xcore.xbootpa.auxnode2) v(xcore.xbootpa.auxnode3) v(xcore.xbootpa.auxnode4) v(xcore.xbootpa.boost) v(xcore.xbootpa.boost0) v(xcore.xbootpa.boost1)
++ v(xcore.xbootpa.boost2) v(xcore.xbootpa.boost3) v(xcore.xbootpa.boost4) v(xcore.xbootpa.bottom) v(xcore.xbootpa.bottom0) v(xcore.xbootpa.bottom1)
++ v(xcore.xbootpa.bottom2) v(xcore.xbootpa.bottom3) v(xcore.xbootpa.bottom4) v(xcore.xbootpa.cascode) v(xcore.xbootpa.cascode0) v(xcore.xbootpa.cascode1)
++ v(xcore.xbootpa.cascode2) v(xcore.xbootpa.cascode3) v(xcore.xbootpa.cascode4) v(xcore.xbootpa.gate) v(xcore.xbootpa.gate0) v(xcore.xbootpa.gate1)
++ v(xcore.xbootpa.gate2) v(xcore.xbootpa.gate3) v(xcore.xbootpa.gate4) v(xcore.xbootpa.hold) v(xcore.xbootpa.node0) v(xcore.xbootpa.node1)
++ v(xcore.xbootpa.node2) v(xcore.xbootpa.node3) v(xcore.xbootpa.node4) v(xcore.xbootpa.node5) v(xcore.xbootpa.node6) v(xcore.xbootpa.node7)
++ v(xcore.xbootpa.node8) v(xcore.xbootpa.pgate) v(xcore.xbootpa.pgate0) v(xcore.xbootpa.pgate1) v(xcore.xbootpa.pgate2) v(xcore.xbootpa.pgate3)
++ v(xcore.xbootpa.pgate4) v(xcore.xbootpa.trkb) v(xcore.xenablea.stack0) v(xcore.xenablea.stack1) v(xcore.xenablea.stack2) v(xcore.xenablea.stack3)
++ v(xcore.xenablea.stack4) v(xcore.xtopa.boost) v(xcore.xtopa.bottom) v(xcore.xtopa.cascode) v(xcore.xtopa.gate) v(xcore.xtopa.hold)
++ v(xcore.xtopa.hold_r) v(xcore.xtopa.lag) v(xcore.xtopa.lag_a) v(xcore.xtopa.lag_b) v(xcore.xtopa.lag_r) v(xcore.xtopa.pgate)
++ v(xcore.xtopa.smpb) v(xcore.xtopb.gate)
 * end of saved nodes
 .control
 set wr_vecnames

@@ -21,7 +21,7 @@ ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "trim.sp"
 
 # device check of one channel, and the deck's own probes
-CHECKED = ("xbootpa", "xbootna", "xtopa")
+CHECKED = ("xbootpa", "xbootna", "xenablea", "xtopa")
 PROBES = ("inpsource", "innsource", "clocksource", "supply", "modeflag",
           "topp_a", "topn_a", "topp_b", "topn_b", "xcore.xtopa.gate", "xcore.xtopb.gate")
 SAVES_BEGIN = "* saved nodes, written by python3 benches/trim_delay.py deck from the core's netlist"
@@ -323,7 +323,7 @@ def device_voltages(folder, cells, prefix="stress", codes=STRESS_CODES):
 
 
 def core_cells():
-    return subcircuits(*(ROOT / "circuits" / f"{name}.spice" for name in ("core", "bootswitch", "topswitch")))
+    return subcircuits(*(ROOT / "circuits" / f"{name}.spice" for name in ("core", "bootswitch", "auxenable", "topswitch")))
 
 
 def print_device(label, worst):

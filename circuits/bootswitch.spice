@@ -1,5 +1,5 @@
 * bootswitch
-.subckt bootswitch vin trk trim4 trim3 trim2 trim1 trim0 b8 b7 b6 b5 b4 b3 b2 b1 b0 vdd vss
+.subckt bootswitch vin trk enb4 enb3 enb2 enb1 enb0 en4 en3 en2 en1 en0 b8 b7 b6 b5 b4 b3 b2 b1 b0 vdd vss
 
 * main bootstrap
 * Weak pull-up ramps trkb, so xoff takes the cascode source down no faster than the boosted
@@ -50,15 +50,9 @@ xrmain8 node8 b8 vss rppd w=0.5u l=10.2u
 
 * Each aux branch has its own bootstrap, so a disabled aux gate sits at ground with its
 * boost node at vdd, and the main boost capacitor sees the same load at every code.
+* en and enb come from the channel's auxenable, shared with the other side.
 
-* aux 4 on bit 7, enabled by trk and trim4
-* half-width pull-up slows enb, so the aux gate falls with its cascode source
-xnandp4a enb4 trk vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xnandp4b enb4 trim4 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xnandn4a enb4 trk stack4 vss sg13_lv_nmos w=1u l=0.13u
-xnandn4b stack4 trim4 vss vss sg13_lv_nmos w=1u l=0.13u
-xenp4 en4 enb4 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xenn4 en4 enb4 vss vss sg13_lv_nmos w=0.5u l=0.13u
+* aux 4 on bit 7, enabled by en4 and enb4
 * Boost capacitors of aux 4 to 2 are sized for the gate drive of aux 1 and 0 (0.88 vdd), so every
 * aux switch keeps the same share of its branch at low overdrive and the weights stay binary at ss.
 xcap4 boost4 bottom4 cap_cmim w=18.2u l=18.2u
@@ -78,13 +72,7 @@ xcasup4 cascode4 enb4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xaux4 vin gate4 auxnode4 vss sg13_lv_nmos w=40u l=0.13u ng=12
 xraux4 auxnode4 b7 vss rppd w=4u l=1.9u
 
-* aux 3 on bit 6, enabled by trk and trim3
-xnandp3a enb3 trk vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xnandp3b enb3 trim3 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xnandn3a enb3 trk stack3 vss sg13_lv_nmos w=1u l=0.13u
-xnandn3b stack3 trim3 vss vss sg13_lv_nmos w=1u l=0.13u
-xenp3 en3 enb3 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xenn3 en3 enb3 vss vss sg13_lv_nmos w=0.5u l=0.13u
+* aux 3 on bit 6, enabled by en3 and enb3
 * same gate drive as aux 0
 xcap3 boost3 bottom3 cap_cmim w=12.5u l=12.5u
 xpre3 vdd gate3 boost3 boost3 sg13_lv_pmos w=0.5u l=0.13u
@@ -101,13 +89,7 @@ xcasup3 cascode3 enb3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xaux3 vin gate3 auxnode3 vss sg13_lv_nmos w=20u l=0.13u ng=6
 xraux3 auxnode3 b6 vss rppd w=2u l=1.9u
 
-* aux 2 on bit 5, enabled by trk and trim2
-xnandp2a enb2 trk vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xnandp2b enb2 trim2 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xnandn2a enb2 trk stack2 vss sg13_lv_nmos w=1u l=0.13u
-xnandn2b stack2 trim2 vss vss sg13_lv_nmos w=1u l=0.13u
-xenp2 en2 enb2 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xenn2 en2 enb2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+* aux 2 on bit 5, enabled by en2 and enb2
 * same gate drive as aux 0
 xcap2 boost2 bottom2 cap_cmim w=9.35u l=9.35u
 xpre2 vdd gate2 boost2 boost2 sg13_lv_pmos w=0.5u l=0.13u
@@ -124,13 +106,7 @@ xcasup2 cascode2 enb2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xaux2 vin gate2 auxnode2 vss sg13_lv_nmos w=10u l=0.13u ng=3
 xraux2 auxnode2 b5 vss rppd w=1u l=1.77u
 
-* aux 1 on bit 4, enabled by trk and trim1
-xnandp1a enb1 trk vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xnandp1b enb1 trim1 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xnandn1a enb1 trk stack1 vss sg13_lv_nmos w=1u l=0.13u
-xnandn1b stack1 trim1 vss vss sg13_lv_nmos w=1u l=0.13u
-xenp1 en1 enb1 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xenn1 en1 enb1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+* aux 1 on bit 4, enabled by en1 and enb1
 xcap1 boost1 bottom1 cap_cmim w=7u l=7u
 xpre1 vdd gate1 boost1 boost1 sg13_lv_pmos w=0.5u l=0.13u
 xbot1 bottom1 enb1 vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -146,13 +122,7 @@ xcasup1 cascode1 enb1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xaux1 vin gate1 auxnode1 vss sg13_lv_nmos w=5u l=0.13u ng=2
 xraux1 auxnode1 b4 vss rppd w=0.5u l=1.41u
 
-* aux 0 on bit 3, enabled by trk and trim0
-xnandp0a enb0 trk vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xnandp0b enb0 trim0 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xnandn0a enb0 trk stack0 vss sg13_lv_nmos w=1u l=0.13u
-xnandn0b stack0 trim0 vss vss sg13_lv_nmos w=1u l=0.13u
-xenp0 en0 enb0 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xenn0 en0 enb0 vss vss sg13_lv_nmos w=0.5u l=0.13u
+* aux 0 on bit 3, enabled by en0 and enb0
 xcap0 boost0 bottom0 cap_cmim w=6u l=6u
 xpre0 vdd gate0 boost0 boost0 sg13_lv_pmos w=0.5u l=0.13u
 xbot0 bottom0 enb0 vss vss sg13_lv_nmos w=0.5u l=0.13u
