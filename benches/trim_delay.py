@@ -27,6 +27,8 @@ PROBES = ("inpsource", "innsource", "clocksource", "supply", "modeflag",
 SAVES_BEGIN = "* saved nodes, written by python3 benches/trim_delay.py deck from the core's netlist"
 SAVES_END = "* end of saved nodes"
 CARRY_LINE = "  * carry codes, written by python3 benches/trim_delay.py deck"
+# bootswitch devices of the aux bootstraps and switches carry their branch number, the main branches do not
+AUX_DEVICE = re.compile(r"x(?!r?main)[a-z]+[0-4]")
 
 # an edge must lie this far inside the deck's time-point grid
 GRID_MARGIN_PS = 30.0
@@ -248,6 +250,21 @@ def saved_nodes(cells, instances=CHECKED, probes=PROBES):
     return sorted(names)
 
 
+def mos_count(cells, top):
+    """MOS devices in top and every subcircuit below it."""
+    if top not in cells:
+        raise WaveformError(f"no subcircuit {top}")
+    count = 0
+    for _, _, model in cells[top][1]:
+        if model in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            count += 1
+        elif model in cells:
+            count += mos_count(cells, model)
+        elif model not in TERMINALS:
+            raise WaveformError(f"{top} places {model}, which is neither a device nor a subcircuit")
+    return count
+
+
 def deck_text(text, cells):
     """The trim deck with its saved nodes and carry codes written afresh."""
     lines = text.split("\n")
@@ -265,15 +282,16 @@ def deck_text(text, cells):
     return "\n".join(lines[:first] + saves + lines[last:])
 
 
-def stress(table, cells, top, instances, limit=math.inf):
-    """Largest voltage across two terminals of any device in the named instances of top, and across a MOS bulk pair.
+def device_stress(table, cells, top, instances, limit=math.inf):
+    """Largest voltage across two terminals of each device in the named instances of top, and across its MOS bulk pairs.
 
-    Each result is (volts, where, time, over): where names the instance, device and terminal pair, time is
-    that of the peak in s, and over is how long in s that pair stays above limit.
+    Returns {"INSTANCE.DEVICE": (worst, worst_bulk)}, each (volts, where, time, over): where names the
+    instance, device and terminal pair, time is that of the peak in s, and over is how long in s that
+    pair stays above limit. A device without a bulk terminal has (0, "", 0, 0) as its bulk pair.
     Node vectors are named as ngspice saves them: the top cell's ports by the nets of the same name
     (vss is ground) and inner nodes as xcore.INSTANCE.NODE.
     """
-    worst, worst_bulk = (0.0, "", 0.0, 0.0), (0.0, "", 0.0, 0.0)
+    found = {}
     placed = {name: model for name, _, model in cells[top][1]}
     for instance in instances:
         if instance not in placed:
@@ -290,22 +308,30 @@ def stress(table, cells, top, instances, limit=math.inf):
 
         for device, nodes, kind in devices:
             if kind not in TERMINALS:
-                raise WaveformError(f"{model}.{device}: unknown device {kind}")
+                raise WaveformError(f"{placed[instance]}.{device}: unknown device {kind}")
             names = TERMINALS[kind]
             terminals = nodes[:len(names)]
+            worst, worst_bulk = (0.0, "", 0.0, 0.0), (0.0, "", 0.0, 0.0)
             for first in range(len(terminals)):
                 for second in range(first + 1, len(terminals)):
                     across = np.abs(wave(terminals[first]) - wave(terminals[second]))
                     peak = int(np.argmax(across))
                     high = across > limit
                     over = float(np.sum(np.diff(table["time"])[high[:-1] & high[1:]]))
-                    found = (float(across[peak]), f"{instance}.{device} {names[first]}-{names[second]}",
-                             float(table["time"][peak]), over)
+                    pair = (float(across[peak]), f"{instance}.{device} {names[first]}-{names[second]}",
+                            float(table["time"][peak]), over)
                     if kind.startswith("sg13") and second == 3:
-                        worst_bulk = max(worst_bulk, found)
+                        worst_bulk = max(worst_bulk, pair)
                     else:
-                        worst = max(worst, found)
-    return worst, worst_bulk
+                        worst = max(worst, pair)
+            found[f"{instance}.{device}"] = (worst, worst_bulk)
+    return found
+
+
+def stress(table, cells, top, instances, limit=math.inf):
+    """Largest voltage across two terminals of any device in the named instances of top, and across a MOS bulk pair."""
+    found = device_stress(table, cells, top, instances, limit).values()
+    return max(pair[0] for pair in found), max(pair[1] for pair in found)
 
 
 def device_voltages(folder, cells, prefix="stress", codes=STRESS_CODES):
@@ -355,14 +381,53 @@ def carry_run(level, runs):
     return found, []
 
 
+def aux_devices(cells, instances=CHECKED):
+    """Devices of the aux branches in the checked core instances: each device of an auxenable, and
+    the bootswitch devices numbered by their aux branch."""
+    placed = {name: model for name, _, model in cells["core"][1]}
+    names = []
+    for instance in instances:
+        if instance not in placed:
+            raise WaveformError(f"core has no instance {instance}")
+        model = placed[instance]
+        for device, _, _ in cells[model][1]:
+            if model == "auxenable" or (model == "bootswitch" and AUX_DEVICE.fullmatch(device)):
+                names.append(f"{instance}.{device}")
+    if not names:
+        raise WaveformError("the checked instances hold no aux device")
+    return names
+
+
+def worst_by_device(stresses, names):
+    """Worst terminal pair of each named device over a list of device_stress results."""
+    worst = {}
+    for found in stresses:
+        for name in names:
+            if name not in found:
+                raise WaveformError(f"no voltages of {name}")
+            worst[name] = max(worst.get(name, found[name][0]), found[name][0])
+    if len(worst) != len(names):
+        raise WaveformError("no device voltages to compare")
+    return worst
+
+
 def stress_run(folder):
     cells = core_cells()
-    stresses = device_voltages(folder, cells, prefix="dr7")
-    found, lines = {}, []
+    names = aux_devices(cells)
+    found, lines, every = {}, [], []
     for code in STRESS_CODES:
-        worst = max(stresses[(direction, code)][0] for direction in (1, -1))
+        runs = []
+        for direction in (1, -1):
+            table = read_table(Path(folder) / f"dr7_{direction}_{code}.txt", ("vdd",))
+            runs.append(device_stress(table, cells, "core", CHECKED, float(np.max(table["vdd"]))))
+        worst = max(pair[0] for run in runs for pair in run.values())
         found[f"dr7_code{code}_v"] = worst[0]
         lines.append((f"code {code} worst device", worst))
+        every += runs
+    aux = worst_by_device(every, names)
+    for name in sorted(names, key=lambda name: -aux[name][0]):
+        lines.append((f"aux device {name}", aux[name]))
+    found["dr7_aux_v_max"] = max(pair[0] for pair in aux.values())
     return found, lines
 
 

@@ -412,3 +412,87 @@ def test_each_part_gets_its_share(tmp_path, monkeypatch):
     decks = [(run / f"trim_{part}.sp").read_text().split("\n") for part in (1, 2)]
     assert "set runpart = 0" in decks[0] and "set runpart = 1" in decks[1]
     assert all("set runparts = 2" in deck for deck in decks)
+
+
+AUX_CELLS = """.subckt core vin vdd vss
+xbootpa vin g vdd vss bootswitch
+xenablea g vdd vss auxenable
+xtopa vin vdd vss topswitch
+.ends core
+.subckt bootswitch vin g vdd vss
+xmain7 vin g n7 vss sg13_lv_nmos w=1u l=0.13u
+xrmain7 n7 vss vss rppd w=1u l=1u
+xcas vin vdd g vss sg13_lv_nmos w=1u l=0.13u
+xcas4 vin vdd g vss sg13_lv_nmos w=1u l=0.13u
+xaux0 vin g n0 vss sg13_lv_nmos w=1u l=0.13u
+.ends bootswitch
+.subckt auxenable g vdd vss
+xtrkp4 g vss vdd vdd sg13_lv_pmos w=1u l=0.13u
+.ends auxenable
+.subckt topswitch vin vdd vss
+xcas4 vin vdd vss vss sg13_lv_nmos w=1u l=0.13u
+.ends topswitch
+"""
+
+
+def aux_cells(tmp_path):
+    (tmp_path / "cells.spice").write_text(AUX_CELLS)
+    return trim_delay.subcircuits(tmp_path / "cells.spice")
+
+
+def test_aux_devices_known_answer(tmp_path):
+    names = trim_delay.aux_devices(aux_cells(tmp_path), ("xbootpa", "xenablea", "xtopa"))
+    assert names == ["xbootpa.xcas4", "xbootpa.xaux0", "xenablea.xtrkp4"]
+
+
+def test_no_aux_device_fails(tmp_path):
+    with pytest.raises(WaveformError):
+        trim_delay.aux_devices(aux_cells(tmp_path), ("xtopa",))
+    with pytest.raises(WaveformError):
+        trim_delay.aux_devices(aux_cells(tmp_path), ("xbootnb",))
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_worst_of_each_device_in_either_order(swap):
+    quiet, none = (0.0, "", 0.0, 0.0), (0.0, "", 0.0, 0.0)
+    first = {"x.a": ((1.3, "x.a d-s", 1e-9, 0.0), none), "x.b": ((0.9, "x.b g-s", 2e-9, 0.0), none)}
+    second = {"x.a": ((1.1, "x.a d-s", 3e-9, 0.0), none), "x.b": ((1.2, "x.b d-g", 4e-9, 0.0), quiet)}
+    runs = [second, first] if swap else [first, second]
+    worst = trim_delay.worst_by_device(runs, ["x.a", "x.b"])
+    assert worst["x.a"][:2] == (1.3, "x.a d-s")
+    assert worst["x.b"][:2] == (1.2, "x.b d-g")
+
+
+def test_worst_of_a_missing_device_fails():
+    none = (0.0, "", 0.0, 0.0)
+    with pytest.raises(WaveformError):
+        trim_delay.worst_by_device([{"x.a": (none, none)}], ["x.a", "x.b"])
+    with pytest.raises(WaveformError):
+        trim_delay.worst_by_device([], ["x.a"])
+
+
+def test_device_stress_per_device():
+    cells = trim_delay.subcircuits(CASES / "trim_cells.spice")
+    found = trim_delay.device_stress(read_table(CASES / "trim_nodes.txt"), cells, "core", ("xcell",))
+    assert sorted(found) == ["xcell.xc", "xcell.xn"]
+    assert found["xcell.xn"][0][:2] == pytest.approx((2.1, "xcell.xn g-s"))
+    assert found["xcell.xc"][1] == (0.0, "", 0.0, 0.0)
+
+
+def test_mos_count_known_answer(tmp_path):
+    cells = aux_cells(tmp_path)
+    assert trim_delay.mos_count(cells, "bootswitch") == 4
+    assert trim_delay.mos_count(cells, "core") == 6
+
+
+def test_mos_count_of_an_unknown_cell_fails(tmp_path):
+    cells = aux_cells(tmp_path)
+    with pytest.raises(WaveformError):
+        trim_delay.mos_count(cells, "channel")
+    (tmp_path / "cells.spice").write_text(AUX_CELLS.replace("xtopa vin vdd vss topswitch", "xtopa vin vdd vss switchbox"))
+    with pytest.raises(WaveformError):
+        trim_delay.mos_count(trim_delay.subcircuits(tmp_path / "cells.spice"), "core")
+
+
+def test_core_within_its_device_budget():
+    assert trim_delay.mos_count(trim_delay.core_cells(), "core") <= 442
