@@ -90,10 +90,10 @@ dr7:
 .PHONY: dr1 dr9
 
 dr1: logic
-	signoff sim signoff/review.toml overrange --corner tt --samples 0 --out build/dr1
+	signoff sim benches/review.toml overrange --corner tt --samples 0 --out build/dr1
 
 dr9: logic
-	signoff sim signoff/review.toml trim_toggle --corner tt --samples 0 --out build/dr9
+	signoff sim benches/review.toml trim_toggle --corner tt --samples 0 --out build/dr9
 
 # comparator offset over mismatch seeds of the floating-input bench, two runs at once
 .PHONY: comparator_seeds

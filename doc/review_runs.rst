@@ -1,7 +1,7 @@
 Design review runs
 ==================
 
-Two rows of the design review are checked with whole-converter runs at tt that lie outside CI, and two more with sweeps of the trim bench. They are started with ``make dr1`` and ``make dr9``, which run the benches ``overrange`` and ``trim_toggle`` of ``signoff/review.toml``. That configuration includes ``signoff/skewtrim.toml`` and adds the two benches and their rows, so ``signoff sim`` fails the target when a row is not met. Both benches are commands of ``benches/converter.py`` and use the converter deck of the sign-off benches (logic in d_cosim, ngspice's default tolerances) with records of 16 words.
+Two rows of the design review are checked with whole-converter runs at tt that lie outside CI, and two more with sweeps of the trim bench. They are started with ``make dr1`` and ``make dr9``, which run the benches ``overrange`` and ``trim_toggle`` of ``benches/review.toml``. That configuration includes ``signoff/skewtrim.toml`` and adds the two benches and their rows, so ``signoff sim`` fails the target when a row is not met. Both benches are commands of ``benches/converter.py`` and use the converter deck of the sign-off benches (logic in d_cosim, ngspice's default tolerances) with records of 16 words.
 
 .. list-table::
    :header-rows: 1

@@ -99,7 +99,7 @@ The planted fault `tests/faults/bit6_clear_wrong_latch.patch` wires the clear sw
 | Target | What it runs | Result |
 |---|---|---|
 | `make crossed` | each block's shortest testbench at six crossed corners (`benches/crossed.py`) | `doc/crossed_corners.rst`: every figure within its budget since the top-plate switches were widened (46.9 ohm at ss, 1.08 V, -40 C with bcs capacitors, schematic, circuits of commit c85fa28); the trim bench, run by hand at the three crossings its rows do not cover, meets every trim row and reads 1.450 V on a return-driver device at ff, 1.32 V, 85 C with wcs passives (circuits of commit 34f76e0) |
-| `make dr1` | converter at tt with a 2.0 Vppd sine, 16 words (`signoff/review.toml`, bench `overrange`) | every word beyond full scale reads 0 or 255, top plates above ground up to 1.08 times full scale and down to -15.5 mV at 1.24 times (`doc/review_runs.rst`, schematic, circuits of commit 6c1e36b) |
+| `make dr1` | converter at tt with a 2.0 Vppd sine, 16 words (`benches/review.toml`, bench `overrange`) | every word beyond full scale reads 0 or 255, top plates above ground up to 1.08 times full scale and down to -15.5 mV at 1.24 times (`doc/review_runs.rst`, schematic, circuits of commit 6c1e36b) |
 | `make dr9` | converter at tt with the trim pins toggled between codes 15 and 16 within 0.5 ns of the sampling edges, against fixed-code runs (bench `trim_toggle`) | no word disturbed, 9 words switched aux code (`doc/review_runs.rst`, schematic, circuits of commit 6c1e36b) |
 | `make dr7` | trim bench at ff_hot and -40 C with inputs at 2 Vppd, codes 0, 31 and 21, worst device and terminals per code | 1.469, 1.468 and 1.467 V drain to source on the input-switch cascode `xbootpa.xcas`, for 22 ps above 1.32 V (schematic, circuits of commit c85fa28; pending) |
 | `make dr5` | trim with 30 seeds at tt, mean, spread and lowest value of the carries into bits 2 to 4 | lowest carry 1.112 ps (15 to 16), largest sigma 0.118 ps, over all 30 seeds (`doc/review_runs.rst`, schematic, circuits of commit 6c1e36b) |
@@ -204,7 +204,7 @@ The same runs show how the bench's one cycle of tracking compares with the conve
 |---|---|
 | `circuits/` | one subcircuit a file: the leaf blocks listed in signoff, `core`, `channel`, `skewtrim_adc`, and the d_cosim wrapper of the logic |
 | `rtl/`, `synth/` | `sar_ctrl` in SystemVerilog, its Yosys script and the bridge-delay extraction |
-| `benches/` | the sign-off benches, the measurement code and the crossed-corner runner (`crossed.py`) |
+| `benches/` | the sign-off benches, the measurement code, the crossed-corner runner (`crossed.py`) and the design review's configuration (`review.toml`), kept out of `signoff/` because CI runs every configuration there whole |
 | `tests/` | pytest tests of the measurement code, the logic testbench, the test inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | the design review table, the record of design failures, the crossed-corner runs and the design review's make targets |
 | `signoff/` | the configuration, the locked limits (the converter's and the drawn core's) and the pending list |
