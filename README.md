@@ -104,11 +104,11 @@ The planted fault `tests/faults/bit6_clear_wrong_latch.patch` wires the clear sw
 | `make dr7` | trim bench at ff_hot and -40 C with inputs at 2 Vppd, codes 0, 31 and 21, worst device and terminals per code | 1.469, 1.468 and 1.467 V drain to source on the input-switch cascode `xbootpa.xcas`, for 22 ps above 1.32 V (schematic, circuits of commit c85fa28; pending) |
 | `make dr5` | trim with 30 seeds at tt, mean, spread and lowest value of the carries into bits 2 to 4 | lowest carry 1.112 ps (15 to 16), largest sigma 0.118 ps, over all 30 seeds (`doc/review_runs.rst`, schematic, circuits of commit 6c1e36b) |
 | `make comparator_seeds` | floating-input comparator testbench over seeds 1 to 16 (`SEEDS=N` for more) | 2.57 mV rms against the 2 mV budget (schematic; pending) |
-| `make converter` | the 64-sample record at tt in three pieces | codes and SNDR equal to the whole record on the circuits of commit 3aed4ad (run P1 below); on commit 3f14151, 50.04 dB in 22.5 minutes in a fresh clone, against 49.98 dB for the whole record in run D, so some codes now differ between the pieced and whole records |
+| `make converter` | the 64-sample record at tt in three pieces | codes and SNDR equal to the whole record on the circuits of commit 3aed4ad (run P1 in `doc/simulator_settings.rst`); on commit 3f14151, 50.04 dB in 22.5 minutes in a fresh clone, against 49.98 dB for the whole record in run D, so some codes now differ between the pieced and whole records |
 
 ### Run time
 
-The table counts every run of the specification as it will stand, including the configuration of the drawn core, the model, the flow and the four planted faults. CPU minutes a run were measured with `/usr/bin/time` around `signoff sim` while six to nine simulations shared the 8 cores, as in CI, on the schematic of commit 3aed4ad (runs M1 to M4 below, and B1 and B2 for the two block benches at tt), or are taken from run S. A run on an idle core is 1.35 to 1.6 times faster. The extracted core is expected to cost 1.2 times the schematic's time in every bench that holds it (an estimate, since capacitance-only extraction adds no devices and device evaluation is 85% of the time). Rows marked as estimates are stages not built yet.
+The table counts every run of the specification as it will stand, including the configuration of the drawn core, the model, the flow and the four planted faults. CPU minutes a run were measured with `/usr/bin/time` around `signoff sim` while six to nine simulations shared the 8 cores, as in CI, on the schematic of commit 3aed4ad (runs M1 to M4 in `doc/simulator_settings.rst`, and B1 and B2 for the two block benches at tt), or are taken from run S. A run on an idle core is 1.35 to 1.6 times faster. The extracted core is expected to cost 1.2 times the schematic's time in every bench that holds it (an estimate, since capacitance-only extraction adds no devices and device evaluation is 85% of the time). Rows marked as estimates are stages not built yet.
 
 | Bench | Runs | CPU-min a run | CPU-min in all | Basis |
 |---|---|---|---|---|
@@ -128,62 +128,9 @@ The table counts every run of the specification as it will stand, including the 
 | Total | 78 | | about 905 | |
 | Whole clean-clone `.ci/run` today (run E, commit 34f76e0) | 1 | 686 measured | 686 | 89.6 minutes on 8 cores, within the plan's 90 |
 
-signoff starts every run of the rows at once on a queue served by one worker a core. The queue follows the order of the [[spec]] rows, the locked file's first, and not the order of the [[bench]] entries. Because the locked file begins with `sndr_5mhz`, the single `adc_dynamic` run, the longest, starts first. Each bench's `minutes` (its time-out) is about 1.5 times its expected run time on the extracted core with eight runs at once. The faults are tried after every row has run, each in its own signoff run, with the cores shared among the faults of a configuration (two each for three faults).
+For the finished specification the table gives about 12 minutes for the build and the flow, 109 for the rows, 24 for the faults (the model fault's 15 skew_trim runs on two cores) and 9 for the configuration of the core, about 155 minutes in all, over the 120-minute landing limit. The trim bench is the largest cost (44% of the table), and none of the cuts tried on it held its figures within 0.05 ps. On 2 cores the same work would take about 350 minutes.
 
-The trim bench drives the core from the phase generator, and its runs simulate 5.6 ns a code against 4.05 ns before, so a trim run now costs about twice what it did at the first cut. Run D, the clean-clone `.ci/run` of commit b0e1f09, took 86 minutes on 8 cores, within the 90-minute budget of the plan, and its trim runs took 26 to 34 minutes each with eight runs at once. The time-point grid of the trim bench added no measurable cost. For the finished specification the table gives about 12 minutes for the build and the flow, 109 for the rows, 24 for the faults (the model fault's 15 skew_trim runs on two cores) and 9 for the configuration of the core, about 155 minutes in all, over the 120-minute landing limit. The trim bench is the largest cost (44% of the table), and none of the cuts under Faster settings held its figures within 0.05 ps. On 2 cores the same work would take about 350 minutes.
-
-Run E, the clean-clone `.ci/run` of commit 34f76e0, took 89.6 minutes and 686 CPU-minutes (`/usr/bin/time` over every process of the run), 7.65 cores on average. Its first eight runs, whose benches did not change, took 29 to 37 minutes against 24.6 to 28.2 in run D, so the machine ran 18 to 31% slower than during run D. The six trim runs at the corners, now two processes each beside the dynamic run and the last static run, took 29 to 36 minutes, and the five trim samples 23 to 26 minutes, starting 60 to 65 minutes into the run. The dynamic run then gave up cores to the trim processes and took 72.5 minutes, and the last trim sample ended at 88.5 minutes. Splitting the trim runs leaves their CPU time as it was (both processes repeat the gain run, one of its 65 transient runs), so the estimate for the finished specification stands at about 155 minutes.
-
-### Faster settings
-
-A faster deck is adopted only if the same runs give the same codes at every corner, the same SNDR within 0.1 dB, and the lowest top plate and the DAC residue within the resolution of their budgets. The comparison was made on the circuits of commit 3aed4ad, with the benches of that commit (before) and of commit e85b509 (candidate), on the schematic. The candidate combined four cuts: the supply ramp from 1 to 5 ns, reset released at 8 ns instead of 20 ns, the record ending 38 ns after its last sampling edge instead of 47.5 ns, and a step limit of 1 ns in place of the 100 ps that `tran 100p` sets by default. The input phase was shifted so that every sample met the sine at the same value.
-
-| Run | Deck | Codes | code_error_lsb | top_min_v | dac_residue_lsb | sndr_db | CPU-min | Wall min |
-|---|---|---|---|---|---|---|---|---|
-| M1, adc_static tt | before | reference | 0.644725 | 0.727 mV | 0.0485 | | 26.5 | 29.7 |
-| C1, adc_static tt | candidate | all 32 equal | 0.644716 | 0.709 mV | 0.0647 | | 25.8 | 25.9 |
-| M2, adc_static ss_cold | before | reference | 0.711148 | 7.665 mV | 0.9982 | | 38.4 | 41.8 |
-| C2, adc_static ss_cold | candidate | all 32 equal | 0.711142 | 7.723 mV | 1.0098 | | 30.7 | 31.7 |
-| M3, adc_static ff_hot | before | reference | 0.749595 | -6.841 mV | 0.0846 | | 31.1 | 33.3 |
-| C3, adc_static ff_hot | candidate | stopped at 131 ns, timestep too small | | | | | 6.0 | 6.5 |
-| M4, adc_dynamic tt | before | reference | | | | 49.8049 | 50.8 | 54.3 |
-| C4, adc_dynamic tt | candidate | not completed, stopped after 31 CPU-min once C3 had failed | | | | | | |
-
-The candidate was not adopted, and the decks keep the start-up, tail and step limit of commit 3aed4ad. At tt and ss_cold it kept every code and moved the top plate by 0.06 mV and the residue by 0.016 LSB at most, well inside the 0.07 LSB that the tolerances allow, but at ff_hot it stopped. The 250 ns runs D1 to D3 at ff_hot, with the same deck cut short, show that the stop needs both kinds of change: the shorter start-up and tail with the 100 ps limit (D1, 8.8 CPU-min) and the 1 ns limit with the 20 ns reset (D2, 8.4 CPU-min) ran through, while the candidate (D3) stopped at 130.93 ns again. The single cuts were not run over whole records at every corner, so neither is adopted. Its CPU time fell by 3% at tt and 20% at ss_cold, though the two pairs of runs did not share the same load, and it wrote 6 to 10% fewer time points.
-
-The pieced record was compared with the whole one on the same circuits, with the benches of commit aaedec2, whose whole-record deck is that of commit 3aed4ad:
-
-| Run | Codes | sndr_db | CPU-min | Wall min |
-|---|---|---|---|---|
-| M4, whole record, one run | reference | 49.8049 | 50.8 | 54.3 |
-| P1, three pieces at once (`PIECES=3`) | all 64 equal | 49.8049 | 63.9 in all | 22.8 |
-
-The three start-ups cost 26% more CPU time than the whole record, and `make converter` takes about 23 minutes instead of 54 with other simulations on the machine.
-
-The trim bench's time-point grid is a change of accuracy rather than a cut. It was chosen from hand runs of the trim deck of commit e211a6c at ss_cold and -40 C, codes 0 to 11 with the rising ramp only, with four runs sharing the machine with the helpers' simulations:
-
-| Grid of breakpoints | Edge, lowest to highest (ps) | CPU s |
-|---|---|---|
-| none (50 ps step limit only) | 381.486 to 382.076 | 422 |
-| 5 ps, last 180 ps before the gate edge | 380.891 to 381.436 | 415 |
-| 10 ps, from 70 ps before the clock edge to 530 ps after it (adopted) | 381.256 to 381.282 | 442 |
-| 5 ps over the same span | 381.304 to 381.334 | 557 |
-
-Over the whole bench at ss_cold and -40 C (signoff sim at commit 4a8b8e4) the edge shift fell from 0.643 to 0.092 ps and the run took 33.7 minutes against 36.6 before, under different loads.
-
-Four cuts of the trim bench were tried on 2026-12-21, on the circuits and trim deck of commit 6c1e36b. Each candidate ran codes 0, 15, 16 and 31 with both ramps at ss_cold and 85 C (the corner with the slowest tracking), three to seven runs sharing the machine. The reference is the same reduced deck unchanged, whose held values equal those of run D to every printed digit. Delays are in ps, differences are candidate minus reference, and every figure comes from the schematic:
-
-| Candidate | CPU s | Delay, codes 0 / 15 / 16 / 31 | Range (0 to 31) | Carry 15 to 16 | Edge |
-|---|---|---|---|---|---|
-| reference, 4 ns of tracking | 286 | 59.778 / 36.980 / 35.657 / 12.577 | 47.201 | 1.323 | 376.7 |
-| tracking 3 ns (first clock period 3 ns) | 292 | -0.341 / -0.271 / -0.245 / -0.074 | -0.267 | -0.026 | -0.105 |
-| tracking 2.6 ns | 283 | -2.479 / -1.397 / -0.955 / +0.439 | -2.918 | -0.442 | -0.443 |
-| reltol 3e-4 | 242 | +0.565 / +0.132 / +0.303 / +0.140 | +0.425 | -0.171 | -0.208 |
-| reltol 1e-3 | 214 | +0.805 / +0.314 / +0.536 / +0.645 | +0.160 | -0.222 | -0.450 |
-
-None holds the figures within 0.05 ps, and shorter tracking saves no CPU time at all, because the time points gather at the clock, window and sampling edges and not in the quiet tracking time between them. A third cut, ending the time-point grid 70 ps after the gate edge instead of 310 ps after it (4.41 ns in place of 4.65 ns, tt and -40 C), kept every held value within 0.3 µV but took 257.2 s against 257.5 s, since the input switches and DAC drivers that turn after the edge need the same steps without the grid. A fourth, one ramp direction with the offset of code 0 standing for every code, was worked out from the held values of run D: it would halve the runs but misses the two-ramp delays by up to 0.176 ps (ss_cold, 85 C), because the common part of the held value moves with the code. No cut was adopted, and `trim_runtime` stays pending.
-
-The same runs show how the bench's one cycle of tracking compares with the converter's two. Tracking 6 and 8 ns as one long clock cycle, and 8 ns as two 4 ns cycles as in the converter, moved the delays by +0.01 to -0.50 ps against the reference, with the range within +0.09 to +0.31 ps and the carry from 15 to 16 within 0.09 ps. Most of it is the sampling edge, which comes 0.21 to 0.45 ps later after a longer or busier tracking phase, and it is the same in both channels. Two cycles cost 18% more CPU time (338 s).
+How signoff orders the runs, the run-by-run record of the clean-clone runs D and E, and the comparisons of faster settings (the candidate converter decks M1 to C4, the pieced record P1, the trim bench's time-point grid, four cuts of the trim bench and its tracking time) are in `doc/simulator_settings.rst`.
 
 ## Ports
 
@@ -206,5 +153,5 @@ The same runs show how the bench's one cycle of tracking compares with the conve
 | `rtl/`, `synth/` | `sar_ctrl` in SystemVerilog, its Yosys script and the bridge-delay extraction |
 | `benches/` | the sign-off benches, the measurement code, the crossed-corner runner (`crossed.py`) and the design review's configuration (`review.toml`), kept out of `signoff/` because CI runs every configuration there whole |
 | `tests/` | pytest tests of the measurement code, the logic testbench, the test inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | the design review table, the record of design failures, the crossed-corner runs and the design review's make targets |
+| `doc/` | the design review table, the record of design failures, the crossed-corner runs, the design review's make targets, and the simulator settings and run records (`simulator_settings.rst`) |
 | `signoff/` | the configuration, the locked limits (the converter's and the drawn core's) and the pending list |
