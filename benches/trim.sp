@@ -182,9 +182,11 @@ let halfsupply = supply/2
 meas tran nominal when v(clocksource)=$&halfsupply rise=2
 let gridfrom = (gridstart - nominal)*1e12
 let gridto = (gridstop - nominal)*1e12
+let rampfrom = (tsample - preroll - nominal)*1e12
 echo "trimmode $runmode"
 echo "trimlevel $&levelin $&helda $&heldb"
 echo "trimgrid $&gridfrom $&gridto"
+echo "trimramp $&rampfrom"
 destroy all
 alterparam level=0
 

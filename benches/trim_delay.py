@@ -32,11 +32,14 @@ AUX_DEVICE = re.compile(r"x(?!r?main)[a-z]+[0-4]")
 
 # an edge must lie this far inside the deck's time-point grid
 GRID_MARGIN_PS = 30.0
+# A ramp started closer to the edge is read before the tracking network reaches its ramp lag,
+# which made a delay 4.5 ps short at 0.5 ns.
+RAMP_LEAD_PS = 1000.0
 
 # processes of one bench run, and the deck lines that pick a process's share of the code loop
 PARTS = 2
 PART_LINES = ("set runpart = 0", "set runparts = 1")
-SHARED = ("trimmode", "trimlevel", "trimgrid")
+SHARED = ("trimmode", "trimlevel", "trimgrid", "trimramp")
 # the deck's own supply, which the corner's header sets instead
 DECK_SUPPLY = ".param vdd=1.2 vref=0.8"
 
@@ -114,6 +117,23 @@ def check_grid(runs, grid):
             if not start + GRID_MARGIN_PS <= edge <= stop - GRID_MARGIN_PS:
                 raise WaveformError(f"run {key}, channel {channel}: edge at {edge:g} ps lies outside "
                                     f"the grid from {start:g} to {stop:g} ps")
+
+
+def read_ramp(text):
+    """Start of the input ramps in ps from the clock edge."""
+    ramps = [line.split()[1:] for line in text.split("\n") if line.split()[:1] == ["trimramp"]]
+    if len(ramps) != 1 or len(ramps[0]) != 1:
+        raise WaveformError(f"the log needs one ramp line with 1 number, found {ramps}")
+    return _numbers(ramps[0], "trimramp " + " ".join(ramps[0]))[0]
+
+
+def check_ramp(runs, start):
+    """Fail if a sampling edge comes less than RAMP_LEAD_PS after the start of the ramps."""
+    for key, values in runs.items():
+        for channel, edge in zip(CHANNELS, values[2:4]):
+            if edge - start < RAMP_LEAD_PS:
+                raise WaveformError(f"run {key}, channel {channel}: edge at {edge:g} ps comes {edge - start:g} ps "
+                                    f"after the ramp starts, {RAMP_LEAD_PS:g} ps are needed")
 
 
 def delays(level, runs):
@@ -561,6 +581,7 @@ def main(argv):
         mode, level, runs = read_log(text)
         if mode != 2:
             check_grid(runs, read_grid(text))
+            check_ramp(runs, read_ramp(text))
         if mode == 0:
             found, lines = trim_run(folder, level, runs)
         elif mode == 1:

@@ -265,6 +265,31 @@ def test_main_fails_on_an_edge_outside_the_grid(tmp_path, capsys):
     assert "grid" in capsys.readouterr().err
 
 
+def test_ramp_known_answer():
+    assert trim_delay.read_ramp(case_log()) == pytest.approx(-1370.0)
+    _, _, runs = trim_delay.read_log(case_log())
+    trim_delay.check_ramp(runs, -1370.0)
+
+
+def test_edge_too_soon_after_the_ramp_fails():
+    _, _, runs = trim_delay.read_log(case_log())
+    with pytest.raises(WaveformError):
+        trim_delay.check_ramp(runs, -900.0)
+
+
+@pytest.mark.parametrize("line", ["", "trimramp", "trimramp -1e3x", "trimramp -1370.0 2",
+                                  "trimramp -1370.0\ntrimramp -1370.0"])
+def test_bad_ramp_lines_fail(line):
+    with pytest.raises(WaveformError):
+        trim_delay.read_ramp(case_log().replace("trimramp -1370.0", line))
+
+
+def test_main_fails_on_a_late_ramp(tmp_path, capsys):
+    (tmp_path / "run.log").write_text(case_log().replace("trimramp -1370.0", "trimramp -500.0"))
+    assert trim_delay.main(["trim_delay.py", str(tmp_path)]) == 1
+    assert "ramp" in capsys.readouterr().err
+
+
 def test_deck_is_written_from_the_circuits():
     text = trim_delay.DECK.read_text()
     assert trim_delay.deck_text(text, trim_delay.core_cells()) == text
