@@ -431,9 +431,16 @@ def worst_by_device(stresses, names):
     return worst
 
 
+def mos_devices(cells, instances=CHECKED):
+    """The MOS devices of the checked core instances."""
+    placed = {name: model for name, _, model in cells["core"][1]}
+    return {f"{instance}.{device}" for instance in instances
+            for device, _, kind in cells[placed[instance]][1] if kind in ("sg13_lv_nmos", "sg13_lv_pmos")}
+
+
 def stress_run(folder):
     cells = core_cells()
-    names = aux_devices(cells)
+    names, transistors = aux_devices(cells), mos_devices(cells)
     found, lines, every = {}, [], []
     for code in STRESS_CODES:
         runs = []
@@ -441,8 +448,11 @@ def stress_run(folder):
             table = read_table(Path(folder) / f"dr7_{direction}_{code}.txt", ("vdd",))
             runs.append(device_stress(table, cells, "core", CHECKED, float(np.max(table["vdd"]))))
         worst = max(pair[0] for run in runs for pair in run.values())
+        worst_mos = max(pair[0] for run in runs for name, pair in run.items() if name in transistors)
         found[f"dr7_code{code}_v"] = worst[0]
+        found[f"dr7_code{code}_mos_v"] = worst_mos[0]
         lines.append((f"code {code} worst device", worst))
+        lines.append((f"code {code} worst MOS", worst_mos))
         every += runs
     aux = worst_by_device(every, names)
     for name in sorted(names, key=lambda name: -aux[name][0]):

@@ -504,6 +504,11 @@ def test_device_stress_per_device():
     assert found["xcell.xc"][1] == (0.0, "", 0.0, 0.0)
 
 
+def test_mos_devices_known_answer(tmp_path):
+    found = trim_delay.mos_devices(aux_cells(tmp_path), ("xbootpa", "xenablea"))
+    assert found == {"xbootpa.xmain7", "xbootpa.xcas", "xbootpa.xcas4", "xbootpa.xaux0", "xenablea.xtrkp4"}
+
+
 def test_mos_count_known_answer(tmp_path):
     cells = aux_cells(tmp_path)
     assert trim_delay.mos_count(cells, "bootswitch") == 4
