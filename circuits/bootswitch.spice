@@ -3,8 +3,9 @@
 
 * main bootstrap
 * Weak pull-up ramps trkb, so xoff takes the cascode source down no faster than the boosted
-* gate can follow. With 4 um the cascode saw 1.68 v at 2 vppd, ff and -40 c.
-xtrkp trkb trk vdd vdd sg13_lv_pmos w=1u l=0.13u
+* gate can follow. With 4 um the cascode saw 1.68 v at 2 vppd, ff and -40 c, and 1.47 v with
+* 1 um once the wired shared enables slowed the aux turn-off.
+xtrkp trkb trk vdd vdd sg13_lv_pmos w=0.8u l=0.13u
 xtrkn trkb trk vss vss sg13_lv_nmos w=2u l=0.13u
 * Slow fall keeps every bottom plate grounded until the gates have charged, else the
 * bottom plates are pulled below ground before the followers take them to vin.
