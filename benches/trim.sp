@@ -9,7 +9,9 @@ skew trim of the core, held values of rising and falling ramps at every trim cod
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 
-.option method=gear reltol=1e-4
+* This line follows the corner header, so it sets the trim runs. At trtol 7 a reltol of 1e-3
+* moved the edges of some codes by 0.17 ps against a 1e-5 run, and trtol 1 removes that.
+.option method=gear reltol=1e-3 trtol=1
 .param vdd=1.2 vref=0.8
 .param mode=0
 .param direction=1 level=0 code4=0 code3=0 code2=0 code1=0 code0=0
