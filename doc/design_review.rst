@@ -86,7 +86,7 @@ The first cut was read as netlists and waveforms, from one static run at tt and 
      - high
      - The whole clean-clone run took 72 minutes and about 490 CPU-minutes on 8 cores, and ``make converter`` 55 minutes, before the extracted core, the model, the flow and the faults are added.
      - A CPU table of the whole specification in the README. ``make converter`` runs its record in three pieces at once (23 minutes, codes and SNDR equal to the whole record). A shorter start-up and tail with a 1 ns step limit kept every code at tt and ss_cold but stopped at ff_hot, so the converter decks are unchanged. The clean-clone run of commit b0e1f09 took 86 minutes. Four cuts of the trim bench (shorter tracking, a looser reltol, a shorter time-point grid, one ramp direction) saved nothing or moved the delays by more than 0.05 ps, so none was adopted. The trim bench now runs its deck as two processes at once with the same figures, so its last runs fill the machine. The clean-clone run of commit 34f76e0 took 89.6 minutes, on a machine that ran the unchanged static runs 18 to 31% slower than before. Not met: the table expects about 155 minutes for the finished specification.
-     - The README's CPU table, its comparison of settings and the clean-clone time.
+     - The README's CPU table, the comparison of settings in ``doc/simulator_settings.rst`` and the clean-clone time.
    * - FC2
      - high
      - Smallest trim step -0.23 ps at ss_cold and 85 C, at the carry from code 15 to 16, where bit 4 weighed 0.8 ps less than bits 0 to 3.
@@ -132,3 +132,53 @@ The first cut was read as netlists and waveforms, from one static run at tt and 
      - Corners, mismatch and layout in one stage need about 2,500 CPU-minutes before any repair, and a layout drawn while the trim weights change fails LVS.
      - The corners are closed on the schematic first, and the core is drawn from the schematic that they leave.
      - The order of the work.
+
+Review of the corners work
+--------------------------
+
+The corners work was read as netlists and waveforms, with a trim run at ss_cold at both temperatures and profiles of single trim ramp runs and 200 ns converter runs. Its findings are repairs made before the core is drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 34 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - TR1
+     - high
+     - The CPU table projected about 155 minutes on 8 cores for the finished specification, over the 120-minute landing limit. It counted ``skew_trim`` and ``core_edge`` at 2.4 to 2.7 times below the trim bench's rate for the runs they repeat, and left out the phases with idle cores. A recount gave about 957 CPU-minutes.
+     - The aux enables are shared between the P and N sides (``auxenable``), so the core holds 442 MOS. The trim tolerance is chosen from the bench's measured resolution (TR2). The later stages are planned lean: ``skew_trim`` on 9 ramp runs, ``core_edge`` on the sampling edge alone, the layout fault caught by LVS or DRC, the model-moving fault on a project row at tt alone (TR6), and the drawn core's configuration run beside the converter's. The CPU table counts every run from measured rates, with the idle phases as wall time.
+     - The README's CPU table and the clean-clone time.
+   * - TR2
+     - medium
+     - The trim bench's figures at reltol 1e-4 lay a few tenths of a ps from reltol 1e-5 runs, so a faster setting judged within 0.05 ps of the present one could never pass.
+     - Settings are judged against a reltol 1e-5 reference whose resolution is measured by moving its time grid by half a step. At ss_cold and 85 C that resolution is 0.326 ps on the range. Reltol 1e-4 misses the reference's range there by 0.515 ps, and reltol 1e-3 with trtol 1 is adopted, with every trim row keeping three times its measured error as margin. The converter benches were judged by the same rule against a gear reltol 1e-4 reference.
+     - The comparison in ``doc/simulator_settings.rst``, and the trim rows in CI at the adopted setting.
+   * - TR3
+     - medium
+     - A steep ramp started 0.5 ns before the edge read a delay 4.5 ps short, because the tracking network had not reached its ramp lag.
+     - The trim deck echoes the start of its ramps, and the measurement fails when any sampling edge comes less than 1 ns after it. The same deck serves the skew search's block runs.
+     - Tests of ``benches/trim_delay.py`` with a known ramp start, a late ramp and garbled lines.
+   * - TR4
+     - low
+     - The spread of the carries over 30 seeds (0.118 ps) is below the scatter between two reltol 1e-5 runs that differ only in a breakpoint, so it bounds the mismatch from above.
+     - Stated with the DR5 result, and DR5 repeated on the shared-enable core at the adopted setting.
+     - ``make dr5`` (``doc/review_runs.rst``).
+   * - TR5
+     - high
+     - ``signoff/review.toml`` included the converter's configuration, and CI must run every configuration in ``signoff/`` whole, which would repeat every converter row.
+     - The design review's configuration is ``benches/review.toml``, and ``make dr1`` and ``make dr9`` run it. ``signoff/`` holds only what ``.ci/run`` runs.
+     - ``ls signoff/*.toml``.
+   * - TR6
+     - medium
+     - The model-moving circuit fault had no short row to fail, since ``skew_spur`` reruns 15 skew runs and ``model_agreement`` the whole dynamic record.
+     - A project row on ``skew_trim`` at tt alone (spur -65 dBc or less), at which the fault (one channel's trim bus left unconnected) is aimed.
+     - The fault entry, with the model.
+   * - TR7
+     - high
+     - A 360-MOS core would strip the protection devices of the aux bootstraps, whose enabled gates reach 2.26 V at ff, 1.32 V, -40 C and 2 Vppd.
+     - The core budget is 442 MOS, reached by sharing the enables, and every protection device stays. The enable gates are twice the width of a one-side gate, and the wire of the shared nets slowed the aux turn-off, which lifted the main cascode to 1.472 V. The ``trkb`` pull-up of the input switch is now 0.8 um (``doc/failures.rst``).
+     - ``make dr7`` names the worst voltage of every aux device and the worst MOS of each code: 1.4497 V at most (``xbootna.xcas2``), every aux device at 1.4497 V or below.

@@ -261,7 +261,7 @@ The trim bench at ff, 1.32 V and 85 C with wcs resistors and capacitors, one of 
 Trim bench cuts that moved the delays
 -------------------------------------
 
-The trim run was to be made cheaper without moving its figures by more than 0.05 ps. Shorter tracking gave no saving, because the time points gather at the clock, window and sampling edges, and it moved the delays by up to 0.34 ps at 3 ns. A looser reltol saved 15 to 25 percent but moved the delays by 0.57 to 0.81 ps and the 15-to-16 carry by up to 0.22 ps, since the edge and the held charge are integrated less exactly. None was adopted (README, Faster settings). The run time was shortened instead by running each trim run as two processes. This gives the same figures and shortens the CI run's end, but not its CPU time.
+The trim run was to be made cheaper without moving its figures by more than 0.05 ps. Shorter tracking gave no saving, because the time points gather at the clock, window and sampling edges, and it moved the delays by up to 0.34 ps at 3 ns. A looser reltol saved 15 to 25 percent but moved the delays by 0.57 to 0.81 ps and the 15-to-16 carry by up to 0.22 ps, since the edge and the held charge are integrated less exactly. None was adopted (``doc/simulator_settings.rst``, cuts of the trim bench). The run time was shortened instead by running each trim run as two processes. This gives the same figures and shortens the CI run's end, but not its CPU time.
 
 Input-switch cascode above its old stress with the shared enables
 -----------------------------------------------------------------
@@ -269,3 +269,8 @@ Input-switch cascode above its old stress with the shared enables
 When the enable gates moved into ``auxenable``, each gate kept the drive of two one-side gates, but every shared ``en`` and ``enb`` net got an estimated 5 fF of wire across the two sides. ``enb4`` then rose in 190 ps at ff and -40 C, so the aux switches turned off later against the main one. With inputs at 2 Vppd (``make dr7``) the main cascode ``xcas`` read 1.4687, 1.4715 and 1.4719 V for codes 0, 21 and 31, against 1.469 V before the change, because the later aux turn-off lifted the input node by another 12 mV at code 31 while the main gate was still boosted. The same run without the wire loads read 1.4687 to 1.4689 V, as before the change, which named the cause.
 
 Enable gates 1.5 to 1.9 times wider, sized for the wire, sped the aux turn-off but moved the peak to the aux 2 cascode (1.4728 V). The main ``trkb`` pull-up is instead 0.8 um in place of 1 um, so the main cascode source falls more slowly. The worst MOS of the core is then 1.4497 V (``xbootna.xcas2``, code 21) and the main cascode 1.4496 V, while the main gate reaches 0.4 V of overdrive 166 ps after the top-switch edge instead of 156 ps. A 0.9 um pull-up gave 1.4617 V. All of these were single dr7 runs at ff_hot and -40 C on the schematic.
+
+Trim bench at reltol 1e-4 off a converged reference
+---------------------------------------------------
+
+The rule that a faster trim setting must stay within 0.05 ps of reltol 1e-4 could never pass, because reltol 1e-4 was itself not converged. Against a reltol 1e-5 run of the whole bench at ss_cold and 85 C it read the range 0.515 ps short, more than the 0.326 ps that the reference moved when its time grid moved by half a step. A looser reltol of 1e-3 moved the edges of three codes 0.17 ps early and a finer grid did not help, because the scatter came from the step control. With trtol 1 at reltol 1e-3 the edge lies within 0.02 ps of the reference and the range within its resolution, for about 9% fewer Newton iterations than reltol 1e-4, and the deck now runs at that setting (``doc/simulator_settings.rst``).

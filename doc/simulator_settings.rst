@@ -210,3 +210,148 @@ Tracking time of the trim bench
 -------------------------------
 
 The runs of the trim cuts also show how the bench's one cycle of tracking compares with the converter's two. Tracking 6 and 8 ns as one long clock cycle, and 8 ns as two 4 ns cycles as in the converter, moved the delays by +0.01 to -0.50 ps against the reference, with the range within +0.09 to +0.31 ps and the carry from 15 to 16 within 0.09 ps. Most of it is the sampling edge, which comes 0.21 to 0.45 ps later after a longer or busier tracking phase, and it is the same in both channels. Two cycles cost 18% more CPU time (338 s).
+
+Trim bench setting against a converged reference
+------------------------------------------------
+
+The trim bench's setting is chosen against a reltol 1e-5 run of the whole bench (all 32 codes, both ramps) at the two corners that bound the trim rows, ss_cold at 85 C (slowest tracking, largest steps) and ff_hot at -40 C (least range, smallest steps). The reference's own resolution is the change of its figures when the breakpoint grid is moved by half a step (5 ps), measured on codes 0, 15, 16 and 31. A setting is adopted when its edge shift lies within 0.1 ps of the reference and its range and largest and smallest steps within 0.25 ps, or within the reference's resolution where that is larger, at both corners. Every trim row must also keep a margin of at least three times the error measured for that figure, or three times the reference's resolution where that is larger. The bars themselves cannot serve for the margin, since three times the 0.1 ps bar of the edge equals the whole 0.3 ps limit.
+
+Every run below is a ``signoff sim`` of the trim bench on the schematic of commit 7041246 (the shared enables before the ``trkb`` pull-up of the input switch went from 1 to 0.8 um, which acts only after the sampling edge). The deck's ``.option`` line follows the corner header and wins over it, which was checked with conflicting lines in both orders. CPU minutes were read from ``/proc`` for every ngspice process of a run while 8 to 17 simulations shared the 8 cores, so only runs started together compare directly. Newton iterations of the last ramp run are given as a load-free measure. Differences are candidate minus reference, in ps, and the largest delay difference is taken over both channels and all 32 codes.
+
+.. list-table:: ss_cold, 85 C (bars: range 0.326 ps from the resolution, steps 0.25 ps, edge 0.1 ps)
+   :header-rows: 1
+
+   * - Setting
+     - range_ps
+     - step_max_ps
+     - step_min_ps
+     - edge_shift_ps
+     - Largest delay difference
+     - CPU-min
+     - Iterations
+     - Result
+   * - reference, reltol 1e-5
+     - 47.465
+     - 1.906
+     - 1.240
+     - 0.084
+     -
+     - 33.3
+     - 3790
+     -
+   * - reltol 1e-4 (before)
+     - -0.515
+     - -0.033
+     - -0.182
+     - +0.028
+     - 0.731
+     - 19.9 (heaviest load)
+     - 2245
+     - fails on range
+   * - reltol 3e-4
+     - -0.250
+     - -0.074
+     - -0.039
+     - +0.074
+     - 0.604
+     - 10.8, 12.2
+     - 1815
+     - within the bars, edge margin 0.142 against 3 x 0.074
+   * - reltol 1e-3
+     - -0.265
+     - -0.131
+     - +0.079
+     - +0.121
+     - 0.341
+     - 10.0
+     - 1500
+     - fails on edge
+   * - reltol 1e-3, 5 ps grid
+     - -0.326
+     - -0.165
+     - +0.068
+     - +0.121
+     - 0.367
+     - 12.5
+     - 2227
+     - fails on edge
+   * - reltol 1e-3, trtol 1 (adopted)
+     - -0.323
+     - -0.103
+     - -0.051
+     - +0.020
+     - 0.693
+     - 12.2
+     - 2050
+     - passes, margins held
+
+.. list-table:: ff_hot, -40 C (bars: range and steps 0.25 ps, edge 0.1 ps)
+   :header-rows: 1
+
+   * - Setting
+     - range_ps
+     - step_max_ps
+     - step_min_ps
+     - edge_shift_ps
+     - Largest delay difference
+     - CPU-min
+     - Iterations
+     - Result
+   * - reference, reltol 1e-5
+     - 29.979
+     - 1.310
+     - 0.811
+     - 0.022
+     -
+     - 41.0
+     - 4050
+     -
+   * - reltol 1e-4 (before)
+     - -0.008
+     - +0.002
+     - -0.004
+     - +0.007
+     - 0.144
+     - 13.0
+     - 2345
+     - passes
+   * - reltol 3e-4
+     - -0.023
+     - -0.005
+     - -0.011
+     - +0.015
+     - 0.274
+     - 10.9
+     - 1845
+     - passes
+   * - reltol 1e-3
+     - -0.043
+     - -0.010
+     - -0.016
+     - +0.010
+     - 0.405
+     - 10.2
+     - 1525
+     - passes
+   * - reltol 1e-3, 5 ps grid
+     - -0.038
+     - -0.011
+     - -0.008
+     - +0.025
+     - 0.152
+     - 12.1
+     -
+     - passes
+   * - reltol 1e-3, trtol 1 (adopted)
+     - -0.001
+     - -0.002
+     - -0.014
+     - +0.009
+     - 0.210
+     - 11.9
+     - 2085
+     - passes
+
+The reference's resolution at ss_cold and 85 C is 0.326 ps on the range, 0.223 ps on the 15-to-16 step and 0.000 ps on the edge spread, since its held values moved by up to 107 µV when the grid moved. At ff_hot and -40 C it is 0.001, 0.002 and 0.001 ps. The slow corner's resolution is about ten times the figures first measured on the reference of the corners work, so a trim figure at that corner is not known more closely than about 0.3 ps at any setting.
+
+The bench kept reltol 1e-4 before, which misses the reference's range at ss_cold and 85 C by 0.515 ps, more than the reference's own resolution. Plain reltol 1e-3 moves the edges of codes 0, 16 and 31 about 0.17 ps earlier than the other codes, and a 5 ps grid does not remove it, while trtol 1 does, so the scatter comes from the step control rather than from the grid. Reltol 3e-4 lies within the bars but leaves the edge row a margin of 0.142 ps against three times its 0.074 ps error. Reltol 1e-3 with trtol 1 is adopted. Its margins at ss_cold and 85 C are 0.196 ps on the edge against 0.06, 0.697 ps on the largest step against 0.67 (three times the reference's resolution of a step) and 1.189 ps on the smallest step. It takes about 9% fewer Newton iterations than reltol 1e-4. Its delays still lie up to 0.69 ps from the reference at single codes at ss_cold and 85 C, which the seven-code delay table of the skew search must allow for. ss_cold at -40 C, ff_hot at 85 C, tt and the mismatch samples were not part of the comparison, and run at the adopted setting in CI.
