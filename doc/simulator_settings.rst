@@ -133,6 +133,11 @@ The pieced record of ``make converter`` was compared with the whole one on the s
 
 The three start-ups cost 26% more CPU time than the whole record, and ``make converter`` takes about 23 minutes instead of 54 with other simulations on the machine.
 
+Trim bench in two processes
+---------------------------
+
+In run T2 (``signoff sim`` of the trim bench at tt and -40 C, 2026-12-21, schematic) the bench ran as two processes, and all 64 ramp runs printed the same numbers as run D, so the figures were equal. It took 19.4 minutes and 36.5 CPU-minutes while eight to ten simulations shared the machine. The gain run of mismatch sample 5, run through the same command by hand in device-stress mode, gave the same held values in both processes as in run D.
+
 Time-point grid of the trim bench
 ---------------------------------
 

@@ -80,7 +80,7 @@ The main job alone, the converter at tt printing its 64 codes and its SNDR, is `
 | `adc_static` | command (`benches/converter.py static`) | 32 interleaved samples of a 3.125 MHz sine (two periods) at 99% of full scale: largest code error against the ideal code at each sampling instant, lowest top-plate voltage, largest DAC residue at a strobe | 3 corners + 5 mismatch samples |
 | `adc_dynamic` | command (`benches/converter.py dynamic`) | 64-sample coherent sine at 7/64 x 50 MHz, SNDR | tt |
 | `power` | command (`benches/converter.py power`) | supply and reference power over four conversions per channel | tt |
-| `trim` | command (`benches/trim_delay.py run`, deck `benches/trim.sp`) | core, DAC arrays and phase generator from the bench clock through 50 ohm, supply through 0.5 ohm: held values of rising and falling ramps at all 32 codes, trim range, largest and smallest step, sampling edge at the top-switch gate against the clock edge (on a 10 ps grid of forced time points through the edge chain), largest device voltage | 3 corners at -40 and 85 C + 5 mismatch samples |
+| `trim` | command (`benches/trim_delay.py run`, deck `benches/trim.sp`) | core, DAC arrays and phase generator from the bench clock through 50 ohm, supply through 0.5 ohm: held values of rising and falling ramps at all 32 codes, trim range, largest and smallest step, sampling edge at the top-switch gate against the clock edge (on a 10 ps grid of forced time points through the edge chain), largest device voltage; gear, reltol 1e-3 and trtol 1, chosen against a reltol 1e-5 reference (`doc/simulator_settings.rst`) | 3 corners at -40 and 85 C + 5 mismatch samples |
 | `bitcells_loop` | deck (`benches/blocks/bitcells_loop.sp`) | bit-cell array with an undecided comparison and with every comparison decided | 3 corners |
 | `phasegen_timing` | deck (`benches/blocks/phasegen_timing.sp`) | highest strobe voltage while a channel tracks | 3 corners |
 
@@ -88,7 +88,7 @@ The whole-converter benches hold both trim codes at 16 and run the logic in Icar
 
 `make converter` runs the 64-sample record as three ngspice runs at once (`PIECES=3` by default, `make converter PIECES=1` for one run). Each piece has its own folder under the run folder, its own start-up, and 22, 22 or 20 samples. The input phase of each piece is set so that its samples fall on the same instants of the same sine as in the whole record, and the codes are joined in order before the SNDR is computed. Inside `signoff run` the bench stays one run, because signoff already gives every core a run. Note that `make converter` exits with status 1 while the model is missing, since `signoff sim` then reports the `model_agreement` row as not measured.
 
-The trim bench runs its deck as two ngspice processes at once, each taking every other ramp run, and merges their logs before the figures are computed. Both processes repeat the gain run, and the merge fails unless they echo the same gain, mode and grid, so both hold the same corner and mismatch draw. The held values, edges and slopes of each code are the same as from one process, while the last trim runs of a CI run no longer leave three cores idle. In run T2 (`signoff sim` of the bench at tt and -40 C, 2026-12-21, schematic) all 64 ramp runs printed the same numbers as run D and the figures were equal. It took 19.4 minutes and 36.5 CPU-minutes while eight to ten simulations shared the machine. The gain run of mismatch sample 5, run through the same command by hand in device-stress mode, gave the same held values in both processes as in run D.
+The trim bench runs its deck as two ngspice processes at once, each taking every other ramp run, and merges their logs before the figures are computed. Both processes repeat the gain run, and the merge fails unless they echo the same gain, mode, grid and ramp start, so both hold the same corner and mismatch draw. The held values, edges and slopes of each code are the same as from one process (run T2 in `doc/simulator_settings.rst`). The measurement fails when a sampling edge lies within 30 ps of either end of the time-point grid, or comes less than 1 ns after the input ramp starts, since the tracking network needs that long to reach its ramp lag.
 
 Block testbenches used while designing are in `benches/blocks/` and are run by hand with ngspice.
 
@@ -101,7 +101,7 @@ The planted fault `tests/faults/bit6_clear_wrong_latch.patch` wires the clear sw
 | `make crossed` | each block's shortest testbench at six crossed corners (`benches/crossed.py`) | `doc/crossed_corners.rst`: every figure within its budget since the top-plate switches were widened (46.9 ohm at ss, 1.08 V, -40 C with bcs capacitors, schematic, circuits of commit c85fa28); the trim bench, run by hand at the three crossings its rows do not cover, meets every trim row and reads 1.450 V on a return-driver device at ff, 1.32 V, 85 C with wcs passives (circuits of commit 34f76e0) |
 | `make dr1` | converter at tt with a 2.0 Vppd sine, 16 words (`benches/review.toml`, bench `overrange`) | every word beyond full scale reads 0 or 255, top plates above ground up to 1.08 times full scale and down to -15.5 mV at 1.24 times (`doc/review_runs.rst`, schematic, circuits of commit 6c1e36b) |
 | `make dr9` | converter at tt with the trim pins toggled between codes 15 and 16 within 0.5 ns of the sampling edges, against fixed-code runs (bench `trim_toggle`) | no word disturbed, 9 words switched aux code (`doc/review_runs.rst`, schematic, circuits of commit 6c1e36b) |
-| `make dr7` | trim bench at ff_hot and -40 C with inputs at 2 Vppd, codes 0, 31 and 21, worst device and terminals per code | 1.469, 1.468 and 1.467 V drain to source on the input-switch cascode `xbootpa.xcas`, for 22 ps above 1.32 V (schematic, circuits of commit c85fa28; pending) |
+| `make dr7` | trim bench at ff_hot and -40 C with inputs at 2 Vppd, codes 0, 21 and 31: worst device and worst MOS of each code, and the worst terminal pair of every aux device | worst MOS 1.4496, 1.4497 and 1.4467 V drain to source on the input-switch cascodes (`xbootpa.xcas`, `xbootna.xcas2`, `xbootpa.xcas`) for 21 to 25 ps above 1.32 V, every aux device at 1.4497 V or below; the return capacitors hold 1.658 V (schematic, circuits of commit e601eae; pending). Before the enables were shared: 1.469, 1.468 and 1.467 V on `xbootpa.xcas` (circuits of commit c85fa28) |
 | `make dr5` | trim with 30 seeds at tt, mean, spread and lowest value of the carries into bits 2 to 4 | lowest carry 1.112 ps (15 to 16), largest sigma 0.118 ps, over all 30 seeds (`doc/review_runs.rst`, schematic, circuits of commit 6c1e36b) |
 | `make comparator_seeds` | floating-input comparator testbench over seeds 1 to 16 (`SEEDS=N` for more) | 2.57 mV rms against the 2 mV budget (schematic; pending) |
 | `make converter` | the 64-sample record at tt in three pieces | codes and SNDR equal to the whole record on the circuits of commit 3aed4ad (run P1 in `doc/simulator_settings.rst`); on commit 3f14151, 50.04 dB in 22.5 minutes in a fresh clone, against 49.98 dB for the whole record in run D, so some codes now differ between the pieced and whole records |
