@@ -360,3 +360,5 @@ Every run below is a ``signoff sim`` of the trim bench on the schematic of commi
 The reference's resolution at ss_cold and 85 C is 0.326 ps on the range, 0.223 ps on the 15-to-16 step and 0.000 ps on the edge spread, since its held values moved by up to 107 µV when the grid moved. At ff_hot and -40 C it is 0.001, 0.002 and 0.001 ps. The slow corner's resolution is about ten times the figures first measured on the reference of the corners work, so a trim figure at that corner is not known more closely than about 0.3 ps at any setting.
 
 The bench kept reltol 1e-4 before, which misses the reference's range at ss_cold and 85 C by 0.515 ps, more than the reference's own resolution. Plain reltol 1e-3 moves the edges of codes 0, 16 and 31 about 0.17 ps earlier than the other codes, and a 5 ps grid does not remove it, while trtol 1 does, so the scatter comes from the step control rather than from the grid. Reltol 3e-4 lies within the bars but leaves the edge row a margin of 0.142 ps against three times its 0.074 ps error. Reltol 1e-3 with trtol 1 is adopted. Its margins at ss_cold and 85 C are 0.196 ps on the edge against 0.06, 0.697 ps on the largest step against 0.67 (three times the reference's resolution of a step) and 1.189 ps on the smallest step. It takes about 9% fewer Newton iterations than reltol 1e-4. Its delays still lie up to 0.69 ps from the reference at single codes at ss_cold and 85 C, which the seven-code delay table of the skew search must allow for. ss_cold at -40 C, ff_hot at 85 C, tt and the mismatch samples were not part of the comparison, and run at the adopted setting in CI.
+
+The adopted setting was run once more on the circuit of commit e601eae, whose only change, the ``trkb`` pull-up of the input switch, acts after the sampling edge, so the held charge should not move. At ss_cold and 85 C it read a range of 47.176 ps, a largest step of 1.922 ps, a smallest step of 0.646 ps and an edge shift of 0.118 ps, against 47.142, 1.803, 1.189 and 0.104 ps on commit 7041246. Single delays moved by up to 0.64 ps (codes 15 and 16, in opposite directions), so a single step at that corner scatters by about half a picosecond between runs, more than the one comparison against the reference showed. The trim rows keep their margins at that scatter (smallest step 0.3 ps or more), but a step figure at ss_cold and 85 C is not known more closely than that at this setting, and neither is it at reltol 1e-4, whose delays differ from both runs by as much.
