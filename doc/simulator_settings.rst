@@ -362,3 +362,126 @@ The reference's resolution at ss_cold and 85 C is 0.326 ps on the range, 0.223 p
 The bench kept reltol 1e-4 before, which misses the reference's range at ss_cold and 85 C by 0.515 ps, more than the reference's own resolution. Plain reltol 1e-3 moves the edges of codes 0, 16 and 31 about 0.17 ps earlier than the other codes, and a 5 ps grid does not remove it, while trtol 1 does, so the scatter comes from the step control rather than from the grid. Reltol 3e-4 lies within the bars but leaves the edge row a margin of 0.142 ps against three times its 0.074 ps error. Reltol 1e-3 with trtol 1 is adopted. Its margins at ss_cold and 85 C are 0.196 ps on the edge against 0.06, 0.697 ps on the largest step against 0.67 (three times the reference's resolution of a step) and 1.189 ps on the smallest step. It takes about 9% fewer Newton iterations than reltol 1e-4. Its delays still lie up to 0.69 ps from the reference at single codes at ss_cold and 85 C, which the seven-code delay table of the skew search must allow for. ss_cold at -40 C, ff_hot at 85 C, tt and the mismatch samples were not part of the comparison, and run at the adopted setting in CI.
 
 The adopted setting was run once more on the circuit of commit e601eae, whose only change, the ``trkb`` pull-up of the input switch, acts after the sampling edge, so the held charge should not move. At ss_cold and 85 C it read a range of 47.176 ps, a largest step of 1.922 ps, a smallest step of 0.646 ps and an edge shift of 0.118 ps, against 47.142, 1.803, 1.189 and 0.104 ps on commit 7041246. Single delays moved by up to 0.64 ps (codes 15 and 16, in opposite directions), so a single step at that corner scatters by about half a picosecond between runs, more than the one comparison against the reference showed. The trim rows keep their margins at that scatter (smallest step 0.3 ps or more), but a step figure at ss_cold and 85 C is not known more closely than that at this setting, and neither is it at reltol 1e-4, whose delays differ from both runs by as much.
+
+Converter benches against a tighter reference
+---------------------------------------------
+
+The whole-converter benches run at gear with reltol 1e-3 and trtol 7, set in the deck's control block. They were judged against a gear reltol 1e-4 reference on the circuits of commit 7041246 (schematic, ``signoff sim``), and trap at reltol 1e-3 was tried as the faster candidate. The reference's resolution was taken at ss_cold from a second reference run with a 71 ps step limit in place of 100 ps. It moved the code error by 0.00003 LSB, the residue by less than 1e-6 LSB and the lowest top plate by 0.04 mV, and no code or sampling instant, so every bar is set by the smallest change that matters for its figure rather than by the resolution:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bar
+     - Basis
+   * - ``code_error_lsb``
+     - 0.05 LSB
+     - 1/60 of the 3 LSB limit, so a changed offset or settling shows
+   * - ``dac_residue_lsb``
+     - 0.03 LSB
+     - 12% of the 0.25 LSB budget
+   * - ``top_min_v``
+     - 2 mV
+     - 0.32 LSB, 3% of the smallest margin above 0 V
+   * - ``sndr_db``
+     - 0.1 dB
+     - the bar of the earlier deck comparisons
+
+CPU minutes come from ``/usr/bin/time`` around ``signoff sim`` while 6 to 17 simulations shared the 8 cores. The dynamic runs were made in three pieces (``PIECES=3``) for both settings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Setting
+     - code_error_lsb
+     - dac_residue_lsb
+     - top_min_v (mV)
+     - Codes differing
+     - CPU-min
+   * - adc_static ss_cold
+     - gear 1e-4 (reference)
+     - 0.52136
+     - 0.13382
+     - 78.03
+     -
+     - 29.2
+   * - adc_static ss_cold
+     - gear 1e-4, 71 ps step limit
+     - 0.52133
+     - 0.13382
+     - 77.99
+     - 0 of 32
+     - 29.5
+   * - adc_static ss_cold
+     - trap 1e-3
+     - 0.54438
+     - 0.27206
+     - 86.46
+     - 0 of 32
+     - 12.8
+   * - adc_static ss_cold
+     - gear 1e-3 (present)
+     - 0.52714
+     - 0.12959
+     - 79.72
+     - 0 of 32
+     - 16.2
+   * - adc_static tt
+     - gear 1e-4 (reference)
+     - 0.63910
+     - 0.07649
+     - 69.09
+     -
+     - 23.7
+   * - adc_static tt
+     - gear 1e-3 (present)
+     - 0.64392
+     - 0.05145
+     - 72.60
+     - 0 of 32
+     -
+   * - adc_static ff_hot
+     - gear 1e-4 (reference)
+     - 0.58100
+     - 0.09100
+     - 59.89
+     -
+     - 26.5
+   * - adc_static ff_hot
+     - gear 1e-3 (present)
+     - 0.58193
+     - 0.08371
+     - 64.68
+     - 0 of 32
+     -
+   * - adc_static tt, sample 1
+     - gear 1e-4 (reference)
+     - 1.21116
+     - 0.07780
+     - 69.07
+     -
+     - 23.9
+   * - adc_static tt, sample 1
+     - gear 1e-3 (present)
+     - 1.26860
+     - 0.05150
+     - 72.85
+     - 2 of 32
+     -
+   * - adc_dynamic tt
+     - gear 1e-4 (reference)
+     - SNDR 50.042 dB
+     -
+     -
+     -
+     - 50.9
+   * - adc_dynamic tt
+     - gear 1e-3 (present)
+     - SNDR 49.956 dB
+     -
+     -
+     - 1 of 64
+     - 24.3
+
+Trap samples every word 10 to 11 ps later than the reference, and at ss_cold it reads the residue 0.138 LSB high, over the 0.25 LSB budget, and the lowest top plate 8.4 mV high, so it was not run at the other points and is not adopted. The present setting holds every bar at ss_cold and holds the SNDR (-0.086 dB) and the residue (0.026 LSB at most) everywhere. It reads the lowest top plate 3.5 to 4.8 mV high at tt, ff_hot and sample 1, against the 2 mV bar, and at sample 1 two of the 32 codes differ, which moves the code error by 0.057 LSB against 0.05. Every one of these errors is less than a tenth of its figure's margin to the limit or budget, but the setting does not hold the bars that were stated before the runs, so it stays in use as the only one that fits the CI budget, and the choice stands open in ``signoff/pending``. The reference costs 1.5 to 2.1 times the present setting's CPU time. The gear 1e-3 static runs at tt, ff_hot and sample 1 were timed under a different load and are not listed.
