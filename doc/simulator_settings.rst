@@ -484,4 +484,4 @@ CPU minutes come from ``/usr/bin/time`` around ``signoff sim`` while 6 to 17 sim
      - 1 of 64
      - 24.3
 
-Trap samples every word 10 to 11 ps later than the reference, and at ss_cold it reads the residue 0.138 LSB high, over the 0.25 LSB budget, and the lowest top plate 8.4 mV high, so it was not run at the other points and is not adopted. The present setting holds every bar at ss_cold and holds the SNDR (-0.086 dB) and the residue (0.026 LSB at most) everywhere. It reads the lowest top plate 3.5 to 4.8 mV high at tt, ff_hot and sample 1, against the 2 mV bar, and at sample 1 two of the 32 codes differ, which moves the code error by 0.057 LSB against 0.05. Every one of these errors is less than a tenth of its figure's margin to the limit or budget, but the setting does not hold the bars that were stated before the runs, so it stays in use as the only one that fits the CI budget, and the choice stands open in ``signoff/pending``. The reference costs 1.5 to 2.1 times the present setting's CPU time. The gear 1e-3 static runs at tt, ff_hot and sample 1 were timed under a different load and are not listed.
+Trap samples every word 10 to 11 ps later than the reference, and at ss_cold it reads the residue 0.138 LSB high, over the 0.25 LSB budget, and the lowest top plate 8.4 mV high, so it was not run at the other points and is not adopted. The present setting holds every bar at ss_cold and holds the SNDR (-0.086 dB) and the residue (0.026 LSB at most) everywhere. It reads the lowest top plate 3.5 to 4.8 mV high at tt, ff_hot and sample 1, against the 2 mV bar, and at sample 1 two of the 32 codes differ, which moves the code error by 0.057 LSB against 0.05. Each of these errors is at most 13% of its figure's margin to the limit or budget, but the setting does not hold the bars that were stated before the runs, so it stays in use as the only one that fits the CI budget, and the choice stands open in ``signoff/pending``. The reference costs 1.8 times the present setting's CPU time on the static run at ss_cold and 2.1 times on the dynamic record. The gear 1e-3 static runs at tt, ff_hot and sample 1 were timed under a different load and are not listed.
