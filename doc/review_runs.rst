@@ -135,7 +135,7 @@ Because codes 15 and 16 give identical words for this record, the toggle run sho
 Trim sweeps (DR5 and DR7)
 -------------------------
 
-``make dr5`` runs the trim bench at tt and 27 C in its carry mode (codes 0 and the codes on either side of each carry into bits 2 to 4, both ramps) over 30 mismatch samples, and ``python3 benches/trim_delay.py carries`` prints the mean, spread and lowest value of each carry step over both channels. All 30 samples were run on 2026-12-21 with ``signoff sim signoff/skewtrim.toml trim --corner tt --at temp=27 --at mode=1 --samples 30 -j 4`` on the circuits and bench of commit 6c1e36b, whose circuits are those of the clean-clone run D. The run took 128 minutes and 487 CPU-minutes. The figures come from the schematic, and the nominal column is the same bench without mismatch:
+``make dr5`` runs the trim bench at tt and 27 C in its carry mode (codes 0 and the codes on either side of each carry into bits 2 to 4, both ramps) over 30 mismatch samples, and ``python3 benches/trim_delay.py carries`` prints the mean, spread and lowest value of each carry step over both channels. The latest run was made on 2026-12-21 with ``signoff sim signoff/skewtrim.toml trim --corner tt --at temp=27 --at mode=1 --samples 30 -j 3`` on commit e601eae, whose core has the shared aux enables and whose trim deck runs at gear, reltol 1e-3 and trtol 1. It took 46 minutes and 181 CPU-minutes (``/usr/bin/time``, 6 to 13 simulations on the 8 cores). The figures come from the schematic, and the nominal column is the same bench without mismatch:
 
 .. list-table::
    :header-rows: 1
@@ -146,42 +146,45 @@ Trim sweeps (DR5 and DR7)
      - Sigma (ps)
      - Lowest (ps)
    * - 3 to 4
-     - 1.271
-     - 1.274
-     - 0.058
-     - 1.150
-   * - 7 to 8
-     - 1.333
-     - 1.340
-     - 0.083
-     - 1.175
-   * - 11 to 12
-     - 1.272
-     - 1.275
-     - 0.059
-     - 1.137
-   * - 15 to 16
-     - 1.372
-     - 1.392
-     - 0.118
-     - 1.112
-   * - 19 to 20
-     - 1.272
      - 1.276
-     - 0.058
-     - 1.138
-   * - 23 to 24
-     - 1.322
-     - 1.337
-     - 0.082
-     - 1.178
-   * - 27 to 28
      - 1.271
-     - 1.275
-     - 0.058
-     - 1.148
+     - 0.063
+     - 1.082
+   * - 7 to 8
+     - 1.336
+     - 1.324
+     - 0.092
+     - 1.110
+   * - 11 to 12
+     - 1.268
+     - 1.274
+     - 0.062
+     - 1.090
+   * - 15 to 16
+     - 1.374
+     - 1.372
+     - 0.123
+     - 1.108
+   * - 19 to 20
+     - 1.271
+     - 1.272
+     - 0.061
+     - 1.100
+   * - 23 to 24
+     - 1.326
+     - 1.315
+     - 0.093
+     - 1.088
+   * - 27 to 28
+     - 1.269
+     - 1.273
+     - 0.061
+     - 1.102
 
-The carry from 15 to 16, which the design review expected to spread by 0.47 ps about a nominal 0.92 ps, spreads by 0.118 ps about 1.392 ps, so its mean lies about 12 sigma above zero, and its lowest value over the 60 channel draws is 1.112 ps. Every carry spread is below the plan's 0.25 ps rms. The first 10 samples, run before the input-switch turn-off repairs on the circuits of commit 4a8b8e4, gave 1.180 ps at the lowest and 0.129 ps for the largest sigma.
+The carry from 15 to 16, which the design review expected to spread by 0.47 ps about a nominal 0.92 ps, spreads by 0.123 ps about 1.372 ps, and the lowest carry over the 60 channel draws is 1.082 ps (3 to 4). Every carry spread is below the plan's 0.25 ps rms. Note that a single trim step at ss_cold and 85 C scatters by up to about 0.5 ps between runs of equivalent circuits at this setting (``doc/simulator_settings.rst``), so the spreads above bound the mismatch from above rather than measure it.
 
-``make dr7`` runs the trim bench at ff_hot and -40 C with the inputs held at plus and minus 2 Vppd for codes 0, 21 and 31 and names the worst device and terminal pair of each code. On the circuits of commit c85fa28 the worst MOS is the cascode ``xbootpa.xcas`` of the input switch, 1.469, 1.468 and 1.467 V from drain to source for codes 0, 21 and 31, above the supply for 22 ps, and the aux cascodes reach 1.456 V. This is below the model's 1.5 V but above the 1.32 V supply of the plan's budget (pending). In the same readout each return capacitor of the top switch holds 1.66 V for about 1 ns, because the P top plate falls to -0.34 V beyond full scale while the driver sits at the supply. Before the repairs the cascode read 1.684 to 1.687 V for 23 to 24 ps.
+The run of commit 6c1e36b, before the enables were shared, at reltol 1e-4 with ``-j 4`` (128 minutes, 487 CPU-minutes), gave 1.112 ps for the lowest carry (15 to 16) and 0.118 ps for the largest sigma, and its first 10 samples, on the circuits of commit 4a8b8e4, gave 1.180 and 0.129 ps.
 
+``make dr7`` runs the trim bench at ff_hot and -40 C with the inputs held at plus and minus 2 Vppd for codes 0, 21 and 31. It names the worst device and the worst MOS of each code, and then the worst terminal pair of every device of the aux enables and aux bootstraps. On commit e601eae the worst MOS is an input-switch cascode, 1.4496 V (``xbootpa.xcas``), 1.4497 V (``xbootna.xcas2``) and 1.4467 V (``xbootpa.xcas``) from drain to source for codes 0, 21 and 31, above the supply for 21 to 25 ps, and no aux device exceeds 1.4497 V. This is below the model's 1.5 V but above the 1.32 V supply of the plan's budget (pending). Each return capacitor of the top switch holds 1.658 V for about 1 ns in the same readout, because the P top plate falls to -0.34 V beyond full scale while the driver sits at the supply. These are MIM capacitors, whose own rating has not been checked.
+
+Before the enables were shared, on commit c85fa28, the worst MOS was ``xbootpa.xcas`` at 1.469, 1.468 and 1.467 V for codes 0, 21 and 31 with the aux cascodes at 1.456 V, and before the turn-off repairs the cascode read 1.684 to 1.687 V.
