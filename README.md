@@ -24,43 +24,45 @@ Channels A and B each convert at 25 MS/s from the 250 MHz clock, B half a channe
 
 Every figure below comes from the schematic (transistor level, no layout yet) and names its run. Rows and limits are those of the specification, whose locked copy is `signoff/skewtrim.limits.toml`. Open rows stand in `signoff/pending`.
 
-Run D is the whole `.ci/run` of 2026-12-21 in a clean clone of commit b0e1f09 with an empty HOME. It ended `SIGNOFF OPEN` with exit status 0 after 86 minutes on 8 cores. Run E, the same on commit 34f76e0 later that day, with the trim bench in two processes, printed every figure of run D unchanged (its `values.csv` equals run D's) and ended `SIGNOFF OPEN` with exit status 0 after 89.6 minutes.
+Run F is the whole `.ci/run` of 2026-12-21 in a clean clone of commit d051b6c with an empty HOME. Its core shares one aux enable gate a channel between the P and N sides (442 MOS), and its trim bench runs at gear, reltol 1e-3 and trtol 1. It ended `SIGNOFF OPEN` with exit status 0 after 34.3 minutes on 8 cores. Run D is the same on commit b0e1f09, before the enables were shared, with the trim bench at reltol 1e-4 (86 minutes).
 
-| Row | Limit | Figure | Where | Source, run |
+| Row | Limit | Run F | Run D | Where |
 |---|---|---|---|---|
-| sndr_5mhz | 42 dB or more at tt | 49.98 dB | tt | schematic, run D |
-| static_codes | 3 LSB or less | 0.644 (tt), 0.529 (ss_cold), 0.582 (ff_hot) LSB | 3 corners | schematic, run D |
-| static_codes_mismatch | 3 LSB or less | 1.868 LSB worst of 5 samples (1.868, 1.611, 0.869, 1.855, 1.213) | tt | schematic, run D |
-| trim_range | 20 ps or more | 29.96 ps worst (ff_hot, -40 C), 47.20 ps largest (ss_cold, 85 C) | 3 corners x 2 temperatures | schematic, run D |
-| trim_step | 2.5 ps or less | 1.844 ps worst (ss_cold, 85 C) | 3 corners x 2 temperatures | schematic, run D |
-| trim_monotonic | 0 ps or more | 0.809 ps worst (ff_hot, -40 C) | 3 corners x 2 temperatures | schematic, run D |
-| edge_shift | 0.3 ps or less | 0.101 ps worst (ss_cold, -40 C), 0.029 to 0.100 ps elsewhere | 3 corners x 2 temperatures | schematic, run D |
-| trim_range_mismatch | 20 ps or more | 36.62 ps worst of 5 samples | tt | schematic, run D |
-| trim_step_mismatch | 2.5 ps or less | 1.586 ps worst of 5 samples | tt | schematic, run D |
-| trim_monotonic_mismatch | 0 ps or more | 1.046 ps worst of 5 samples | tt | schematic, run D |
-| edge_shift_mismatch | 0.3 ps or less | 0.061 ps worst of 5 samples | tt | schematic, run D |
-| power | 1.4 mW or less at tt | transistors 0.362 mW (supply 0.325, reference 0.037); routed logic not built (pending) | tt | schematic, run D |
+| sndr_5mhz | 42 dB or more at tt | 50.07 dB | 49.98 dB | tt |
+| static_codes | 3 LSB or less | 0.644 (tt), 0.527 (ss_cold), 0.582 (ff_hot) LSB | 0.644, 0.529, 0.582 LSB | 3 corners |
+| static_codes_mismatch | 3 LSB or less | 1.270 LSB worst of 5 samples (1.269, 0.682, 0.678, 1.270, 1.270) | 1.868 LSB (1.868, 1.611, 0.869, 1.855, 1.213) | tt |
+| trim_range | 20 ps or more | 29.98 ps worst (ff_hot, -40 C), 47.18 ps largest (ss_cold, 85 C) | 29.96, 47.20 ps | 3 corners x 2 temperatures |
+| trim_step | 2.5 ps or less | 1.922 ps worst (ss_cold, 85 C) | 1.844 ps | 3 corners x 2 temperatures |
+| trim_monotonic | 0 ps or more | 0.646 ps worst (ss_cold, 85 C) | 0.809 ps (ff_hot, -40 C) | 3 corners x 2 temperatures |
+| edge_shift | 0.3 ps or less | 0.118 ps worst (ss_cold, 85 C), 0.022 to 0.103 ps elsewhere | 0.101 ps (ss_cold, -40 C) | 3 corners x 2 temperatures |
+| trim_range_mismatch | 20 ps or more | 36.50 ps worst of 5 samples | 36.62 ps | tt |
+| trim_step_mismatch | 2.5 ps or less | 1.602 ps worst of 5 samples | 1.586 ps | tt |
+| trim_monotonic_mismatch | 0 ps or more | 1.042 ps worst of 5 samples | 1.046 ps | tt |
+| edge_shift_mismatch | 0.3 ps or less | 0.080 ps worst of 5 samples | 0.061 ps | tt |
+| power | 1.4 mW or less at tt | transistors 0.363 mW (supply 0.325, reference 0.037); routed logic not built (pending) | 0.362 mW | tt |
 | skew_spur, model_agreement, sndr_24mhz_trimmed (stretch) | | not measured, the model is not built (pending) | | |
 | logic_bench, logic_reset, flow rows | | not measured, not built (pending) | | |
 
-The project's own rows, for the review cases of the bit loop and the strobe window:
+Note that a single trim step at ss_cold and 85 C scatters by about 0.5 ps between runs of equivalent circuits at the bench's setting, so the smallest step there (0.646 ps in run F, 1.189 ps in a run of the same setting on commit 7041246) is known only to that accuracy (`doc/simulator_settings.rst`).
+
+The project's own rows, for the review cases of the bit loop and the strobe window, read the same in runs F and D:
 
 | Row | Limit | Figure | Source, run |
 |---|---|---|---|
-| undecided_bit | code 93 | 93 at tt, ss_cold and ff_hot | schematic, run D (`benches/blocks/bitcells_loop.sp`) |
-| decided_code | code 178 | 178 at all three corners | schematic, run D |
-| strobe_idle | 0.1 V or less | 1.1 mV worst | schematic, run D (`benches/blocks/phasegen_timing.sp`) |
+| undecided_bit | code 93 | 93 at tt, ss_cold and ff_hot | schematic, run F (`benches/blocks/bitcells_loop.sp`) |
+| decided_code | code 178 | 178 at all three corners | schematic, run F |
+| strobe_idle | 0.1 V or less | 1.1 mV worst | schematic, run F (`benches/blocks/phasegen_timing.sp`) |
 
-`adc_static` also prints the parts of the code error and the plan's budgets, from run D:
+`adc_static` also prints the parts of the code error and the plan's budgets. Run F first, run D after the slash:
 
 | Figure | Budget | tt | ss_cold | ff_hot | samples 1 to 5 at tt |
 |---|---|---|---|---|---|
-| channel offsets A / B (mV) | 6 mV (3 sigma) | +0.78 / 0.00 | 0.00 / 0.00 | 0.00 / +0.78 | up to -9.37 (A, sample 4) and +7.81 (B, sample 2) |
-| error left after each channel's offset and gain (LSB) | | 0.45 | 0.60 | 0.47 | 0.57 or less |
-| largest DAC residue at a strobe (LSB) | 0.25 | 0.051 | 0.124 | 0.084 | 0.076 or less |
-| lowest top plate (mV) | 0 or more | 72.6 | 79.7 | 64.7 | 71.2 or more |
+| channel offsets A / B (mV) | 6 mV (3 sigma) | +0.78 / 0.00, the same in run D | 0.00 / 0.00, the same | 0.00 / +0.78, the same | up to +4.69 (A, sample 5) and -3.91 (B, sample 5) / up to -9.37 (A, sample 4) and +7.81 (B, sample 2) |
+| error left after each channel's offset and gain (LSB) | | 0.45 / 0.45 | 0.60 / 0.60 | 0.48 / 0.47 | 0.66 or less / 0.57 or less |
+| largest DAC residue at a strobe (LSB) | 0.25 | 0.056 / 0.051 | 0.124 / 0.124 | 0.084 / 0.084 | 0.058 or less / 0.076 or less |
+| lowest top plate (mV) | 0 or more | 72.6 / 72.6 | 79.6 / 79.7 | 64.7 / 64.7 | 72.1 or more / 71.2 or more |
 
-The channel offsets of samples 1, 2 and 4 exceed the plan's 6 mV, since the comparator's offset is 2.57 mV rms over 16 seeds of the floating-input testbench against its 2 mV budget (pending). The worst sample is within the plan's 2 LSB static budget in run D. The mismatch draws of the converter moved when devices were added to the core, and sample 1, which stopped at 63.2 ns in the run before (`doc/failures.rst`), runs through. The trim bench's largest device voltage is 1.415 V at ff_hot, across drain and source of `xbootpa.xpgkick0` for 30 ps at -40 C and of `xtopa.xlag3p` at 85 C, below the model's 1.5 V but above the 1.32 V supply of the plan's budget (pending).
+Removing 60 MOS from the core moved the mismatch draws of the converter, so the five samples of run F are other draws than those of run D, and their channel offsets now lie within the plan's 6 mV, while the comparator's offset is still 2.57 mV rms over 16 seeds of the floating-input testbench against its 2 mV budget (pending). The trim bench's largest device voltage is 1.406 V at ff_hot and -40 C (1.415 V in run D), across drain and source of `xtopa.xlag3p`, below the model's 1.5 V but above the 1.32 V supply of the plan's budget (pending).
 
 ## Commands
 
@@ -108,29 +110,27 @@ The planted fault `tests/faults/bit6_clear_wrong_latch.patch` wires the clear sw
 
 ### Run time
 
-The table counts every run of the specification as it will stand, including the configuration of the drawn core, the model, the flow and the four planted faults. CPU minutes a run were measured with `/usr/bin/time` around `signoff sim` while six to nine simulations shared the 8 cores, as in CI, on the schematic of commit 3aed4ad (runs M1 to M4 in `doc/simulator_settings.rst`, and B1 and B2 for the two block benches at tt), or are taken from run S. A run on an idle core is 1.35 to 1.6 times faster. The extracted core is expected to cost 1.2 times the schematic's time in every bench that holds it (an estimate, since capacitance-only extraction adds no devices and device evaluation is 85% of the time). Rows marked as estimates are stages not built yet.
+The table counts every run of the specification as it will stand, with the configuration of the drawn core, the model, the flow and the four planted faults. CPU minutes a run are those of run F, read from `/proc` for every process of each run while the rows ran eight or more at once, and the stages not built yet are counted from the measured rate of the runs they repeat. A trim run holds 66 transient runs (each of its two processes runs the gain run and half of the 64 ramps). The extracted core is taken at 1.2 times the schematic's cost in every bench that holds it, an estimate, since capacitance-only extraction adds no devices.
 
-| Bench | Runs | CPU-min a run | CPU-min in all | Basis |
+| Bench or phase | Runs | CPU-min a run | CPU-min in all | Basis |
 |---|---|---|---|---|
-| adc_dynamic | 1 (tt) | 62 | 62 | 50.8 measured (M4), x 1.2, plus about 1 for the model (estimate) |
-| adc_static | 8 (3 corners + 5 samples at tt) | 32 to 46 | 274 | 26.5 (tt, M1), 38.4 (ss_cold, M2), 31.1 (ff_hot, M3), samples as tt, x 1.2 |
-| trim | 11 (3 corners x 2 temperatures + 5 samples) | 36 | 400 | 26 to 34 with eight runs at once (run D), x 1.2; two processes a run since run E |
-| power | 1 (tt) | 13 | 13 | 11 measured (run S), x 1.2 |
-| bitcells_loop | 3 (3 corners) | 1.0 | 3 | measured at tt (B1) |
-| phasegen_timing | 3 (3 corners) | 0.5 | 1.5 | measured at tt (B2) |
-| skew_trim | 15 (3 corners x 5 samples) | 3 | 45 | estimate |
-| logic_bench, logic_reset, flow | 1 each | 5 | 15 | estimate |
-| faults of the converter configuration | 3 (bit-cell fault on decided_code) + 15 (model-moving circuit fault on skew_spur) + 1 (logic fault on logic_bench) | 1 to 3 | 51 | 1 measured for the bit-cell fault, the others estimates |
-| core_edge (configuration of the core) | 6 (3 corners x 2 temperatures) | 2 | 12 | estimate |
-| layout fault on core_edge | 6 | 2 | 12 | estimate |
-| DRC, LVS and extraction of the core | 1 | 5 | 5 | estimate |
+| adc_dynamic | 1 (tt) | 28.5 | 28.5 | 22.9 measured (31.2 minutes of wall time), x 1.2, plus about 1 for the model (estimate) |
+| adc_static | 8 (3 corners + 5 samples at tt) | 13.4 to 15.1 | 113 | 11.2 to 12.6 measured, x 1.2 |
+| trim | 11 (3 corners x 2 temperatures + 5 samples) | 14.8 to 17.9 | 172 | 12.3 to 14.9 measured, x 1.2 |
+| power | 1 (tt) | 4.9 | 4.9 | 4.1 measured, x 1.2 |
+| bitcells_loop, phasegen_timing | 6 (3 corners each) | 0.2 to 0.4 | 1.9 | measured |
+| skew_trim | 16 (3 corners x 5 samples, and the project row at tt) | 3.4 | 54 | 10 of a trim run's 66 transient runs (gain, code 0 both ways, six codes one way), x 1.2, plus about 1 for the model and its code-pair search (estimate) |
+| logic_bench, logic_reset | 1 each | 1 | 2 | estimate |
+| faults of the converter configuration | 3 (bit-cell fault on decided_code) + 1 (model-moving fault on the skew_trim row at tt) + 1 (logic fault on logic_bench) | 0.3 to 3.4 | 5.3 | 0.3 measured for the bit-cell fault, the others as their rows |
+| core_edge (configuration of the core) | 6 (3 corners x 2 temperatures) | 2.5 | 15 | 32 codes of the sampling edge alone at a third of a ramp run each, x 1.2 (estimate) |
+| DRC, LVS and extraction of the core, and the layout fault on LVS | 2 | 2 to 5 | 7 | estimate |
 | flow in the build | 1 | 10 | 10 | estimate |
-| Total | 78 | | about 905 | |
-| Whole clean-clone `.ci/run` today (run E, commit 34f76e0) | 1 | 686 measured | 686 | 89.6 minutes on 8 cores, within the plan's 90 |
+| Total | 58 | | about 415 | |
+| Whole clean-clone `.ci/run` today (run F, commit d051b6c) | 1 | 267 measured | 267 | 34.3 minutes on 8 cores |
 
-For the finished specification the table gives about 12 minutes for the build and the flow, 109 for the rows, 24 for the faults (the model fault's 15 skew_trim runs on two cores) and 9 for the configuration of the core, about 155 minutes in all, over the 120-minute landing limit. The trim bench is the largest cost (44% of the table), and none of the cuts tried on it held its figures within 0.05 ps. On 2 cores the same work would take about 350 minutes.
+For the finished specification the table gives about 11 minutes for the build with the flow, about 51 minutes for the rows of both configurations on 7.8 busy cores (the longest single run, `adc_dynamic`, takes about 37 of them), and about 4 minutes for the faults, about 66 minutes and 415 CPU-minutes in all, within the plan's 85 minutes and 640 CPU-minutes. On 2 cores the same work would take about 215 minutes.
 
-How signoff orders the runs, the run-by-run record of the clean-clone runs D and E, and the comparisons of faster settings (the candidate converter decks M1 to C4, the pieced record P1, the trim bench's time-point grid, four cuts of the trim bench and its tracking time) are in `doc/simulator_settings.rst`.
+Run F used 267 CPU-minutes where run E (commit 34f76e0, 89.6 minutes) used 686. Counted by devices and Newton iterations, the shared enables and the trim setting account for about a tenth of that, and the rest lies in the machine. The static runs, whose deck did not change, took 11.2 to 12.6 CPU-minutes here against 26.5 to 38.4 in runs M1 to M3 of the corners work, so rates from earlier runs do not carry over to this table. How signoff orders the runs, the records of runs D and E, and the comparisons of settings (the converter decks against a gear reltol 1e-4 reference, the trim bench against a reltol 1e-5 reference, and earlier cuts) are in `doc/simulator_settings.rst`.
 
 ## Ports
 
