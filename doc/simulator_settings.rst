@@ -1,7 +1,7 @@
 Simulator settings and run records
 ==================================
 
-This page holds the run records behind the README's CPU table (section Run time): how signoff orders the runs of CI, the clean-clone runs D and E, and the settings tried on the converter and trim benches, with the runs that decided whether each was adopted.
+This page holds the run records behind the README's CPU table (section Run time): how signoff orders the runs of CI, the clean-clone runs D, E and F, and the settings tried on the converter and trim benches, with the runs that decided whether each was adopted.
 
 Order of the runs
 -----------------
@@ -14,6 +14,44 @@ Clean-clone runs D and E
 The trim bench drives the core from the phase generator, and its runs simulate 5.6 ns a code against 4.05 ns before, so a trim run now costs about twice what it did at the first cut. Run D, the clean-clone ``.ci/run`` of commit b0e1f09, took 86 minutes on 8 cores, within the 90-minute budget of the plan, and its trim runs took 26 to 34 minutes each with eight runs at once. The time-point grid of the trim bench added no measurable cost.
 
 Run E, the clean-clone ``.ci/run`` of commit 34f76e0, took 89.6 minutes and 686 CPU-minutes (``/usr/bin/time`` over every process of the run), 7.65 cores on average. Its first eight runs, whose benches did not change, took 29 to 37 minutes against 24.6 to 28.2 in run D, so the machine ran 18 to 31% slower than during run D. The six trim runs at the corners, now two processes each beside the dynamic run and the last static run, took 29 to 36 minutes, and the five trim samples 23 to 26 minutes, starting 60 to 65 minutes into the run. The dynamic run then gave up cores to the trim processes and took 72.5 minutes, and the last trim sample ended at 88.5 minutes. Splitting the trim runs leaves their CPU time as it was (both processes repeat the gain run, one of its 65 transient runs), so the estimate for the finished specification stands at about 155 minutes.
+
+Clean-clone run F
+-----------------
+
+Run F is the clean-clone ``.ci/run`` of commit d051b6c (shared aux enables, trim bench at gear, reltol 1e-3 and trtol 1), started at 21:55 on 2026-12-21 with an empty HOME. It took 34.3 minutes and 267 CPU-minutes (``/usr/bin/time``), and ended ``SIGNOFF OPEN`` with exit status 0. CPU time of each run was read from ``/proc`` every 3 s for every process whose working folder lay in the run's folder, and start and end are minutes from the first run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Runs
+     - CPU-min a run
+     - Start to end (min)
+   * - ``adc_static``, 3 corners and samples 1 to 4
+     - 11.2 to 12.5
+     - 0.1 to 11.3 to 13.2
+   * - ``adc_dynamic`` at tt
+     - 22.9
+     - 0.1 to 31.3
+   * - ``adc_static`` sample 5
+     - 12.6
+     - 11.4 to 32.8
+   * - ``trim`` at 3 corners and 2 temperatures
+     - 12.3 to 14.9
+     - 11.4 to 13.2, ending 22.1 to 24.2
+   * - ``trim`` samples 1 to 5
+     - 12.4 to 13.0
+     - 22.1 to 24.1, ending 32.9 to 33.9
+   * - ``power``
+     - 4.1
+     - 24.3 to 31.3
+   * - ``bitcells_loop`` and ``phasegen_timing``, 3 corners each
+     - 0.2 to 0.4
+     - 31.3 to 32.9
+   * - fault ``bit6_clear_wrong_latch``, 3 corners
+     - 0.3
+     - 34.0 to 34.3
+
+The eight static runs and the dynamic run started together, nine processes on eight cores, and each trim run took two cores when its turn came. The dynamic run and the last trim sample ended within 3 minutes of each other, so no core sat idle for long before the faults.
 
 Converter decks
 ---------------
