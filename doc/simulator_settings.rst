@@ -25,31 +25,40 @@ Run F is the clean-clone ``.ci/run`` of commit d051b6c (shared aux enables, trim
 
    * - Runs
      - CPU-min a run
-     - Start to end (min)
+     - Start (min)
+     - End (min)
    * - ``adc_static``, 3 corners and samples 1 to 4
      - 11.2 to 12.5
-     - 0.1 to 11.3 to 13.2
+     - 0.1
+     - 11.3 to 13.2
    * - ``adc_dynamic`` at tt
      - 22.9
-     - 0.1 to 31.3
+     - 0.1
+     - 31.3
    * - ``adc_static`` sample 5
      - 12.6
-     - 11.4 to 32.8
+     - 11.4
+     - 32.8
    * - ``trim`` at 3 corners and 2 temperatures
      - 12.3 to 14.9
-     - 11.4 to 13.2, ending 22.1 to 24.2
+     - 11.4 to 13.2
+     - 22.1 to 24.2
    * - ``trim`` samples 1 to 5
      - 12.4 to 13.0
-     - 22.1 to 24.1, ending 32.9 to 33.9
+     - 22.1 to 24.1
+     - 32.9 to 33.9
    * - ``power``
      - 4.1
-     - 24.3 to 31.3
+     - 24.3
+     - 31.3
    * - ``bitcells_loop`` and ``phasegen_timing``, 3 corners each
      - 0.2 to 0.4
-     - 31.3 to 32.9
+     - 31.3
+     - 32.9
    * - fault ``bit6_clear_wrong_latch``, 3 corners
      - 0.3
-     - 34.0 to 34.3
+     - 34.0
+     - 34.3
 
 The eight static runs and the dynamic run started together, nine processes on eight cores, and each trim run took two cores when its turn came. The dynamic run and the last trim sample ended within 3 minutes of each other, so no core sat idle for long before the faults.
 
