@@ -43,7 +43,7 @@ Run F is the whole `.ci/run` of 2026-12-21 in a clean clone of commit d051b6c wi
 | skew_spur, model_agreement, sndr_24mhz_trimmed (stretch) | | not measured, the model is not built (pending) | | |
 | logic_bench, logic_reset, flow rows | | not measured, not built (pending) | | |
 
-Note that a single trim step at ss_cold and 85 C scatters by about 0.5 ps between runs of equivalent circuits at the bench's setting, so the smallest step there (0.646 ps in run F, 1.189 ps in a run of the same setting on commit 7041246) is known only to that accuracy (`doc/simulator_settings.rst`).
+The trim figures hold within the bars of the setting comparison against a reltol 1e-5 reference: the edge shift within 0.1 ps, and the range and steps within 0.25 ps, or 0.33 ps on the range at ss_cold and 85 C, where the reference itself moves that much with its time grid. Note that a single trim step at ss_cold and 85 C scatters by about 0.5 ps between runs of equivalent circuits at the bench's setting, so the smallest step there (0.646 ps in run F, 1.189 ps in a run of the same setting on commit 7041246) is known only to that accuracy (`doc/simulator_settings.rst`).
 
 The project's own rows, for the review cases of the bit loop and the strobe window, read the same in runs F and D:
 
