@@ -21,12 +21,14 @@ WORD = 20e-9
 SETTLE = 60e-9
 PHASE = 17
 
+# The static and over-range records read the top plates and the residue, which reltol 1e-3 and
+# 3e-4 moved by more than their bars against a reltol 1e-4 run, so they run at 1e-4.
 RECORDS = {
-    "static": {"samples": 32, "cycles": 2, "amplitude": 0.99},
-    "dynamic": {"samples": 64, "cycles": 7, "amplitude": 0.95},
-    "power": {"samples": 8, "cycles": 7, "amplitude": 0.95},
-    "clip": {"samples": 16, "cycles": 3, "amplitude": 1.25},
-    "toggle": {"samples": 16, "cycles": 7, "amplitude": 0.95},
+    "static": {"samples": 32, "cycles": 2, "amplitude": 0.99, "reltol": 1e-4},
+    "dynamic": {"samples": 64, "cycles": 7, "amplitude": 0.95, "reltol": 1e-3},
+    "power": {"samples": 8, "cycles": 7, "amplitude": 0.95, "reltol": 1e-3},
+    "clip": {"samples": 16, "cycles": 3, "amplitude": 1.25, "reltol": 1e-4},
+    "toggle": {"samples": 16, "cycles": 7, "amplitude": 0.95, "reltol": 1e-3},
 }
 
 # trim toggling: the two codes, the toggle offsets from a sampling edge, and the spread of the bits
@@ -183,10 +185,9 @@ def deck(kind, corner, vdd, vref, trim_a, trim_b, folder, first=0, count=None):
         + " valid channel vdd 0 skewtrim_adc",
         "",
         ".control",
-        "* ngspice tightens trtol to 1 for any a-device and the project's reltol is 1e-4; the converter runs",
-        "* take ngspice's defaults (trtol 7, reltol 1e-3, 0.4 mV or 0.07 lsb on the top plates), 2.6 times faster",
+        "* ngspice tightens trtol to 1 for any a-device, which made the first converter runs 2.6 times slower",
         "set xtrtol=7",
-        "option reltol=1e-3",
+        f"option reltol={record['reltol']:g}",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=7",
