@@ -155,7 +155,7 @@ The corners work was read as netlists and waveforms, with a trim run at ss_cold 
    * - TR2
      - medium
      - The trim bench's figures at reltol 1e-4 lay a few tenths of a ps from reltol 1e-5 runs, so a faster setting judged within 0.05 ps of the present one could never pass.
-     - Settings are judged against a reltol 1e-5 reference whose resolution is measured by moving its time grid by half a step. At ss_cold and 85 C that resolution is 0.326 ps on the range. Reltol 1e-4 misses the reference's range there by 0.515 ps, and reltol 1e-3 with trtol 1 is adopted, with every trim row keeping three times its measured error as margin. The converter benches were judged against a gear reltol 1e-4 reference. Trap read the DAC residue 0.138 LSB high at ss_cold and was not adopted. The present gear reltol 1e-3 reads the lowest top plate up to 4.8 mV high and moves two codes of mismatch sample 1 against bars of 2 mV and 0.05 LSB, so it stays in use with its choice pending.
+     - Settings are judged against a reltol 1e-5 reference whose resolution is measured by moving its time grid by half a step. At ss_cold and 85 C that resolution is 0.326 ps on the range. Reltol 1e-4 misses the reference's range there by 0.515 ps, and reltol 1e-3 with trtol 1 is adopted, with every trim row keeping three times its measured error as margin. The converter benches were judged against a gear reltol 1e-4 reference. Trap read the DAC residue 0.138 LSB high at ss_cold and was not adopted. Reltol 1e-3 read the lowest top plate up to 4.8 mV high, and both 1e-3 and 3e-4 moved two codes of mismatch sample 1, against bars of 2 mV and 0.05 LSB, so the static record runs at reltol 1e-4, while the dynamic and power records hold their figures at 1e-3.
      - The comparison in ``doc/simulator_settings.rst``, and the trim rows in CI at the adopted setting.
    * - TR3
      - medium

@@ -274,3 +274,8 @@ Trim bench at reltol 1e-4 off a converged reference
 ---------------------------------------------------
 
 The rule that a faster trim setting must stay within 0.05 ps of reltol 1e-4 could never pass, because reltol 1e-4 was itself not converged. Against a reltol 1e-5 run of the whole bench at ss_cold and 85 C it read the range 0.515 ps short, more than the 0.326 ps that the reference moved when its time grid moved by half a step. A looser reltol of 1e-3 moved the edges of three codes 0.17 ps early and a finer grid did not help, because the scatter came from the step control. With trtol 1 at reltol 1e-3 the edge lies within 0.02 ps of the reference and the range within its resolution, for about 9% fewer Newton iterations than reltol 1e-4, and the deck now runs at that setting (``doc/simulator_settings.rst``).
+
+Static converter figures at reltol 1e-3 off a tighter reference
+---------------------------------------------------------------
+
+The converter decks had run at ngspice's default reltol of 1e-3 since the first cut. Against gear at reltol 1e-4 the static record at 1e-3 read the lowest top plate 3.5 to 4.8 mV high at tt, ff_hot and mismatch sample 1, and in sample 1 it decided one input near a code threshold one code higher, which moved the code error by 0.057 LSB. Reltol 3e-4 mended the top plate but not the code, and trap at 1e-3 read the DAC residue 0.138 LSB high, over its budget. The static record now runs at reltol 1e-4, which costs 1.8 times the CPU time, and the dynamic and power records, whose figures held at 1e-3, stay there (``doc/simulator_settings.rst``).

@@ -531,4 +531,75 @@ CPU minutes come from ``/usr/bin/time`` around ``signoff sim`` while 6 to 17 sim
      - 1 of 64
      - 24.3
 
-Trap samples every word 10 to 11 ps later than the reference, and at ss_cold it reads the residue 0.138 LSB high, over the 0.25 LSB budget, and the lowest top plate 8.4 mV high, so it was not run at the other points and is not adopted. The present setting holds every bar at ss_cold and holds the SNDR (-0.086 dB) and the residue (0.026 LSB at most) everywhere. It reads the lowest top plate 3.5 to 4.8 mV high at tt, ff_hot and sample 1, against the 2 mV bar, and at sample 1 two of the 32 codes differ, which moves the code error by 0.057 LSB against 0.05. Each of these errors is at most 13% of its figure's margin to the limit or budget, but the setting does not hold the bars that were stated before the runs, so it stays in use as the only one that fits the CI budget, and the choice stands open in ``signoff/pending``. The reference costs 1.8 times the present setting's CPU time on the static run at ss_cold and 2.1 times on the dynamic record. The gear 1e-3 static runs at tt, ff_hot and sample 1 were timed under a different load and are not listed.
+Gear at reltol 3e-4 was run as a second candidate on the same circuits, and the reference at sample 1 was repeated with the 71 ps step limit to give its resolution there. The power bench was run at the reference and the present setting, with a bar of 0.01 mW (0.7% of the 1.4 mW limit).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Setting
+     - code_error_lsb
+     - dac_residue_lsb
+     - top_min_v (mV)
+     - Other
+     - CPU-min
+   * - adc_static ss_cold
+     - gear 3e-4
+     - 0.52206
+     - 0.11789
+     - 78.53
+     - codes as the reference
+     - 18.3
+   * - adc_static tt
+     - gear 3e-4
+     - 0.64032
+     - 0.06828
+     - 69.59
+     -
+     - 17.2
+   * - adc_static ff_hot
+     - gear 3e-4
+     - 0.58117
+     - 0.08624
+     - 61.15
+     -
+     - 16.9
+   * - adc_static tt, sample 1
+     - gear 3e-4
+     - 1.26790
+     - 0.07468
+     - 69.77
+     - 2 of 32 codes differ
+     - 17.5
+   * - adc_static tt, sample 1
+     - gear 1e-4, 71 ps step limit
+     - 1.21100
+     - 0.07778
+     - 69.03
+     - codes as the reference
+     - 23.7
+   * - adc_dynamic tt, three pieces
+     - gear 3e-4
+     -
+     -
+     -
+     - SNDR 50.042 dB
+     - 37.2
+   * - power tt
+     - gear 1e-4 (reference)
+     -
+     -
+     -
+     - 0.3603 mW
+     - 8.2
+   * - power tt
+     - gear 1e-3 (present)
+     -
+     -
+     -
+     - 0.3624 mW
+     - 3.8
+
+Trap samples every word 10 to 11 ps later than the reference, and at ss_cold it reads the residue 0.138 LSB high, over the 0.25 LSB budget, and the lowest top plate 8.4 mV high, so it was not run at the other points and is not adopted. Gear 1e-3 holds the SNDR (-0.086 dB), the power (+0.002 mW) and every bar at ss_cold, but reads the lowest top plate 3.5 to 4.8 mV high at tt, ff_hot and sample 1 against the 2 mV bar. Gear 3e-4 holds the top plate and the residue everywhere and the SNDR exactly. At sample 1, however, both looser settings decide two words (the same input, one period apart) one code higher than the reference, which moves the code error by 0.057 LSB against 0.05. That input lies 0.14 LSB below a code threshold once channel A's offset is added, and the reference with the other step limit decides it as the reference does, so the difference is not within the reference's resolution.
+
+Each converter record therefore runs at the cheapest setting that holds its own figures. The static record (and the over-range record of ``make dr1``, which reads the same figures) runs at reltol 1e-4, 1.8 times the CPU time of 1e-3, and the dynamic and power records stay at 1e-3. The trim-toggle record of ``make dr9`` compares codes with runs at the same setting and stays at 1e-3. All keep gear and trtol 7.
