@@ -73,7 +73,7 @@ XMsa6d smp_a smpa_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 * channel A trk
 XMka1 trka_b da2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XMka2 trka_b da2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-* trk drives two bootswitches
+* trk drives two bootswitches and their auxenable
 XMka3 trk_a trka_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
 XMka4 trk_a trka_b vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 
@@ -150,7 +150,7 @@ XMsb6d smp_b smpb_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 * channel B trk
 XMkb1 trkb_b db2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XMkb2 trkb_b db2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-* trk drives two bootswitches
+* trk drives two bootswitches and their auxenable
 XMkb3 trk_b trkb_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
 XMkb4 trk_b trkb_b vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 
