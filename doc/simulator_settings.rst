@@ -1,7 +1,7 @@
 Simulator settings and run records
 ==================================
 
-This page holds the run records behind the README's CPU table (section Run time): how signoff orders the runs of CI, the clean-clone runs D, E and F, and the settings tried on the converter and trim benches, with the runs that decided whether each was adopted.
+This page holds the run records behind the README's CPU table (section Run time): how signoff orders the runs of CI, the clean-clone runs D to G, and the settings tried on the converter and trim benches, with the runs that decided whether each was adopted.
 
 Order of the runs
 -----------------
@@ -61,6 +61,53 @@ Run F is the clean-clone ``.ci/run`` of commit d051b6c (shared aux enables, trim
      - 34.3
 
 The eight static runs and the dynamic run started together, nine processes on eight cores, and each trim run took two cores when its turn came. The dynamic run and the last trim sample ended within 3 minutes of each other, so no core sat idle for long before the faults.
+
+Clean-clone run G
+-----------------
+
+Run G is the clean-clone ``.ci/run`` of commit e61543b, which adds the static and over-range records at reltol 1e-4 to run F's circuits and settings, started at 23:32 on 2026-12-21 with an empty HOME. It took 52.3 minutes and 350 CPU-minutes (``/usr/bin/time``), and ended ``SIGNOFF OPEN`` with exit status 0. Every figure but those of ``adc_static`` equals run F's. CPU time of each run was read from ``/proc`` as for run F:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Runs
+     - CPU-min a run
+     - Start (min)
+     - End (min)
+   * - ``adc_static``, 3 corners and samples 1 to 4
+     - 22.7 to 25.7
+     - 0.1
+     - 22.8 to 27.4
+   * - ``adc_dynamic`` at tt
+     - 21.2
+     - 0.1
+     - 21.4
+   * - ``adc_static`` sample 5
+     - 23.0
+     - 21.4
+     - 51.8
+   * - ``trim`` at 3 corners and 2 temperatures
+     - 11.1 to 14.1
+     - 22.8 to 26.9
+     - 32.2 to 37.8
+   * - ``trim`` samples 1 to 5
+     - 11.0 to 12.5
+     - 27.5 to 36.2
+     - 39.0 to 43.6
+   * - ``power``
+     - 3.5
+     - 36.4
+     - 41.5
+   * - ``bitcells_loop`` and ``phasegen_timing``, 3 corners each
+     - 0.2 to 0.4
+     - 37.9
+     - 39.9
+   * - fault ``bit6_clear_wrong_latch``, 3 corners
+     - 0.3
+     - 51.9
+     - 52.2
+
+The last static run waited for a free core until the dynamic run ended and then ran alone for its last 8 minutes, so the run would end about 8 minutes sooner if the static runs started ahead of the dynamic one.
 
 Converter decks
 ---------------
