@@ -151,7 +151,7 @@ The corners work was read as netlists and waveforms, with a trim run at ss_cold 
      - high
      - The CPU table projected about 155 minutes on 8 cores for the finished specification, over the 120-minute landing limit. It counted ``skew_trim`` and ``core_edge`` at 2.4 to 2.7 times below the trim bench's rate for the runs they repeat, and left out the phases with idle cores. A recount gave about 957 CPU-minutes.
      - The aux enables are shared between the P and N sides (``auxenable``), so the core holds 442 MOS. The trim tolerance is chosen from the bench's measured resolution (TR2). The later stages are planned lean: ``skew_trim`` on 9 ramp runs, ``core_edge`` on the sampling edge alone, the layout fault caught by LVS or DRC, the model-moving fault on a project row at tt alone (TR6), and the drawn core's configuration run beside the converter's. The CPU table counts every run from measured rates, with the idle phases as wall time.
-     - The README's CPU table and the clean-clone time.
+     - The README's CPU table and the clean-clone time: run G took 52.3 minutes and 350 CPU-minutes on 8 cores, and the table projects about 78 minutes and 505 CPU-minutes for the finished specification.
    * - TR2
      - medium
      - The trim bench's figures at reltol 1e-4 lay a few tenths of a ps from reltol 1e-5 runs, so a faster setting judged within 0.05 ps of the present one could never pass.

@@ -107,7 +107,7 @@ Run G is the clean-clone ``.ci/run`` of commit e61543b, which adds the static an
      - 51.9
      - 52.2
 
-The last static run waited for a free core until the dynamic run ended and then ran alone for its last 8 minutes, so the run would end about 8 minutes sooner if the static runs started ahead of the dynamic one.
+The last static run waited for a free core until the dynamic run ended and then ran alone for its last 8 minutes, so the run could end up to about 8 minutes sooner if the static runs started ahead of the dynamic one.
 
 Converter decks
 ---------------
