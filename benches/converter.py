@@ -15,7 +15,7 @@ from spectrum import sndr_db
 from waveforms import WaveformError, crossings, figure, finish_together, ngspice_trouble, read_table, value_at
 
 ROOT = Path(__file__).resolve().parents[1]
-UPPER_LEVELS = ["core", "channel", "skewtrim_adc"]
+UPPER_LEVELS = ["channel", "skewtrim_adc"]
 CLOCK = 4e-9
 WORD = 20e-9
 SETTLE = 60e-9

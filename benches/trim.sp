@@ -1,8 +1,4 @@
 skew trim of the core, held values of rising and falling ramps at every trim code
-.include ../circuits/core.spice
-.include ../circuits/bootswitch.spice
-.include ../circuits/auxenable.spice
-.include ../circuits/topswitch.spice
 .include ../circuits/cdac.spice
 .include ../circuits/phasegen.spice
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
@@ -123,25 +119,25 @@ rfloatnb topn_b vcm 1g
 + v(topn_b) v(topp_a) v(topp_b) v(trk_a) v(vcm) v(vdd)
 + v(vinn) v(vinp) v(xcore.en_a0) v(xcore.en_a1) v(xcore.en_a2) v(xcore.en_a3)
 + v(xcore.en_a4) v(xcore.enb_a0) v(xcore.enb_a1) v(xcore.enb_a2) v(xcore.enb_a3) v(xcore.enb_a4)
-+ v(xcore.xbootna.auxnode0) v(xcore.xbootna.auxnode1) v(xcore.xbootna.auxnode2) v(xcore.xbootna.auxnode3) v(xcore.xbootna.auxnode4) v(xcore.xbootna.boost)
-+ v(xcore.xbootna.boost0) v(xcore.xbootna.boost1) v(xcore.xbootna.boost2) v(xcore.xbootna.boost3) v(xcore.xbootna.boost4) v(xcore.xbootna.bottom)
-+ v(xcore.xbootna.bottom0) v(xcore.xbootna.bottom1) v(xcore.xbootna.bottom2) v(xcore.xbootna.bottom3) v(xcore.xbootna.bottom4) v(xcore.xbootna.cascode)
-+ v(xcore.xbootna.cascode0) v(xcore.xbootna.cascode1) v(xcore.xbootna.cascode2) v(xcore.xbootna.cascode3) v(xcore.xbootna.cascode4) v(xcore.xbootna.gate)
-+ v(xcore.xbootna.gate0) v(xcore.xbootna.gate1) v(xcore.xbootna.gate2) v(xcore.xbootna.gate3) v(xcore.xbootna.gate4) v(xcore.xbootna.hold)
-+ v(xcore.xbootna.node0) v(xcore.xbootna.node1) v(xcore.xbootna.node2) v(xcore.xbootna.node3) v(xcore.xbootna.node4) v(xcore.xbootna.node5)
-+ v(xcore.xbootna.node6) v(xcore.xbootna.node7) v(xcore.xbootna.node8) v(xcore.xbootna.pgate) v(xcore.xbootna.pgate0) v(xcore.xbootna.pgate1)
-+ v(xcore.xbootna.pgate2) v(xcore.xbootna.pgate3) v(xcore.xbootna.pgate4) v(xcore.xbootna.trkb) v(xcore.xbootpa.auxnode0) v(xcore.xbootpa.auxnode1)
-+ v(xcore.xbootpa.auxnode2) v(xcore.xbootpa.auxnode3) v(xcore.xbootpa.auxnode4) v(xcore.xbootpa.boost) v(xcore.xbootpa.boost0) v(xcore.xbootpa.boost1)
-+ v(xcore.xbootpa.boost2) v(xcore.xbootpa.boost3) v(xcore.xbootpa.boost4) v(xcore.xbootpa.bottom) v(xcore.xbootpa.bottom0) v(xcore.xbootpa.bottom1)
-+ v(xcore.xbootpa.bottom2) v(xcore.xbootpa.bottom3) v(xcore.xbootpa.bottom4) v(xcore.xbootpa.cascode) v(xcore.xbootpa.cascode0) v(xcore.xbootpa.cascode1)
-+ v(xcore.xbootpa.cascode2) v(xcore.xbootpa.cascode3) v(xcore.xbootpa.cascode4) v(xcore.xbootpa.gate) v(xcore.xbootpa.gate0) v(xcore.xbootpa.gate1)
-+ v(xcore.xbootpa.gate2) v(xcore.xbootpa.gate3) v(xcore.xbootpa.gate4) v(xcore.xbootpa.hold) v(xcore.xbootpa.node0) v(xcore.xbootpa.node1)
-+ v(xcore.xbootpa.node2) v(xcore.xbootpa.node3) v(xcore.xbootpa.node4) v(xcore.xbootpa.node5) v(xcore.xbootpa.node6) v(xcore.xbootpa.node7)
-+ v(xcore.xbootpa.node8) v(xcore.xbootpa.pgate) v(xcore.xbootpa.pgate0) v(xcore.xbootpa.pgate1) v(xcore.xbootpa.pgate2) v(xcore.xbootpa.pgate3)
-+ v(xcore.xbootpa.pgate4) v(xcore.xbootpa.trkb) v(xcore.xenablea.stack0) v(xcore.xenablea.stack1) v(xcore.xenablea.stack2) v(xcore.xenablea.stack3)
-+ v(xcore.xenablea.stack4) v(xcore.xtopa.boost) v(xcore.xtopa.bottom) v(xcore.xtopa.cascode) v(xcore.xtopa.gate) v(xcore.xtopa.hold)
-+ v(xcore.xtopa.hold_r) v(xcore.xtopa.lag) v(xcore.xtopa.lag_a) v(xcore.xtopa.lag_b) v(xcore.xtopa.lag_r) v(xcore.xtopa.pgate)
-+ v(xcore.xtopa.smpb) v(xcore.xtopb.gate)
++ v(xcore.xbootna_auxnode0) v(xcore.xbootna_auxnode1) v(xcore.xbootna_auxnode2) v(xcore.xbootna_auxnode3) v(xcore.xbootna_auxnode4) v(xcore.xbootna_boost)
++ v(xcore.xbootna_boost0) v(xcore.xbootna_boost1) v(xcore.xbootna_boost2) v(xcore.xbootna_boost3) v(xcore.xbootna_boost4) v(xcore.xbootna_bottom)
++ v(xcore.xbootna_bottom0) v(xcore.xbootna_bottom1) v(xcore.xbootna_bottom2) v(xcore.xbootna_bottom3) v(xcore.xbootna_bottom4) v(xcore.xbootna_cascode)
++ v(xcore.xbootna_cascode0) v(xcore.xbootna_cascode1) v(xcore.xbootna_cascode2) v(xcore.xbootna_cascode3) v(xcore.xbootna_cascode4) v(xcore.xbootna_gate)
++ v(xcore.xbootna_gate0) v(xcore.xbootna_gate1) v(xcore.xbootna_gate2) v(xcore.xbootna_gate3) v(xcore.xbootna_gate4) v(xcore.xbootna_hold)
++ v(xcore.xbootna_node0) v(xcore.xbootna_node1) v(xcore.xbootna_node2) v(xcore.xbootna_node3) v(xcore.xbootna_node4) v(xcore.xbootna_node5)
++ v(xcore.xbootna_node6) v(xcore.xbootna_node7) v(xcore.xbootna_node8) v(xcore.xbootna_pgate) v(xcore.xbootna_pgate0) v(xcore.xbootna_pgate1)
++ v(xcore.xbootna_pgate2) v(xcore.xbootna_pgate3) v(xcore.xbootna_pgate4) v(xcore.xbootna_trkb) v(xcore.xbootpa_auxnode0) v(xcore.xbootpa_auxnode1)
++ v(xcore.xbootpa_auxnode2) v(xcore.xbootpa_auxnode3) v(xcore.xbootpa_auxnode4) v(xcore.xbootpa_boost) v(xcore.xbootpa_boost0) v(xcore.xbootpa_boost1)
++ v(xcore.xbootpa_boost2) v(xcore.xbootpa_boost3) v(xcore.xbootpa_boost4) v(xcore.xbootpa_bottom) v(xcore.xbootpa_bottom0) v(xcore.xbootpa_bottom1)
++ v(xcore.xbootpa_bottom2) v(xcore.xbootpa_bottom3) v(xcore.xbootpa_bottom4) v(xcore.xbootpa_cascode) v(xcore.xbootpa_cascode0) v(xcore.xbootpa_cascode1)
++ v(xcore.xbootpa_cascode2) v(xcore.xbootpa_cascode3) v(xcore.xbootpa_cascode4) v(xcore.xbootpa_gate) v(xcore.xbootpa_gate0) v(xcore.xbootpa_gate1)
++ v(xcore.xbootpa_gate2) v(xcore.xbootpa_gate3) v(xcore.xbootpa_gate4) v(xcore.xbootpa_hold) v(xcore.xbootpa_node0) v(xcore.xbootpa_node1)
++ v(xcore.xbootpa_node2) v(xcore.xbootpa_node3) v(xcore.xbootpa_node4) v(xcore.xbootpa_node5) v(xcore.xbootpa_node6) v(xcore.xbootpa_node7)
++ v(xcore.xbootpa_node8) v(xcore.xbootpa_pgate) v(xcore.xbootpa_pgate0) v(xcore.xbootpa_pgate1) v(xcore.xbootpa_pgate2) v(xcore.xbootpa_pgate3)
++ v(xcore.xbootpa_pgate4) v(xcore.xbootpa_trkb) v(xcore.xenablea_stack0) v(xcore.xenablea_stack1) v(xcore.xenablea_stack2) v(xcore.xenablea_stack3)
++ v(xcore.xenablea_stack4) v(xcore.xtopa_boost) v(xcore.xtopa_bottom) v(xcore.xtopa_cascode) v(xcore.xtopa_gate) v(xcore.xtopa_hold)
++ v(xcore.xtopa_hold_r) v(xcore.xtopa_lag) v(xcore.xtopa_lag_a) v(xcore.xtopa_lag_b) v(xcore.xtopa_lag_r) v(xcore.xtopa_pgate)
++ v(xcore.xtopa_smpb) v(xcore.xtopb_gate)
 * end of saved nodes
 .control
 set wr_vecnames
@@ -250,12 +246,12 @@ foreach direction $directions
         meas tran supply find v(supply) at=$&rampstart
         let halfsupply = supply/2
         meas tran nominal when v(clocksource)=$&halfsupply rise=2
-        meas tran higha find v(xcore.xtopa.gate) at=$&before
-        meas tran highb find v(xcore.xtopb.gate) at=$&before
+        meas tran higha find v(xcore.xtopa_gate) at=$&before
+        meas tran highb find v(xcore.xtopb_gate) at=$&before
         let halfa = higha/2
         let halfb = highb/2
-        meas tran edgea when v(xcore.xtopa.gate)=$&halfa fall=1
-        meas tran edgeb when v(xcore.xtopb.gate)=$&halfb fall=1
+        meas tran edgea when v(xcore.xtopa_gate)=$&halfa fall=1
+        meas tran edgeb when v(xcore.xtopb_gate)=$&halfb fall=1
         meas tran startp find v(inpsource) at=$&rampstart
         meas tran startn find v(innsource) at=$&rampstart
         meas tran stopp find v(inpsource) at=$&before

@@ -23,7 +23,7 @@ DECK = ROOT / "benches" / "trim.sp"
 # device check of one channel, and the deck's own probes
 CHECKED = ("xbootpa", "xbootna", "xenablea", "xtopa")
 PROBES = ("inpsource", "innsource", "clocksource", "supply", "modeflag",
-          "topp_a", "topn_a", "topp_b", "topn_b", "xcore.xtopa.gate", "xcore.xtopb.gate")
+          "topp_a", "topn_a", "topp_b", "topn_b", "xcore.xtopa_gate", "xcore.xtopb_gate")
 SAVES_BEGIN = "* saved nodes, written by python3 benches/trim_delay.py deck from the core's netlist"
 SAVES_END = "* end of saved nodes"
 CARRY_LINE = "  * carry codes, written by python3 benches/trim_delay.py deck"
@@ -240,7 +240,7 @@ def vector_name(cells, top, instance, node):
     """Name of the vector that holds node of the given instance of top, or None for ground.
 
     ngspice saves the top cell's ports under the nets of the same name on the bench, and
-    inner nodes as xcore.INSTANCE.NODE.
+    inner nodes as xcore.INSTANCE_NODE, the extracted core's flat names.
     """
     placed = {name: (nodes, model) for name, nodes, model in cells[top][1]}
     if instance not in placed:
@@ -248,7 +248,7 @@ def vector_name(cells, top, instance, node):
     nets, model = placed[instance]
     outside = dict(zip(cells[model][0], nets))
     if node not in outside:
-        return f"xcore.{instance}.{node}"
+        return f"xcore.{instance}_{node}"
     net = outside[node]
     if net == "vss":
         return None
@@ -309,7 +309,7 @@ def device_stress(table, cells, top, instances, limit=math.inf):
     instance, device and terminal pair, time is that of the peak in s, and over is how long in s that
     pair stays above limit. A device without a bulk terminal has (0, "", 0, 0) as its bulk pair.
     Node vectors are named as ngspice saves them: the top cell's ports by the nets of the same name
-    (vss is ground) and inner nodes as xcore.INSTANCE.NODE.
+    (vss is ground) and inner nodes as xcore.INSTANCE_NODE, the extracted core's flat names.
     """
     found = {}
     placed = {name: model for name, _, model in cells[top][1]}
@@ -492,8 +492,6 @@ def bench_deck(text, header, netlist, part, parts, mode=None):
         if words[:1] == [".include"]:
             if len(words) != 2 or not re.fullmatch(r"\.\./circuits/\w+\.spice", words[1]):
                 raise WaveformError(f"unexpected include in the trim deck: {line}")
-            if words[1] == "../circuits/core.spice":
-                result.append(f'.include "{ROOT / "circuits" / "core.spice"}"')
             continue
         if line == ".param mode=0" and mode is not None:
             line = f".param mode={mode}"

@@ -24,6 +24,17 @@ xwire2 b2 vss cparasitic c=1.5f
 xwire1 b1 vss cparasitic c=1.5f
 xwire0 b0 vss cparasitic c=1.5f
 
+* route from the sampling core's ports
+xroute8 b8 vss cparasitic c=4f
+xroute7 b7 vss cparasitic c=8f
+xroute6 b6 vss cparasitic c=8f
+xroute5 b5 vss cparasitic c=4f
+xroute4 b4 vss cparasitic c=4f
+xroute3 b3 vss cparasitic c=4f
+xroute2 b2 vss cparasitic c=4f
+xroute1 b1 vss cparasitic c=4f
+xroute0 b0 vss cparasitic c=4f
+
 * enable inverter
 * 2x for the larger driver gates
 xen_p en_b en vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2

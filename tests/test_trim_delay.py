@@ -189,7 +189,7 @@ def test_time_above_the_limit():
 def test_device_voltages_missing_node_fails():
     cells = trim_delay.subcircuits(CASES / "trim_cells.spice")
     table = read_table(CASES / "trim_nodes.txt")
-    del table["xcore.xcell.g"]
+    del table["xcore.xcell_g"]
     with pytest.raises(WaveformError):
         trim_delay.stress(table, cells, "core", ("xcell",))
 
@@ -297,11 +297,11 @@ def test_deck_is_written_from_the_circuits():
 
 def test_saved_nodes_follow_a_new_inner_node(tmp_path):
     cells = trim_delay.subcircuits(CASES / "trim_cells.spice")
-    assert trim_delay.saved_nodes(cells, ("xcell",), ("probe",)) == ["probe", "top", "vin", "xcore.xcell.g"]
+    assert trim_delay.saved_nodes(cells, ("xcell",), ("probe",)) == ["probe", "top", "vin", "xcore.xcell_g"]
     text = (CASES / "trim_cells.spice").read_text()
     (tmp_path / "cells.spice").write_text(text.replace(".ends cell", "xp g spare vdd vdd sg13_lv_pmos w=1u l=0.13u\n.ends cell"))
     cells = trim_delay.subcircuits(tmp_path / "cells.spice")
-    assert "xcore.xcell.spare" in trim_delay.saved_nodes(cells, ("xcell",), ())
+    assert "xcore.xcell_spare" in trim_delay.saved_nodes(cells, ("xcell",), ())
     with pytest.raises(WaveformError):
         trim_delay.saved_nodes(cells, ("xnone",), ())
 
@@ -321,8 +321,7 @@ def test_bench_deck_takes_the_corner_and_its_part():
     lines = part_deck(part=1, parts=2, mode=1).split("\n")
     assert lines[1:3] == ['.include "/corner/header.spice"', '.include "/corner/cells.spice"']
     assert not [line for line in lines if line.startswith(".lib")]
-    assert [line for line in lines if line.startswith(".include")][2].endswith('/circuits/core.spice"')
-    assert len([line for line in lines if line.startswith(".include")]) == 3
+    assert len([line for line in lines if line.startswith(".include")]) == 2
     assert ".param vdd=1.2 vref=0.8" not in lines
     assert ".param mode=1" in lines and ".param mode=0" not in lines
     assert "set runpart = 1" in lines and "set runparts = 2" in lines
