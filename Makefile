@@ -39,14 +39,30 @@ logic_test: $(LOGIC_BUILD)/tb_rtl.vvp $(LOGIC_BUILD)/tb_gates.vvp
 	vvp -n $(LOGIC_BUILD)/tb_rtl.vvp
 	vvp -n $(LOGIC_BUILD)/tb_gates.vvp
 
+# sampling core layout, drawn with the kit's PCells, which load only inside KLayout
+KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+CORE_GDS := build/gds/core.gds
+CORE_CIRCUITS := $(foreach cell,core bootswitch auxenable topswitch,circuits/$(cell).spice)
+
+.PHONY: gds layout_plot
+
+gds: $(CORE_GDS)
+
+$(CORE_GDS): layout/core.py $(CORE_CIRCUITS)
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/core.py -rd out=$@
+
+layout_plot: $(CORE_GDS)
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/plot.py -rd gds=$(CORE_GDS) -rd png=doc/core_layout.png
+
 # converter: set-up, tests and sign-off
 .PHONY: all setup test converter signoff
 .DEFAULT_GOAL := all
 
-all: logic
+all: logic gds
 
 setup:
-	for tool in ngspice iverilog vvp yosys sta signoff; do \
+	for tool in ngspice iverilog vvp yosys sta klayout signoff; do \
 	  command -v $$tool > /dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	python3 -c "import numpy" || python3 -m pip install --quiet numpy
 	python3 -m pytest --version > /dev/null 2>&1 || python3 -m pip install --quiet pytest
