@@ -74,8 +74,14 @@ PIECES ?= 3
 converter: logic
 	PIECES=$(PIECES) signoff sim signoff/skewtrim.toml adc_dynamic --corner tt
 
-signoff: logic
-	signoff run signoff/skewtrim.toml
+# The drawn core's checks run beside the converter's, on the cores that the converter's last
+# runs leave idle. Both verdicts are printed and both must pass.
+signoff: logic gds
+	mkdir -p build
+	signoff run -j 2 signoff/core.toml > build/core_signoff.log 2>&1 & core=$$!; \
+	signoff run signoff/skewtrim.toml; converter=$$?; \
+	wait $$core; analog=$$?; cat build/core_signoff.log; \
+	test $$converter -eq 0 && test $$analog -eq 0
 
 test: logic
 	python3 -m pytest -q tests

@@ -8,7 +8,7 @@ sampling edge of the core against the trim code, both channels, inputs held at m
 
 * Tolerances of the trim bench. At ss_cold and 85 C, codes 0, 1, 30 and 31 moved against code 0
 * by at most 0.024 ps from a reltol 1e-5 run, which read 0.084 ps across them against 0.127 ps here.
-.option method=gear reltol=1e-3 trtol=1
+.option method=gear reltol=1e-3 trtol=1 klu
 .param vdd=1.2 vref=0.8
 .param code4=0 code3=0 code2=0 code1=0 code0=0
 

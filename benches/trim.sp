@@ -144,14 +144,16 @@ set wr_vecnames
 set wr_singlescale
 
 * The 50 ps step limit only applies to the smooth ramp, since edges set their own steps.
-* At ss and 85 C the sampling edge comes 0.38 ns after the clock edge and the drivers that en
-* turns on are still settling 0.6 ns later, so the held charge is read from 1.1 ns after tsample.
+* On the extracted core the aux switches open up to 0.2 ns after en has turned the bit 3 driver
+* on, and at ss and 85 C that plate is still 0.15 V off 1.1 ns after tsample, which moved the code
+* weights by up to 1.4 ps. The held charge is read from 1.6 ns, where a read at 2.2 ns gives the
+* same weights within 0.06 ps.
 let tsample = 4.35e-9
 let preroll = 1.6e-9
 let rampstart = tsample - preroll + 0.3e-9
 let before = tsample - 0.1e-9
-let heldfrom = tsample + 1.1e-9
-let stoptime = tsample + 1.25e-9
+let heldfrom = tsample + 1.6e-9
+let stoptime = tsample + 1.75e-9
 let gridstart = 4.05e-9
 let gridstop = 4.65e-9
 alterparam tsample=$&tsample
@@ -246,8 +248,9 @@ foreach direction $directions
         meas tran supply find v(supply) at=$&rampstart
         let halfsupply = supply/2
         meas tran nominal when v(clocksource)=$&halfsupply rise=2
-        meas tran higha find v(xcore.xtopa_gate) at=$&before
-        meas tran highb find v(xcore.xtopb_gate) at=$&before
+        * high level before the clock edge, since at ff_hot and -40 C the gate starts to fall before tsample
+        meas tran higha find v(xcore.xtopa_gate) at=$&gridstart
+        meas tran highb find v(xcore.xtopb_gate) at=$&gridstart
         let halfa = higha/2
         let halfb = highb/2
         meas tran edgea when v(xcore.xtopa_gate)=$&halfa fall=1

@@ -5,26 +5,26 @@
 * Weak pull-up ramps trkb, so xoff takes the cascode source down no faster than the boosted
 * gate can follow. With 4 um the cascode saw 1.68 v at 2 vppd, ff and -40 c, and 1.47 v with
 * 1 um once the wired shared enables slowed the aux turn-off.
-xtrkp trkb trk vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+xtrkp trkb trk vdd vdd sg13_lv_pmos w=3u l=0.13u
 xtrkn trkb trk vss vss sg13_lv_nmos w=2u l=0.13u
 * Slow fall keeps every bottom plate grounded until the gates have charged, else the
 * bottom plates are pulled below ground before the followers take them to vin.
-xholdp hold trk vdd vdd sg13_lv_pmos w=1u l=0.13u
-xholdn hold trk vss vss sg13_lv_nmos w=0.3u l=1u
+xholdp hold trk vdd vdd sg13_lv_pmos w=2u l=0.13u
+xholdn hold trk vss vss sg13_lv_nmos w=0.8u l=1u
 * 0.6 pf against about 90 ff of gate and junction load gives vgs near 0.87 vdd
-xcap boost bottom cap_cmim w=20u l=20u
+xcap boost bottom cap_cmim w=24u l=24u
 xpre vdd gate boost boost sg13_lv_pmos w=2u l=0.13u
 * sinks the gate charging current while hold is high
 xbot bottom hold vss vss sg13_lv_nmos w=12u l=0.13u ng=3
 xfol vin gate bottom vss sg13_lv_nmos w=2u l=0.13u
 xlift gate pgate boost boost sg13_lv_pmos w=4u l=0.13u
-xpgup pgate trk vdd vdd sg13_lv_pmos w=1u l=0.13u
+xpgup pgate trk vdd vdd sg13_lv_pmos w=2u l=0.13u
 xpgfol pgate gate bottom vss sg13_lv_nmos w=0.5u l=0.13u
 xpgkick pgate trk bottom vss sg13_lv_nmos w=0.5u l=0.13u
 * gate below 0.6 v about 350 ps after the bench clock edge at ff and -40 c
 * twice the pull-down width, so the cascode source stays up while the gate is high
-xcas gate vdd cascode vss sg13_lv_nmos w=16u l=0.13u ng=4
-xoff cascode trkb vss vss sg13_lv_nmos w=8u l=0.13u ng=2
+xcas gate vdd cascode vss sg13_lv_nmos w=24u l=0.13u ng=6
+xoff cascode trkb vss vss sg13_lv_nmos w=12u l=0.13u ng=3
 * follower holds the cascode source a threshold below vdd while tracking, so trkb cannot kick it above vdd
 xcasup vdd trk cascode vss sg13_lv_nmos w=0.5u l=0.13u
 
@@ -56,13 +56,13 @@ xrmain8 node8 b8 vss rppd w=0.5u l=10.2u
 * aux 4 on bit 7, enabled by en4 and enb4
 * Boost capacitors of aux 4 to 2 are sized for the gate drive of aux 1 and 0 (0.88 vdd), so every
 * aux switch keeps the same share of its branch at low overdrive and the weights stay binary at ss.
-xcap4 boost4 bottom4 cap_cmim w=18.2u l=18.2u
+xcap4 boost4 bottom4 cap_cmim w=21.2u l=21.2u
 xpre4 vdd gate4 boost4 boost4 sg13_lv_pmos w=0.5u l=0.13u
 xbot4 bottom4 enb4 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xhold4 bottom4 hold vss vss sg13_lv_nmos w=6u l=0.13u ng=2
 xfol4 vin gate4 bottom4 vss sg13_lv_nmos w=0.5u l=0.13u
 xlift4 gate4 pgate4 boost4 boost4 sg13_lv_pmos w=2u l=0.13u
-xpgup4 pgate4 en4 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xpgup4 pgate4 en4 vdd vdd sg13_lv_pmos w=4u l=0.13u
 xpgfol4 pgate4 gate4 bottom4 vss sg13_lv_nmos w=0.5u l=0.13u
 xpgkick4 pgate4 en4 bottom4 vss sg13_lv_nmos w=0.5u l=0.13u
 xcas4 gate4 vdd cascode4 vss sg13_lv_nmos w=8u l=0.13u ng=2
@@ -71,73 +71,73 @@ xoff4 cascode4 enb4 vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 xcasup4 cascode4 enb4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 * slightly below the main branch resistance, so bit 4 weighs a little above binary at every corner
 xaux4 vin gate4 auxnode4 vss sg13_lv_nmos w=40u l=0.13u ng=12
-xraux4 auxnode4 b7 vss rppd w=4u l=1.9u
+xraux4 auxnode4 b7 vss rppd w=4u l=3u
 
 * aux 3 on bit 6, enabled by en3 and enb3
 * same gate drive as aux 0
-xcap3 boost3 bottom3 cap_cmim w=12.5u l=12.5u
+xcap3 boost3 bottom3 cap_cmim w=16.2u l=16.2u
 xpre3 vdd gate3 boost3 boost3 sg13_lv_pmos w=0.5u l=0.13u
 xbot3 bottom3 enb3 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xhold3 bottom3 hold vss vss sg13_lv_nmos w=2u l=0.13u
 xfol3 vin gate3 bottom3 vss sg13_lv_nmos w=0.5u l=0.13u
 xlift3 gate3 pgate3 boost3 boost3 sg13_lv_pmos w=1u l=0.13u
-xpgup3 pgate3 en3 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xpgup3 pgate3 en3 vdd vdd sg13_lv_pmos w=4u l=0.13u
 xpgfol3 pgate3 gate3 bottom3 vss sg13_lv_nmos w=0.5u l=0.13u
 xpgkick3 pgate3 en3 bottom3 vss sg13_lv_nmos w=0.5u l=0.13u
-xcas3 gate3 vdd cascode3 vss sg13_lv_nmos w=4u l=0.13u ng=2
-xoff3 cascode3 enb3 vss vss sg13_lv_nmos w=2u l=0.13u
+xcas3 gate3 vdd cascode3 vss sg13_lv_nmos w=6u l=0.13u ng=2
+xoff3 cascode3 enb3 vss vss sg13_lv_nmos w=3u l=0.13u
 xcasup3 cascode3 enb3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xaux3 vin gate3 auxnode3 vss sg13_lv_nmos w=20u l=0.13u ng=6
 xraux3 auxnode3 b6 vss rppd w=2u l=1.9u
 
 * aux 2 on bit 5, enabled by en2 and enb2
 * same gate drive as aux 0
-xcap2 boost2 bottom2 cap_cmim w=9.35u l=9.35u
+xcap2 boost2 bottom2 cap_cmim w=13u l=13u
 xpre2 vdd gate2 boost2 boost2 sg13_lv_pmos w=0.5u l=0.13u
 xbot2 bottom2 enb2 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xhold2 bottom2 hold vss vss sg13_lv_nmos w=1u l=0.13u
 xfol2 vin gate2 bottom2 vss sg13_lv_nmos w=0.5u l=0.13u
 xlift2 gate2 pgate2 boost2 boost2 sg13_lv_pmos w=1u l=0.13u
-xpgup2 pgate2 en2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xpgup2 pgate2 en2 vdd vdd sg13_lv_pmos w=4u l=0.13u
 xpgfol2 pgate2 gate2 bottom2 vss sg13_lv_nmos w=0.5u l=0.13u
 xpgkick2 pgate2 en2 bottom2 vss sg13_lv_nmos w=0.5u l=0.13u
-xcas2 gate2 vdd cascode2 vss sg13_lv_nmos w=2u l=0.13u
-xoff2 cascode2 enb2 vss vss sg13_lv_nmos w=1u l=0.13u
+xcas2 gate2 vdd cascode2 vss sg13_lv_nmos w=6u l=0.13u ng=2
+xoff2 cascode2 enb2 vss vss sg13_lv_nmos w=3u l=0.13u
 xcasup2 cascode2 enb2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xaux2 vin gate2 auxnode2 vss sg13_lv_nmos w=10u l=0.13u ng=3
 xraux2 auxnode2 b5 vss rppd w=1u l=1.77u
 
 * aux 1 on bit 4, enabled by en1 and enb1
-xcap1 boost1 bottom1 cap_cmim w=7u l=7u
+xcap1 boost1 bottom1 cap_cmim w=11.4u l=11.4u
 xpre1 vdd gate1 boost1 boost1 sg13_lv_pmos w=0.5u l=0.13u
 xbot1 bottom1 enb1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xhold1 bottom1 hold vss vss sg13_lv_nmos w=1u l=0.13u
 xfol1 vin gate1 bottom1 vss sg13_lv_nmos w=0.5u l=0.13u
 xlift1 gate1 pgate1 boost1 boost1 sg13_lv_pmos w=1u l=0.13u
-xpgup1 pgate1 en1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xpgup1 pgate1 en1 vdd vdd sg13_lv_pmos w=4u l=0.13u
 xpgfol1 pgate1 gate1 bottom1 vss sg13_lv_nmos w=0.5u l=0.13u
 xpgkick1 pgate1 en1 bottom1 vss sg13_lv_nmos w=0.5u l=0.13u
-xcas1 gate1 vdd cascode1 vss sg13_lv_nmos w=1u l=0.13u
-xoff1 cascode1 enb1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xcas1 gate1 vdd cascode1 vss sg13_lv_nmos w=6u l=0.13u ng=2
+xoff1 cascode1 enb1 vss vss sg13_lv_nmos w=3u l=0.13u
 xcasup1 cascode1 enb1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xaux1 vin gate1 auxnode1 vss sg13_lv_nmos w=5u l=0.13u ng=2
-xraux1 auxnode1 b4 vss rppd w=0.5u l=1.41u
+xraux1 auxnode1 b4 vss rppd w=0.5u l=1u
 
 * aux 0 on bit 3, enabled by en0 and enb0
-xcap0 boost0 bottom0 cap_cmim w=6u l=6u
+xcap0 boost0 bottom0 cap_cmim w=10.2u l=10.2u
 xpre0 vdd gate0 boost0 boost0 sg13_lv_pmos w=0.5u l=0.13u
 xbot0 bottom0 enb0 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xhold0 bottom0 hold vss vss sg13_lv_nmos w=1u l=0.13u
 xfol0 vin gate0 bottom0 vss sg13_lv_nmos w=0.5u l=0.13u
 xlift0 gate0 pgate0 boost0 boost0 sg13_lv_pmos w=1u l=0.13u
-xpgup0 pgate0 en0 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xpgup0 pgate0 en0 vdd vdd sg13_lv_pmos w=4u l=0.13u
 xpgfol0 pgate0 gate0 bottom0 vss sg13_lv_nmos w=0.5u l=0.13u
 xpgkick0 pgate0 en0 bottom0 vss sg13_lv_nmos w=0.5u l=0.13u
-xcas0 gate0 vdd cascode0 vss sg13_lv_nmos w=1u l=0.13u
-xoff0 cascode0 enb0 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xcas0 gate0 vdd cascode0 vss sg13_lv_nmos w=6u l=0.13u ng=2
+xoff0 cascode0 enb0 vss vss sg13_lv_nmos w=3u l=0.13u
 xcasup0 cascode0 enb0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xaux0 vin gate0 auxnode0 vss sg13_lv_nmos w=2.5u l=0.13u ng=1
 * lengthened so the lsb step stays below the carries into bit 1 at ss and 85 c
-xraux0 auxnode0 b3 vss rppd w=0.5u l=2.36u
+xraux0 auxnode0 b3 vss rppd w=0.5u l=1.2u
 
 .ends bootswitch

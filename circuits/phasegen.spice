@@ -71,11 +71,11 @@ XMsa6c smp_a smpa_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 XMsa6d smp_a smpa_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * channel A trk
-XMka1 trka_b da2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XMka2 trka_b da2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-* trk drives two bootswitches and their auxenable
-XMka3 trk_a trka_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
-XMka4 trk_a trka_b vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMka1 trka_b da2 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
+XMka2 trka_b da2 vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+* trk drives two bootswitches and their auxenable, with about 80 fF of extracted wire
+XMka3 trk_a trka_b vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12
+XMka4 trk_a trka_b vss vss sg13_lv_nmos w=12u l=0.13u ng=6
 
 * channel A en, raised by da3 and dropped straight by the convert register
 XMea1 ena_b qca vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
@@ -148,11 +148,11 @@ XMsb6c smp_b smpb_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 XMsb6d smp_b smpb_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * channel B trk
-XMkb1 trkb_b db2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XMkb2 trkb_b db2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-* trk drives two bootswitches and their auxenable
-XMkb3 trk_b trkb_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
-XMkb4 trk_b trkb_b vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMkb1 trkb_b db2 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
+XMkb2 trkb_b db2 vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+* trk drives two bootswitches and their auxenable, with about 80 fF of extracted wire
+XMkb3 trk_b trkb_b vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12
+XMkb4 trk_b trkb_b vss vss sg13_lv_nmos w=12u l=0.13u ng=6
 
 * channel B en, raised by db3 and dropped straight by the convert register
 XMeb1 enb_b qcb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1

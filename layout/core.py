@@ -8,6 +8,7 @@ row with one Metal2 drop per device terminal, and its MIM capacitors above the c
 by Metal4 drops. The core places the leaves mirrored and joins them with Metal4 columns.
 """
 
+import collections
 import os
 import re
 
@@ -28,8 +29,9 @@ DEVICE_GAP = 0.8
 WELL_GAP = 2.6
 RING_GAP = 1.0
 RING_WIDTH = 0.4
-TRACK_PITCH = 0.8
+TRACK_PITCH = 0.6
 TRACK_END_GAP = 0.6
+LONG_TRACK = 40.0
 CAP_GAP = 2.6
 TAP_PITCH = 12.0
 INNER_MARGIN = 3.0
@@ -43,17 +45,19 @@ COLUMN_WIDTH = 2.4
 # supply columns next to the line between the channels, in core x
 INNER_COLUMNS = {"vss": -0.6, "vdd": -1.3}
 
+# Each aux branch sits beside the main branch of the same capacitor, so no bottom-plate track runs
+# along another.
 ORDER = {
     "bootswitch": [name for bit in range(5) for name in (
         f"xpgup{bit}", f"xcasup{bit}", f"xpre{bit}", f"xlift{bit}", f"xbot{bit}", f"xhold{bit}",
         f"xfol{bit}", f"xpgfol{bit}", f"xpgkick{bit}", f"xcas{bit}", f"xoff{bit}", f"xaux{bit}",
-        f"xraux{bit}")]
+        f"xraux{bit}", f"xmain{bit + 3}", f"xrmain{bit + 3}")]
     + ["xtrkp", "xholdp", "xpgup", "xpre", "xlift", "xtrkn", "xholdn", "xbot", "xfol", "xpgfol",
        "xpgkick", "xcas", "xoff", "xcasup"]
-    + [name for bit in (8, 0, 1, 2, 3, 4, 5, 6, 7) for name in (f"xmain{bit}", f"xrmain{bit}")]
+    + [name for bit in (8, 0, 1, 2) for name in (f"xmain{bit}", f"xrmain{bit}")]
     + ["xcap0", "xcap1", "xcap2", "xcap3", "xcap4", "xcap"],
-    "auxenable": [f"x{kind}p{bit}" for bit in range(5) for kind in ("trk", "trim", "en")]
-    + [f"x{kind}n{bit}" for bit in range(5) for kind in ("trk", "trim", "en")],
+    "auxenable": [f"x{kind}{bit}" for bit in range(5)
+                  for kind in ("trkp", "trimp", "enp", "trkn", "trimn", "enn")],
     "topswitch": ["xsmpp", "xholdp", "xpgup", "xlagr", "xlagp", "xlag2p", "xlag3p", "xpre", "xlift",
                   "xsmpn", "xholdr", "xholdn", "xbot", "xfol", "xpgfol", "xpgkick", "xcas", "xoff",
                   "xcasup", "xlagn", "xlag2n", "xlag3n", "xshort", "xcmp", "xcmn",
@@ -151,7 +155,7 @@ class Leaf:
         elif name == "bootswitch":
             for bit in range(5):
                 self.columns[f"en{bit}"] = self.positions[f"xpgup{bit}"] + 0.4
-                self.columns[f"enb{bit}"] = self.positions[f"xpgup{bit}"] + 1.2
+                self.columns[f"enb{bit}"] = self.positions[f"xpgup{bit}"] + 2.4
             self.columns["trk"] = self.positions["xtrkp"] - 1.5
         self.place_ring()
         self.route()
@@ -275,7 +279,7 @@ class Leaf:
             size = value(params["w"]) * 1e6
             home = CAP_HOMES.get(self.name, {}).get(name)
             if home is not None:
-                cap_x = max(cap_x, self.positions[home] + 2.5)
+                cap_x = max(cap_x, self.positions[home] + 3.5)
             caps.append((cap_x, size, nodes))
             self.cap_drops.append((nodes[1], cap_x - 0.3))
             self.cap_drops.append((nodes[0], cap_x + size / 2))
@@ -293,35 +297,52 @@ class Leaf:
                 spans[net].append(self.columns[net])
             if net in JOINED[self.name]:
                 spans[net].append(self.width)
-        tracks, ends = {}, []
-        for net in sorted(spans, key=lambda net: (min(spans[net]), net)):
+        # The shortest nets take the tracks nearest the row, so the aux bootstraps' own nodes carry
+        # the least Metal2.
+        # A long track keeps both neighbouring tracks free along its length.
+        tracks, used, blocked = {}, [], []
+
+        def clear(spans_of, start, stop):
+            return all(stop + TRACK_END_GAP <= left or right + TRACK_END_GAP <= start for left, right in spans_of)
+
+        for net in sorted(spans, key=lambda net: (max(spans[net]) - min(spans[net]), net)):
             start, stop = min(spans[net]), max(spans[net])
             if stop - start < 0.8:
                 start, stop = (start + stop) / 2 - 0.4, (start + stop) / 2 + 0.4
-            for index, end in enumerate(ends):
-                if end + TRACK_END_GAP <= start:
+            long = stop - start > LONG_TRACK
+            index = 0
+            while True:
+                while len(used) <= index + 1:
+                    used.append([])
+                    blocked.append([])
+                neighbours = used[index - 1] + used[index + 1] if index else used[1]
+                if clear(used[index] + blocked[index], start, stop) and (not long or clear(neighbours, start, stop)):
                     break
-            else:
-                index = len(ends)
-                ends.append(None)
-            ends[index] = stop
+                index += 1
+            used[index].append((start, stop))
+            if long:
+                blocked[index + 1].append((start, stop))
+                if index:
+                    blocked[index - 1].append((start, stop))
             tracks[net] = (index, start, stop)
+        used = [taken for taken in used if taken] 
         self.tracks = {}
         for net, (index, start, stop) in tracks.items():
             y = channel + 0.25 + TRACK_PITCH * index
             self.tracks[net] = (y, start, stop)
             box(self.cell, "metal3", start - 0.145, y - 0.1, stop + 0.145, y + 0.1)
-        self.channel_top = channel + 0.25 + TRACK_PITCH * len(ends)
+        self.channel_top = channel + 0.25 + TRACK_PITCH * len(used)
 
         for net, x, y in self.drops:
             track = self.tracks[net][0]
             box(self.cell, "metal2", x - 0.1, y - 0.145, x + 0.1, track + 0.145)
             square(self.cell, "via2", x, track, 0.19)
 
-        base = self.channel_top + 2.2
+        # capacitors over the row and channel, with their top-plate tongues over the ring
+        base = self.ring[1] + 2.0
         for cap_x, size, nodes in caps:
             self.capacitor(cap_x, base, size, nodes)
-        self.top = base + (max(size for _, size, _ in caps) + 0.6 if caps else 0.0)
+        self.top = max([self.channel_top] + [base + size + 0.6 for _, size, _ in caps])
 
     def capacitor(self, x, y, size, nodes):
         device = pcell("cmim", {"w": f"{size:.3f}u", "l": f"{size:.3f}u"})
@@ -344,7 +365,7 @@ class Leaf:
 
     def metal4_drop(self, net, x, y):
         track = self.tracks[net][0]
-        box(self.cell, "metal4", x - 0.1, track - 0.145, x + 0.1, y + 0.145)
+        box(self.cell, "metal4", x - 0.1, min(track, y) - 0.145, x + 0.1, max(track, y) + 0.145)
         square(self.cell, "via3", x, track, 0.19)
 
 
@@ -391,13 +412,14 @@ def build():
     reach = max(enable.width, max(stop for _, _, stop in enable.tracks.values()))
     top = LAYOUT.create_cell("core")
 
-    # bands: p boots above, enables and top switches in the middle, n boots mirrored below
+    # bands: enables and top switches in the middle, the boots' channels facing them, n boots below
+    # and p boots mirrored above
     middle = max(enable.top, switch.top) - min(enable.ring[1], switch.ring[1])
-    band = middle / 2 + 3.0 - boot.ring[1]
+    band = -(middle / 2 + 3.0) - boot.top
     for channel, mirror_x in (("a", False), ("b", True)):
         sign = -1 if mirror_x else 1
-        boot_p = place(top, boot, -boot.width, band, mirror_x)
-        boot_n = place(top, boot, -boot.width, band, mirror_x, mirror_y=True)
+        boot_p = place(top, boot, -boot.width, band, mirror_x, mirror_y=True)
+        boot_n = place(top, boot, -boot.width, band, mirror_x)
         middle_y = -(enable.top + enable.ring[1]) / 2
         enables = place(top, enable, -boot.width, middle_y, mirror_x)
         switch_y = -(switch.top + switch.ring[1]) / 2
