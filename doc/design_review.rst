@@ -182,3 +182,43 @@ The corners work was read as netlists and waveforms, with a trim run at ss_cold 
      - A 360-MOS core would strip the protection devices of the aux bootstraps, whose enabled gates reach 2.26 V at ff, 1.32 V, -40 C and 2 Vppd.
      - The core budget is 442 MOS, reached by sharing the enables, and every protection device stays. The enable gates are twice the width of a one-side gate, and the wire of the shared nets slowed the aux turn-off, which lifted the main cascode to 1.472 V. The ``trkb`` pull-up of the input switch is now 0.8 um (``doc/failures.rst``).
      - ``make dr7`` names the worst voltage of every aux device and the worst MOS of each code: 1.4497 V at most (``xbootna.xcas2``), every aux device at 1.4497 V or below.
+
+Review of the drawn core
+------------------------
+
+The extracted core was read as its wiring capacitance per net and as waveforms of single-code trim runs at ss_cold and 85 C, against the schematic of the same circuit. The findings below were found after the core was drawn. LY4 and LY5 are still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - LY1
+     - high
+     - Wiring of 40 to 170 fF on nodes sized for 10 to 40 fF of gates held the bootstrap ``hold`` at 0.5 V through tracking and opened the aux switches 0.3 to 0.6 ns after ``en``, so the DAC drivers fought the input. The trim range read -197 ps at ss_cold and 85 C.
+     - The enables run on their own Metal4 columns under their branches, and short nets take the tracks nearest the row. The hold, turn-off and enable drivers, the phase generator's ``trk`` drivers and the boost capacitors were sized for the extracted loads (``doc/failures.rst``).
+     - The trim rows on the extracted core.
+   * - LY2
+     - high
+     - The bit 3 and bit 4 bottom-plate tracks ran 250 um side by side with 23 fF between them, more than the bit 3 capacitor.
+     - Each aux branch sits beside the main branch of the same capacitor. The core side of every bottom plate now carries 1 to 4 fF.
+     - The wiring table of ``doc/layout.rst``.
+   * - LY3
+     - medium
+     - The trim bench read the held charge 1.1 ns after the sampling edge, when the bit 3 plate of the extracted core was still 0.15 V from its driver's level, and the code weights moved by up to 1.4 ps.
+     - The held charge is read from 1.6 ns. A read at 2.2 ns gives the same weights within 0.06 ps.
+     - The trim rows, and the read-window comparison in ``doc/failures.rst``.
+   * - LY4
+     - high
+     - Each enabled aux bootstrap loads the input through about 25 fF of its own wiring, so every trim bit loses 1.3 ps at ss_cold and 85 C and 2.2 ps at ff_hot and -40 C. The range reads 17.2 ps at ff_hot and -40 C, the largest step 6.2 ps, and bit 0 weighs -1.4 ps.
+     - None yet. The aux bootstraps need a compact drawing, or an input load that does not depend on the code.
+     - The trim rows stand in ``signoff/pending``.
+   * - LY5
+     - medium
+     - With the larger aux 4 boost capacitor and the faster turn-off, ``make dr7`` reads 1.588 V across ``xbootpa.xcas4`` for 25 ps at ff_hot, -40 C and 2 Vppd, above the model's 1.5 V.
+     - None yet.
+     - ``make dr7``, pending row ``dr7_device_voltage``.

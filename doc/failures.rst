@@ -279,3 +279,23 @@ Static converter figures at reltol 1e-3 off a tighter reference
 ---------------------------------------------------------------
 
 The converter decks had run at ngspice's default reltol of 1e-3 since the first cut. Against gear at reltol 1e-4 the static record at 1e-3 read the lowest top plate 3.5 to 4.8 mV high at tt, ff_hot and mismatch sample 1, and in sample 1 it decided one input near a code threshold one code higher, which moved the code error by 0.057 LSB. Reltol 3e-4 mended the top plate but not the code, and trap at 1e-3 read the DAC residue 0.138 LSB high, over its budget. The static record now runs at reltol 1e-4, which costs 1.8 times the CPU time, and the dynamic and power records, whose figures held at 1e-3, stay there (``doc/simulator_settings.rst``).
+
+First core layout failed DRC
+----------------------------
+
+The first GDS from ``layout/core.py`` passed LVS but failed eight DRC rules. The N-well ties had their two contacts 0.14 um apart (Cnt.b), short source and drain strips of 0.3 um devices left Metal1 pads under 0.09 um² (M1.d), the substrate rings of the two channels left a 0.04 um Metal1 notch and two Via1 drops 0.21 um apart on the line between them (M1.b, M2.b, V1.b, V2.b), the TopMetal1 tongue of the 1.2 um MIM left part of the PCell's plate narrower than 1.64 um (TM1.a), and the auxenable's single well of 15 PMOS held devices more than 20 um from its tie (LU.a). The ties now have 0.4 um between contacts, the pads reach 0.1 um past the strip, the rings are drawn full width so that they merge, the ring drops sit 1 um inside the ring's ends, the tongue covers the whole plate of a small MIM, and a well gets another tie every 12 um.
+
+Trim collapsed on the first extracted core
+------------------------------------------
+
+On the first extracted core the trim range at ss_cold and 85 C read -197 ps, code 31 slower than code 0 by 197 ps. The Metal3 tracks that ran the whole bootswitch and auxenable added 40 to 170 fF to nodes that had been sized for 10 to 40 fF of gates: the bootstrap ``hold`` stayed at 0.4 to 0.6 V through tracking and held every bottom plate down, and the enables, ``trkb`` and the aux gates turned off 0.3 to 0.6 ns after ``en`` had turned the DAC drivers on, so the drivers fought the input through the aux switches. Three changes brought the range back to 38 ps. The layout interleaves each aux branch with the main branch of its capacitor (the bit 3 and bit 4 tracks had 23 fF between them), places each bit of the auxenable under its branch with its enable pair on a Metal4 column there, turns the bootswitch channel towards the centre line and gives short nets the tracks nearest the row. The drivers were sized for the extracted loads: ``xholdn`` 0.8 um, ``xholdp`` 2 um, ``xtrkp`` 3 um, the main ``xcas`` and ``xoff`` 24 and 12 um, the aux cascodes and pull-downs of bits 0 to 3 1.5 to 6 times their width, ``xpgup`` 2 and 4 um, the auxenable's trk pull-up 8 um and its inverter 6 um each, and the phase generator's ``trk`` drivers 24 and 12 um. The boost capacitors were enlarged until the boost of every branch (gate less bottom plate, just before the sampling edge) was within 13 mV of the schematic's at ss_cold and 85 C (24, 21.2, 16.2, 13, 11.4 and 10.2 um sides).
+
+Trim read before the plates had settled
+---------------------------------------
+
+With those changes the trim bench still read code weights that did not add up (code 15 read 16.2 ps where its bits added to 18.0 ps). On the extracted core the aux switches open up to 0.2 ns after ``en``, and the weak bit 3 driver then still had 0.15 V to go 1.1 ns after the sampling edge, when the bench read the held charge. The bench now reads from 1.6 ns. A read at 2.2 ns gives the same weights within 0.06 ps, and the schematic reads the same at 1.1 and 1.6 ns.
+
+Small trim bits lost to the aux bootstraps' wiring
+--------------------------------------------------
+
+With the plates settled, the extracted core at ss_cold and 85 C weighs the five trim bits -0.36, 0.98, 3.35, 8.33 and 16.1 ps, where the schematic of the same circuit weighs 1.01, 2.35, 4.68, 9.85 and 17.4 ps. Every bit loses about 1.3 ps. Removing the extracted capacitors of the aux 0 bootstrap's nodes one group at a time restored the bit 0 weight by 0.5 ps (gate and boost), 0.6 ps (bottom), 0.5 ps (pgate) and 0.2 ps (cascode), 1.6 ps for all of them, so the loss is spread over the bootstrap's whole wiring. A 1.5 um follower and a 1 um pgate follower changed nothing and were taken out. Bit 0 sits on the bit 3 capacitor, where even a zero-ohm aux branch gives less than 1.9 ps, so it cannot be tuned back. Shortening the aux 0 and aux 1 resistors (2.36 to 1.2 um, 1.41 to 1 um) and lengthening the aux 4 resistor (1.9 to 3 um) left the largest step at 4.4 ps and the smallest at -0.36 ps. The trim step and monotonic rows stay open (``signoff/pending``). A compact drawing of the aux bootstraps, or aux 0 and aux 1 on larger capacitors, is the fix left.

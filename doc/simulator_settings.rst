@@ -650,3 +650,8 @@ Gear at reltol 3e-4 was run as a second candidate on the same circuits, and the 
 Trap samples every word 10 to 11 ps later than the reference, and at ss_cold it reads the residue 0.138 LSB high, over the 0.25 LSB budget, and the lowest top plate 8.4 mV high, so it was not run at the other points and is not adopted. Gear 1e-3 holds the SNDR (-0.086 dB), the power (+0.002 mW) and every bar at ss_cold, but reads the lowest top plate 3.5 to 4.8 mV high at tt, ff_hot and sample 1 against the 2 mV bar. Gear 3e-4 holds the top plate and the residue everywhere and the SNDR exactly. At sample 1, however, both looser settings decide two words (the same input, one period apart) one code higher than the reference, which moves the code error by 0.057 LSB against 0.05. That input lies 0.14 LSB below a code threshold once channel A's offset is added, and the reference with the other step limit decides it as the reference does, so the difference is not within the reference's resolution.
 
 Each converter record therefore runs at the cheapest setting that holds its own figures. The static record (and the over-range record of ``make dr1``, which reads the same figures) runs at reltol 1e-4, 1.8 times the CPU time of 1e-3, and the dynamic and power records stay at 1e-3. The trim-toggle record of ``make dr9`` compares codes with runs at the same setting and stays at 1e-3. All keep gear and trtol 7.
+
+Linear solver on the extracted core
+-----------------------------------
+
+The extracted core adds about 4,100 wiring capacitors and splits every finger into its own device (686 MOS against 442). On one trim transient at ss_cold and 85 C (gain run and code 5, rising ramp, on an earlier drawing of the core that was not committed), ngspice's default sparse solver took 44.5 CPU-seconds against 25.0 without the wiring capacitors, 35.4 with the fingers merged again and 22.7 for the schematic. With ``.option klu`` the same run took 22.7 CPU-seconds, its held value moved by 0.1 uV (55070.5 against 55070.6 uV) and its edge not at all (420.954 ps). Every configuration now sets ``klu``. A whole trim run on the extracted core of commit 3d3e0b4 took 13.9 CPU-minutes at ss_cold and 85 C and 13.3 at ff_hot and -40 C, against 11.0 to 14.1 for the schematic in run G, with the held charge now read 0.5 ns later.

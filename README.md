@@ -66,11 +66,11 @@ The residue and top-plate figures of run G are read at reltol 1e-4, which puts t
 
 ## Commands
 
-The project needs these tools on the machine: ngspice 45 with the IHP SG13G2 PDK under `PDK_ROOT`, Icarus Verilog, Yosys with read_slang, OpenSTA (`sta`), Python 3 with NumPy, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands in `signoff/pending`.
+The project needs these tools on the machine: ngspice 45 with the IHP SG13G2 PDK under `PDK_ROOT`, KLayout (which runs the kit's PCells for the core layout), Icarus Verilog, Yosys with read_slang, OpenSTA (`sta`), Python 3 with NumPy, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands in `signoff/pending`.
 
 ```
-make setup     # checks the tools, installs pytest and NumPy if missing, builds the logic
-make test      # measurement tests, logic testbench, then signoff run signoff/skewtrim.toml
+make setup     # checks the tools, installs pytest and NumPy if missing, builds the logic and the core layout
+make test      # measurement tests, logic testbench, then signoff/skewtrim.toml and signoff/core.toml side by side
 ```
 
 The main job alone, the converter at tt printing its 64 codes and its SNDR, is `make converter`. A single bench at one corner runs with `signoff sim signoff/skewtrim.toml BENCH --corner tt --samples 0`.
@@ -85,6 +85,7 @@ The main job alone, the converter at tt printing its 64 codes and its SNDR, is `
 | `trim` | command (`benches/trim_delay.py run`, deck `benches/trim.sp`) | core, DAC arrays and phase generator from the bench clock through 50 ohm, supply through 0.5 ohm: held values of rising and falling ramps at all 32 codes, trim range, largest and smallest step, sampling edge at the top-switch gate against the clock edge (on a 10 ps grid of forced time points through the edge chain), largest device voltage; gear, reltol 1e-3 and trtol 1, chosen against a reltol 1e-5 reference (`doc/simulator_settings.rst`) | 3 corners at -40 and 85 C + 5 mismatch samples |
 | `bitcells_loop` | deck (`benches/blocks/bitcells_loop.sp`) | bit-cell array with an undecided comparison and with every comparison decided | 3 corners |
 | `phasegen_timing` | deck (`benches/blocks/phasegen_timing.sp`) | highest strobe voltage while a channel tracks | 3 corners |
+| `core_edge` (configuration `core`) | deck (`benches/core_edge.sp`, post `benches/core_edge.py`) | extracted core alone with the four DAC arrays as load and the phase generator driving it, inputs held at mid-scale: sampling edge of each channel's top-switch gate at all 32 trim codes, largest spread | 3 corners at -40 and 85 C |
 
 The whole-converter benches hold both trim codes at 16 and run the logic in Icarus through ngspice's d_cosim. The bridges carry the clock-to-output delays and slews of the synthesised netlist at each corner's Liberty (`synth/bridges.py`). They run at gear with `trtol` 7, which d_cosim would otherwise lower to 1. The static record runs at `reltol` 1e-4, and the dynamic and power records at 1e-3, the cheapest settings that hold each record's figures within the bars of a comparison against gear at 1e-4 (`doc/simulator_settings.rst`). The supply, reference and common mode ramp up from 1 to 11 ns and reset is released at 20 ns. The first conversion of each channel tracks with the reset value of its trim code, so a record starts with channel A's second conversion (72.7 ns at tt) and the run ends two words after the record.
 
@@ -93,6 +94,10 @@ The whole-converter benches hold both trim codes at 16 and run the logic in Icar
 The trim bench runs its deck as two ngspice processes at once, each taking every other ramp run, and merges their logs before the figures are computed. Both processes repeat the gain run, and the merge fails unless they echo the same gain, mode, grid and ramp start, so both hold the same corner and mismatch draw. The held values, edges and slopes of each code are the same as from one process (run T2 in `doc/simulator_settings.rst`). The measurement fails when a sampling edge lies within 30 ps of either end of the time-point grid, or comes less than 1 ns after the input ramp starts, since the tracking network needs that long to reach its ramp lag.
 
 Block testbenches used while designing are in `benches/blocks/` and are run by hand with ngspice.
+
+The core (`circuits/core.spice` with its bootswitch, auxenable and topswitch) is a drawn cell in both configurations. `make gds` draws it, signoff checks it by DRC and LVS, and every converter, trim and core bench simulates its extracted netlist (capacitance only). The arrays, the comparator and the phase generator stay schematic, and the route from the core's ports to the arrays is an estimated load in `cdac`. All benches use ngspice's KLU solver. On a trim transient of the extracted core (code 5 at ss_cold and 85 C) it cut the time from 44.5 to 22.7 CPU-seconds and moved the held value by 0.1 uV and the edge by less than 1 fs (`doc/simulator_settings.rst`). The layout is described in `doc/layout.rst`.
+
+The planted layout fault `tests/faults/layout_missing_via.patch` leaves out one via of the aux enable's bit 4 output, and LVS of the core refuses it.
 
 The planted fault `tests/faults/bit6_clear_wrong_latch.patch` wires the clear switch of bit 6 to the latch of bit 5. signoff applies it to a copy and reruns `decided_code` (`bitcells_loop`) at every corner, which then reads 242 instead of 178.
 
@@ -153,5 +158,6 @@ Run G used 350 CPU-minutes where run E (commit 34f76e0, 89.6 minutes) used 686, 
 | `rtl/`, `synth/` | `sar_ctrl` in SystemVerilog, its Yosys script and the bridge-delay extraction |
 | `benches/` | the sign-off benches, the measurement code, the crossed-corner runner (`crossed.py`) and the design review's configuration (`review.toml`), kept out of `signoff/` because CI runs every configuration there whole |
 | `tests/` | pytest tests of the measurement code, the logic testbench, the test inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | the design review table, the record of design failures, the crossed-corner runs, the design review's make targets, and the simulator settings and run records (`simulator_settings.rst`) |
-| `signoff/` | the configuration, the locked limits (the converter's and the drawn core's) and the pending list |
+| `doc/` | the core layout (`layout.rst`), the design review table, the record of design failures, the crossed-corner runs, the design review's make targets, and the simulator settings and run records (`simulator_settings.rst`) |
+| `layout/` | `core.py`, the script that draws the sampling core with the kit's PCells, and `plot.py`, which draws `doc/core_layout.png` |
+| `signoff/` | the two configurations (`skewtrim.toml` for the converter, `core.toml` for the drawn core), their locked limits and the pending list |
