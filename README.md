@@ -108,7 +108,7 @@ The planted fault `tests/faults/bit6_clear_wrong_latch.patch` wires the clear sw
 | `make crossed` | each block's shortest testbench at six crossed corners (`benches/crossed.py`) | `doc/crossed_corners.rst`: every figure within its budget since the top-plate switches were widened (46.9 ohm at ss, 1.08 V, -40 C with bcs capacitors, schematic, circuits of commit c85fa28); the trim bench, run by hand at the three crossings its rows do not cover, meets every trim row and reads 1.450 V on a return-driver device at ff, 1.32 V, 85 C with wcs passives (circuits of commit 34f76e0) |
 | `make dr1` | converter at tt with a 2.0 Vppd sine, 16 words (`benches/review.toml`, bench `overrange`) | every word beyond full scale reads 0 or 255, top plates above ground up to 1.08 times full scale and down to -15.5 mV at 1.24 times (`doc/review_runs.rst`, schematic, circuits of commit 6c1e36b at reltol 1e-3, not rerun since) |
 | `make dr9` | converter at tt with the trim pins toggled between codes 15 and 16 within 0.5 ns of the sampling edges, against fixed-code runs (bench `trim_toggle`) | no word disturbed, 9 words switched aux code (`doc/review_runs.rst`, schematic, circuits of commit 6c1e36b, not rerun since) |
-| `make dr7` | trim bench at ff_hot and -40 C with inputs at 2 Vppd, codes 0, 21 and 31: worst device and worst MOS of each code, and the worst terminal pair of every aux device | worst MOS 1.4496, 1.4497 and 1.4467 V drain to source on the input-switch cascodes (`xbootpa.xcas`, `xbootna.xcas2`, `xbootpa.xcas`) for 21 to 25 ps above 1.32 V, every aux device at 1.4497 V or below; the return capacitors hold 1.658 V (schematic, circuits of commit e601eae; pending). Before the enables were shared: 1.469, 1.468 and 1.467 V on `xbootpa.xcas` (circuits of commit c85fa28) |
+| `make dr7` | trim bench at ff_hot and -40 C with inputs at 2 Vppd, codes 0, 21 and 31: worst device and worst MOS of each code, and the worst terminal pair of every aux device | on the extracted core of commit 3d3e0b4, worst MOS 1.4773, 1.5884 and 1.5807 V (`xtopa.xlag2p` gate to source for code 0, `xbootpa.xcas4` drain to source for 25 ps for codes 21 and 31), above the model's 1.5 V (pending). On the schematic of commit e601eae it read 1.4497 V at most |
 | `make dr5` | trim with 30 seeds at tt, mean, spread and lowest value of the carries into bits 2 to 4 | lowest carry 1.082 ps (3 to 4), largest sigma 0.123 ps (15 to 16), over all 30 seeds (`doc/review_runs.rst`, schematic, commit e601eae); 1.112 and 0.118 ps before the enables were shared (commit 6c1e36b) |
 | `make comparator_seeds` | floating-input comparator testbench over seeds 1 to 16 (`SEEDS=N` for more) | 2.57 mV rms against the 2 mV budget (schematic; pending) |
 | `make converter` | the 64-sample record at tt in three pieces | codes and SNDR equal to the whole record on the circuits of commit 3aed4ad (run P1 in `doc/simulator_settings.rst`); on commit 3f14151, 50.04 dB in 22.5 minutes in a fresh clone, against 49.98 dB for the whole record in run D, so some codes now differ between the pieced and whole records |
