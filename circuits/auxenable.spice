@@ -1,12 +1,11 @@
 * auxenable
 .subckt auxenable trk trim4 trim3 trim2 trim1 trim0 enb4 enb3 enb2 enb1 enb0 en4 en3 en2 en1 en0 vdd vss
 
-* One gate per trim bit drives the aux bootstraps of both sides of a channel, so every device is
-* twice the width of a gate that drove one side, and each enable edge keeps its old rate.
+* One gate per trim bit drives the aux bootstraps of both sides of a channel through 35 to 40 fF
+* of extracted wire on enb and about 28 fF on en, and the trk pull-up and the inverter are sized
+* for that wire, so the aux switches open before en turns the DAC drivers on.
 
 * aux 4, nand of trk and trim4
-* the trk pull-up is half the trim pull-up, so enb4 rises slowly into its 13 um of gate
-* and the aux gate falls with its cascode source
 xtrkp4 enb4 trk vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
 xtrimp4 enb4 trim4 vdd vdd sg13_lv_pmos w=2u l=0.13u
 xtrkn4 enb4 trk stack4 vss sg13_lv_nmos w=2u l=0.13u

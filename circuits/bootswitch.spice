@@ -2,16 +2,17 @@
 .subckt bootswitch vin trk enb4 enb3 enb2 enb1 enb0 en4 en3 en2 en1 en0 b8 b7 b6 b5 b4 b3 b2 b1 b0 vdd vss
 
 * main bootstrap
-* Weak pull-up ramps trkb, so xoff takes the cascode source down no faster than the boosted
-* gate can follow. With 4 um the cascode saw 1.68 v at 2 vppd, ff and -40 c, and 1.47 v with
-* 1 um once the wired shared enables slowed the aux turn-off.
+* The trkb pull-up is sized for the extracted wire, so the switches open before en turns the DAC
+* drivers on. A weaker one eased the cascode at 2 vppd, ff and -40 c (1.68 v with 4 um and 1.45 v
+* with 0.8 um on the schematic), but left the switches on into the readout of the drawn core.
 xtrkp trkb trk vdd vdd sg13_lv_pmos w=3u l=0.13u
 xtrkn trkb trk vss vss sg13_lv_nmos w=2u l=0.13u
 * Slow fall keeps every bottom plate grounded until the gates have charged, else the
-* bottom plates are pulled below ground before the followers take them to vin.
+* bottom plates are pulled below ground before the followers take them to vin. The pull-down
+* is sized for 40 ff of extracted wire on hold.
 xholdp hold trk vdd vdd sg13_lv_pmos w=2u l=0.13u
 xholdn hold trk vss vss sg13_lv_nmos w=0.8u l=1u
-* 0.6 pf against about 90 ff of gate and junction load gives vgs near 0.87 vdd
+* 0.86 pf against about 170 ff of gate, junction and extracted wire gives vgs near 0.85 vdd
 xcap boost bottom cap_cmim w=24u l=24u
 xpre vdd gate boost boost sg13_lv_pmos w=2u l=0.13u
 * sinks the gate charging current while hold is high
@@ -21,7 +22,6 @@ xlift gate pgate boost boost sg13_lv_pmos w=4u l=0.13u
 xpgup pgate trk vdd vdd sg13_lv_pmos w=2u l=0.13u
 xpgfol pgate gate bottom vss sg13_lv_nmos w=0.5u l=0.13u
 xpgkick pgate trk bottom vss sg13_lv_nmos w=0.5u l=0.13u
-* gate below 0.6 v about 350 ps after the bench clock edge at ff and -40 c
 * twice the pull-down width, so the cascode source stays up while the gate is high
 xcas gate vdd cascode vss sg13_lv_nmos w=24u l=0.13u ng=6
 xoff cascode trkb vss vss sg13_lv_nmos w=12u l=0.13u ng=3
@@ -54,8 +54,8 @@ xrmain8 node8 b8 vss rppd w=0.5u l=10.2u
 * en and enb come from the channel's auxenable, shared with the other side.
 
 * aux 4 on bit 7, enabled by en4 and enb4
-* Boost capacitors of aux 4 to 2 are sized for the gate drive of aux 1 and 0 (0.88 vdd), so every
-* aux switch keeps the same share of its branch at low overdrive and the weights stay binary at ss.
+* Every aux boost capacitor is sized with the extracted wire of its bootstrap for the gate drive
+* of the schematic (0.88 vdd), so every aux switch keeps the same share of its branch at low overdrive.
 xcap4 boost4 bottom4 cap_cmim w=21.2u l=21.2u
 xpre4 vdd gate4 boost4 boost4 sg13_lv_pmos w=0.5u l=0.13u
 xbot4 bottom4 enb4 vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -69,7 +69,7 @@ xcas4 gate4 vdd cascode4 vss sg13_lv_nmos w=8u l=0.13u ng=2
 * half the cascode width keeps the cascode source up while the boosted gate falls
 xoff4 cascode4 enb4 vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 xcasup4 cascode4 enb4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-* slightly below the main branch resistance, so bit 4 weighs a little above binary at every corner
+* lengthened on the drawn core to hold the carry into bit 4 down
 xaux4 vin gate4 auxnode4 vss sg13_lv_nmos w=40u l=0.13u ng=12
 xraux4 auxnode4 b7 vss rppd w=4u l=3u
 
@@ -137,7 +137,7 @@ xcas0 gate0 vdd cascode0 vss sg13_lv_nmos w=6u l=0.13u ng=2
 xoff0 cascode0 enb0 vss vss sg13_lv_nmos w=3u l=0.13u
 xcasup0 cascode0 enb0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xaux0 vin gate0 auxnode0 vss sg13_lv_nmos w=2.5u l=0.13u ng=1
-* lengthened so the lsb step stays below the carries into bit 1 at ss and 85 c
+* shortened on the drawn core, where every bit loses about 1.3 ps to the bootstrap wiring
 xraux0 auxnode0 b3 vss rppd w=0.5u l=1.2u
 
 .ends bootswitch

@@ -2,10 +2,6 @@
 
 Run by `klayout -zz -r layout/core.py -rd out=build/gds/core.gds` with KLAYOUT_PATH set to the
 kit's klayout folder, since the kit's PCells load only inside KLayout.
-
-Every leaf is one row of devices inside a substrate ring, a channel of Metal3 tracks above the
-row with one Metal2 drop per device terminal, and its MIM capacitors above the channel, reached
-by Metal4 drops. The core places the leaves mirrored and joins them with Metal4 columns.
 """
 
 import collections
@@ -67,7 +63,7 @@ ORDER = {
 # nets whose tracks run to the inner edge and meet the mirrored channel's
 JOINED = {"bootswitch": {"vin", "vdd", "vss"}, "auxenable": set(), "topswitch": {"vcm", "vdd", "vss"}}
 
-# each boost capacitor above its own branch
+# each boost capacitor over its own branch
 CAP_HOMES = {"bootswitch": {f"xcap{bit}": f"xpgup{bit}" for bit in range(5)} | {"xcap": "xtrkp"}}
 
 # leaves that the outer columns cross
@@ -129,7 +125,7 @@ def shapes_of(cell, layer):
 
 
 class Leaf:
-    """One leaf cell: device row, substrate ring, track channel and capacitor row."""
+    """One leaf cell: a device row in a substrate ring, a track channel above it, capacitors over both."""
 
     def __init__(self, name, align=None, columns=None):
         self.name = name
@@ -172,11 +168,11 @@ class Leaf:
             bulk = nodes[3] if model == "sg13_lv_pmos" else None
             if bulk != previous:
                 if previous is not None:
-                    wells[-1][2] = x - DEVICE_GAP
+                    wells[-1][1] = x - DEVICE_GAP
                     x += WELL_GAP - DEVICE_GAP
                 if bulk is not None:
                     x += 0.24
-                    wells.append([bulk, x - 0.24, None, x])
+                    wells.append([x - 0.24, None])
                     self.well_tap(x, bulk)
                     x += 0.4 + DEVICE_GAP
             elif bulk is not None and x - self.last_tap > TAP_PITCH:
@@ -192,10 +188,10 @@ class Leaf:
                 raise RuntimeError(f"{self.name}: no layout for {model} ({name})")
             x += DEVICE_GAP
         if previous is not None:
-            wells[-1][2] = x - DEVICE_GAP
+            wells[-1][1] = x - DEVICE_GAP
             x += WELL_GAP - DEVICE_GAP
         self.row_right = x - DEVICE_GAP
-        for bulk, left, right, _ in wells:
+        for left, right in wells:
             box(self.cell, "nwell", left - 0.1, -0.41, right + 0.41, self.well_top + 0.41)
 
     def well_tap(self, x, bulk):
@@ -268,9 +264,9 @@ class Leaf:
         for x in (left + 1.0, right - 1.0):
             self.drop("vss", x, top - 0.2)
 
-    # track channel, capacitor row and drops
+    # track channel, drops and capacitors
     def route(self):
-        left, _, right, top = self.ring
+        _, _, right, top = self.ring
         self.width = right
         channel = top + 0.6
         cap_x = self.column + 2.0
@@ -298,12 +294,11 @@ class Leaf:
             if net in JOINED[self.name]:
                 spans[net].append(self.width)
         # The shortest nets take the tracks nearest the row, so the aux bootstraps' own nodes carry
-        # the least Metal2.
-        # A long track keeps both neighbouring tracks free along its length.
+        # the least Metal2, and a long track keeps both neighbouring tracks free along its length.
         tracks, used, blocked = {}, [], []
 
         def clear(spans_of, start, stop):
-            return all(stop + TRACK_END_GAP <= left or right + TRACK_END_GAP <= start for left, right in spans_of)
+            return all(stop + TRACK_END_GAP <= begin or end + TRACK_END_GAP <= start for begin, end in spans_of)
 
         for net in sorted(spans, key=lambda net: (max(spans[net]) - min(spans[net]), net)):
             start, stop = min(spans[net]), max(spans[net])
@@ -325,7 +320,7 @@ class Leaf:
                 if index:
                     blocked[index - 1].append((start, stop))
             tracks[net] = (index, start, stop)
-        used = [taken for taken in used if taken] 
+        used = [taken for taken in used if taken]
         self.tracks = {}
         for net, (index, start, stop) in tracks.items():
             y = channel + 0.25 + TRACK_PITCH * index
