@@ -31,6 +31,8 @@ Checks
 
 ``signoff/core.toml`` (kind analog) runs the kit's KLayout DRC deck and LVS by Magic and netgen on the whole core, and simulates the extracted netlist (capacitance only). The core has 442 MOS, 56 ``rppd`` resistors and 32 MIM capacitors. Magic extracts each finger as its own device (686 MOS).
 
+In run H (README) the configuration ended ``SIGNOFF PASS``: DRC with no violation, LVS matched, and ``core_edge`` read a spread of the sampling edge over the 32 codes of 0.087 ps at worst (ss_cold, 85 C) against the 0.3 ps limit, 0.020 to 0.079 ps at the other corners and temperatures. The core measures 665 by 82 um (54,662 um²).
+
 The planted fault ``tests/faults/layout_missing_via.patch`` leaves out the Via2 of one drop of the aux enable's ``en4`` output, so one device of the bit 4 enable is off the net. LVS refuses that layout, and no simulation runs.
 
 Wiring loads

@@ -109,6 +109,26 @@ Run G is the clean-clone ``.ci/run`` of commit e61543b, which adds the static an
 
 The last static run waited for a free core until the dynamic run ended and then ran alone for its last 8 minutes, so the run could end up to about 8 minutes sooner if the static runs started ahead of the dynamic one.
 
+Clean-clone run H
+-----------------
+
+Run H is the clean-clone ``.ci/run`` of commit 9caa4ca, the first with the drawn core, started at 03:24 on 2026-12-22 with an empty HOME. Every converter and trim bench simulated the extracted core, with KLU, and ``signoff/core.toml`` ran beside ``signoff/skewtrim.toml`` with two cores. It took 75.9 minutes and 504 CPU-minutes (``/usr/bin/time``). ``signoff/core.toml`` ended ``SIGNOFF PASS`` after 22.7 minutes. ``signoff/skewtrim.toml`` ended ``SIGNOFF FAIL`` only because ``trim_range_mismatch`` (24.15 ps at worst) passed under a pending row written from single-code runs, and the row was removed. CPU time of each run was read from ``/proc`` as for run F:
+
+==================================  =========  =====  =====
+Run                                 CPU-min    start  end
+==================================  =========  =====  =====
+adc_static, 7 runs at once          31.0-32.5  0.2    35.7-39.0
+adc_dynamic tt                      28.9       0.2    33.9
+core_edge, 6 runs two at a time     5.5-6.8    0.3    7.4-22.5
+adc_static tt sample 5              31.5       34.0   75.2
+trim, 6 corner runs                 15.5-17.2  35.8   50.6-52.0
+trim, 5 samples                     15.4-15.8  39.1   53.4-61.8
+power tt                            5.2        52.1   59.3
+bit-cell fault                      1.4        75.3   75.9
+==================================  =========  =====  =====
+
+The trim runs started only when the static runs ended, so their two processes each shared the cores with seven other runs, and the last static run ran alone from 62 to 75 minutes.
+
 Converter decks
 ---------------
 

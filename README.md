@@ -22,47 +22,48 @@ Channels A and B each convert at 25 MS/s from the 250 MHz clock, B half a channe
 
 ## Results
 
-Every figure below comes from the schematic (transistor level, no layout yet) and names its run. Rows and limits are those of the specification, whose locked copy is `signoff/skewtrim.limits.toml`. Open rows stand in `signoff/pending`.
+Every figure of run H below comes from the extracted layout of the sampling core (capacitance only), with the arrays, comparator, bit cells, latches and phase generator from the schematic, and run G is the same on the schematic before the core was drawn. Rows and limits are those of the specification, whose locked copies are `signoff/skewtrim.limits.toml` and `signoff/core.limits.toml`. Open rows stand in `signoff/pending`.
 
-Run G is the whole `.ci/run` of 2026-12-21 in a clean clone of commit e61543b with an empty HOME. Its core shares one aux enable gate a channel between the P and N sides (442 MOS), its trim bench runs at gear, reltol 1e-3 and trtol 1, and its static record at reltol 1e-4. It ended `SIGNOFF OPEN` with exit status 0 after 52.3 minutes on 8 cores. Run D is the same on commit b0e1f09, before the enables were shared, with the trim bench at reltol 1e-4 and the static record at 1e-3 (86 minutes).
+Run H is the whole `.ci/run` of 2026-12-22 in a clean clone of commit 9caa4ca with an empty HOME, which ran `signoff/skewtrim.toml` and `signoff/core.toml` side by side. It took 75.9 minutes and 504 CPU-minutes on 8 cores. `signoff/core.toml` ended `SIGNOFF PASS`. `signoff/skewtrim.toml` failed only because `trim_range_mismatch` passed under its pending row, which was removed before run I, the clean-clone run of the final commit (`doc/simulator_settings.rst`). Run G is the clean-clone run of commit e61543b on the schematic (52.3 minutes).
 
-| Row | Limit | Run G | Run D | Where |
+| Row | Limit | Run H, extracted core | Run G, schematic | Where |
 |---|---|---|---|---|
-| sndr_5mhz | 42 dB or more at tt | 50.07 dB | 49.98 dB | tt |
-| static_codes | 3 LSB or less | 0.640 (tt), 0.521 (ss_cold), 0.581 (ff_hot) LSB | 0.644, 0.529, 0.582 LSB | 3 corners |
-| static_codes_mismatch | 3 LSB or less | 1.269 LSB worst of 5 samples (1.211, 0.684, 0.683, 1.269, 1.269) | 1.868 LSB (1.868, 1.611, 0.869, 1.855, 1.213) | tt |
-| trim_range | 20 ps or more | 29.98 ps worst (ff_hot, -40 C), 47.18 ps largest (ss_cold, 85 C) | 29.96, 47.20 ps | 3 corners x 2 temperatures |
-| trim_step | 2.5 ps or less | 1.922 ps worst (ss_cold, 85 C) | 1.844 ps | 3 corners x 2 temperatures |
-| trim_monotonic | 0 ps or more | 0.646 ps worst (ss_cold, 85 C) | 0.809 ps (ff_hot, -40 C) | 3 corners x 2 temperatures |
-| edge_shift | 0.3 ps or less | 0.118 ps worst (ss_cold, 85 C), 0.022 to 0.103 ps elsewhere | 0.101 ps (ss_cold, -40 C) | 3 corners x 2 temperatures |
-| trim_range_mismatch | 20 ps or more | 36.50 ps worst of 5 samples | 36.62 ps | tt |
-| trim_step_mismatch | 2.5 ps or less | 1.602 ps worst of 5 samples | 1.586 ps | tt |
-| trim_monotonic_mismatch | 0 ps or more | 1.042 ps worst of 5 samples | 1.046 ps | tt |
-| edge_shift_mismatch | 0.3 ps or less | 0.080 ps worst of 5 samples | 0.061 ps | tt |
-| power | 1.4 mW or less at tt | transistors 0.363 mW (supply 0.325, reference 0.037); routed logic not built (pending) | 0.362 mW | tt |
+| sndr_5mhz | 42 dB or more at tt | 50.07 dB | 50.07 dB | tt |
+| static_codes | 3 LSB or less | 0.653 (tt), 0.543 (ss_cold), 0.681 (ff_hot) LSB | 0.640, 0.521, 0.581 LSB | 3 corners |
+| static_codes_mismatch | 3 LSB or less | 1.784 LSB worst of 5 samples (0.880, 0.878, 1.784, 0.866, 1.680) | 1.269 LSB | tt |
+| trim_range | 20 ps or more | 17.24 ps (ff_hot, -40 C) and 18.14 ps (ff_hot, 85 C), not met (pending); 24.38 to 37.55 ps elsewhere | 29.98 ps worst | 3 corners x 2 temperatures |
+| trim_step | 2.5 ps or less | 5.40 to 6.21 ps, not met (pending) | 1.922 ps worst | 3 corners x 2 temperatures |
+| trim_monotonic | 0 ps or more | -1.42 to -0.39 ps, not met (pending) | 0.646 ps worst | 3 corners x 2 temperatures |
+| edge_shift | 0.3 ps or less | 0.129 ps worst (ss_cold, 85 C), 0.020 to 0.072 ps elsewhere | 0.118 ps | 3 corners x 2 temperatures |
+| trim_range_mismatch | 20 ps or more | 24.15 ps worst of 5 samples | 36.50 ps | tt |
+| trim_step_mismatch | 2.5 ps or less | 5.78 ps worst of 5 samples, not met (pending) | 1.602 ps | tt |
+| trim_monotonic_mismatch | 0 ps or more | -1.13 ps worst of 5 samples, not met (pending) | 1.042 ps | tt |
+| edge_shift_mismatch | 0.3 ps or less | 0.113 ps worst of 5 samples | 0.080 ps | tt |
+| core_edge_shift (`signoff/core.toml`) | 0.3 ps or less | 0.087 ps worst (ss_cold, 85 C), 0.020 to 0.079 ps elsewhere; DRC, LVS and the layout fault pass | | 3 corners x 2 temperatures |
+| power | 1.4 mW or less at tt | transistors 0.433 mW (supply 0.391, reference 0.043); routed logic not built (pending) | 0.363 mW | tt |
 | skew_spur, model_agreement, sndr_24mhz_trimmed (stretch) | | not measured, the model is not built (pending) | | |
 | logic_bench, logic_reset, flow rows | | not measured, not built (pending) | | |
 
-The trim figures hold within the bars of the setting comparison against a reltol 1e-5 reference: the edge shift within 0.1 ps, and the range and steps within 0.25 ps, or 0.33 ps on the range at ss_cold and 85 C, where the reference itself moves that much with its time grid. Note that a single trim step at ss_cold and 85 C scatters by about 0.5 ps between runs of equivalent circuits at the bench's setting, so the smallest step there (0.646 ps in run G, 1.189 ps in a run of the same setting on commit 7041246) is known only to that accuracy (`doc/simulator_settings.rst`).
+The trim rows fail on the extracted core because each enabled aux bootstrap loads the input through about 25 fF of its own wiring, which costs every trim bit 1.3 ps at ss_cold and 85 C and 2.2 ps at ff_hot and -40 C (design review LY4). Bit 0 then has a negative weight and the carries into bits 2 to 4 exceed 2.5 ps. Attempts and the analysis are in `doc/failures.rst`. The trim figures of run G hold within the bars of the setting comparison against a reltol 1e-5 reference (`doc/simulator_settings.rst`).
 
-The project's own rows, for the review cases of the bit loop and the strobe window, read the same in runs G and D:
+The project's own rows, for the review cases of the bit loop and the strobe window, read the same in runs H and G, since their blocks are not in the core:
 
 | Row | Limit | Figure | Source, run |
 |---|---|---|---|
-| undecided_bit | code 93 | 93 at tt, ss_cold and ff_hot | schematic, run G (`benches/blocks/bitcells_loop.sp`) |
-| decided_code | code 178 | 178 at all three corners | schematic, run G |
-| strobe_idle | 0.1 V or less | 1.1 mV worst | schematic, run G (`benches/blocks/phasegen_timing.sp`) |
+| undecided_bit | code 93 | 93 at tt, ss_cold and ff_hot | schematic, run H (`benches/blocks/bitcells_loop.sp`) |
+| decided_code | code 178 | 178 at all three corners | schematic, run H |
+| strobe_idle | 0.1 V or less | 1.1 mV worst | schematic, run H (`benches/blocks/phasegen_timing.sp`) |
 
-`adc_static` also prints the parts of the code error and the plan's budgets. Run G first, run D after the slash:
+`adc_static` also prints the parts of the code error and the plan's budgets. Run H first, run G after the slash:
 
 | Figure | Budget | tt | ss_cold | ff_hot | samples 1 to 5 at tt |
 |---|---|---|---|---|---|
-| channel offsets A / B (mV) | 6 mV (3 sigma) | +0.78 / 0.00, the same in run D | 0.00 / 0.00, the same | 0.00 / +0.78, the same | up to 3.91 in either channel / up to -9.37 (A, sample 4) and +7.81 (B, sample 2) |
-| error left after each channel's offset and gain (LSB) | | 0.45 / 0.45 | 0.59 / 0.60 | 0.47 / 0.47 | 0.69 or less / 0.57 or less |
-| largest DAC residue at a strobe (LSB) | 0.25 | 0.077 / 0.051 | 0.138 / 0.124 | 0.091 / 0.084 | 0.080 or less / 0.076 or less |
-| lowest top plate (mV) | 0 or more | 69.1 / 72.6 | 78.0 / 79.7 | 59.8 / 64.7 | 69.0 or more / 71.2 or more |
+| channel offsets A / B (mV) | 6 mV (3 sigma) | +0.78 / 0.00, the same in run G | 0.00 / 0.00, the same | +1.56 / +0.78 (0.00 / +0.78) | up to 3.13 in either channel / up to +9.38 (B, sample 3) |
+| error left after each channel's offset and gain (LSB) | | 0.46 / 0.45 | 0.61 / 0.59 | 0.50 / 0.47 | 0.60 or less / 0.69 or less |
+| largest DAC residue at a strobe (LSB) | 0.25 | 0.054 / 0.077 | 0.220 / 0.138 | 0.072 / 0.091 | 0.055 or less / 0.080 or less |
+| lowest top plate (mV) | 0 or more | 66.3 / 69.1 | 62.3 / 78.0 | 87.7 / 59.8 | 64.7 or more / 69.0 or more |
 
-The residue and top-plate figures of run G are read at reltol 1e-4, which puts the residue up to 0.026 LSB higher and the top plates up to 4.8 mV lower than reltol 1e-3 did. Removing 60 MOS from the core moved the mismatch draws of the converter, so the five samples of run G are other draws than those of run D, and their channel offsets now lie within the plan's 6 mV, while the comparator's offset is still 2.57 mV rms over 16 seeds of the floating-input testbench against its 2 mV budget (pending). The trim bench's largest device voltage is 1.406 V at ff_hot and -40 C (1.415 V in run D), across drain and source of `xtopa.xlag3p`, below the model's 1.5 V but above the 1.32 V supply of the plan's budget (pending).
+The DAC residue at ss_cold rose to 0.220 LSB on the extracted core, within its 0.25 LSB budget, since the bottom plates of the low bits settle later behind the aux switches. The trim bench's largest device voltage is 1.477 V at ff_hot and -40 C, and `make dr7` reads 1.588 V on `xbootpa.xcas4` (pending).
 
 ## Commands
 
@@ -115,27 +116,27 @@ The planted fault `tests/faults/bit6_clear_wrong_latch.patch` wires the clear sw
 
 ### Run time
 
-The table counts every run of the specification as it will stand, with the configuration of the drawn core, the model, the flow and the four planted faults. CPU minutes a run are those of run G, read from `/proc` for every process of each run while the rows ran eight or more at once, and the stages not built yet are counted from the measured rate of the runs they repeat. A trim run holds 66 transient runs (each of its two processes runs the gain run and half of the 64 ramps). The extracted core is taken at 1.2 times the schematic's cost in every bench that holds it, an estimate, since capacitance-only extraction adds no devices.
+The table counts every run of the specification as it will stand, with the model, the flow and the four planted faults. CPU minutes a run are those of run H, read from `/proc` for every process of each run, and the stages not built yet are counted from the measured rate of the runs they repeat.
 
 | Bench or phase | Runs | CPU-min a run | CPU-min in all | Basis |
 |---|---|---|---|---|
-| adc_dynamic | 1 (tt) | 26.4 | 26.4 | 21.2 measured, x 1.2, plus about 1 for the model (estimate) |
-| adc_static | 8 (3 corners + 5 samples at tt) | 27.2 to 30.8 | 228 | 22.7 to 25.7 measured at reltol 1e-4, x 1.2 |
-| trim | 11 (3 corners x 2 temperatures + 5 samples) | 13.2 to 16.9 | 157 | 11.0 to 14.1 measured, x 1.2 |
-| power | 1 (tt) | 4.2 | 4.2 | 3.5 measured, x 1.2 |
-| bitcells_loop, phasegen_timing | 6 (3 corners each) | 0.2 to 0.4 | 1.6 | measured |
-| skew_trim | 16 (3 corners x 5 samples, and the project row at tt) | 3.2 | 51 | 10 of a trim run's 66 transient runs (gain, code 0 both ways, six codes one way), x 1.2, plus about 1 for the model and its code-pair search (estimate) |
+| adc_dynamic | 1 (tt) | 29.9 | 29.9 | 28.9 measured, plus about 1 for the model (estimate) |
+| adc_static | 8 (3 corners + 5 samples at tt) | 31.0 to 32.5 | 252 | measured at reltol 1e-4 |
+| trim | 11 (3 corners x 2 temperatures + 5 samples) | 15.4 to 17.2 | 175 | measured |
+| power | 1 (tt) | 5.2 | 5.2 | measured |
+| bitcells_loop, phasegen_timing | 6 (3 corners each) | 0.2 to 0.3 | 1.7 | measured |
+| skew_trim | 16 (3 corners x 5 samples, and the project row at tt) | 3.7 | 59 | 10 of a trim run's 66 transient runs (gain, code 0 both ways, six codes one way), plus about 1 for the model and its code-pair search (estimate) |
 | logic_bench, logic_reset | 1 each | 1 | 2 | estimate |
-| faults of the converter configuration | 3 (bit-cell fault on decided_code) + 1 (model-moving fault on the skew_trim row at tt) + 1 (logic fault on logic_bench) | 0.3 to 3.2 | 5.1 | 0.3 measured for the bit-cell fault, the others as their rows |
-| core_edge (configuration of the core) | 6 (3 corners x 2 temperatures) | 2.3 | 14 | 32 codes of the sampling edge alone at a third of a ramp run each, x 1.2 (estimate) |
-| DRC, LVS and extraction of the core, and the layout fault on LVS | 2 | 2 to 5 | 7 | estimate |
-| flow in the build | 1 | 10 | 10 | estimate |
-| Total | 58 | | about 505 | |
-| Whole clean-clone `.ci/run` today (run G, commit e61543b) | 1 | 350 measured | 350 | 52.3 minutes on 8 cores |
+| faults of the converter configuration | 3 (bit-cell fault on decided_code) + 1 (model-moving fault on the skew_trim row at tt) + 1 (logic fault on logic_bench) | 0.5 to 3.7 | 6.1 | 1.4 measured for the bit-cell fault, the others as their rows |
+| core_edge (configuration `core`) | 6 (3 corners x 2 temperatures) | 5.5 to 6.8 | 36.7 | measured |
+| DRC, LVS, extraction and the layout fault of the core | 1 | 8 | 8 | measured (7.5 minutes of DRC beside the busy converter runs) |
+| build: logic, layout and the flow | 1 | 11 | 11 | 0.3 measured for the layout, 10 for the flow (estimate) |
+| Total | | | about 587 | |
+| Whole clean-clone `.ci/run` today (run H, commit 9caa4ca) | 1 | 504 measured | 504 | 75.9 minutes on 8 cores |
 
-For the finished specification the table gives about 11 minutes for the build with the flow, about 63 minutes for the rows of both configurations on 7.8 busy cores, and about 4 minutes for the faults, about 78 minutes and 505 CPU-minutes in all, within the plan's 85 minutes and 640 CPU-minutes. The longest single runs are the static runs at reltol 1e-4, about 36 minutes each with the extracted core. In run G the eighth static run could only start when the dynamic run ended, at 21 minutes, and it ended alone at 52 minutes, 8 minutes after the last trim run, so the skew_trim and core_edge runs of the finished specification will fill cores that sit idle today. On 2 cores the same work would take about 265 minutes.
+In run H the static runs and the dynamic run started first, the core's six edge runs beside them, and the trim runs when the dynamic run ended. The eighth static run waited for the dynamic run and then ran from 34 to 75 minutes, alone on the machine for its last 13 minutes. For the finished specification the table gives about 10 minutes of flow in the build, about 76 minutes for the rows of both configurations, whose skew_trim runs fit on the cores that sit idle beside the last static run today, and about 4 minutes for the faults, about 90 minutes and 587 CPU-minutes in all. That meets the plan's 90 minutes with no margin, so the eighth static run, the longest single run at about 32 CPU-minutes, is the run to shorten next. On 2 cores the same work would take about 300 minutes.
 
-Run G used 350 CPU-minutes where run E (commit 34f76e0, 89.6 minutes) used 686, although its static runs now cost twice as much. Counted by devices and Newton iterations, the shared enables and the trim setting saved about a tenth of run E, and the rest lies in the machine. The static runs at reltol 1e-3 took 11.2 to 12.6 CPU-minutes in run F (commit d051b6c, 34.3 minutes, 267 CPU-minutes) against 26.5 to 38.4 in runs M1 to M3 of the corners work, so rates from earlier runs do not carry over to this table. How signoff orders the runs, the records of runs D to G, and the comparisons of settings (the converter records against a gear reltol 1e-4 reference, the trim bench against a reltol 1e-5 reference, and earlier cuts) are in `doc/simulator_settings.rst`.
+The extracted core costs more than the schematic did in run G: 31 to 32.5 CPU-minutes a static run against 22.7 to 25.7, 15.4 to 17.2 a trim run against 11.0 to 14.1 (with the held charge now read 0.5 ns later), and 28.9 for the dynamic run against 21.2, all with ngspice's KLU solver, without which a trim transient of the extracted core took twice as long. How signoff orders the runs, the records of runs D to H, and the comparisons of settings are in `doc/simulator_settings.rst`.
 
 ## Ports
 
