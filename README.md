@@ -24,7 +24,7 @@ Channels A and B each convert at 25 MS/s from the 250 MHz clock, B half a channe
 
 Every figure of run H below comes from the extracted layout of the sampling core (capacitance only), with the arrays, comparator, bit cells, latches and phase generator from the schematic, and run G is the same on the schematic before the core was drawn. Rows and limits are those of the specification, whose locked copies are `signoff/skewtrim.limits.toml` and `signoff/core.limits.toml`. Open rows stand in `signoff/pending`.
 
-Run H is the whole `.ci/run` of 2026-12-22 in a clean clone of commit 9caa4ca with an empty HOME, which ran `signoff/skewtrim.toml` and `signoff/core.toml` side by side. It took 75.9 minutes and 504 CPU-minutes on 8 cores. `signoff/core.toml` ended `SIGNOFF PASS`. `signoff/skewtrim.toml` failed only because `trim_range_mismatch` passed under its pending row, which was removed before run I, the clean-clone run of the final commit (`doc/simulator_settings.rst`). Run G is the clean-clone run of commit e61543b on the schematic (52.3 minutes).
+Run H is the whole `.ci/run` of 2026-12-22 in a clean clone of commit 9caa4ca with an empty HOME, which ran `signoff/skewtrim.toml` and `signoff/core.toml` side by side. It took 75.9 minutes and 504 CPU-minutes on 8 cores. `signoff/core.toml` ended `SIGNOFF PASS`. `signoff/skewtrim.toml` failed only because `trim_range_mismatch` passed under its pending row, which was removed before run I. Run I, the clean-clone `.ci/run` of commit 2e5ea5f, ended with exit status 0 after 78.7 minutes and 537 CPU-minutes: `SIGNOFF OPEN` for the converter, with every failure in `signoff/pending`, and `SIGNOFF PASS` for the core. Its runs are those of run H, each about 7% slower on the machine. Run G is the clean-clone run of commit e61543b on the schematic (52.3 minutes).
 
 | Row | Limit | Run H, extracted core | Run G, schematic | Where |
 |---|---|---|---|---|
@@ -133,6 +133,7 @@ The table counts every run of the specification as it will stand, with the model
 | build: logic, layout and the flow | 1 | 11 | 11 | 0.3 measured for the layout, 10 for the flow (estimate) |
 | Total | | | about 587 | |
 | Whole clean-clone `.ci/run` today (run H, commit 9caa4ca) | 1 | 504 measured | 504 | 75.9 minutes on 8 cores |
+| Whole clean-clone `.ci/run` of the final commit (run I, commit 2e5ea5f) | 1 | 537 measured | 537 | 78.7 minutes on 8 cores, exit status 0 |
 
 In run H the static runs and the dynamic run started first, the core's six edge runs beside them, and the trim runs when the dynamic run ended. The eighth static run waited for the dynamic run and then ran from 34 to 75 minutes, alone on the machine for its last 13 minutes. For the finished specification the table gives about 10 minutes of flow in the build, about 76 minutes for the rows of both configurations, whose skew_trim runs fit on the cores that sit idle beside the last static run today, and about 4 minutes for the faults, about 90 minutes and 587 CPU-minutes in all. That meets the plan's 90 minutes with no margin, so the eighth static run, the longest single run at about 32 CPU-minutes, is the run to shorten next. On 2 cores the same work would take about 300 minutes.
 
