@@ -127,7 +127,7 @@ power tt                            5.2        52.1   59.3
 bit-cell fault                      1.4        75.3   75.9
 ==================================  =========  =====  =====
 
-Run I, the clean-clone ``.ci/run`` of commit 2e5ea5f with the pending row removed, started at 04:41 and took 78.7 minutes and 537 CPU-minutes, with exit status 0 (``SIGNOFF OPEN`` for the converter, ``SIGNOFF PASS`` for the core). Its runs came in the same order as run H's and each took about 7% more CPU time, the static runs 32.7 to 34.2 CPU-minutes and the trim runs 16.7 to 18.6. The last static run ended at 80.2 minutes of the poller's clock, against 75.2 in run H.
+Run I, the clean-clone ``.ci/run`` of commit 2e5ea5f with the pending row removed, started at 04:41 and took 78.7 minutes and 537 CPU-minutes, with exit status 0 (``SIGNOFF OPEN`` for the converter, ``SIGNOFF PASS`` for the core). Its runs came in the same order as run H's and each took about 7% more CPU time, the static runs 32.7 to 34.2 CPU-minutes and the trim runs 16.7 to 18.6. The last static run ended at 78.3 minutes, against 75.2 in run H.
 
 In both runs the trim runs started only when the static runs ended, so their two processes each shared the cores with seven other runs, and the last static run ran alone from 62 to 75 minutes.
 
