@@ -1,25 +1,14 @@
 """Movement of each channel's sampling edge over the 32 trim codes, from the core_edge bench's log."""
-import math
 import os
 import sys
 from pathlib import Path
 
-from waveforms import WaveformError, figure, ngspice_trouble
+from waveforms import WaveformError, figure, ngspice_trouble, numbers
 
 CODES = 32
 CHANNELS = ("a", "b")
 # an edge must lie this far inside the deck's time-point grid
 GRID_MARGIN_PS = 30.0
-
-
-def _numbers(words, line):
-    try:
-        values = [float(word) for word in words]
-    except ValueError:
-        raise WaveformError(f"not a number in: {line.strip()[:80]}") from None
-    if not all(map(math.isfinite, values)):
-        raise WaveformError(f"a value is not finite in: {line.strip()[:80]}")
-    return values
 
 
 def read_log(text):
@@ -32,11 +21,11 @@ def read_log(text):
         if words[0] == "edgegrid":
             if len(words) != 3:
                 raise WaveformError(f"a grid line needs 2 numbers: {line.strip()[:80]}")
-            grids.append(_numbers(words[1:], line))
+            grids.append(numbers(words[1:], line))
             continue
         if len(words) != 4:
             raise WaveformError(f"an edge line needs a code and 2 edges: {line.strip()[:80]}")
-        code, *values = _numbers(words[1:], line)
+        code, *values = numbers(words[1:], line)
         if code != int(code) or not 0 <= code < CODES:
             raise WaveformError(f"no such trim code: {words[1]}")
         if int(code) in edges:

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from waveforms import WaveformError, figure, finish_together, ngspice_trouble, read_table
+from waveforms import WaveformError, figure, finish_together, ngspice_trouble, numbers, read_table
 
 CODES = 32
 CHANNELS = ("a", "b")
@@ -44,16 +44,6 @@ SHARED = ("trimmode", "trimlevel", "trimgrid", "trimramp")
 DECK_SUPPLY = ".param vdd=1.2 vref=0.8"
 
 
-def _numbers(words, line):
-    try:
-        values = [float(word) for word in words]
-    except ValueError:
-        raise WaveformError(f"not a number in: {line.strip()[:80]}") from None
-    if not all(map(math.isfinite, values)):
-        raise WaveformError(f"a value is not finite in: {line.strip()[:80]}")
-    return values
-
-
 def read_log(text):
     """The run mode, the gain run and the ramp runs that the deck echoes, as (mode, level, runs).
 
@@ -68,16 +58,16 @@ def read_log(text):
         if words[0] == "trimmode":
             if len(words) != 2:
                 raise WaveformError(f"a mode line needs 1 number: {line.strip()[:80]}")
-            modes.append(_numbers(words[1:], line)[0])
+            modes.append(numbers(words[1:], line)[0])
             continue
         if words[0] == "trimlevel":
             if len(words) != 4:
                 raise WaveformError(f"a gain line needs 3 numbers: {line.strip()[:80]}")
-            levels.append(_numbers(words[1:], line))
+            levels.append(numbers(words[1:], line))
             continue
         if len(words) != 8:
             raise WaveformError(f"a ramp line needs 7 numbers: {line.strip()[:80]}")
-        direction, code, *values = _numbers(words[1:], line)
+        direction, code, *values = numbers(words[1:], line)
         key = (int(direction), int(code))
         if key[0] not in (1, -1) or not 0 <= key[1] < CODES or key[1] != code:
             raise WaveformError(f"no such run: direction {direction:g}, code {code:g}")
@@ -103,7 +93,7 @@ def read_grid(text):
     grids = [line.split()[1:] for line in text.split("\n") if line.split()[:1] == ["trimgrid"]]
     if len(grids) != 1 or len(grids[0]) != 2:
         raise WaveformError(f"the log needs one grid line with 2 numbers, found {grids}")
-    start, stop = _numbers(grids[0], "trimgrid " + " ".join(grids[0]))
+    start, stop = numbers(grids[0], "trimgrid " + " ".join(grids[0]))
     if not start < 0 < stop:
         raise WaveformError(f"the grid from {start:g} to {stop:g} ps does not span the clock edge")
     return start, stop
@@ -124,7 +114,7 @@ def read_ramp(text):
     ramps = [line.split()[1:] for line in text.split("\n") if line.split()[:1] == ["trimramp"]]
     if len(ramps) != 1 or len(ramps[0]) != 1:
         raise WaveformError(f"the log needs one ramp line with 1 number, found {ramps}")
-    return _numbers(ramps[0], "trimramp " + " ".join(ramps[0]))[0]
+    return numbers(ramps[0], "trimramp " + " ".join(ramps[0]))[0]
 
 
 def check_ramp(runs, start):

@@ -10,6 +10,17 @@ class WaveformError(ValueError):
     pass
 
 
+def numbers(words, line):
+    """Floats of an echoed log line, failing on a word that is no finite number."""
+    try:
+        values = [float(word) for word in words]
+    except ValueError:
+        raise WaveformError(f"not a number in: {line.strip()[:80]}") from None
+    if not all(map(math.isfinite, values)):
+        raise WaveformError(f"a value is not finite in: {line.strip()[:80]}")
+    return values
+
+
 def ngspice_trouble(log):
     """Lines of an ngspice log that void its run."""
     return [line for line in log.split("\n") if NGSPICE_TROUBLE.search(line)]
