@@ -39,6 +39,18 @@ logic_test: $(LOGIC_BUILD)/tb_rtl.vvp $(LOGIC_BUILD)/tb_gates.vvp
 	vvp -n $(LOGIC_BUILD)/tb_rtl.vvp
 	vvp -n $(LOGIC_BUILD)/tb_gates.vvp
 
+# stock OpenROAD flow of sar_ctrl, run once here for the flow, reset and power benches
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
+FLOW_SOURCES := rtl/sar_ctrl.sv synth/sar_ctrl.sdc synth/power_liberty.py $(wildcard synth/flow*)
+
+.PHONY: flow
+
+flow: build/flow/flow_time.txt
+
+build/flow/flow_time.txt: $(FLOW_SOURCES)
+	bash synth/flow.sh
+
 # sampling core layout, drawn with the kit's PCells, which load only inside KLayout
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CORE_GDS := build/gds/core.gds
@@ -59,13 +71,14 @@ layout_plot: $(CORE_GDS)
 .PHONY: all setup test converter signoff
 .DEFAULT_GOAL := all
 
-all: logic gds
+all: logic flow gds
 
 setup:
-	for tool in ngspice iverilog vvp yosys sta klayout signoff; do \
+	for tool in ngspice iverilog vvp yosys sta openroad klayout signoff; do \
 	  command -v $$tool > /dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	python3 -c "import numpy" || python3 -m pip install --quiet numpy
 	python3 -m pytest --version > /dev/null 2>&1 || python3 -m pip install --quiet pytest
+	python3 -c "import matplotlib" 2> /dev/null || python3 -m pip install --quiet matplotlib
 	$(MAKE) all
 
 # the 64-sample record in three runs at once, each from its own start-up; signoff run keeps it whole
@@ -76,11 +89,12 @@ converter: logic
 
 # The drawn core's checks run beside the converter's, on the cores that the converter's last
 # runs leave idle. Both verdicts are printed and both must pass.
-signoff: logic gds
+signoff: all
 	mkdir -p build
 	signoff run -j 2 signoff/core.toml > build/core_signoff.log 2>&1 & core=$$!; \
 	signoff run signoff/skewtrim.toml; converter=$$?; \
 	wait $$core; analog=$$?; cat build/core_signoff.log; \
+	echo 'open items (signoff/pending):'; cat signoff/pending; \
 	test $$converter -eq 0 && test $$analog -eq 0
 
 test: logic
@@ -122,3 +136,8 @@ dr9: logic
 SEEDS ?= 16
 comparator_seeds:
 	python3 benches/comparator_seeds.py 1 $(SEEDS) 2
+
+# datasheet plots from the last sign-off run of the converter
+.PHONY: plots
+plots:
+	python3 doc/plots.py build/signoff/skewtrim

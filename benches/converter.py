@@ -5,10 +5,13 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
+import flow
+import skew_trim
 from codes import code_error_lsb, dac_residue_lsb, disturbed_words, fold_back_codes, ideal_code, sampling_instants, words
 from codes import line_fit, lsb, residue_by_bit, strobes_after
 from spectrum import sndr_db
@@ -316,7 +319,10 @@ def static_parts(codes, channels, vid, vref):
 
 
 def dynamic():
-    """The record in one run, or with PIECES=N in N runs at once, each from its own start-up."""
+    """The record in one run, or with PIECES=N in N runs at once, each from its own start-up.
+
+    The model's block runs go beside the record, and the model then converts the same record.
+    """
     record = RECORDS["dynamic"]
     number = os.environ.get("PIECES", "1")
     if not number.isdigit():
@@ -324,12 +330,42 @@ def dynamic():
     split = pieces(record["samples"], int(number))
     folder, (vdd, vref) = Path(setting("DIR")), supplies()
     folders = [folder] if len(split) == 1 else [folder / f"piece{index}" for index in range(len(split))]
-    tables = run_together("dynamic", [(where, {"first": first, "count": count}) for where, (first, count) in zip(folders, split)])
+    kelvin = float(setting("TEMP")) + 273.15
+    with ThreadPoolExecutor(1) as pool:
+        # one process for the block runs, so the record keeps its cores
+        blocks = pool.submit(skew_trim.run_blocks, folder / "blocks", 1)
+        tables = run_together("dynamic", [(where, {"first": first, "count": count}) for where, (first, count) in zip(folders, split)])
+        blocks.result()
     codes = []
     for table, (_, count) in zip(tables, split):
         codes += list(converted(table, vdd, vref, count)[0])
     print("codes " + " ".join(str(code) for code in codes))
-    figure("sndr_db", sndr_db(codes, record["cycles"]))
+    transistors = sndr_db(codes, record["cycles"])
+    figure("sndr_db", transistors)
+    model_dynamic(folder / "model", skew_trim.read_blocks(folder / "blocks", vref, kelvin), vref, transistors)
+
+
+def record_trims():
+    """Trim codes of the converter records, as the transistor runs take them."""
+    return int(os.environ.get("TRIM_A", "16")), int(os.environ.get("TRIM_B", "16"))
+
+
+def model_dynamic(folder, blocks, vref, transistors):
+    """Model SNDR of the dynamic record at the transistor run's trim codes, against the transistors with its
+    noise off, and with its noise on. The transistors carry no noise in a transient."""
+    record = RECORDS["dynamic"]
+    table = skew_trim.code_table(blocks["delay"])
+    pairs = skew_trim.model_parameters(blocks, table)
+    compiled = skew_trim.compile_model(folder)
+    amplitude, frequency = record["amplitude"] * vref, input_frequency("dynamic")
+    jobs = [skew_trim.model_job(folder, compiled, name, pairs, record_trims(), amplitude, frequency, input_phase("dynamic"),
+                                record["samples"], noise) for name, noise in (("quiet", False), ("noise", True))]
+    quiet, noisy = skew_trim.run_models(jobs)
+    print("model codes " + " ".join(str(code) for code in quiet))
+    model = sndr_db(quiet, record["cycles"])
+    figure("model_sndr_db", model)
+    figure("model_delta_db", abs(model - transistors))
+    figure("model_sndr_noise_db", sndr_db(noisy, record["cycles"]))
 
 
 def power():
@@ -341,6 +377,14 @@ def power():
     figure("supply_mw", supply * vdd * 1e3)
     figure("reference_mw", reference * vref * 1e3)
     figure("transistor_mw", (supply * vdd + reference * vref) * 1e3)
+
+    # the routed logic's power from the flow's report, made by the build
+    try:
+        logic = flow.logic_power_mw(ROOT / flow.FLOW / flow.POWER_REPORT)
+    except flow.ReportError as error:
+        raise WaveformError(f"no power of the routed logic: {error}; run make first") from None
+    figure("logic_mw", logic)
+    figure("total_mw", (supply * vdd + reference * vref) * 1e3 + logic)
 
 
 def clip():

@@ -187,10 +187,15 @@ echo "trimmode $runmode"
 echo "trimlevel $&levelin $&helda $&heldb"
 echo "trimgrid $&gridfrom $&gridto"
 echo "trimramp $&rampfrom"
+if $runmode = 3
+  let sampleafter = (tsample - nominal)*1e12
+  echo "trimsample $&sampleafter"
+end
 destroy all
 alterparam level=0
 
-* codes of each run: all 32, the codes on either side of every carry, or the device stress set
+* codes of each run: all 32, the codes on either side of every carry, the device stress set,
+* or the codes of the skew search's delay table
 set codes = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 )
 set directions = ( 1 -1 )
 if $runmode = 1
@@ -200,6 +205,9 @@ end
 if $runmode = 2
   set codes = ( 0 31 21 )
 end
+if $runmode = 3
+  set codes = ( 0 1 2 4 8 16 31 )
+end
 
 * The bench command starts parts of the loop at once and merges their logs. A part takes
 * every run whose count modulo runparts is runpart.
@@ -208,6 +216,16 @@ set runparts = 1
 let turn = 0
 foreach direction $directions
   foreach code $codes
+    * the delay table takes code 0 both ways and the other codes rising only
+    let wanted = 1
+    if $runmode = 3
+      if $direction lt 0 and $code gt 0
+        let wanted = 0
+      end
+    end
+    if wanted = 0
+      continue
+    end
     if turn = $runpart
       let word = $code
       let bit4 = floor(word/16)
@@ -236,9 +254,11 @@ foreach direction $directions
         wrdata $nodefile all
         echo "trimstress $direction $code"
       else
-        if word = 0 or word = 21 or word = 31
-          set nodefile = stress_{$direction}_{$code}.txt
-          wrdata $nodefile all
+        if $runmode lt 3
+          if word = 0 or word = 21 or word = 31
+            set nodefile = stress_{$direction}_{$code}.txt
+            wrdata $nodefile all
+          end
         end
 
         meas tran heldpa avg v(topp_a) from=$&heldfrom to=$&stoptime

@@ -16,7 +16,9 @@ STRESS_CODES = (0, 21, 31)
 # codes on either side of the carries into bits 2, 3 and 4, with code 0 for the offset
 CARRY_STEPS = (3, 7, 11, 15, 19, 23, 27)
 CARRY_CODES = (0,) + tuple(sorted({code for step in CARRY_STEPS for code in (step, step + 1)}))
-MODES = {0: tuple(range(CODES)), 1: CARRY_CODES, 2: ()}
+# codes of the skew search's delay table, each bit alone on top of code 0
+TABLE_CODES = (0, 1, 2, 4, 8, 16, 31)
+MODES = {0: tuple(range(CODES)), 1: CARRY_CODES, 2: (), 3: TABLE_CODES}
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "trim.sp"
 
@@ -42,6 +44,13 @@ PART_LINES = ("set runpart = 0", "set runparts = 1")
 SHARED = ("trimmode", "trimlevel", "trimgrid", "trimramp")
 # the deck's own supply, which the corner's header sets instead
 DECK_SUPPLY = ".param vdd=1.2 vref=0.8"
+
+
+def mode_runs(mode):
+    """(direction, code) of every ramp run of a mode. The table mode runs code 0 both ways and its other codes rising only."""
+    if mode == 3:
+        return [(1, code) for code in TABLE_CODES] + [(-1, 0)]
+    return [(direction, code) for direction in (1, -1) for code in MODES[mode]]
 
 
 def read_log(text):
@@ -79,10 +88,11 @@ def read_log(text):
     mode = int(modes[0])
     if len(levels) != 1:
         raise WaveformError(f"{len(levels)} gain runs where one is needed")
-    missing = [key for key in ((d, c) for d in (1, -1) for c in MODES[mode]) if key not in runs]
+    expected = mode_runs(mode)
+    missing = [key for key in expected if key not in runs]
     if missing:
         raise WaveformError(f"{len(missing)} ramp runs are missing, first {missing[0]}")
-    extra = [key for key in runs if key[1] not in MODES[mode]]
+    extra = [key for key in runs if key not in expected]
     if extra:
         raise WaveformError(f"run {extra[0]} does not belong to mode {mode}")
     return mode, levels[0], runs
@@ -115,6 +125,14 @@ def read_ramp(text):
     if len(ramps) != 1 or len(ramps[0]) != 1:
         raise WaveformError(f"the log needs one ramp line with 1 number, found {ramps}")
     return numbers(ramps[0], "trimramp " + " ".join(ramps[0]))[0]
+
+
+def read_sample(text):
+    """Time in ps from the clock edge to the instant at which the ramps cross zero, echoed in the table mode."""
+    found = [line.split()[1:] for line in text.split("\n") if line.split()[:1] == ["trimsample"]]
+    if len(found) != 1 or len(found[0]) != 1:
+        raise WaveformError(f"the log needs one sample line with 1 number, found {found}")
+    return numbers(found[0], "trimsample " + " ".join(found[0]))[0]
 
 
 def check_ramp(runs, start):
@@ -157,6 +175,32 @@ def delays(level, runs):
             values.append((up[index] - down[index]) / (gain * swing) * 1e-3)
         result[channel] = dict(zip(codes, values))
     return result, gains
+
+
+def table_delays(level, runs):
+    """Delay in ps of each channel at the table codes from rising ramps alone, each channel's gain,
+    and each channel's held value at the nominal edge in uV.
+
+    Code 0's two ramps give the gain and K, the held value at the nominal edge, and K stands for
+    every code, so a rising ramp gives its delay as (held - K) / (gain * slope).
+    """
+    zero = {key: values for key, values in runs.items() if key[1] == 0}
+    if set(zero) != {(1, 0), (-1, 0)}:
+        raise WaveformError("the table needs code 0 rising and falling")
+    _, gains = delays(level, zero)
+    result, held = {}, {}
+    for index, channel in enumerate(CHANNELS):
+        middle = (runs[(1, 0)][index] + runs[(-1, 0)][index]) / 2
+        values = {}
+        for code in TABLE_CODES:
+            if (1, code) not in runs:
+                raise WaveformError(f"the table lacks the rising ramp of code {code}")
+            rising = runs[(1, code)]
+            if rising[4] < 0.025:
+                raise WaveformError(f"channel {channel}: the ramp of code {code} does not rise ({rising[4]:g} V/ns)")
+            values[code] = (rising[index] - middle) / (gains[channel] * rising[4]) * 1e-3
+        result[channel], held[channel] = values, middle
+    return result, gains, held
 
 
 def trim_figures(delay, runs):
@@ -383,6 +427,13 @@ def trim_run(folder, level, runs):
     return found, [("worst device", worst), ("worst bulk pair", worst_bulk)]
 
 
+def table_run(level, runs):
+    delay, gains, _ = table_delays(level, runs)
+    found = {f"delay{code}_{channel}_ps": delay[channel][code] for channel in CHANNELS for code in TABLE_CODES}
+    found.update({f"gain_{channel}": gains[channel] for channel in CHANNELS})
+    return found, []
+
+
 def carry_run(level, runs):
     delay, _ = delays(level, runs)
     steps = carry_steps(delay)
@@ -519,13 +570,17 @@ def merge_logs(texts):
     return texts[0].rstrip("\n") + "\n" + "".join(line + "\n" for line in added)
 
 
-def run_parts(folder, parts=PARTS):
-    """Run the parts of the trim deck at once in folder under signoff and write their merged run.log."""
+def run_parts(folder, parts=PARTS, mode=None):
+    """Run the parts of the trim deck at once in folder under signoff and write their merged run.log.
+
+    The mode is the bench's mode parameter unless given.
+    """
     header, netlist = (os.environ.get(f"SIGNOFF_{name}") for name in ("HEADER", "NETLIST"))
     if not header or not netlist:
         raise WaveformError("SIGNOFF_HEADER and SIGNOFF_NETLIST are not set; run this through signoff")
-    mode = os.environ.get("SIGNOFF_MODE")
-    mode = None if mode is None else int(float(mode))
+    if mode is None:
+        mode = os.environ.get("SIGNOFF_MODE")
+        mode = None if mode is None else int(float(mode))
     text = DECK.read_text()
     for part in range(parts):
         (folder / f"trim_{part + 1}.sp").write_text(bench_deck(text, header, netlist, part, parts, mode))
@@ -584,6 +639,8 @@ def main(argv):
             found, lines = trim_run(folder, level, runs)
         elif mode == 1:
             found, lines = carry_run(level, runs)
+        elif mode == 3:
+            found, lines = table_run(level, runs)
         else:
             found, lines = stress_run(folder)
         for name, number in found.items():

@@ -299,3 +299,8 @@ Small trim bits lost to the aux bootstraps' wiring
 --------------------------------------------------
 
 With the plates settled, the extracted core at ss_cold and 85 C weighs the five trim bits -0.36, 0.98, 3.35, 8.33 and 16.1 ps, where the schematic of the same circuit weighs 1.01, 2.35, 4.68, 9.85 and 17.4 ps. Every bit loses about 1.3 ps. Removing the extracted capacitors of the aux 0 bootstrap's nodes one group at a time restored the bit 0 weight by 0.5 ps (gate and boost), 0.6 ps (bottom), 0.5 ps (pgate) and 0.2 ps (cascode), 1.6 ps for all of them, so the loss is spread over the bootstrap's whole wiring. A 1.5 um follower and a 1 um pgate follower changed nothing and were taken out. Bit 0 sits on the bit 3 capacitor, where even a zero-ohm aux branch gives less than 1.9 ps, so it cannot be tuned back. Shortening the aux 0 and aux 1 resistors (2.36 to 1.2 um, 1.41 to 1 um) and lengthening the aux 4 resistor (1.9 to 3 um) left the largest step at 4.4 ps and the smallest at -0.36 ps. The trim step and monotonic rows stay open (``signoff/pending``). A compact drawing of the aux bootstraps, or aux 0 and aux 1 on larger capacitors, is the fix left.
+
+Routed logic over its power budget
+----------------------------------
+
+The first routed netlist of ``sar_ctrl`` took 1.083 mW at tt (0.566 mW in its 80 flip-flops, 0.399 mW in the clock tree, 0.117 mW in gates), with activity from a gate-level run of the routed netlist converting at 250 MHz. With the transistors' 0.433 mW the converter would have read 1.52 mW against the specification's 1.4 mW, and the plan had given the logic 0.5 mW. Every flip-flop was clocked every 4 ns cycle, although the trim synchronisers, the aux enables and the output word change at most once a conversion. These registers are now clocked through the kit's integrated clock gate (``sg13g2_lgcp_1``): each channel's trim synchroniser sees only the three rising edges before its aux load, the aux enables only their load in cycle 1, and the word and channel registers only their two load cycles. Their function and cycle timing are unchanged (the logic testbenches and ``logic_bench`` pass as before). The gates alone gave 0.771 mW, and clock-tree options that stop the tree builder padding the free-running clock with delay buffers and dummy loads gave 0.720 mW, so the power row is met at 1.153 mW. The free-running clock still has 15 buffers for its 36 sinks, about 0.135 mW, which is the clearest saving left.

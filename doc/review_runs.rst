@@ -1,7 +1,7 @@
 Design review runs
 ==================
 
-Two rows of the design review are checked with whole-converter runs at tt that lie outside CI, and two more with sweeps of the trim bench. They are started with ``make dr1`` and ``make dr9``, which run the benches ``overrange`` and ``trim_toggle`` of ``benches/review.toml``. That configuration includes ``signoff/skewtrim.toml`` and adds the two benches and their rows, so ``signoff sim`` fails the target when a row is not met. Both benches are commands of ``benches/converter.py`` and use the converter deck of the sign-off benches (logic in d_cosim) with records of 16 words. The over-range record runs at reltol 1e-4 like the static one, and the trim-toggle record at 1e-3. The results below were made at reltol 1e-3 on the circuits of commit 6c1e36b, before the enables were shared, and have not been rerun.
+Two rows of the design review are checked with whole-converter runs at tt that lie outside CI, and two more with sweeps of the trim bench. They are started with ``make dr1`` and ``make dr9``, which run the benches ``overrange`` and ``trim_toggle`` of ``benches/review.toml``. That configuration includes ``signoff/skewtrim.toml`` and adds the two benches and their rows, so ``signoff sim`` fails the target when a row is not met. Both benches are commands of ``benches/converter.py`` and use the converter deck of the sign-off benches (logic in d_cosim) with records of 16 words. The over-range record runs at reltol 1e-4 like the static one, and the trim-toggle record at 1e-3. The first results below were made at reltol 1e-3 on the circuits of commit 6c1e36b, before the enables were shared. Both targets were run again on the extracted core, as given under Runs on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -131,6 +131,26 @@ The rows marked final circuits are a second ``make dr1`` and ``make dr9`` of 202
 In the first over-range run the top plates stay above ground for every word up to 1.08 times full scale (lowest +28.5 mV). They fall below ground only for the words at 1.21 and 1.24 times full scale (-14.5 to -26.2 mV), which lie outside the 1.1 times full scale that the design review sets for the plates. The codes of the words within full scale differ from the ideal code by one at most.
 
 Because codes 15 and 16 give identical words for this record, the toggle run shows that no word is disturbed, while the aux codes show that the swaps reached the enables. It does not show a code change in the words themselves, which would need codes whose words differ.
+
+Runs on the extracted core
+--------------------------
+
+``make dr1`` and ``make dr9`` were run again on 2026-12-22 on the drawn core of commit 30adbdc (extracted netlist, capacitance only, with the arrays, comparator and phase generator as schematic), the over-range record at reltol 1e-4. Both targets passed every row of ``benches/review.toml``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Target
+     - Figures
+     - Run time
+   * - ``dr1``
+     - ``fold_back_codes`` 0, lowest top plate over all 16 words -14.3 mV
+     - 20.2 minutes, 20.2 CPU-minutes
+   * - ``dr9``
+     - ``disturbed_words`` 0, ``aux_switched_words`` 9, ``aux_stray_words`` 0, ``fixed_code_spread`` 0, ``toggle_reach_ns`` 0.375
+     - 20.0 minutes, 29.9 CPU-minutes
+
+The lowest top plate of this run was read over the whole record and was not split by word, so it does not say by itself which words fall below ground. In the earlier runs only the words at 1.21 and 1.24 times full scale did.
 
 Trim sweeps (DR5 and DR7)
 -------------------------

@@ -1,0 +1,352 @@
+Datasheet
+=========
+
+skewtrim is a 50 MS/s, 8-bit, two-way time-interleaved SAR ADC on IHP SG13G2. It is meant for a receive path whose digital back end removes channel gain and offset but not sampling skew. The skew between the two channels is trimmed in the input path by two static 5-bit codes, so the sampling clock and its edge carry no trim circuit.
+
+Design
+------
+
+Channels A and B each convert at 25 MS/s from the 250 MHz clock, channel B half a channel period behind A. Each channel samples the differential input on the bottom plates of two binary-weighted capacitor DACs in cap_cmim, with a unit of about 2 fF and about 0.55 pF a side. The top-plate switches to vcm open first and set the sampling instant, and the bootstrapped input switches open after them. The channel then resolves one bit a clock cycle with a PMOS-input StrongARM comparator and an SR latch. Each decision goes straight into a bit-cell array that stores the bit and raises the next trial. The logic (``sar_ctrl``, synthesised with sg13g2_stdcell) only moves a one-hot pointer a cycle ahead, sets the track and convert windows and reads the word. The phase generator retimes the sampling edge and the strobe window to the rising clock edge, so neither depends on logic delay.
+
+The output is offset binary. For a differential input vid = vinp - vinn the ideal code is floor(128 + vid / LSB), held within 0 to 255, where LSB = 2 vref / 256 (6.25 mV at vref = 0.8 V). No offset or gain correction is made inside the block.
+
+Skew trim
+~~~~~~~~~
+
+Each side of each channel has one main bootstrap that drives nine tracking branches, one for each DAC capacitor (bits 7 to 0 and the dummy). Five auxiliary branches sit on the capacitors of bits 7 to 3 and are enabled by bits 4 to 0 of the channel's trim code. Every branch is a kit rppd resistor in series with a bootstrapped switch of at most a quarter of its resistance, so the tracking delay follows the resistors over process, supply and temperature. Each aux switch has its own small bootstrap, and a disabled aux gate rests at ground.
+
+An enabled aux branch lowers the tracking RC of its capacitor, so the held input lags the true input by less. Code 0 gives the longest tracking delay. Raising a channel's code therefore moves that channel's effective sampling instant later, while its sampling edge stays where it is. The skew between the channels follows the difference of the two delays. The whole-converter testbenches hold both codes at 16.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 26 42
+
+   * - Port
+     - Direction
+     - Level
+     - Description
+   * - vinp, vinn
+     - input
+     - 0.6 V common mode, 1.6 Vppd differential full scale
+     - analog input, driven through 50 Ω per side
+   * - vref
+     - input
+     - 0.8 V
+     - DAC reference through 5 Ω, decoupled on chip by 21.6 pF
+   * - vcm
+     - input
+     - 0.6 V
+     - top-plate common mode through 5 Ω, decoupled on chip by 10.8 pF
+   * - clk
+     - input
+     - CMOS
+     - 250 MHz clock
+   * - rst_n
+     - input
+     - CMOS, active low
+     - asynchronous reset, synchronised inside
+   * - trim_a[4:0], trim_b[4:0]
+     - input
+     - CMOS, static
+     - skew trim code of channel A and of channel B, registered inside
+   * - data[7:0]
+     - output
+     - CMOS
+     - conversion word, offset binary
+   * - valid
+     - output
+     - CMOS
+     - high for one clock cycle while a new word is on data
+   * - channel
+     - output
+     - CMOS
+     - 0 for a word of channel A, 1 for channel B
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+     - one supply for analog and logic, decoupled on chip by 10.8 pF
+
+Timing
+------
+
+A conversion takes ten clock cycles of 4 ns. Cycles 0 to 7 resolve bits 7 to 0, MSB first, and cycles 8 and 9 track. Each channel delivers a word every 40 ns and the converter one every 20 ns. Channel B runs five cycles behind channel A, so the two tracking windows never overlap and the source drives one channel's DACs at a time.
+
+The sampling edge of a channel is the rising clock edge that starts its cycle 0. A flip-flop in the phase generator retimes it, and the top-plate switches open (``smp`` falls) after the clock buffer and that flip-flop. The input switches open next, and then the DAC drivers leave their high-impedance state with the MSB trial already set. The trim code does not move this edge (the edge_shift rows).
+
+The trim pins pass through a two-stage synchroniser on the rising clock edge. A channel's aux enables are loaded at the falling edge of its cycle 1, while its input switches are open, and only from a code that has stood unchanged in the synchroniser for two clock cycles. A pin change therefore never reaches a channel while it tracks, and a new code applies from the channel's next sample. After reset the aux enables hold code 0 until each channel's first load, so the first word of each channel is sampled at code 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Clock edge of the channel's conversion
+     - Event (channel B five cycles after channel A)
+   * - rising edge starting cycle 0
+     - sampling edge: top-plate switches open, then the input switches, then the DAC drivers are enabled
+   * - falling edges of cycles 0 to 7
+     - comparator strobe deciding bits 7 to 0
+   * - falling edge of cycle 1
+     - aux enables loaded from the synchronised trim code
+   * - rising edge starting cycle 8
+     - word read from the bit cells onto data with channel, and valid raised
+   * - start of cycle 8
+     - DAC drivers to high impedance, then input and top-plate switches closed
+   * - rising edge starting cycle 9
+     - valid lowered
+   * - cycles 8 and 9
+     - tracking
+
+A word appears on data at the clock edge eight cycles (32 ns) after the edge that sampled it, plus the clock-to-output delay of the logic.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Condition
+     - Range
+   * - supply vdd
+     - 1.08 to 1.32 V
+   * - temperature
+     - -40 to 85 C
+   * - clock
+     - 250 MHz
+   * - reference vref
+     - 0.8 V through 5 Ω
+   * - common mode vcm
+     - 0.6 V through 5 Ω
+   * - input
+     - 1.6 Vppd differential full scale at 0.6 V common mode, 50 Ω source per side
+   * - trim codes
+     - static, 0 to 31 each
+
+The rows below are verified at three corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs resistors, capacitors and HBTs) and ff_hot (ff, 1.32 V, 85 C, bcs). The trim and edge rows also run at -40 and 85 C at each corner, and the mismatch rows draw five fixed seeds at tt.
+
+Specification
+-------------
+
+Every row of the specification is listed below. The transistor figures come from the clean-clone sign-off run H (commit 9caa4ca), in which every converter and trim testbench simulated the extracted layout of the sampling core (capacitance only), with the capacitor arrays, comparator, bit cells, latches and phase generator from the schematic. Run I (commit 2e5ea5f) ran the same circuits and ended ``SIGNOFF OPEN`` for the converter, with every failure on the pending list, and ``SIGNOFF PASS`` for the core. A row marked not yet measured has no figure because its testbench or model is not built, and it is not met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 34 14 6 12
+
+   * - Row
+     - Limit
+     - Figure
+     - Source
+     - Run
+     - Status
+   * - sndr_5mhz, SNDR of a 64-sample coherent sine at 5.47 MHz
+     - 42 dB or more at tt
+     - 50.07 dB at tt
+     - extracted core
+     - H
+     - met
+   * - static_codes, largest code error of 32 samples of a 3.125 MHz sine, offset included
+     - 3 LSB or less
+     - 0.653 LSB at tt, 0.543 LSB at ss_cold, 0.681 LSB at ff_hot
+     - extracted core
+     - H
+     - met
+   * - static_codes_mismatch
+     - 3 LSB or less
+     - 0.880, 0.878, 1.784, 0.866 and 1.680 LSB in samples 1 to 5 at tt
+     - extracted core
+     - H
+     - met
+   * - trim_range, each channel
+     - 20 ps or more
+     - 17.24 ps at ff_hot and -40 C, 18.14 ps at ff_hot and 85 C, 24.38 to 37.55 ps at tt and ss_cold at both temperatures
+     - extracted core
+     - H
+     - unmet
+   * - trim_step, largest step between adjacent codes
+     - 2.5 ps or less
+     - 5.40 to 6.21 ps over every corner and temperature, 6.21 ps at ff_hot and -40 C
+     - extracted core
+     - H
+     - unmet
+   * - trim_monotonic, smallest step between adjacent codes
+     - 0 ps or more
+     - -1.42 to -0.39 ps over every corner and temperature, -1.42 ps at ff_hot and -40 C
+     - extracted core
+     - H
+     - unmet
+   * - edge_shift, sampling-edge movement over the 32 codes
+     - 0.3 ps or less
+     - 0.129 ps at ss_cold and 85 C, 0.020 to 0.072 ps at the other corners and temperatures
+     - extracted core
+     - H
+     - met
+   * - trim_range_mismatch
+     - 20 ps or more
+     - 24.15 ps at worst over samples 1 to 5 at tt
+     - extracted core
+     - H
+     - met
+   * - trim_step_mismatch
+     - 2.5 ps or less
+     - 5.78 ps at worst over samples 1 to 5 at tt
+     - extracted core
+     - H
+     - unmet
+   * - trim_monotonic_mismatch
+     - 0 ps or more
+     - -1.13 ps at worst over samples 1 to 5 at tt
+     - extracted core
+     - H
+     - unmet
+   * - edge_shift_mismatch
+     - 0.3 ps or less
+     - 0.113 ps at worst over samples 1 to 5 at tt
+     - extracted core
+     - H
+     - met
+   * - core_edge_shift, the core alone with the DAC arrays as its load
+     - 0.3 ps or less
+     - 0.087 ps at ss_cold and 85 C, 0.020 to 0.079 ps at the other corners and temperatures
+     - extracted core
+     - H
+     - met
+   * - skew_spur, spur at fs/2 - fin at 24 MHz after trim against injected skew up to 12 ps
+     - -65 dBc or less, 5 samples at each corner
+     - not yet measured
+     - model
+     - none
+     - not yet measured
+   * - model_agreement, model SNDR against transistors on the 5.47 MHz record
+     - 1.5 dB or less at tt
+     - not yet measured
+     - model
+     - none
+     - not yet measured
+   * - sndr_24mhz_trimmed (stretch), SNDR at 24 MHz after trim
+     - 46 dB or more, 5 samples at each corner
+     - not yet measured
+     - model
+     - none
+     - not yet measured
+   * - power, supply and reference of the transistors plus the routed logic
+     - 1.4 mW or less at tt
+     - Total not yet measured. The transistors alone take 0.433 mW at tt (supply 0.391 mW, reference 0.043 mW).
+     - extracted core and routed logic
+     - H
+     - not yet measured
+   * - logic_bench, failures of the self-checking bench around the model
+     - 0
+     - not yet measured
+     - logic with the model
+     - none
+     - not yet measured
+   * - logic_reset, outputs unknown after reset in Icarus
+     - 0
+     - not yet measured
+     - logic in Icarus
+     - none
+     - not yet measured
+   * - flow_violations, routing and antenna violations
+     - 0
+     - not yet measured
+     - routed logic
+     - none
+     - not yet measured
+   * - flow_derate, on-chip variation derate in timing
+     - 5 % or more
+     - not yet measured
+     - routed logic
+     - none
+     - not yet measured
+   * - setup_slack_slow, worst setup slack at the slow corner
+     - 0 ns or more
+     - not yet measured
+     - routed logic
+     - none
+     - not yet measured
+   * - hold_slack_slow, worst hold slack at the slow corner
+     - 0 ns or more
+     - not yet measured
+     - routed logic
+     - none
+     - not yet measured
+   * - setup_slack_fast, worst setup slack at the fast corner
+     - 0 ns or more
+     - not yet measured
+     - routed logic
+     - none
+     - not yet measured
+   * - hold_slack_fast, worst hold slack at the fast corner
+     - 0 ns or more
+     - not yet measured
+     - routed logic
+     - none
+     - not yet measured
+
+The project adds three rows for the bit loop and the strobe window, whose blocks lie outside the core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 30 10 6 6
+
+   * - Row
+     - Limit
+     - Figure
+     - Source
+     - Run
+     - Status
+   * - undecided_bit, code of a conversion whose bit 4 comparison never decides
+     - code 93
+     - 93 at tt, ss_cold and ff_hot
+     - schematic
+     - H
+     - met
+   * - decided_code, the same stimulus with every comparison decided
+     - code 178
+     - 178 at tt, ss_cold and ff_hot
+     - schematic
+     - H
+     - met
+   * - strobe_idle, highest strobe voltage while the channel tracks
+     - 0.1 V or less
+     - 1.1 mV at worst
+     - schematic
+     - H
+     - met
+
+The trim rows are unmet on the extracted core, while the schematic met every trim row before the core was drawn (run G). Each enabled aux bootstrap loads the input through about 25 fF of its own wiring, which costs every trim bit about 1.3 ps at ss_cold and 85 C and 2.2 ps at ff_hot and -40 C (Design review, "Review of the drawn core", LY4). Trim bit 0 sits on the bit 3 capacitor, where even an aux branch of zero resistance gains less than 1.9 ps, so its weight turns negative and the delay is not monotonic in the code. The carries into bits 2 to 4 then exceed 2.5 ps, and at ff_hot the range falls below 20 ps. The drivers and boost capacitors were sized for the extracted loads, the held charge is read after the plates settle, and the aux 0, 1 and 4 resistors were retuned, without meeting the rows (Design failures, from "Trim collapsed on the first extracted core" to "Small trim bits lost to the aux bootstraps' wiring"). The fix left is a compact drawing of the aux bootstraps, or aux branches 0 and 1 on larger capacitors.
+
+The largest voltage across two terminals of a core device lies above the supply. This is an open item of the design budget, not a row of the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Value
+     - Run
+   * - largest device voltage in the trim testbench, inputs within full scale
+     - 1.477 V at ff_hot and -40 C, above the 1.32 V supply and below the model's 1.5 V Vds
+     - H
+   * - largest device voltage at 2 Vppd, codes 0, 21 and 31
+     - 1.588 V for 25 ps across drain and source of the aux 4 cascode (``xbootpa.xcas4``), above the model's 1.5 V Vds
+     - ``make dr7`` at ff_hot and -40 C, extracted core of commit 3d3e0b4
+
+Plots
+-----
+
+The plots are made by ``doc/plots.py`` from the folder of a sign-off run (``build/signoff/skewtrim`` after ``signoff run signoff/skewtrim.toml``) or the ``--out`` folder of a ``signoff sim``, with ``python3 doc/plots.py FOLDER``. It reads the ``codes`` line of the ``adc_dynamic`` log, the merged log of every trim run and the ``skewrun`` lines of every ``skew_trim`` run. ``--only spectrum,trim`` makes some of the plots. The script fails and writes no plot when an input of a plot asked for is missing or a line cannot be read.
+
+.. figure:: spectrum_5mhz.png
+
+   Output spectrum of the 64-sample record at 5.47 MHz, in dB against a full-scale sine. Bench ``adc_dynamic`` at tt, extracted core, from the run folder of ``signoff sim signoff/skewtrim.toml adc_dynamic --corner tt --samples 0`` on commit 30adbdc, whose circuits are those of run H.
+
+.. figure:: trim_delay.png
+
+   Tracking delay of each channel against its trim code. Bench ``trim`` at tt and 27 C only, extracted core, from the run folder of ``signoff sim signoff/skewtrim.toml trim --corner tt --samples 0 --at temp=27`` on commit 30adbdc, whose circuits are those of run H. A plot made from a sign-off run draws every corner and temperature, and the mismatch samples in grey.
+
+The plot of the spur at fs/2 - fin against injected skew, before and after trim (``skew_spur.png``), is not made yet, because no ``skew_trim`` run has been recorded.

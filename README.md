@@ -67,10 +67,10 @@ The DAC residue at ss_cold rose to 0.220 LSB on the extracted core, within its 0
 
 ## Commands
 
-The project needs these tools on the machine: ngspice 45 with the IHP SG13G2 PDK under `PDK_ROOT`, KLayout (which runs the kit's PCells for the core layout), Icarus Verilog, Yosys with read_slang, OpenSTA (`sta`), Python 3 with NumPy, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands in `signoff/pending`.
+The project needs these tools on the machine: ngspice 45 with the IHP SG13G2 PDK under `PDK_ROOT`, KLayout (which runs the kit's PCells for the core layout), Icarus Verilog, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME` (default `/opt/orfs/flow`), OpenSTA (`sta`), Python 3 with NumPy and matplotlib (for the datasheet plots), and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands in `signoff/pending`.
 
 ```
-make setup     # checks the tools, installs pytest and NumPy if missing, builds the logic and the core layout
+make setup     # checks the tools, installs pytest, NumPy and matplotlib if missing, builds the logic, its routed netlist and the core layout
 make test      # measurement tests, logic testbench, then signoff/skewtrim.toml and signoff/core.toml side by side
 ```
 
@@ -81,8 +81,10 @@ The main job alone, the converter at tt printing its 64 codes and its SNDR, is `
 | Bench | Kind | What it measures | Runs in CI |
 |---|---|---|---|
 | `adc_static` | command (`benches/converter.py static`) | 32 interleaved samples of a 3.125 MHz sine (two periods) at 99% of full scale: largest code error against the ideal code at each sampling instant, lowest top-plate voltage, largest DAC residue at a strobe | 3 corners + 5 mismatch samples |
-| `adc_dynamic` | command (`benches/converter.py dynamic`) | 64-sample coherent sine at 7/64 x 50 MHz, SNDR | tt |
-| `power` | command (`benches/converter.py power`) | supply and reference power over four conversions per channel | tt |
+| `adc_dynamic` | command (`benches/converter.py dynamic`) | 64-sample coherent sine at 7/64 x 50 MHz, SNDR; beside it the seven-code block run of `skew_trim` in one process, and then the model on the same record and trim codes with its noise off (`model_delta_db`) and on (`model_sndr_noise_db`) | tt |
+| `power` | command (`benches/converter.py power`) | supply and reference power over four conversions per channel, plus the routed logic's power from the flow's report (`total_mw`) | tt |
+| `skew_trim` | command (`benches/skew_trim.py run`) | the trim deck at codes 0, 1, 2, 4, 8, 16 and 31 (gain run, code 0 both ways, six codes rising, two processes), the delay table of all 32 codes from the bit weights, `.noise` of the comparator and the sampled kT/C as a noise estimate, then the real-number model (`model/`) in Icarus for injected skew of -12 to 12 ps in 1 ps steps on top of the measured skew, equal gain and offset, the best code pair from the table: worst image at fs/2 - fin for a 24.01 MHz input on 4096 samples with the noise off (`spur_dbc`), and the worst SNDR with the noise on (`sndr_db`) | 3 corners x 5 samples, and tt (project row `skew_spur_tt`) |
+| `flow`, `logic_reset`, `logic_bench` | command, no corners (`benches/flow.py`, `benches/logic_reset.py`, `benches/logic_bench.py`) | routing and antenna violations, derate and setup and hold slack at the slow and fast Liberty corners from the reports of `make flow`; unknown outputs of the routed netlist after reset in Icarus; failures of the self-checking bench of `sar_ctrl` inside the model (words against ideal codes, channel order, word rate, reset, trim pins toggled near the sampling edges) | once |
 | `trim` | command (`benches/trim_delay.py run`, deck `benches/trim.sp`) | core, DAC arrays and phase generator from the bench clock through 50 ohm, supply through 0.5 ohm: held values of rising and falling ramps at all 32 codes, trim range, largest and smallest step, sampling edge at the top-switch gate against the clock edge (on a 10 ps grid of forced time points through the edge chain), largest device voltage; gear, reltol 1e-3 and trtol 1, chosen against a reltol 1e-5 reference (`doc/simulator_settings.rst`) | 3 corners at -40 and 85 C + 5 mismatch samples |
 | `bitcells_loop` | deck (`benches/blocks/bitcells_loop.sp`) | bit-cell array with an undecided comparison and with every comparison decided | 3 corners |
 | `phasegen_timing` | deck (`benches/blocks/phasegen_timing.sp`) | highest strobe voltage while a channel tracks | 3 corners |
@@ -102,13 +104,17 @@ The planted layout fault `tests/faults/layout_missing_via.patch` leaves out one 
 
 The planted fault `tests/faults/bit6_clear_wrong_latch.patch` wires the clear switch of bit 6 to the latch of bit 5. signoff applies it to a copy and reruns `decided_code` (`bitcells_loop`) at every corner, which then reads 242 instead of 178.
 
+The planted fault `tests/faults/phasegen_slow_edge_b.patch` enters the four unit pull-ups that drive channel B's sampling edge in the phase generator at 0.2 um in place of 2 um. Channel B then samples about 120 ps late, beyond what the code-pair search can trim, so the skew_trim row at tt (`skew_spur_tt`, one run) fails: a `signoff sim` of that bench on a patched copy of the project read a mismatch skew of 120.67 ps and a spur of -42.04 dBc after trim, against -83.46 dBc without the fault (2026-12-22, extracted core).
+
+The planted logic fault `tests/faults/aux_load_while_tracking.patch` loads channel A's aux enables in cycle 9, while the channel tracks, in place of cycle 1. `logic_bench` on a patched copy read 22 failures.
+
 ### Make targets outside CI
 
 | Target | What it runs | Result |
 |---|---|---|
 | `make crossed` | each block's shortest testbench at six crossed corners (`benches/crossed.py`) | `doc/crossed_corners.rst`: every figure within its budget since the top-plate switches were widened (46.9 ohm at ss, 1.08 V, -40 C with bcs capacitors, schematic, circuits of commit c85fa28); the trim bench, run by hand at the three crossings its rows do not cover, meets every trim row and reads 1.450 V on a return-driver device at ff, 1.32 V, 85 C with wcs passives (circuits of commit 34f76e0) |
-| `make dr1` | converter at tt with a 2.0 Vppd sine, 16 words (`benches/review.toml`, bench `overrange`) | every word beyond full scale reads 0 or 255, top plates above ground up to 1.08 times full scale and down to -15.5 mV at 1.24 times (`doc/review_runs.rst`, schematic, circuits of commit 6c1e36b at reltol 1e-3, not rerun since) |
-| `make dr9` | converter at tt with the trim pins toggled between codes 15 and 16 within 0.5 ns of the sampling edges, against fixed-code runs (bench `trim_toggle`) | no word disturbed, 9 words switched aux code (`doc/review_runs.rst`, schematic, circuits of commit 6c1e36b, not rerun since) |
+| `make dr1` | converter at tt with a 2.0 Vppd sine, 16 words (`benches/review.toml`, bench `overrange`) | on the extracted core of commit 30adbdc at reltol 1e-4, every word beyond full scale reads 0 or 255 (`fold_back_codes` 0) and the lowest top plate of the record is -14.3 mV; on the schematic of commit 6c1e36b the plates stayed above ground up to 1.08 times full scale (`doc/review_runs.rst`) |
+| `make dr9` | converter at tt with the trim pins toggled between codes 15 and 16 within 0.5 ns of the sampling edges, against fixed-code runs (bench `trim_toggle`) | on the extracted core of commit 30adbdc, no word disturbed, 9 words switched aux code, none at a stray code (`doc/review_runs.rst`) |
 | `make dr7` | trim bench at ff_hot and -40 C with inputs at 2 Vppd, codes 0, 21 and 31: worst device and worst MOS of each code, and the worst terminal pair of every aux device | on the extracted core of commit 3d3e0b4, worst MOS 1.4773, 1.5884 and 1.5807 V (`xtopa.xlag2p` gate to source for code 0, `xbootpa.xcas4` drain to source for 25 ps for codes 21 and 31), above the model's 1.5 V (pending). On the schematic of commit e601eae it read 1.4497 V at most |
 | `make dr5` | trim with 30 seeds at tt, mean, spread and lowest value of the carries into bits 2 to 4 | lowest carry 1.082 ps (3 to 4), largest sigma 0.123 ps (15 to 16), over all 30 seeds (`doc/review_runs.rst`, schematic, commit e601eae); 1.112 and 0.118 ps before the enables were shared (commit 6c1e36b) |
 | `make comparator_seeds` | floating-input comparator testbench over seeds 1 to 16 (`SEEDS=N` for more) | 2.57 mV rms against the 2 mV budget (schematic; pending) |
