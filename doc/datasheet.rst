@@ -132,6 +132,8 @@ Specification
 
 Every row of the specification is listed below. The transistor figures come from the clean-clone sign-off run H (commit 9caa4ca), in which every converter and trim testbench simulated the extracted layout of the sampling core (capacitance only), with the capacitor arrays, comparator, bit cells, latches and phase generator from the schematic. Run I (commit 2e5ea5f) ran the same circuits and ended ``SIGNOFF OPEN`` for the converter, with every failure on the pending list, and ``SIGNOFF PASS`` for the core. A row marked not yet measured has no figure because its testbench or model is not built, and it is not met.
 
+The rows marked not yet measured were first measured in the clean-clone run J (commit f5a07c0), whose figures are in the README's results: the model rows, the logic and flow rows and the power total. Run J's logic was clock-gated, and that netlist was taken back after it stopped the dynamic record, so this table has not been refreshed from run J.
+
 .. list-table::
    :header-rows: 1
    :widths: 20 14 34 14 6 12

@@ -26,12 +26,12 @@ The plan was reviewed before design by reviewers who had only the requirements a
      - high
      - DAC bits from logic flip-flops arrive up to 1.65 ns after the rising edge at the slow Liberty corner, leaving too little DAC settling before the falling-edge strobe.
      - Each bit cell takes the comparator decision directly and raises the next trial at once. The logic only moves a one-hot pointer, a cycle ahead. Bridge delays come from each corner's Liberty.
-     - ``adc_static`` prints ``dac_residue_lsb`` (0.25 LSB budget) at every corner with that corner's bridge delays. The slack rows come with the flow.
+     - ``adc_static`` prints ``dac_residue_lsb`` (0.25 LSB budget) at every corner with that corner's bridge delays. The flow's slack rows, with the pointer outputs and decision inputs constrained in ``synth/sar_ctrl.sdc``.
    * - DR4
      - high
      - A 32-code trim sweep at the plan's simulation rate, repeated by the skew search, exceeds 5 CPU-hours.
      - Trim uses one short ramp transient per code, stepped by alterparam. The skew search uses seven codes and a delay table. Every bench sets minutes.
-     - A timed whole sign-off run, recorded in the README.
+     - The timed clean-clone runs recorded in the README with the CPU time of each bench. ``skew_trim`` takes 9 ramp runs in two processes (about 3 CPU-minutes a run) and reuses the trim deck in a seven-code mode.
    * - DR5
      - medium
      - Switch mismatch of 1.7 to 5% gives the carry step 15 to 16 a spread of about 0.47 ps against a nominal 0.92 ps, so monotonicity fails in about one sample in four.
@@ -41,7 +41,7 @@ The plan was reviewed before design by reviewers who had only the requirements a
      - medium
      - The image spur read in one FFT bin of a noisy 512-sample record has a floor near -72 dBc, so the spur row would fail about one run in ten.
      - The image is projected on a coherent 4096-sample record with the model's noise off.
-     - Known-answer tests of the spur measurement, with the model.
+     - ``tests/test_spur.py``: 5 ps of skew on an ideal record reads -68.5 dBc within 0.3 dB, zero skew reads below -85 dBc, swapping the channels reads the same, and missing or garbled records fail. ``skew_trim`` chooses the pair from the delay table and runs the model once at it.
    * - DR7
      - medium
      - At ff_hot with vin at 1.0 V the boost node reaches 2.24 V, and a disabled aux gate held at ground puts that across one device.
@@ -51,12 +51,12 @@ The plan was reviewed before design by reviewers who had only the requirements a
      - low
      - The model adds noise that the transient transistors lack, which costs about 0.6 dB of the 1.5 dB agreement by itself.
      - ``model_delta_db`` compares with the model's noise off, and the noise-on SNDR is printed beside it.
-     - ``adc_dynamic`` with the model.
+     - ``adc_dynamic`` prints ``model_delta_db`` (noise off) and ``model_sndr_noise_db`` beside it.
    * - DR9
      - low
      - A trim pin that changes within 0.6 ns of a sampling edge disturbs that sample, and a 15 to 16 change passes through other codes.
      - ``sar_ctrl`` synchronises the trim pins and passes them to a channel's aux enables only on the falling edge of its cycle 1, while its input switches are open.
-     - The logic testbench checks when ``aux`` may change. ``make dr9`` toggles the trim pins within 0.5 ns of the sampling edges and disturbs no word (``doc/review_runs.rst``).
+     - The logic testbench checks when ``aux`` may change, and ``logic_bench`` toggles the trim pins within 0.45 ns of each channel's sampling edges in the model, checks that no aux code moves while its channel tracks and that every word equals the word of a static-code run at the aux code used. ``make dr9`` toggles the trim pins within 0.5 ns of the sampling edges and disturbs no word (``doc/review_runs.rst``).
    * - SR1
      - high
      - An undecided comparison (a residue within microvolts of zero) leaves the bit at its trial and never raises the next trial, so the next strobe repeats the comparison and stores it one bit lower, an error of up to 64 LSB.
@@ -132,6 +132,16 @@ The first cut was read as netlists and waveforms, from one static run at tt and 
      - Corners, mismatch and layout in one stage need about 2,500 CPU-minutes before any repair, and a layout drawn while the trim weights change fails LVS.
      - The corners are closed on the schematic first, and the core is drawn from the schematic that they leave.
      - The order of the work.
+   * - CR4
+     - medium
+     - A model-moving circuit fault such as one trim branch left open is trimmed away by the code-pair search (residue 0 to 2.4 ps, about -72 dBc), so the spur row still passes.
+     - The planted fault is a slip that the search cannot undo. The skew search drives the core's aux ports directly, so a trim bus left open above the core would not reach it, and the fault chosen instead slows channel B's sampling edge in the phase generator (four unit pull-ups entered at 0.2 um in place of 2 um), about 120 ps beyond the trim range.
+     - ``[[fault]] phasegen_slow_edge_b`` on ``skew_spur_tt``: on a patched copy the mismatch skew reads 120.67 ps and the spur -42.04 dBc after trim, against -83.46 dBc without it (``signoff sim`` at tt, 2026-12-22).
+   * - CR5
+     - medium
+     - The power bench needs the routed netlist that only the flow makes, but benches share no results and run in any order.
+     - The flow runs once in the build (``make flow``, part of ``make all``), and ``flow`` and ``power`` read its reports and fail if they are missing.
+     - ``flow`` and ``power`` (``total_mw``), and tests of ``benches/flow.py`` with missing and garbled reports.
 
 Review of the corners work
 --------------------------
@@ -175,8 +185,8 @@ The corners work was read as netlists and waveforms, with a trim run at ss_cold 
    * - TR6
      - medium
      - The model-moving circuit fault had no short row to fail, since ``skew_spur`` reruns 15 skew runs and ``model_agreement`` the whole dynamic record.
-     - A project row on ``skew_trim`` at tt alone (spur -65 dBc or less), at which the fault (one channel's trim bus left unconnected) is aimed.
-     - The fault entry, with the model.
+     - A project row on ``skew_trim`` at tt alone (``skew_spur_tt``, spur -65 dBc or less), at which the model-moving fault is aimed (CR4).
+     - ``[[fault]] phasegen_slow_edge_b``, one ``skew_trim`` run.
    * - TR7
      - high
      - A 360-MOS core would strip the protection devices of the aux bootstraps, whose enabled gates reach 2.26 V at ff, 1.32 V, -40 C and 2 Vppd.

@@ -303,4 +303,4 @@ With the plates settled, the extracted core at ss_cold and 85 C weighs the five 
 Routed logic over its power budget
 ----------------------------------
 
-The first routed netlist of ``sar_ctrl`` took 1.083 mW at tt (0.566 mW in its 80 flip-flops, 0.399 mW in the clock tree, 0.117 mW in gates), with activity from a gate-level run of the routed netlist converting at 250 MHz. With the transistors' 0.433 mW the converter would have read 1.52 mW against the specification's 1.4 mW, and the plan had given the logic 0.5 mW. Every flip-flop was clocked every 4 ns cycle, although the trim synchronisers, the aux enables and the output word change at most once a conversion. These registers are now clocked through the kit's integrated clock gate (``sg13g2_lgcp_1``): each channel's trim synchroniser sees only the three rising edges before its aux load, the aux enables only their load in cycle 1, and the word and channel registers only their two load cycles. Their function and cycle timing are unchanged (the logic testbenches and ``logic_bench`` pass as before). The gates alone gave 0.771 mW, and clock-tree options that stop the tree builder padding the free-running clock with delay buffers and dummy loads gave 0.720 mW, so the power row is met at 1.153 mW. The free-running clock still has 15 buffers for its 36 sinks, about 0.135 mW, which is the clearest saving left.
+The first routed netlist of ``sar_ctrl`` took 1.083 mW at tt (0.566 mW in its 80 flip-flops, 0.399 mW in the clock tree, 0.117 mW in gates), with activity from a gate-level run of the routed netlist converting at 250 MHz. With the transistors' 0.433 mW the converter would have read 1.52 mW against the specification's 1.4 mW, and the plan had given the logic 0.5 mW. Every flip-flop was clocked every 4 ns cycle, although the trim synchronisers, the aux enables and the output word change at most once a conversion. These registers are now clocked through the kit's integrated clock gate (``sg13g2_lgcp_1``): each channel's trim synchroniser sees only the three rising edges before its aux load, the aux enables only their load in cycle 1, and the word and channel registers only their two load cycles. Their function and cycle timing are unchanged (the logic testbenches and ``logic_bench`` pass as before). The gates alone gave 0.771 mW, and clock-tree options that stop the tree builder padding the free-running clock with delay buffers and dummy loads gave 0.720 mW, and a `signoff sim` of the power bench at tt read 1.153 mW in all. In the clean-clone run J (commit f5a07c0) the gated netlist then stopped the 64-word dynamic record in ngspice with timestep too small at 1.163 us, after d_cosim had warned of an output scheduled with a negative delay, while the static and power records converted. The gating was taken back, so the logic again takes 1.083 mW and the power row stands pending at about 1.52 mW. The gated logic needs its bridge delays and the dynamic record checked together before it returns. The free-running clock also has 15 buffers for its 36 sinks, about 0.135 mW, which is the other saving left.

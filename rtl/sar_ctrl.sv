@@ -81,54 +81,35 @@ module sar_ctrl (
     end
 
   // trim synchronisers
-  // Each channel's stages are clocked only on the three rising edges ahead of
-  // its aux load in cycle 1. Samples taken on other edges never reach that
-  // load, so the codes loaded are those of a chain clocked every cycle.
   logic [4:0] trim_a_meta, trim_a_sync, trim_a_last;
   logic [4:0] trim_b_meta, trim_b_sync, trim_b_last;
-  logic       trim_clock_a, trim_clock_b;
 
-  clock_gate gate_trim_a (
-      .clock(clk),
-      .enable(phase_a == 4'd8 || phase_a == 4'd9 || phase_a == 4'd0),
-      .gated(trim_clock_a)
-  );
-
-  clock_gate gate_trim_b (
-      .clock(clk),
-      .enable(phase_b == 4'd8 || phase_b == 4'd9 || phase_b == 4'd0),
-      .gated(trim_clock_b)
-  );
-
-  always_ff @(posedge trim_clock_a or negedge reset_n)
+  always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       trim_a_meta <= 5'd0;
       trim_a_sync <= 5'd0;
       trim_a_last <= 5'd0;
-    end else begin
-      trim_a_meta <= trim_a;
-      trim_a_sync <= trim_a_meta;
-      trim_a_last <= trim_a_sync;
-    end
-
-  always_ff @(posedge trim_clock_b or negedge reset_n)
-    if (!reset_n) begin
       trim_b_meta <= 5'd0;
       trim_b_sync <= 5'd0;
       trim_b_last <= 5'd0;
     end else begin
+      trim_a_meta <= trim_a;
+      trim_a_sync <= trim_a_meta;
+      trim_a_last <= trim_a_sync;
       trim_b_meta <= trim_b;
       trim_b_sync <= trim_b_meta;
       trim_b_last <= trim_b_sync;
     end
 
-  // windows and cell reset on the falling edge
+  // windows, cell reset and aux enables on the falling edge
   always_ff @(negedge clk or negedge reset_n)
     if (!reset_n) begin
       win_a <= 2'b01;
       win_b <= 2'b01;
       rst_a <= 1'b1;
       rst_b <= 1'b1;
+      aux_a <= 5'd0;
+      aux_b <= 5'd0;
     end else begin
       win_a[0] <= !run_a || phase_a == 4'd7 || phase_a == 4'd8;
       win_a[1] <= run_a && phase_a != 4'd7 && phase_a != 4'd8;
@@ -136,70 +117,30 @@ module sar_ctrl (
       win_b[1] <= run_b && phase_b != 4'd7 && phase_b != 4'd8;
       rst_a    <= !run_a || phase_a == 4'd8;
       rst_b    <= !run_b || phase_b == 4'd8;
+
+      // A code that is still moving between synchroniser stages is not
+      // loaded, because bits arriving in different cycles would pass
+      // through an unrelated code for one conversion.
+      if (phase_a == 4'd1 && trim_a_sync == trim_a_last) aux_a <= trim_a_sync;
+      if (phase_b == 4'd1 && trim_b_sync == trim_b_last) aux_b <= trim_b_sync;
     end
-
-  // aux enables, loaded on the falling edge of cycle 1
-  // A code that is still moving between synchroniser stages is not loaded,
-  // because bits arriving in different cycles would pass through an
-  // unrelated code for one conversion.
-  logic load_a, load_b;
-  logic aux_clock_a, aux_clock_b;
-
-  assign load_a = phase_a == 4'd1 && trim_a_sync == trim_a_last;
-  assign load_b = phase_b == 4'd1 && trim_b_sync == trim_b_last;
-
-  clock_gate gate_aux_a (.clock(!clk), .enable(load_a), .gated(aux_clock_a));
-  clock_gate gate_aux_b (.clock(!clk), .enable(load_b), .gated(aux_clock_b));
-
-  always_ff @(posedge aux_clock_a or negedge reset_n)
-    if (!reset_n) aux_a <= 5'd0;
-    else          aux_a <= trim_a_sync;
-
-  always_ff @(posedge aux_clock_b or negedge reset_n)
-    if (!reset_n) aux_b <= 5'd0;
-    else          aux_b <= trim_b_sync;
 
   // output word
-  logic load_word_a, load_word_b;
-  logic word_clock;
-
-  assign load_word_a = run_a && phase_a == 4'd7;
-  assign load_word_b = run_b && phase_b == 4'd7;
-
-  clock_gate gate_word (.clock(clk), .enable(load_word_a || load_word_b), .gated(word_clock));
-
-  always_ff @(posedge word_clock or negedge reset_n)
+  always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       data    <= 8'h00;
+      valid   <= 1'b0;
       channel <= 1'b0;
+    end else if (run_a && phase_a == 4'd7) begin
+      data    <= bits_a;
+      valid   <= 1'b1;
+      channel <= 1'b0;
+    end else if (run_b && phase_b == 4'd7) begin
+      data    <= bits_b;
+      valid   <= 1'b1;
+      channel <= 1'b1;
     end else begin
-      data    <= load_word_a ? bits_a : bits_b;
-      channel <= !load_word_a;
+      valid   <= 1'b0;
     end
-
-  always_ff @(posedge clk or negedge reset_n)
-    if (!reset_n) valid <= 1'b0;
-    else          valid <= load_word_a || load_word_b;
-
-endmodule
-
-// The kit's latch-based gate in synthesis, so that the clock tree and the
-// timing see an integrated gate, and its function elsewhere.
-module clock_gate (
-    input  logic clock,
-    input  logic enable,
-    output logic gated
-);
-
-`ifdef SYNTHESIS
-  sg13g2_lgcp_1 gate (.CLK(clock), .GATE(enable), .GCLK(gated));
-`else
-  logic enable_latched;
-
-  always_latch
-    if (!clock) enable_latched = enable;
-
-  assign gated = clock & enable_latched;
-`endif
 
 endmodule

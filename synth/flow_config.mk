@@ -25,15 +25,11 @@ export PLACE_DENSITY = 0.6
 # its branch points the tree's root drives all 16 leaf buffers. The buffers are
 # the kit's buf_2, which cut the logic's power by a tenth against buf_4 with the
 # slack still positive at both corners.
-# The registers behind a clock gate are clocked later than the rest. The tree is
-# not padded with delay buffers or dummy loads to balance them, because those run
-# every cycle and the paths between the two groups have slack without them.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 export CTS_BUF_LIST = sg13g2_buf_2
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -sink_clustering_size $(CTS_CLUSTER_SIZE) \
-  -distance_between_buffers $(CTS_BUF_DISTANCE) -branching_point_buffers_distance 10 -buf_list $(CTS_BUF_LIST) \
-  -sink_clustering_max_diameter 100 -dont_use_dummy_load -no_insertion_delay
+  -distance_between_buffers $(CTS_BUF_DISTANCE) -branching_point_buffers_distance 10 -buf_list $(CTS_BUF_LIST)
 
 # Tracks on the cells' grid and a lighter layer adjustment cut the routing time.
 export MAKE_TRACKS = $(SKEWTRIM_ROOT)/synth/flow_tracks.tcl

@@ -22,6 +22,20 @@ Channels A and B each convert at 25 MS/s from the 250 MHz clock, B half a channe
 
 ## Results
 
+Run J, the clean-clone `.ci/run` of commit f5a07c0 (2026-12-22, empty HOME), took 73.7 minutes and 533.6 CPU-minutes (`/usr/bin/time`) on 8 cores and ended with exit status 2. `signoff/core.toml` ended `SIGNOFF PASS`. `signoff/skewtrim.toml` ended `SIGNOFF FAIL`, because its clock-gated logic netlist stopped the dynamic record with timestep too small at 1.163 us, so `sndr_5mhz` and `model_agreement` gave no value. Every other failure stood in `signoff/pending`, and the skew_trim, flow, logic and fault checks passed. The gating was taken back after run J (power pending at about 1.52 mW), and the commit that does so was not run through `.ci/run` again. The tables below still give run H.
+
+| Row (run J, commit f5a07c0) | Limit | Figure | Source |
+|---|---|---|---|
+| skew_spur | -65 dBc or less | -81.07 dBc worst (ff_hot sample 2), 15 samples at 3 corners | model, delays from the extracted core |
+| skew_spur_tt (project row) | -65 dBc or less | -83.46 dBc at tt | model |
+| sndr_24mhz_trimmed (stretch) | 46 dB or more | 49.03 dB worst (ff_hot sample 2) | model |
+| power | 1.4 mW or less | 1.153 mW with the clock-gated logic of run J (0.433 transistors, 0.720 logic); about 1.52 mW with the logic of the final commit (pending) | extracted core, routed logic |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | model with the logic, routed netlist in Icarus |
+| flow rows | 0 violations, 5% derate, slack 0 or more | 0, 5%, setup 0.166 / 0.880 ns and hold 0.219 / 0.075 ns at slow / fast | routed logic of run J |
+| sndr_5mhz, model_agreement | | no value in run J (see above); 50.07 dB in run H, model_delta_db 0.058 dB on a saved tt record | extracted core, model |
+
+The logic and flow figures of run J are those of the clock-gated netlist, which the final commit does not hold.
+
 Every figure of run H below comes from the extracted layout of the sampling core (capacitance only), with the arrays, comparator, bit cells, latches and phase generator from the schematic, and run G is the same on the schematic before the core was drawn. Rows and limits are those of the specification, whose locked copies are `signoff/skewtrim.limits.toml` and `signoff/core.limits.toml`. Open rows stand in `signoff/pending`.
 
 Run H is the whole `.ci/run` of 2026-12-22 in a clean clone of commit 9caa4ca with an empty HOME, which ran `signoff/skewtrim.toml` and `signoff/core.toml` side by side. It took 75.9 minutes and 504 CPU-minutes on 8 cores. `signoff/core.toml` ended `SIGNOFF PASS`. `signoff/skewtrim.toml` failed only because `trim_range_mismatch` passed under its pending row, which was removed before run I. Run I, the clean-clone `.ci/run` of commit 2e5ea5f, ended with exit status 0 after 78.7 minutes and 537 CPU-minutes: `SIGNOFF OPEN` for the converter, with every failure in `signoff/pending`, and `SIGNOFF PASS` for the core. Its runs are those of run H, each about 7% slower on the machine. Run G is the clean-clone run of commit e61543b on the schematic (52.3 minutes).
@@ -98,6 +112,10 @@ The trim bench runs its deck as two ngspice processes at once, each taking every
 
 Block testbenches used while designing are in `benches/blocks/` and are run by hand with ngspice.
 
+The model (`model/skewtrim_model.sv`) holds each channel's input as gain x vin(t + skew - delay(code)) + offset, with a second-order expansion of the input about the clock edge, adds the sampled kT/C noise and the comparator noise when its noise is on, and converts it with the complementary transfer of the P and N arrays, driven by the project's own `sar_ctrl` through its windows, pointers and bits. Its parameters come from a text file that the calling bench writes from its block runs at the same corner and sample. The noise is an estimate: ngspice gives no noise in a transient and has no periodic noise analysis, so the comparator's share is taken from `.noise` of the comparator with its drains held at their mean level over the integration window, its pair's drain-current noise referred to the input and integrated over that window (`benches/blocks/comparator_noise.sp`, run with the sparse solver, since KLU breaks `.noise`). At tt the estimate is 409 uV rms from the comparator and 146 uV from kT/C at the input, 434 uV in all (skew_trim at tt, 2026-12-22). The kT/C share leaves out the extracted top-switch parasitics of the top plates and the estimate leaves out the latch's own noise. Two parameters are not yet taken from a block run of the converter's own loads. The conversion gain of each channel is written as 1, because the trim deck reads the held charge through the DAC and cannot see a conversion gain, and the offset is the threshold of the comparator pair in the noise deck divided by the top-plate gain, which in a mismatch sample is that deck's own comparator draw rather than the channel's. `skew_trim` sets both channels' gain and offset equal, as the specification asks, so its figures do not depend on them, and on the dynamic record 7 of the 64 model codes differ from the transistors' (tt, 2026-12-22). The seven-code delay table of `skew_trim` was checked against all 32 codes of the trim bench at tt and 27 C (`python3 benches/skew_trim.py check TRIM_RUN TABLE_RUN` on the runs of 2026-12-22 of commit 30adbdc's circuits): the table differs by 0.171 ps at most, at code 31, in both channels.
+
+The logic goes through the kit's stock OpenROAD flow in the build (`make flow`, `synth/flow.sh`, 71 s and 85 CPU-seconds in run J), with the slow and fast Liberty corners, then is timed at each corner alone in OpenSTA with the routed netlist and its parasitics and a 5% derate, and its power at tt is read with activity from a gate-level Icarus run of the routed netlist converting at 250 MHz. OpenSTA 3.1.0 adds an input pin's internal-power group that has no `when` condition on top of the pin's conditional groups, where Liberty uses it only for the states that no condition covers, so the power is read from a copy of the typical Liberty in which that group is given the complement of the other conditions (`synth/power_liberty.py`). Read this way the routed logic takes 1.083 mW at tt, so the converter reads about 1.52 mW against the specification's 1.4 mW (pending). A clock-gated netlist took 0.720 mW but stopped the dynamic record of run J in ngspice and was taken back (`doc/failures.rst`).
+
 The core (`circuits/core.spice` with its bootswitch, auxenable and topswitch) is a drawn cell in both configurations. `make gds` draws it, signoff checks it by DRC and LVS, and every converter, trim and core bench simulates its extracted netlist (capacitance only). The arrays, the comparator and the phase generator stay schematic, and the route from the core's ports to the arrays is an estimated load in `cdac`. All benches use ngspice's KLU solver. On a trim transient of the extracted core (code 5 at ss_cold and 85 C) it cut the time from 44.5 to 22.7 CPU-seconds and moved the held value by 0.1 uV and the edge by less than 1 fs (`doc/simulator_settings.rst`). The layout is described in `doc/layout.rst`.
 
 The planted layout fault `tests/faults/layout_missing_via.patch` leaves out one via of the aux enable's bit 4 output, and LVS of the core refuses it.
@@ -163,9 +181,10 @@ The extracted core costs more than the schematic did in run G: 31 to 32.5 CPU-mi
 | Folder | Contents |
 |---|---|
 | `circuits/` | one subcircuit a file: the leaf blocks listed in signoff, `core`, `channel`, `skewtrim_adc`, and the d_cosim wrapper of the logic |
-| `rtl/`, `synth/` | `sar_ctrl` in SystemVerilog, its Yosys script and the bridge-delay extraction |
+| `rtl/`, `synth/` | `sar_ctrl` in SystemVerilog, its Yosys script, the bridge-delay extraction, and the OpenROAD flow (`flow.sh` with its configuration, constraints, timing, power and activity scripts) |
+| `model/` | the real-number model of the converter (`skewtrim_model.sv`, which holds the project's own `sar_ctrl`) and the testbench that records its words (`skewtrim_record.sv`) |
 | `benches/` | the sign-off benches, the measurement code, the crossed-corner runner (`crossed.py`) and the design review's configuration (`review.toml`), kept out of `signoff/` because CI runs every configuration there whole |
 | `tests/` | pytest tests of the measurement code, the logic testbench, the test inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | the core layout (`layout.rst`), the design review table, the record of design failures, the crossed-corner runs, the design review's make targets, and the simulator settings and run records (`simulator_settings.rst`) |
+| `doc/` | the datasheet (`datasheet.rst`) with its plots and their generator (`plots.py`, `make plots`), the core layout (`layout.rst`), the design review table, the record of design failures, the crossed-corner runs, the design review's make targets, and the simulator settings and run records (`simulator_settings.rst`) |
 | `layout/` | `core.py`, the script that draws the sampling core with the kit's PCells, and `plot.py`, which draws `doc/core_layout.png` |
 | `signoff/` | the two configurations (`skewtrim.toml` for the converter, `core.toml` for the drawn core), their locked limits and the pending list |
