@@ -45,9 +45,9 @@ INNER_COLUMNS = {"vss": -0.6, "vdd": -1.3}
 # along another.
 ORDER = {
     "bootswitch": [name for bit in range(5) for name in (
-        f"xpgup{bit}", f"xcasup{bit}", f"xpre{bit}", f"xlift{bit}", f"xbot{bit}", f"xhold{bit}",
-        f"xfol{bit}", f"xpgfol{bit}", f"xpgkick{bit}", f"xcas{bit}", f"xoff{bit}", f"xaux{bit}",
-        f"xraux{bit}", f"xmain{bit + 3}", f"xrmain{bit + 3}")]
+        f"xpre{bit}", f"xlift{bit}", f"xtie{bit}", f"xhold{bit}", f"xfol{bit}", f"xlatch{bit}",
+        f"xpgfol{bit}", f"xkcas{bit}", f"xkick{bit}", f"xcas{bit}", f"xoff{bit}", f"xaux{bit}", f"xraux{bit}",
+        f"xmain{bit + 3}", f"xrmain{bit + 3}")]
     + ["xtrkp", "xholdp", "xpgup", "xpre", "xlift", "xtrkn", "xholdn", "xbot", "xfol", "xpgfol",
        "xpgkick", "xcas", "xoff", "xcasup"]
     + [name for bit in (8, 0, 1, 2) for name in (f"xmain{bit}", f"xrmain{bit}")]
@@ -64,7 +64,7 @@ ORDER = {
 JOINED = {"bootswitch": {"vin", "vdd", "vss"}, "auxenable": set(), "topswitch": {"vcm", "vdd", "vss"}}
 
 # each boost capacitor over its own branch
-CAP_HOMES = {"bootswitch": {f"xcap{bit}": f"xpgup{bit}" for bit in range(5)} | {"xcap": "xtrkp"}}
+CAP_HOMES = {"bootswitch": {f"xcap{bit}": f"xpre{bit}" for bit in range(5)} | {"xcap": "xtrkp"}}
 
 # leaves that the outer columns cross
 COLUMNED = {"bootswitch", "auxenable"}
@@ -150,8 +150,7 @@ class Leaf:
             self.columns.update(columns)
         elif name == "bootswitch":
             for bit in range(5):
-                self.columns[f"en{bit}"] = self.positions[f"xpgup{bit}"] + 0.4
-                self.columns[f"enb{bit}"] = self.positions[f"xpgup{bit}"] + 2.4
+                self.columns[f"en{bit}"] = self.positions[f"xpre{bit}"] + 0.4
             self.columns["trk"] = self.positions["xtrkp"] - 1.5
         self.place_ring()
         self.route()
@@ -397,7 +396,7 @@ def build():
     LAYOUT.dbu = 0.001
     LAYOUT.technology_name = "sg13g2"
     boot = Leaf("bootswitch")
-    align = {f"xtrkp{bit}": boot.positions[f"xpgup{bit}"] for bit in range(5)}
+    align = {f"xtrkp{bit}": boot.positions[f"xpre{bit}"] for bit in range(5)}
     enable = Leaf("auxenable", align, boot.columns)
     switch = Leaf("topswitch")
     drops = [x for _, x in boot.cap_drops]
