@@ -1,4 +1,4 @@
-"""Movement of each channel's sampling edge over the 32 trim codes, from the core_edge bench's log."""
+"""Movement of the tracking channel's sampling edge over the 32 trim codes, from the core_edge bench's log."""
 import os
 import sys
 from pathlib import Path
@@ -12,8 +12,8 @@ GRID_MARGIN_PS = 30.0
 
 
 def read_log(text):
-    """The time-point grid as (start, stop) and the edges as {code: (edge_a, edge_b)}, all in ps from the clock edge."""
-    grids, edges = [], {}
+    """The measured channel, the time-point grid as (start, stop) and the edges as {code: edge}, all in ps from the clock edge."""
+    grids, channels, edges = [], set(), {}
     for line in text.split("\n"):
         words = line.split()
         if not words or words[0] not in ("edgegrid", "edgerun"):
@@ -24,13 +24,18 @@ def read_log(text):
             grids.append(numbers(words[1:], line))
             continue
         if len(words) != 4:
-            raise WaveformError(f"an edge line needs a code and 2 edges: {line.strip()[:80]}")
-        code, *values = numbers(words[1:], line)
+            raise WaveformError(f"an edge line needs a channel, a code and an edge: {line.strip()[:80]}")
+        if words[1] not in CHANNELS:
+            raise WaveformError(f"no channel '{words[1]}' in: {line.strip()[:80]}")
+        channels.add(words[1])
+        code, edge = numbers(words[2:], line)
         if code != int(code) or not 0 <= code < CODES:
-            raise WaveformError(f"no such trim code: {words[1]}")
+            raise WaveformError(f"no such trim code: {words[2]}")
         if int(code) in edges:
             raise WaveformError(f"code {int(code)} appears twice")
-        edges[int(code)] = tuple(values)
+        edges[int(code)] = edge
+    if len(channels) != 1:
+        raise WaveformError(f"the log needs the edges of one tracking channel, found {sorted(channels)}")
     if len(grids) != 1:
         raise WaveformError(f"the log needs one grid line, found {len(grids)}")
     start, stop = grids[0]
@@ -39,32 +44,28 @@ def read_log(text):
     missing = [code for code in range(CODES) if code not in edges]
     if missing:
         raise WaveformError(f"{len(missing)} codes are missing, first {missing[0]}")
-    return (start, stop), edges
+    return channels.pop(), (start, stop), edges
 
 
 def check_grid(edges, grid):
     """Fail if an edge falls outside the time-point grid, or too near its end."""
     start, stop = grid
-    for code, values in sorted(edges.items()):
-        for channel, edge in zip(CHANNELS, values):
-            if not start + GRID_MARGIN_PS <= edge <= stop - GRID_MARGIN_PS:
-                raise WaveformError(f"code {code}, channel {channel}: edge at {edge:g} ps lies outside "
-                                    f"the grid from {start:g} to {stop:g} ps")
+    for code, edge in sorted(edges.items()):
+        if not start + GRID_MARGIN_PS <= edge <= stop - GRID_MARGIN_PS:
+            raise WaveformError(f"code {code}: edge at {edge:g} ps lies outside the grid from {start:g} to {stop:g} ps")
 
 
-def spans(edges):
-    """Per channel, (earliest code, earliest edge, latest code, latest edge)."""
-    found = {}
-    for index, channel in enumerate(CHANNELS):
-        by_edge = sorted(edges, key=lambda code: edges[code][index])
-        first, last = by_edge[0], by_edge[-1]
-        found[channel] = (first, edges[first][index], last, edges[last][index])
-    return found
+def span(edges):
+    """(earliest code, earliest edge, latest code, latest edge) over the codes."""
+    by_edge = sorted(edges, key=lambda code: edges[code])
+    first, last = by_edge[0], by_edge[-1]
+    return first, edges[first], last, edges[last]
 
 
 def edge_shift(edges):
-    """Worst over both channels of the latest minus the earliest edge over the codes, in ps."""
-    return max(latest - earliest for _, earliest, _, latest in spans(edges).values())
+    """Latest minus earliest edge over the codes, in ps."""
+    _, earliest, _, latest = span(edges)
+    return latest - earliest
 
 
 def main(argv):
@@ -83,15 +84,14 @@ def main(argv):
         trouble = ngspice_trouble(text)
         if trouble:
             raise WaveformError(f"the bench log reports trouble: {trouble[0].strip()[:80]}")
-        grid, edges = read_log(text)
+        channel, grid, edges = read_log(text)
         check_grid(edges, grid)
-        found = spans(edges)
+        first, earliest, last, latest = span(edges)
         shift = edge_shift(edges)
     except WaveformError as error:
         print(f"core_edge: {error}", file=sys.stderr)
         return 1
-    for channel, (first, earliest, last, latest) in found.items():
-        print(f"channel {channel}: earliest edge {earliest:.4f} ps at code {first}, latest {latest:.4f} ps at code {last}")
+    print(f"channel {channel}: earliest edge {earliest:.4f} ps at code {first}, latest {latest:.4f} ps at code {last}")
     figure("edge_shift_ps", shift)
     return 0
 

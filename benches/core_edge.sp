@@ -1,4 +1,4 @@
-sampling edge of the core against the trim code, both channels, inputs held at mid-scale
+sampling edge of the core against the trim code, one channel tracking, inputs held at mid-scale
 .include $ROOT/circuits/core.spice
 .include $ROOT/circuits/cdac.spice
 .include $ROOT/circuits/phasegen.spice
@@ -11,6 +11,7 @@ sampling edge of the core against the trim code, both channels, inputs held at m
 .option method=gear reltol=1e-3 trtol=1 klu
 .param vdd=1.2 vref=0.8
 .param code4=0 code3=0 code2=0 code1=0 code0=0
+.param tracking=1
 
 * supply and references as on the trim bench
 vsupply supply 0 {vdd}
@@ -50,13 +51,19 @@ rclock clocksource clk 50
 vgrid gridsource 0 pulse(0 1m {gridstart} 20p 20p 20p 80p {floor((gridstop-gridstart)/80p+0.5)})
 rgrid gridsource 0 1k
 
-* windows as the logic drives them, 350 ps after the falling clock edge
-vtrack tracksource 0 pwl(0 {vdd} 2.45n {vdd} 2.53n 0)
-vconvert convertsource 0 pwl(0 0 2.45n 0 2.53n {vdd})
-rwina0 tracksource win_a0 1k
-rwinb0 tracksource win_b0 1k
-rwina1 convertsource win_a1 1k
-rwinb1 convertsource win_b1 1k
+* Windows as the logic drives them, 350 ps after the falling clock edge. One channel tracks
+* (tracking 1 for A, 2 for B) and the other converts throughout, with its drivers on and its
+* input switches open, as in the converter.
+.param tracka={tracking==1} trackb={tracking==2}
+vtracka tracksourcea 0 pwl(0 {vdd*tracka} 2.45n {vdd*tracka} 2.53n 0)
+vconverta convertsourcea 0 pwl(0 {vdd*(1-tracka)} 2.45n {vdd*(1-tracka)} 2.53n {vdd})
+vtrackb tracksourceb 0 pwl(0 {vdd*trackb} 2.45n {vdd*trackb} 2.53n 0)
+vconvertb convertsourceb 0 pwl(0 {vdd*(1-trackb)} 2.45n {vdd*(1-trackb)} 2.53n {vdd})
+rwina0 tracksourcea win_a0 1k
+rwinb0 tracksourceb win_b0 1k
+rwina1 convertsourcea win_a1 1k
+rwinb1 convertsourceb win_b1 1k
+vtracking trackingflag 0 {tracking}
 
 xphase clk win_a1 win_a0 win_b1 win_b0 smp_a trk_a en_a strobe_a smp_b trk_b en_b strobe_b clk_logic vdd 0 phasegen
 xwstra strobe_a 0 cparasitic c=20f
@@ -89,11 +96,12 @@ xcore vinp vinn vcm smp_a trk_a aux_a4 aux_a3 aux_a2 aux_a1 aux_a0 smp_b trk_b a
 + bpb8 bpb7 bpb6 bpb5 bpb4 bpb3 bpb2 bpb1 bpb0 bnb8 bnb7 bnb6 bnb5 bnb4 bnb3 bnb2 bnb1 bnb0
 + vdd 0 core
 
-* The arrays load the core as on the trim bench, with en held low so that no read-out starts.
-xdacpa topp_a bpa8 bpa7 bpa6 bpa5 bpa4 bpa3 bpa2 bpa1 bpa0 vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 vref vdd 0 cdac
-xdacna topn_a bna8 bna7 bna6 bna5 bna4 bna3 bna2 bna1 bna0 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 vref vdd 0 cdac
-xdacpb topp_b bpb8 bpb7 bpb6 bpb5 bpb4 bpb3 bpb2 bpb1 bpb0 vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 vref vdd 0 cdac
-xdacnb topn_b bnb8 bnb7 bnb6 bnb5 bnb4 bnb3 bnb2 bnb1 bnb0 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 vref vdd 0 cdac
+* The arrays load the core as on the trim bench. The tracking channel's drivers turn on only
+* after its sampling edge, and the converting channel's stay on.
+xdacpa topp_a bpa8 bpa7 bpa6 bpa5 bpa4 bpa3 bpa2 bpa1 bpa0 vdd vdd vdd vdd vdd vdd vdd vdd vdd en_a vref vdd 0 cdac
+xdacna topn_a bna8 bna7 bna6 bna5 bna4 bna3 bna2 bna1 bna0 0 vdd vdd vdd vdd vdd vdd vdd vdd en_a vref vdd 0 cdac
+xdacpb topp_b bpb8 bpb7 bpb6 bpb5 bpb4 bpb3 bpb2 bpb1 bpb0 vdd vdd vdd vdd vdd vdd vdd vdd vdd en_b vref vdd 0 cdac
+xdacnb topn_b bnb8 bnb7 bnb6 bnb5 bnb4 bnb3 bnb2 bnb1 bnb0 0 vdd vdd vdd vdd vdd vdd vdd vdd en_b vref vdd 0 cdac
 
 * The top plates float while smp is low, and the operating point needs a dc path.
 rfloatpa topp_a vcm 1g
@@ -101,7 +109,7 @@ rfloatna topn_a vcm 1g
 rfloatpb topp_b vcm 1g
 rfloatnb topn_b vcm 1g
 
-.save v(supply) v(clocksource) v(xcore.xtopa.gate) v(xcore.xtopb.gate)
+.save v(supply) v(clocksource) v(trackingflag) v(xcore.xtopa.gate) v(xcore.xtopb.gate)
 
 .control
 * The gate is read high before the clock edge, since at ff_hot and -40 C it has started to
@@ -125,24 +133,33 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   reset
   tran 50p $&gridstop
 
-  * edges in ps from the sampling clock edge
+  * edge of the tracking channel in ps from the sampling clock edge; the converting channel's
+  * top-switch gate never falls
   meas tran supply find v(supply) at=$&before
   let halfsupply = supply/2
   meas tran nominal when v(clocksource)=$&halfsupply rise=2
-  meas tran higha find v(xcore.xtopa.gate) at=$&before
-  meas tran highb find v(xcore.xtopb.gate) at=$&before
-  let halfa = higha/2
-  let halfb = highb/2
-  meas tran edgea when v(xcore.xtopa.gate)=$&halfa fall=1
-  meas tran edgeb when v(xcore.xtopb.gate)=$&halfb fall=1
-  let latenessa = (edgea - nominal)*1e12
-  let latenessb = (edgeb - nominal)*1e12
+  let tracking = floor(v(trackingflag)[0] + 0.5)
+  if tracking = 1
+    set channel = a
+    meas tran gatehigh find v(xcore.xtopa.gate) at=$&before
+    let halfgate = gatehigh/2
+    meas tran edge when v(xcore.xtopa.gate)=$&halfgate fall=1
+  else
+    set channel = b
+    if tracking ne 2
+      echo "error: tracking is $&tracking, where 1 (channel a) or 2 (channel b) is needed"
+    end
+    meas tran gatehigh find v(xcore.xtopb.gate) at=$&before
+    let halfgate = gatehigh/2
+    meas tran edge when v(xcore.xtopb.gate)=$&halfgate fall=1
+  end
+  let lateness = (edge - nominal)*1e12
   if word = 0
     let gridfrom = (gridstart - nominal)*1e12
     let gridto = (gridstop - nominal)*1e12
     echo "edgegrid $&gridfrom $&gridto"
   end
-  echo "edgerun $code $&latenessa $&latenessb"
+  echo "edgerun $channel $code $&lateness"
   destroy all
 end
 rusage all

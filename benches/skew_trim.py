@@ -153,7 +153,7 @@ def noise_estimate(found, gains, kelvin):
 
 
 def read_table_log(folder):
-    """Mode, gain run and ramp runs of a trim log cut to the table's runs, and the log's text."""
+    """Mode, gain runs and ramp runs of both channels of a trim log, cut to the table's runs, and the log's text."""
     try:
         text = (Path(folder) / "run.log").read_text(errors="replace")
     except OSError as error:
@@ -161,16 +161,32 @@ def read_table_log(folder):
     mode, level, runs = trim_delay.read_log(text)
     trim_delay.check_grid(runs, trim_delay.read_grid(text))
     trim_delay.check_ramp(runs, trim_delay.read_ramp(text))
+    missing = [channel for channel in CHANNELS if channel not in runs]
+    if missing:
+        raise WaveformError(f"the log of mode {mode} lacks channel {missing[0]}")
     wanted = trim_delay.mode_runs(3)
-    if any(key not in runs for key in wanted):
+    if any(key not in runs[channel] for channel in CHANNELS for key in wanted):
         raise WaveformError(f"the log of mode {mode} lacks runs of the delay table")
-    return mode, level, {key: runs[key] for key in wanted}, text
+    return mode, level, {channel: {key: runs[channel][key] for key in wanted} for channel in CHANNELS}, text
 
 
-def run_blocks(folder, parts=trim_delay.PARTS):
-    """The delay-table runs of the trim deck, in parts at once, then the noise deck, in folder."""
+def sample_instant(text):
+    """ps from the clock edge to the ramps' zero crossing, which both channels' runs must echo alike."""
+    found = trim_delay.read_sample(text)
+    missing = [channel for channel in CHANNELS if channel not in found]
+    if missing:
+        raise WaveformError(f"channel {missing[0]} echoes no sampling instant")
+    values = [found[channel] for channel in CHANNELS]
+    if max(values) - min(values) > 0.01:
+        raise WaveformError(f"the channels' runs put the ramps' zero crossing at {values[0]:g} and {values[1]:g} ps")
+    return values[0]
+
+
+def run_blocks(folder, at_once=trim_delay.PARTS):
+    """The delay-table runs of the trim deck, each channel in its own process, at_once of them at a
+    time, then the noise deck, in folder."""
     (folder / "table").mkdir(parents=True, exist_ok=True)
-    trim_delay.run_parts(folder / "table", parts, mode=3)
+    trim_delay.run_parts(folder / "table", mode=3, at_once=at_once)
     finish_noise(start_noise(folder / "noise"), folder / "noise")
 
 
@@ -193,15 +209,15 @@ def read_blocks(folder, vref, kelvin):
         "delay": delay,
         "gain": gains,
         "offset": {channel: -threshold / gains[channel] for channel in CHANNELS},
-        "sample_ps": trim_delay.read_sample(text),
+        "sample_ps": sample_instant(text),
         "noise": noise_estimate(noise, gains, kelvin),
         "noise_figures": noise,
         "vref": vref,
     }
 
 
-def block_runs(folder, parts=trim_delay.PARTS):
-    run_blocks(folder, parts)
+def block_runs(folder):
+    run_blocks(folder)
     return read_blocks(folder, float(setting("VREF", "0.8")), float(setting("TEMP")) + 273.15)
 
 
@@ -333,7 +349,8 @@ def run():
 
 
 def check(trim_folder, table_folder):
-    """Largest difference per channel between the table built from seven codes and the trim bench's 32 codes."""
+    """Largest difference per channel between the table built from seven codes and the trim bench's 32 codes,
+    for each channel that the trim run measured."""
     mode, level, runs, _ = read_table_log(table_folder)
     table = code_table(trim_delay.table_delays(level, runs)[0])
     try:
@@ -344,7 +361,7 @@ def check(trim_folder, table_folder):
     if mode != 0:
         raise WaveformError(f"{trim_folder} holds no run of every code")
     measured = trim_delay.delays(level, runs)[0]
-    for channel in CHANNELS:
+    for channel in measured:
         errors = [table[channel][code] - measured[channel][code] for code in range(CODES)]
         worst = int(np.argmax(np.abs(errors)))
         print(f"channel {channel}: largest difference {errors[worst]:+.3f} ps at code {worst}")

@@ -10,6 +10,7 @@ skew trim of the core, held values of rising and falling ramps at every trim cod
 .option method=gear reltol=1e-3 trtol=1
 .param vdd=1.2 vref=0.8
 .param mode=0
+.param tracking=1
 .param direction=1 level=0 code4=0 code3=0 code2=0 code1=0 code0=0
 .param tsample=4.35n preroll=1.6n slope=0.375e9
 
@@ -54,14 +55,19 @@ rclock clocksource clk 50
 vgrid gridsource 0 pulse(0 1m {gridstart} 10p 10p 10p 40p {floor((gridstop-gridstart)/40p+0.5)})
 rgrid gridsource 0 1k
 
-* Windows as the logic drives them, 350 ps after the falling clock edge. Both channels track
-* together, and the convert window opens at the sampling edge so that en reads the held charge.
-vtrack tracksource 0 pwl(0 {vdd} 2.45n {vdd} 2.53n 0)
-vconvert convertsource 0 pwl(0 0 2.45n 0 2.53n {vdd})
-rwina0 tracksource win_a0 1k
-rwinb0 tracksource win_b0 1k
-rwina1 convertsource win_a1 1k
-rwinb1 convertsource win_b1 1k
+* Windows as the logic drives them, 350 ps after the falling clock edge. One channel tracks
+* (tracking 1 for A, 2 for B) and its convert window opens at the sampling edge, so that en reads
+* the held charge. The other channel converts throughout, with its drivers on and its input
+* switches open, so the source drives one channel's network as in the converter.
+.param tracka={tracking==1} trackb={tracking==2}
+vtracka tracksourcea 0 pwl(0 {vdd*tracka} 2.45n {vdd*tracka} 2.53n 0)
+vconverta convertsourcea 0 pwl(0 {vdd*(1-tracka)} 2.45n {vdd*(1-tracka)} 2.53n {vdd})
+vtrackb tracksourceb 0 pwl(0 {vdd*trackb} 2.45n {vdd*trackb} 2.53n 0)
+vconvertb convertsourceb 0 pwl(0 {vdd*(1-trackb)} 2.45n {vdd*(1-trackb)} 2.53n {vdd})
+rwina0 tracksourcea win_a0 1k
+rwinb0 tracksourceb win_b0 1k
+rwina1 convertsourcea win_a1 1k
+rwinb1 convertsourceb win_b1 1k
 
 xphase clk win_a1 win_a0 win_b1 win_b0 smp_a trk_a en_a strobe_a smp_b trk_b en_b strobe_b clk_logic vdd 0 phasegen
 xwstra strobe_a 0 cparasitic c=20f
@@ -88,8 +94,10 @@ rcodeb2 codesource2 aux_b2 50
 rcodeb1 codesource1 aux_b1 50
 rcodeb0 codesource0 aux_b0 50
 
-* run selector read back by the control block: 0 every code, 1 carry codes only, 2 device stress
+* run selectors read back by the control block: mode 0 every code, 1 carry codes only, 2 device
+* stress, 3 the skew search's delay table; tracking 1 or 2 as above
 vmode modeflag 0 {mode}
+vtracking trackingflag 0 {tracking}
 
 xcore vinp vinn vcm smp_a trk_a aux_a4 aux_a3 aux_a2 aux_a1 aux_a0 smp_b trk_b aux_b4 aux_b3 aux_b2 aux_b1 aux_b0
 + topp_a topn_a topp_b topn_b
@@ -115,45 +123,46 @@ rfloatnb topn_b vcm 1g
 + v(bna1) v(bna2) v(bna3) v(bna4) v(bna5) v(bna6)
 + v(bna7) v(bna8) v(bpa0) v(bpa1) v(bpa2) v(bpa3)
 + v(bpa4) v(bpa5) v(bpa6) v(bpa7) v(bpa8) v(clocksource)
-+ v(innsource) v(inpsource) v(modeflag) v(smp_a) v(supply) v(topn_a)
-+ v(topn_b) v(topp_a) v(topp_b) v(trk_a) v(vcm) v(vdd)
-+ v(vinn) v(vinp) v(xcore.en_a0) v(xcore.en_a1) v(xcore.en_a2) v(xcore.en_a3)
-+ v(xcore.en_a4) v(xcore.enb_a0) v(xcore.enb_a1) v(xcore.enb_a2) v(xcore.enb_a3) v(xcore.enb_a4)
-+ v(xcore.xbootna_auxnode0) v(xcore.xbootna_auxnode1) v(xcore.xbootna_auxnode2) v(xcore.xbootna_auxnode3) v(xcore.xbootna_auxnode4) v(xcore.xbootna_boost)
-+ v(xcore.xbootna_boost0) v(xcore.xbootna_boost1) v(xcore.xbootna_boost2) v(xcore.xbootna_boost3) v(xcore.xbootna_boost4) v(xcore.xbootna_bottom)
-+ v(xcore.xbootna_bottom0) v(xcore.xbootna_bottom1) v(xcore.xbootna_bottom2) v(xcore.xbootna_bottom3) v(xcore.xbootna_bottom4) v(xcore.xbootna_cascode)
-+ v(xcore.xbootna_cascode0) v(xcore.xbootna_cascode1) v(xcore.xbootna_cascode2) v(xcore.xbootna_cascode3) v(xcore.xbootna_cascode4) v(xcore.xbootna_gate)
-+ v(xcore.xbootna_gate0) v(xcore.xbootna_gate1) v(xcore.xbootna_gate2) v(xcore.xbootna_gate3) v(xcore.xbootna_gate4) v(xcore.xbootna_hold)
-+ v(xcore.xbootna_node0) v(xcore.xbootna_node1) v(xcore.xbootna_node2) v(xcore.xbootna_node3) v(xcore.xbootna_node4) v(xcore.xbootna_node5)
-+ v(xcore.xbootna_node6) v(xcore.xbootna_node7) v(xcore.xbootna_node8) v(xcore.xbootna_pgate) v(xcore.xbootna_pgate0) v(xcore.xbootna_pgate1)
-+ v(xcore.xbootna_pgate2) v(xcore.xbootna_pgate3) v(xcore.xbootna_pgate4) v(xcore.xbootna_trkb) v(xcore.xbootpa_auxnode0) v(xcore.xbootpa_auxnode1)
-+ v(xcore.xbootpa_auxnode2) v(xcore.xbootpa_auxnode3) v(xcore.xbootpa_auxnode4) v(xcore.xbootpa_boost) v(xcore.xbootpa_boost0) v(xcore.xbootpa_boost1)
-+ v(xcore.xbootpa_boost2) v(xcore.xbootpa_boost3) v(xcore.xbootpa_boost4) v(xcore.xbootpa_bottom) v(xcore.xbootpa_bottom0) v(xcore.xbootpa_bottom1)
-+ v(xcore.xbootpa_bottom2) v(xcore.xbootpa_bottom3) v(xcore.xbootpa_bottom4) v(xcore.xbootpa_cascode) v(xcore.xbootpa_cascode0) v(xcore.xbootpa_cascode1)
-+ v(xcore.xbootpa_cascode2) v(xcore.xbootpa_cascode3) v(xcore.xbootpa_cascode4) v(xcore.xbootpa_gate) v(xcore.xbootpa_gate0) v(xcore.xbootpa_gate1)
-+ v(xcore.xbootpa_gate2) v(xcore.xbootpa_gate3) v(xcore.xbootpa_gate4) v(xcore.xbootpa_hold) v(xcore.xbootpa_node0) v(xcore.xbootpa_node1)
-+ v(xcore.xbootpa_node2) v(xcore.xbootpa_node3) v(xcore.xbootpa_node4) v(xcore.xbootpa_node5) v(xcore.xbootpa_node6) v(xcore.xbootpa_node7)
-+ v(xcore.xbootpa_node8) v(xcore.xbootpa_pgate) v(xcore.xbootpa_pgate0) v(xcore.xbootpa_pgate1) v(xcore.xbootpa_pgate2) v(xcore.xbootpa_pgate3)
-+ v(xcore.xbootpa_pgate4) v(xcore.xbootpa_trkb) v(xcore.xenablea_stack0) v(xcore.xenablea_stack1) v(xcore.xenablea_stack2) v(xcore.xenablea_stack3)
-+ v(xcore.xenablea_stack4) v(xcore.xtopa_boost) v(xcore.xtopa_bottom) v(xcore.xtopa_cascode) v(xcore.xtopa_gate) v(xcore.xtopa_hold)
-+ v(xcore.xtopa_hold_r) v(xcore.xtopa_lag) v(xcore.xtopa_lag_a) v(xcore.xtopa_lag_b) v(xcore.xtopa_lag_r) v(xcore.xtopa_pgate)
-+ v(xcore.xtopa_smpb) v(xcore.xtopb_gate)
++ v(en_a) v(en_b) v(innsource) v(inpsource) v(modeflag) v(smp_a)
++ v(supply) v(topn_a) v(topn_b) v(topp_a) v(topp_b) v(trackingflag)
++ v(trk_a) v(vcm) v(vdd) v(vinn) v(vinp) v(xcore.en_a0)
++ v(xcore.en_a1) v(xcore.en_a2) v(xcore.en_a3) v(xcore.en_a4) v(xcore.enb_a0) v(xcore.enb_a1)
++ v(xcore.enb_a2) v(xcore.enb_a3) v(xcore.enb_a4) v(xcore.xbootna_auxnode0) v(xcore.xbootna_auxnode1) v(xcore.xbootna_auxnode2)
++ v(xcore.xbootna_auxnode3) v(xcore.xbootna_auxnode4) v(xcore.xbootna_boost) v(xcore.xbootna_boost0) v(xcore.xbootna_boost1) v(xcore.xbootna_boost2)
++ v(xcore.xbootna_boost3) v(xcore.xbootna_boost4) v(xcore.xbootna_bottom) v(xcore.xbootna_bottom0) v(xcore.xbootna_bottom1) v(xcore.xbootna_bottom2)
++ v(xcore.xbootna_bottom3) v(xcore.xbootna_bottom4) v(xcore.xbootna_cascode) v(xcore.xbootna_cascode0) v(xcore.xbootna_cascode1) v(xcore.xbootna_cascode2)
++ v(xcore.xbootna_cascode3) v(xcore.xbootna_cascode4) v(xcore.xbootna_gate) v(xcore.xbootna_gate0) v(xcore.xbootna_gate1) v(xcore.xbootna_gate2)
++ v(xcore.xbootna_gate3) v(xcore.xbootna_gate4) v(xcore.xbootna_hold) v(xcore.xbootna_kick0) v(xcore.xbootna_kick1) v(xcore.xbootna_kick2)
++ v(xcore.xbootna_kick3) v(xcore.xbootna_kick4) v(xcore.xbootna_node0) v(xcore.xbootna_node1) v(xcore.xbootna_node2) v(xcore.xbootna_node3)
++ v(xcore.xbootna_node4) v(xcore.xbootna_node5) v(xcore.xbootna_node6) v(xcore.xbootna_node7) v(xcore.xbootna_node8) v(xcore.xbootna_pgate)
++ v(xcore.xbootna_pgate0) v(xcore.xbootna_pgate1) v(xcore.xbootna_pgate2) v(xcore.xbootna_pgate3) v(xcore.xbootna_pgate4) v(xcore.xbootna_trkb)
++ v(xcore.xbootpa_auxnode0) v(xcore.xbootpa_auxnode1) v(xcore.xbootpa_auxnode2) v(xcore.xbootpa_auxnode3) v(xcore.xbootpa_auxnode4) v(xcore.xbootpa_boost)
++ v(xcore.xbootpa_boost0) v(xcore.xbootpa_boost1) v(xcore.xbootpa_boost2) v(xcore.xbootpa_boost3) v(xcore.xbootpa_boost4) v(xcore.xbootpa_bottom)
++ v(xcore.xbootpa_bottom0) v(xcore.xbootpa_bottom1) v(xcore.xbootpa_bottom2) v(xcore.xbootpa_bottom3) v(xcore.xbootpa_bottom4) v(xcore.xbootpa_cascode)
++ v(xcore.xbootpa_cascode0) v(xcore.xbootpa_cascode1) v(xcore.xbootpa_cascode2) v(xcore.xbootpa_cascode3) v(xcore.xbootpa_cascode4) v(xcore.xbootpa_gate)
++ v(xcore.xbootpa_gate0) v(xcore.xbootpa_gate1) v(xcore.xbootpa_gate2) v(xcore.xbootpa_gate3) v(xcore.xbootpa_gate4) v(xcore.xbootpa_hold)
++ v(xcore.xbootpa_kick0) v(xcore.xbootpa_kick1) v(xcore.xbootpa_kick2) v(xcore.xbootpa_kick3) v(xcore.xbootpa_kick4) v(xcore.xbootpa_node0)
++ v(xcore.xbootpa_node1) v(xcore.xbootpa_node2) v(xcore.xbootpa_node3) v(xcore.xbootpa_node4) v(xcore.xbootpa_node5) v(xcore.xbootpa_node6)
++ v(xcore.xbootpa_node7) v(xcore.xbootpa_node8) v(xcore.xbootpa_pgate) v(xcore.xbootpa_pgate0) v(xcore.xbootpa_pgate1) v(xcore.xbootpa_pgate2)
++ v(xcore.xbootpa_pgate3) v(xcore.xbootpa_pgate4) v(xcore.xbootpa_trkb) v(xcore.xenablea_stack0) v(xcore.xenablea_stack1) v(xcore.xenablea_stack2)
++ v(xcore.xenablea_stack3) v(xcore.xenablea_stack4) v(xcore.xtopa_boost) v(xcore.xtopa_bottom) v(xcore.xtopa_cascode) v(xcore.xtopa_gate)
++ v(xcore.xtopa_hold) v(xcore.xtopa_hold_r) v(xcore.xtopa_lag) v(xcore.xtopa_lag_a) v(xcore.xtopa_lag_b) v(xcore.xtopa_lag_r)
++ v(xcore.xtopa_pgate) v(xcore.xtopa_smpb) v(xcore.xtopb_gate)
 * end of saved nodes
 .control
 set wr_vecnames
 set wr_singlescale
 
 * The 50 ps step limit only applies to the smooth ramp, since edges set their own steps.
-* On the extracted core the aux switches open up to 0.2 ns after en has turned the bit 3 driver
-* on, and at ss and 85 C that plate is still 0.15 V off 1.1 ns after tsample, which moved the code
-* weights by up to 1.4 ps. The held charge is read from 1.6 ns, where a read at 2.2 ns gives the
-* same weights within 0.06 ps.
+* At ss_cold and -40 C the driven bottom plates still move the held charge 1.6 ns after tsample
+* (up to 0.18 ps of weight), so it is read from 2.2 ns, where a read from 2.8 ns gives the same
+* weights to 0.01 ps.
 let tsample = 4.35e-9
 let preroll = 1.6e-9
 let rampstart = tsample - preroll + 0.3e-9
 let before = tsample - 0.1e-9
-let heldfrom = tsample + 1.6e-9
-let stoptime = tsample + 1.75e-9
+let heldfrom = tsample + 2.2e-9
+let stoptime = tsample + 2.35e-9
 let gridstart = 4.05e-9
 let gridstop = 4.65e-9
 alterparam tsample=$&tsample
@@ -161,22 +170,38 @@ alterparam preroll=$&preroll
 alterparam gridstart=$&gridstart
 alterparam gridstop=$&gridstop
 
-* gain from the sampled input to the held top plates, code 0
+* gain from the sampled input to the held top plates of the tracking channel, code 0
 alterparam direction=0
 alterparam level=0.1
 reset
 tran 50p $&stoptime
 let mode = v(modeflag)[0]
 set runmode = $&mode
-meas tran heldpa avg v(topp_a) from=$&heldfrom to=$&stoptime
-meas tran heldna avg v(topn_a) from=$&heldfrom to=$&stoptime
-meas tran heldpb avg v(topp_b) from=$&heldfrom to=$&stoptime
-meas tran heldnb avg v(topn_b) from=$&heldfrom to=$&stoptime
+let tracking = floor(v(trackingflag)[0] + 0.5)
+
+* Probes of the tracking channel. The converting channel's top-switch gate never falls, so
+* nothing of that channel is measured.
+if tracking = 1
+  set channel = a
+  set topp = topp_a
+  set topn = topn_a
+  set topgate = xcore.xtopa_gate
+else
+  set channel = b
+  set topp = topp_b
+  set topn = topn_b
+  set topgate = xcore.xtopb_gate
+  if tracking ne 2
+    echo "error: tracking is $&tracking, where 1 (channel a) or 2 (channel b) is needed"
+  end
+end
+
+meas tran heldp avg v($topp) from=$&heldfrom to=$&stoptime
+meas tran heldn avg v($topn) from=$&heldfrom to=$&stoptime
 meas tran levelp find v(inpsource) at=$&before
 meas tran leveln find v(innsource) at=$&before
 let levelin = levelp - leveln
-let helda = (heldpa - heldna)*1e6
-let heldb = (heldpb - heldnb)*1e6
+let held = (heldp - heldn)*1e6
 meas tran supply find v(supply) at=$&rampstart
 let halfsupply = supply/2
 meas tran nominal when v(clocksource)=$&halfsupply rise=2
@@ -184,12 +209,12 @@ let gridfrom = (gridstart - nominal)*1e12
 let gridto = (gridstop - nominal)*1e12
 let rampfrom = (tsample - preroll - nominal)*1e12
 echo "trimmode $runmode"
-echo "trimlevel $&levelin $&helda $&heldb"
-echo "trimgrid $&gridfrom $&gridto"
-echo "trimramp $&rampfrom"
+echo "trimlevel $channel $&levelin $&held"
+echo "trimgrid $channel $&gridfrom $&gridto"
+echo "trimramp $channel $&rampfrom"
 if $runmode = 3
   let sampleafter = (tsample - nominal)*1e12
-  echo "trimsample $&sampleafter"
+  echo "trimsample $channel $&sampleafter"
 end
 destroy all
 alterparam level=0
@@ -250,41 +275,38 @@ foreach direction $directions
 
       * node voltages for the device check at codes 0, 21 and 31
       if $runmode = 2
-        set nodefile = dr7_{$direction}_{$code}.txt
+        set nodefile = dr7_{$channel}_{$direction}_{$code}.txt
         wrdata $nodefile all
-        echo "trimstress $direction $code"
+        echo "trimstress $channel $direction $code"
       else
         if $runmode lt 3
           if word = 0 or word = 21 or word = 31
-            set nodefile = stress_{$direction}_{$code}.txt
+            set nodefile = stress_{$channel}_{$direction}_{$code}.txt
             wrdata $nodefile all
           end
         end
 
-        meas tran heldpa avg v(topp_a) from=$&heldfrom to=$&stoptime
-        meas tran heldna avg v(topn_a) from=$&heldfrom to=$&stoptime
-        meas tran heldpb avg v(topp_b) from=$&heldfrom to=$&stoptime
-        meas tran heldnb avg v(topn_b) from=$&heldfrom to=$&stoptime
+        meas tran heldp avg v($topp) from=$&heldfrom to=$&stoptime
+        meas tran heldn avg v($topn) from=$&heldfrom to=$&stoptime
         meas tran supply find v(supply) at=$&rampstart
         let halfsupply = supply/2
         meas tran nominal when v(clocksource)=$&halfsupply rise=2
         * high level before the clock edge, since at ff_hot and -40 C the gate starts to fall before tsample
-        meas tran higha find v(xcore.xtopa_gate) at=$&gridstart
-        meas tran highb find v(xcore.xtopb_gate) at=$&gridstart
-        let halfa = higha/2
-        let halfb = highb/2
-        meas tran edgea when v(xcore.xtopa_gate)=$&halfa fall=1
-        meas tran edgeb when v(xcore.xtopb_gate)=$&halfb fall=1
+        meas tran gatehigh find v($topgate) at=$&gridstart
+        let halfgate = gatehigh/2
+        meas tran edge when v($topgate)=$&halfgate fall=1
         meas tran startp find v(inpsource) at=$&rampstart
         meas tran startn find v(innsource) at=$&rampstart
         meas tran stopp find v(inpsource) at=$&before
         meas tran stopn find v(innsource) at=$&before
+        meas tran nodep find v(vinp) at=$&before
+        meas tran noden find v(vinn) at=$&before
         let slope = ((stopp - stopn) - (startp - startn))/((before - rampstart)*1e9)
-        let helda = (heldpa - heldna)*1e6
-        let heldb = (heldpb - heldnb)*1e6
-        let latenessa = (edgea - nominal)*1e12
-        let latenessb = (edgeb - nominal)*1e12
-        echo "trimrun $direction $code $&helda $&heldb $&latenessa $&latenessb $&slope"
+        let held = (heldp - heldn)*1e6
+        let lateness = (edge - nominal)*1e12
+        * lag of the input node behind the source, in ps for either ramp direction
+        let lag = ((stopp - stopn) - (nodep - noden))/slope*1e3
+        echo "trimrun $channel $direction $code $&held $&lateness $&slope $&lag"
       end
       destroy all
     end

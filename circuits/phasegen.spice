@@ -49,7 +49,7 @@ XMda1 da1 qta vdd vdd sg13_lv_pmos w=1.5u l=0.15u ng=1
 XMda2 da1 qta vss vss sg13_lv_nmos w=0.5u l=0.25u ng=1
 XMda3 da2 da1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XMda4 da2 da1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMda5 da3 da2 vdd vdd sg13_lv_pmos w=1u l=0.55u ng=1
+XMda5 da3 da2 vdd vdd sg13_lv_pmos w=1u l=1.1u ng=1
 XMda6 da3 da2 vss vss sg13_lv_nmos w=0.5u l=0.55u ng=1
 
 * channel A smp
@@ -126,7 +126,7 @@ XMdb1 db1 qtb vdd vdd sg13_lv_pmos w=1.5u l=0.15u ng=1
 XMdb2 db1 qtb vss vss sg13_lv_nmos w=0.5u l=0.25u ng=1
 XMdb3 db2 db1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XMdb4 db2 db1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMdb5 db3 db2 vdd vdd sg13_lv_pmos w=1u l=0.55u ng=1
+XMdb5 db3 db2 vdd vdd sg13_lv_pmos w=1u l=1.1u ng=1
 XMdb6 db3 db2 vss vss sg13_lv_nmos w=0.5u l=0.55u ng=1
 
 * channel B smp

@@ -45,7 +45,7 @@ INNER_COLUMNS = {"vss": -0.6, "vdd": -1.3}
 # along another.
 ORDER = {
     "bootswitch": [name for bit in range(5) for name in (
-        f"xpre{bit}", f"xlift{bit}", f"xtie{bit}", f"xhold{bit}", f"xfol{bit}", f"xlatch{bit}",
+        f"xpre{bit}", f"xlift{bit}", f"xtie{bit}", f"xreset{bit}", f"xhold{bit}", f"xfol{bit}", f"xlatch{bit}",
         f"xpgfol{bit}", f"xkcas{bit}", f"xkick{bit}", f"xcas{bit}", f"xoff{bit}", f"xaux{bit}", f"xraux{bit}",
         f"xmain{bit + 3}", f"xrmain{bit + 3}")]
     + ["xtrkp", "xholdp", "xpgup", "xpre", "xlift", "xtrkn", "xholdn", "xbot", "xfol", "xpgfol",
@@ -151,6 +151,7 @@ class Leaf:
         elif name == "bootswitch":
             for bit in range(5):
                 self.columns[f"en{bit}"] = self.positions[f"xpre{bit}"] + 0.4
+                self.columns[f"enb{bit}"] = self.positions[f"xpre{bit}"] + 2.4
             self.columns["trk"] = self.positions["xtrkp"] - 1.5
         self.place_ring()
         self.route()

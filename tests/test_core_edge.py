@@ -14,37 +14,38 @@ def case_log():
     return (CASES / "core_edge_run.log").read_text()
 
 
-def swap_channels(text):
-    return re.sub(r"(?m)^edgerun (\S+) (\S+) (\S+)$", r"edgerun \1 \3 \2", text)
-
-
 def edit_run(text, code, line):
-    return re.sub(rf"(?m)^edgerun {code} .*$", line, text)
+    return re.sub(rf"(?m)^edgerun a {code} .*$", line, text)
 
 
 def test_known_answer():
-    grid, edges = core_edge.read_log(case_log())
+    channel, grid, edges = core_edge.read_log(case_log())
+    assert channel == "a"
     assert grid == (-70.0, 530.0)
     assert len(edges) == 32
-    assert edges[7] == (376.70, 376.83)
+    assert edges[7] == 376.70
     assert core_edge.edge_shift(edges) == pytest.approx(0.25, abs=1e-9)
 
 
-def test_spans_name_the_codes():
-    _, edges = core_edge.read_log(case_log())
-    found = core_edge.spans(edges)
-    assert found["a"] == pytest.approx((7, 376.70, 22, 376.95))
-    assert found["b"] == pytest.approx((3, 376.78, 28, 376.88))
+def test_span_names_the_codes():
+    _, _, edges = core_edge.read_log(case_log())
+    assert core_edge.span(edges) == pytest.approx((7, 376.70, 22, 376.95))
 
 
-@pytest.mark.parametrize("swap", [False, True])
-def test_worst_channel_in_either_order(swap):
-    text = swap_channels(case_log()) if swap else case_log()
-    _, edges = core_edge.read_log(text)
-    found = core_edge.spans(edges)
-    wide, narrow = ("b", "a") if swap else ("a", "b")
-    assert found[wide][3] - found[wide][1] == pytest.approx(0.25, abs=1e-9)
-    assert found[narrow][3] - found[narrow][1] == pytest.approx(0.10, abs=1e-9)
+@pytest.mark.parametrize("reverse", [False, True])
+def test_span_in_either_order_of_the_codes(reverse):
+    _, _, edges = core_edge.read_log(case_log())
+    if reverse:
+        edges = {31 - code: edge for code, edge in edges.items()}
+    first, earliest, last, latest = core_edge.span(edges)
+    assert (first, last) == ((24, 9) if reverse else (7, 22))
+    assert latest - earliest == pytest.approx(0.25, abs=1e-9)
+
+
+def test_channel_b_reads_alike():
+    text = case_log().replace("edgerun a ", "edgerun b ")
+    channel, _, edges = core_edge.read_log(text)
+    assert channel == "b"
     assert core_edge.edge_shift(edges) == pytest.approx(0.25, abs=1e-9)
 
 
@@ -69,7 +70,7 @@ def test_main_fails_without_a_run_folder(monkeypatch, capsys):
 
 def test_truncated_log_fails(tmp_path, capsys):
     text = case_log()
-    (tmp_path / "run.log").write_text(text[:text.index("edgerun 20 ")])
+    (tmp_path / "run.log").write_text(text[:text.index("edgerun a 20 ")])
     assert core_edge.main(["core_edge.py", str(tmp_path)]) == 1
     assert capsys.readouterr().out == ""
 
@@ -77,17 +78,20 @@ def test_truncated_log_fails(tmp_path, capsys):
 def test_log_cut_inside_a_line_fails():
     text = case_log()
     with pytest.raises(WaveformError):
-        core_edge.read_log(text[:text.index("edgerun 31 ") + len("edgerun 31 376.8")])
+        core_edge.read_log(text[:text.index("edgerun a 31 ") + len("edgerun a 31 ")])
 
 
 @pytest.mark.parametrize("line", [
+    "edgerun a 5",
+    "edgerun a 5 376.8x7",
+    "edgerun a 5 nan",
+    "edgerun a 5 376.83 376.827",
+    "edgerun a 5.5 376.83",
+    "edgerun a 32 376.83",
+    "edgerun a 4 376.83",
+    "edgerun c 5 376.83",
+    "edgerun b 5 376.83",
     "edgerun 5 376.83",
-    "edgerun 5 376.83 376.8x7",
-    "edgerun 5 nan 376.827",
-    "edgerun 5 376.83 376.827 1.0",
-    "edgerun 5.5 376.83 376.827",
-    "edgerun 32 376.83 376.827",
-    "edgerun 4 376.83 376.827",
     "edgerun",
 ])
 def test_garbled_edge_lines_fail(line):
@@ -96,7 +100,7 @@ def test_garbled_edge_lines_fail(line):
 
 
 def test_duplicated_code_fails():
-    text = case_log().replace("edgerun 9 ", "edgerun 9 376.81 376.833\nedgerun 9 ", 1)
+    text = case_log().replace("edgerun a 9 ", "edgerun a 9 376.81\nedgerun a 9 ", 1)
     with pytest.raises(WaveformError):
         core_edge.read_log(text)
 
@@ -110,7 +114,7 @@ def test_bad_grid_lines_fail(line):
 
 @pytest.mark.parametrize("grid", [(-70.0, 400.0), (376.0, 530.0)])
 def test_edge_outside_the_grid_fails(grid):
-    _, edges = core_edge.read_log(case_log())
+    _, _, edges = core_edge.read_log(case_log())
     with pytest.raises(WaveformError):
         core_edge.check_grid(edges, grid)
 
@@ -130,3 +134,10 @@ def test_main_fails_on_an_ngspice_error(tmp_path, capsys):
 def test_deck_runs_every_code():
     loops = [line.split()[2:] for line in DECK.read_text().split("\n") if line.split()[:2] == ["foreach", "code"]]
     assert loops == [[str(code) for code in range(core_edge.CODES)]]
+
+
+def test_deck_tracks_one_channel():
+    text = DECK.read_text()
+    assert ".param tracking=1" in text.split("\n")
+    assert "vtrackb tracksourceb 0 pwl(0 {vdd*trackb} 2.45n {vdd*trackb} 2.53n 0)" in text
+    assert "rwinb0 tracksourceb win_b0 1k" in text and "rwina0 tracksourcea win_a0 1k" in text

@@ -124,7 +124,7 @@ def test_trim_run_without_log_fails(tmp_path):
 
 
 def test_garbled_trim_log_fails(tmp_path):
-    text = (CASES / "trim_run.log").read_text().replace("trimrun 1 5 ", "trimrun 1 5 x", 1)
+    text = (CASES / "trim_run.log").read_text().replace("trimrun a 1 5 ", "trimrun a 1 5 x", 1)
     run = run_folder(tmp_path, "trim", "tt", "run.log", text)
     with pytest.raises(plots.PlotError, match="tt"):
         plots.trim_delays(run)

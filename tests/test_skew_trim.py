@@ -1,4 +1,5 @@
 import math
+import re
 
 import pytest
 
@@ -68,55 +69,77 @@ def test_table_log_gives_the_known_delays():
     assert gains["a"] == pytest.approx(0.94, abs=1e-4)
     assert gains["b"] == pytest.approx(0.92, abs=1e-4)
     assert held["a"] == pytest.approx(-3000.0)
+    assert held["b"] == pytest.approx(-2500.0)
     for code in trim_delay.TABLE_CODES:
         assert delay["a"][code] == pytest.approx(101.0 - 1.25 * code, abs=2e-3)
         assert delay["b"][code] == pytest.approx(99.5 - 1.125 * code, abs=2e-3)
 
 
+def swap_channels(text):
+    return re.sub(r"(?m)^(trim(?:level|grid|ramp|sample|run)) ([ab]) ",
+                  lambda match: f"{match[1]} {'b' if match[2] == 'a' else 'a'} ", text)
+
+
 def test_table_delays_of_swapped_channels():
-    lines = []
-    for line in table_log().split("\n"):
-        words = line.split()
-        if words[:1] == ["trimlevel"]:
-            words[2], words[3] = words[3], words[2]
-        elif words[:1] == ["trimrun"]:
-            words[3], words[4] = words[4], words[3]
-        lines.append(" ".join(words))
-    _, level, runs = trim_delay.read_log("\n".join(lines))
+    _, level, runs = trim_delay.read_log(swap_channels(table_log()))
     delay, gains, _ = trim_delay.table_delays(level, runs)
     assert gains["a"] == pytest.approx(0.92, abs=1e-4)
     assert delay["a"][16] == pytest.approx(99.5 - 1.125 * 16, abs=2e-3)
     assert delay["b"][16] == pytest.approx(101.0 - 1.25 * 16, abs=2e-3)
 
 
-@pytest.mark.parametrize("damage", ["no_falling", "extra_falling", "extra_code", "garbled"])
+def channel_cut(text, channel):
+    """The table log without the lines of one channel."""
+    lines = [line for line in text.split("\n") if not re.match(rf"trim(?:level|grid|ramp|sample|run) {channel} ", line)]
+    return "\n".join(lines).replace("trimchannels a b", f"trimchannels {'b' if channel == 'a' else 'a'}")
+
+
+@pytest.mark.parametrize("damage", ["no_falling", "extra_falling", "extra_code", "garbled", "one_channel", "no_channel_b"])
 def test_bad_table_logs_fail(damage):
     text = table_log()
     if damage == "no_falling":
-        text = "\n".join(line for line in text.split("\n") if not line.startswith("trimrun -1 0 "))
+        text = "\n".join(line for line in text.split("\n") if not line.startswith("trimrun b -1 0 "))
     elif damage == "extra_falling":
-        text += "trimrun -1 16 -31552.5 -30617.5 67.001 67.001 -0.375\n"
+        text += "trimrun a -1 16 -31552.5 67.001 -0.375 59.3\n"
     elif damage == "extra_code":
-        text += "trimrun 1 5 30840 30275 67 67 0.375\n"
+        text += "trimrun b 1 5 30840 67 0.375 58.8\n"
+    elif damage == "garbled":
+        text = text.replace("trimrun a 1 8 29077.5", "trimrun a 1 8 29077.5.1")
+    elif damage == "one_channel":
+        text = channel_cut(text, "b")
     else:
-        text = text.replace("trimrun 1 8 29077.5", "trimrun 1 8 29077.5.1")
+        text = text.replace("trimchannels a b", "trimchannels a")
     with pytest.raises(WaveformError):
         _, level, runs = trim_delay.read_log(text)
         trim_delay.table_delays(level, runs)
 
 
-def test_flat_table_ramp_fails():
-    _, level, runs = trim_delay.read_log(table_log().replace("67 67 0.375\ntrimrun 1 16", "67 67 0.01\ntrimrun 1 16"))
+@pytest.mark.parametrize("channel", ["a", "b"])
+def test_flat_table_ramp_fails(channel):
+    text = re.sub(rf"(?m)^(trimrun {channel} 1 8 \S+ \S+) 0.375", r"\1 0.01", table_log())
+    assert text != table_log()
+    _, level, runs = trim_delay.read_log(text)
     with pytest.raises(WaveformError):
         trim_delay.table_delays(level, runs)
 
 
 def test_sample_line():
-    assert trim_delay.read_sample(table_log()) == pytest.approx(230.0)
-    for text in (table_log().replace("trimsample 230.0\n", ""), table_log() + "trimsample 231\n",
-                 table_log().replace("trimsample 230.0", "trimsample 2x0")):
+    assert trim_delay.read_sample(table_log()) == {"a": pytest.approx(230.0), "b": pytest.approx(230.0)}
+    assert skew_trim.sample_instant(table_log()) == pytest.approx(230.0)
+    for text in (table_log().replace("trimsample a 230.0\n", "").replace("trimsample b 230.0\n", ""),
+                 table_log() + "trimsample a 231\n",
+                 table_log().replace("trimsample a 230.0", "trimsample a 2x0"),
+                 table_log().replace("trimsample a 230.0", "trimsample 230.0")):
         with pytest.raises(WaveformError):
             trim_delay.read_sample(text)
+
+
+@pytest.mark.parametrize("text", [table_log().replace("trimsample b 230.0", "trimsample b 231.0"),
+                                  table_log().replace("trimsample a 230.0", "trimsample a 229.0"),
+                                  table_log().replace("trimsample b 230.0\n", "")])
+def test_sampling_instants_that_disagree_or_lack_a_channel_fail(text):
+    with pytest.raises(WaveformError):
+        skew_trim.sample_instant(text)
 
 
 def test_table_mode_prints_the_delays(tmp_path, capsys):
@@ -126,24 +149,40 @@ def test_table_mode_prints_the_delays(tmp_path, capsys):
     assert "delay16_b_ps = 81.5" in out and "gain_a = 0.94" in out
 
 
-def test_table_of_seven_codes_against_every_code(tmp_path, capsys):
+def trim_folders(tmp_path, trim_text):
     (tmp_path / "trim").mkdir()
     (tmp_path / "table").mkdir()
     (tmp_path / "table" / "run.log").write_text(table_log())
     lines = []
-    for line in (CASES / "trim_run.log").read_text().split("\n"):
+    for line in trim_text.split("\n"):
         words = line.split()
         # code 5 of channel b 0.5 ps later on both ramps
-        if words[:3] in (["trimrun", "1", "5"], ["trimrun", "-1", "5"]):
-            words[4] = f"{float(words[4]) - int(words[1]) * 0.92 * 375 * 0.5:g}"
-        lines.append(" ".join(words))
+        if words[:2] == ["trimrun", "b"] and words[3] == "5":
+            words[4] = f"{float(words[4]) - int(words[2]) * 0.92 * 375 * 0.5:g}"
+            line = " ".join(words)
+        lines.append(line)
     (tmp_path / "trim" / "run.log").write_text("\n".join(lines))
+
+
+def test_table_of_seven_codes_against_every_code(tmp_path, capsys):
+    trim_folders(tmp_path, (CASES / "trim_run.log").read_text())
     skew_trim.check(tmp_path / "trim", tmp_path / "table")
     out = capsys.readouterr().out
     found = dict(line.split(" = ") for line in out.split("\n") if " = " in line)
     assert float(found["table_error_a_ps"]) < 1e-3
     assert float(found["table_error_b_ps"]) == pytest.approx(0.5, abs=1e-3)
     assert "channel b: largest difference +0.500 ps at code 5" in out
+
+
+def test_table_against_a_corner_run_of_channel_b(tmp_path, capsys):
+    text = (CASES / "trim_run.log").read_text()
+    lines = [line for line in text.split("\n") if not re.match(r"trim(?:level|grid|ramp|run) a ", line)]
+    trim_folders(tmp_path, "\n".join(lines).replace("trimchannels a b", "trimchannels b"))
+    skew_trim.check(tmp_path / "trim", tmp_path / "table")
+    out = capsys.readouterr().out
+    found = dict(line.split(" = ") for line in out.split("\n") if " = " in line)
+    assert list(found) == ["table_error_b_ps"]
+    assert float(found["table_error_b_ps"]) == pytest.approx(0.5, abs=1e-3)
 
 
 def test_check_needs_a_run_of_every_code(tmp_path):

@@ -1,14 +1,26 @@
+import os
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 import trim_delay
 from waveforms import WaveformError, read_table
 
-CASES = __import__("pathlib").Path(__file__).parent / "cases"
+CASES = Path(__file__).parent / "cases"
 
 
 def case_log():
+    """A mismatch sample: channel a and channel b, each measured while the other converts."""
     return (CASES / "trim_run.log").read_text()
+
+
+def corner_log(channel="a"):
+    """The case cut to one channel, as a corner run measures it."""
+    lines = [line for line in case_log().split("\n")
+             if not re.match(r"trim(level|grid|ramp|run) ", line) or line.split()[1] == channel]
+    return "\n".join(lines).replace("trimchannels a b", f"trimchannels {channel}")
 
 
 def figures_of(text):
@@ -18,25 +30,19 @@ def figures_of(text):
 
 
 def swap_channels(text):
+    return re.sub(r"(?m)^(trim(?:level|grid|ramp|sample|run)) ([ab]) ",
+                  lambda match: f"{match[1]} {'b' if match[2] == 'a' else 'a'} ", text)
+
+
+def edit_run(text, channel, direction, code, column, value):
+    """The log with one word of a ramp line replaced; column counts from the keyword."""
     lines = []
     for line in text.split("\n"):
         words = line.split()
-        if words and words[0] == "trimlevel":
-            words[2], words[3] = words[3], words[2]
-        elif words and words[0] == "trimrun":
-            words[3], words[4] = words[4], words[3]
-            words[5], words[6] = words[6], words[5]
-        lines.append(" ".join(words))
-    return "\n".join(lines)
-
-
-def edit_run(text, direction, code, column, value):
-    lines = []
-    for line in text.split("\n"):
-        words = line.split()
-        if words[:3] == ["trimrun", str(direction), str(code)]:
+        if words[:4] == ["trimrun", channel, str(direction), str(code)]:
             words[column] = value
-        lines.append(" ".join(words))
+            line = " ".join(words)
+        lines.append(line)
     return "\n".join(lines)
 
 
@@ -52,13 +58,26 @@ def test_known_delays_and_figures():
     assert found["edge_shift_ps"] == pytest.approx(0.05, abs=1e-6)
 
 
+def test_a_corner_measures_one_channel():
+    _, level, runs = trim_delay.read_log(corner_log())
+    assert list(runs) == ["a"]
+    found, delay, gains = figures_of(corner_log())
+    assert list(delay) == ["a"] and list(gains) == ["a"]
+    assert found["range_ps"] == pytest.approx(1.25 * 31, abs=3e-3)
+    assert found["step_min_ps"] == pytest.approx(1.25, abs=3e-3)
+    assert found["edge_shift_ps"] == pytest.approx(0.03, abs=1e-6)
+    found, delay, _ = figures_of(corner_log("b"))
+    assert list(delay) == ["b"]
+    assert found["range_ps"] == pytest.approx(1.125 * 31, abs=3e-3)
+
+
 def test_swapped_ramps_give_negative_delays():
-    rows = {tuple(line.split()[1:3]): line.split() for line in case_log().split("\n") if line.startswith("trimrun")}
+    rows = {tuple(line.split()[1:4]): line.split() for line in case_log().split("\n") if line.startswith("trimrun")}
     text = case_log()
     for code in range(32):
-        rising, falling = rows[("1", str(code))], rows[("-1", str(code))]
-        text = edit_run(text, 1, code, 3, falling[3])
-        text = edit_run(text, -1, code, 3, rising[3])
+        rising, falling = rows[("a", "1", str(code))], rows[("a", "-1", str(code))]
+        text = edit_run(text, "a", 1, code, 4, falling[4])
+        text = edit_run(text, "a", -1, code, 4, rising[4])
     _, delay, _ = figures_of(text)
     assert delay["a"][0] == pytest.approx(-101.0, abs=2e-3)
     assert delay["b"][0] == pytest.approx(99.5, abs=2e-3)
@@ -66,19 +85,19 @@ def test_swapped_ramps_give_negative_delays():
 
 def test_worse_channel_in_either_order():
     forward, _, _ = figures_of(case_log())
-    backward, _, _ = figures_of(swap_channels(case_log()))
+    backward, delay, _ = figures_of(swap_channels(case_log()))
     assert forward == pytest.approx(backward, abs=3e-3)
-    assert backward["range_ps"] == pytest.approx(1.125 * 31, abs=3e-3)
+    assert delay["b"][0] == pytest.approx(101.0, abs=2e-3)
 
 
 @pytest.mark.parametrize("swap", [False, True])
 def test_smallest_and_largest_step_from_either_channel(swap):
     text = case_log()
     # raise channel a's delay at code 10 by 2 ps: step 9 grows, step 10 turns negative
-    for direction, sign in ((1, 1), (-1, -1)):
-        line = next(l for l in text.split("\n") if l.startswith(f"trimrun {direction} 10 "))
-        held = float(line.split()[3]) + sign * 0.94 * 375 * 2.0
-        text = edit_run(text, direction, 10, 3, f"{held:g}")
+    for direction in (1, -1):
+        line = next(l for l in text.split("\n") if l.startswith(f"trimrun a {direction} 10 "))
+        held = float(line.split()[4]) + direction * 0.94 * 375 * 2.0
+        text = edit_run(text, "a", direction, 10, 4, f"{held:g}")
     if swap:
         text = swap_channels(text)
     found, _, _ = figures_of(text)
@@ -88,14 +107,42 @@ def test_smallest_and_largest_step_from_either_channel(swap):
 
 @pytest.mark.parametrize("swap", [False, True])
 def test_edge_shift_from_either_channel(swap):
-    text = edit_run(case_log(), -1, 20, 5, "67.4")
+    text = edit_run(case_log(), "a", -1, 20, 5, "67.4")
     if swap:
         text = swap_channels(text)
     found, _, _ = figures_of(text)
     assert found["edge_shift_ps"] == pytest.approx(0.399, abs=1e-6)
 
 
-@pytest.mark.parametrize("damage", ["missing", "garbled", "twice", "no_gain", "flat_ramp", "no_mode", "bad_mode"])
+def test_input_lag_known_answer():
+    _, _, runs = trim_delay.read_log(case_log())
+    lags = trim_delay.input_lags(runs)
+    assert lags[("a", 1)] == pytest.approx((59.0, 59.062))
+    assert lags[("a", -1)] == pytest.approx((59.3, 59.331))
+    assert lags[("b", -1)] == pytest.approx((58.9, 58.95))
+    # b rising spreads 0.093 ps; mixing a's directions would give 0.331
+    assert trim_delay.input_lag_shift(runs) == pytest.approx(0.093, abs=1e-9)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_input_lag_shift_of_the_worse_channel_and_direction(swap):
+    text = edit_run(case_log(), "a", -1, 9, 7, "59.5")
+    if swap:
+        text = swap_channels(text)
+    _, _, runs = trim_delay.read_log(text)
+    assert trim_delay.input_lag_shift(runs) == pytest.approx(0.2, abs=1e-9)
+
+
+@pytest.mark.parametrize("lag", ["-59.0", "0"])
+def test_an_input_lag_that_is_not_positive_fails(lag):
+    _, _, runs = trim_delay.read_log(edit_run(case_log(), "b", -1, 3, 7, lag))
+    with pytest.raises(WaveformError):
+        trim_delay.input_lag_shift(runs)
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "twice", "no_gain", "flat_ramp", "no_mode", "bad_mode",
+                                    "no_channels", "two_channel_lines", "unplanned", "missing_channel",
+                                    "bad_channel", "short_line", "two_gains", "half_code"])
 def test_bad_logs_fail(damage):
     text = case_log()
     if damage == "no_mode":
@@ -103,15 +150,31 @@ def test_bad_logs_fail(damage):
     elif damage == "bad_mode":
         text = text.replace("trimmode 0\n", "trimmode 7\n")
     elif damage == "missing":
-        text = "\n".join(line for line in text.split("\n") if not line.startswith("trimrun -1 17 "))
+        text = "\n".join(line for line in text.split("\n") if not line.startswith("trimrun b -1 17 "))
     elif damage == "garbled":
-        text = edit_run(text, 1, 3, 4, "12.3.4")
+        text = edit_run(text, "a", 1, 3, 5, "12.3.4")
     elif damage == "twice":
-        text += "\ntrimrun 1 3 1 1 67 67 0.375\n"
+        text += "\ntrimrun a 1 3 1 67 0.375 59\n"
     elif damage == "no_gain":
-        text = "\n".join(line for line in text.split("\n") if not line.startswith("trimlevel"))
+        text = "\n".join(line for line in text.split("\n") if not line.startswith("trimlevel b"))
+    elif damage == "no_channels":
+        text = text.replace("trimchannels a b", "")
+    elif damage == "two_channel_lines":
+        text += "trimchannels a b\n"
+    elif damage == "unplanned":
+        text = text.replace("trimchannels a b", "trimchannels a")
+    elif damage == "missing_channel":
+        text = corner_log().replace("trimchannels a", "trimchannels a b")
+    elif damage == "bad_channel":
+        text = text.replace("trimrun b 1 4 ", "trimrun c 1 4 ")
+    elif damage == "short_line":
+        text = edit_run(text, "a", 1, 6, 7, "")
+    elif damage == "two_gains":
+        text += "trimlevel a 0.1 -97000\n"
+    elif damage == "half_code":
+        text = text.replace("trimrun a 1 6 ", "trimrun a 1 6.5 ")
     else:
-        text = edit_run(text, -1, 0, 7, "0.375")
+        text = edit_run(text, "a", -1, 0, 6, "0.375")
     with pytest.raises(WaveformError):
         figures_of(text)
 
@@ -122,11 +185,12 @@ def carry_log(text, shift=0.0):
     for line in text.replace("trimmode 0", "trimmode 1").split("\n"):
         words = line.split()
         if words and words[0] == "trimrun":
-            if int(words[2]) not in trim_delay.CARRY_CODES:
+            if int(words[3]) not in trim_delay.CARRY_CODES:
                 continue
-            if int(words[2]) >= 8:
-                words[3] = f"{float(words[3]) + int(words[1]) * 0.94 * 375 * shift:g}"
-        lines.append(" ".join(words))
+            if words[1] == "a" and int(words[3]) >= 8:
+                words[4] = f"{float(words[4]) + int(words[2]) * 0.94 * 375 * shift:g}"
+            line = " ".join(words)
+        lines.append(line)
     return "\n".join(lines)
 
 
@@ -169,6 +233,18 @@ def test_device_voltages_known_answer():
     assert bulk[:3] == pytest.approx((2.2, "xcell.xn g-b", 1e-9))
 
 
+def test_device_voltages_of_the_schematic_names():
+    cells = trim_delay.subcircuits(CASES / "trim_cells.spice")
+    table = read_table(CASES / "trim_nodes.txt")
+    table["xcore.xcell.g"] = table.pop("xcore.xcell_g")
+    worst, bulk = trim_delay.stress(table, cells, "core", ("xcell",))
+    assert worst[:3] == pytest.approx((2.1, "xcell.xn g-s", 1e-9))
+    assert bulk[:3] == pytest.approx((2.2, "xcell.xn g-b", 1e-9))
+    table["xcore.xcell_g"] = table["xcore.xcell.g"]
+    with pytest.raises(WaveformError):
+        trim_delay.stress(table, cells, "core", ("xcell",))
+
+
 def test_device_voltages_worst_in_either_order(tmp_path):
     text = (CASES / "trim_cells.spice").read_text()
     device, capacitor = "xn a g b vss sg13_lv_nmos w=1u l=0.13u\n", "xc g a cap_cmim w=2u l=2u\n"
@@ -195,7 +271,7 @@ def test_device_voltages_missing_node_fails():
 
 
 def test_main_fails_without_figures(tmp_path, capsys):
-    (tmp_path / "run.log").write_text(edit_run(case_log(), 1, 3, 4, "nan?"))
+    (tmp_path / "run.log").write_text(edit_run(case_log(), "a", 1, 3, 5, "nan?"))
     assert trim_delay.main(["trim_delay.py", str(tmp_path)]) == 1
     assert capsys.readouterr().out == ""
 
@@ -203,7 +279,7 @@ def test_main_fails_without_figures(tmp_path, capsys):
 def test_main_fails_without_node_files(tmp_path, capsys):
     (tmp_path / "run.log").write_text(case_log())
     assert trim_delay.main(["trim_delay.py", str(tmp_path)]) == 1
-    assert capsys.readouterr().out == ""
+    assert "stress_a_1_0.txt" in capsys.readouterr().err
 
 
 def test_main_fails_without_log(tmp_path, capsys):
@@ -212,7 +288,7 @@ def test_main_fails_without_log(tmp_path, capsys):
 
 
 def test_stress_run_fails_without_node_files(tmp_path, capsys):
-    (tmp_path / "run.log").write_text("trimmode 2\ntrimlevel 0.1 -97000 -94500\ntrimstress 1 0\n")
+    (tmp_path / "run.log").write_text("trimmode 2\ntrimlevel a 0.1 -97000\ntrimstress a 1 0\ntrimchannels a\n")
     assert trim_delay.main(["trim_delay.py", str(tmp_path)]) == 1
     assert capsys.readouterr().out == ""
 
@@ -239,53 +315,66 @@ def test_carry_summary_of_two_runs(tmp_path, capsys):
 
 
 def test_grid_known_answer():
-    assert trim_delay.read_grid(case_log()) == pytest.approx((-70.0, 530.0))
+    grids = trim_delay.read_grid(case_log())
+    assert grids == {"a": pytest.approx((-70.0, 530.0)), "b": pytest.approx((-70.0, 530.0))}
     _, _, runs = trim_delay.read_log(case_log())
-    trim_delay.check_grid(runs, (-70.0, 530.0))
+    trim_delay.check_grid(runs, grids)
 
 
 @pytest.mark.parametrize("grid", [(-70.0, 90.0), (40.0, 530.0)])
-def test_edge_outside_the_grid_fails(grid):
+@pytest.mark.parametrize("channel", ["a", "b"])
+def test_edge_outside_the_grid_fails(grid, channel):
+    _, _, runs = trim_delay.read_log(case_log())
+    grids = {"a": (-70.0, 530.0), "b": (-70.0, 530.0), channel: grid}
+    with pytest.raises(WaveformError):
+        trim_delay.check_grid(runs, grids)
+
+
+def test_a_channel_without_its_grid_fails():
     _, _, runs = trim_delay.read_log(case_log())
     with pytest.raises(WaveformError):
-        trim_delay.check_grid(runs, grid)
+        trim_delay.check_grid(runs, {"a": (-70.0, 530.0)})
 
 
-@pytest.mark.parametrize("line", ["", "trimgrid -70.0", "trimgrid -70.0 5x0", "trimgrid 10.0 530.0",
-                                  "trimgrid -70.0 530.0\ntrimgrid -70.0 530.0"])
+@pytest.mark.parametrize("line", ["", "trimgrid a -70.0", "trimgrid a -70.0 5x0", "trimgrid a 10.0 530.0",
+                                  "trimgrid a -70.0 530.0\ntrimgrid a -70.0 530.0", "trimgrid c -70.0 530.0"])
 def test_bad_grid_lines_fail(line):
-    text = case_log().replace("trimgrid -70.0 530.0", line)
+    text = case_log().replace("trimgrid a -70.0 530.0", line).replace("trimgrid b -70.0 530.0", "")
     with pytest.raises(WaveformError):
         trim_delay.read_grid(text)
 
 
 def test_main_fails_on_an_edge_outside_the_grid(tmp_path, capsys):
-    (tmp_path / "run.log").write_text(case_log().replace("trimgrid -70.0 530.0", "trimgrid -70.0 60.0"))
+    (tmp_path / "run.log").write_text(case_log().replace("trimgrid b -70.0 530.0", "trimgrid b -70.0 60.0"))
     assert trim_delay.main(["trim_delay.py", str(tmp_path)]) == 1
     assert "grid" in capsys.readouterr().err
 
 
 def test_ramp_known_answer():
-    assert trim_delay.read_ramp(case_log()) == pytest.approx(-1370.0)
+    starts = trim_delay.read_ramp(case_log())
+    assert starts == {"a": pytest.approx(-1370.0), "b": pytest.approx(-1370.0)}
     _, _, runs = trim_delay.read_log(case_log())
-    trim_delay.check_ramp(runs, -1370.0)
+    trim_delay.check_ramp(runs, starts)
 
 
-def test_edge_too_soon_after_the_ramp_fails():
+@pytest.mark.parametrize("channel", ["a", "b"])
+def test_edge_too_soon_after_the_ramp_fails(channel):
     _, _, runs = trim_delay.read_log(case_log())
+    starts = {"a": -1370.0, "b": -1370.0, channel: -900.0}
     with pytest.raises(WaveformError):
-        trim_delay.check_ramp(runs, -900.0)
+        trim_delay.check_ramp(runs, starts)
 
 
-@pytest.mark.parametrize("line", ["", "trimramp", "trimramp -1e3x", "trimramp -1370.0 2",
-                                  "trimramp -1370.0\ntrimramp -1370.0"])
+@pytest.mark.parametrize("line", ["", "trimramp a", "trimramp a -1e3x", "trimramp a -1370.0 2",
+                                  "trimramp a -1370.0\ntrimramp a -1370.0", "trimramp -1370.0"])
 def test_bad_ramp_lines_fail(line):
+    text = case_log().replace("trimramp a -1370.0", line).replace("trimramp b -1370.0", "")
     with pytest.raises(WaveformError):
-        trim_delay.read_ramp(case_log().replace("trimramp -1370.0", line))
+        trim_delay.read_ramp(text)
 
 
 def test_main_fails_on_a_late_ramp(tmp_path, capsys):
-    (tmp_path / "run.log").write_text(case_log().replace("trimramp -1370.0", "trimramp -500.0"))
+    (tmp_path / "run.log").write_text(case_log().replace("trimramp a -1370.0", "trimramp a -500.0"))
     assert trim_delay.main(["trim_delay.py", str(tmp_path)]) == 1
     assert "ramp" in capsys.readouterr().err
 
@@ -298,6 +387,7 @@ def test_deck_is_written_from_the_circuits():
 def test_saved_nodes_follow_a_new_inner_node(tmp_path):
     cells = trim_delay.subcircuits(CASES / "trim_cells.spice")
     assert trim_delay.saved_nodes(cells, ("xcell",), ("probe",)) == ["probe", "top", "vin", "xcore.xcell_g"]
+    assert trim_delay.saved_nodes(cells, ("xcell",), ("probe",), hierarchical=True) == ["probe", "top", "vin", "xcore.xcell.g"]
     text = (CASES / "trim_cells.spice").read_text()
     (tmp_path / "cells.spice").write_text(text.replace(".ends cell", "xp g spare vdd vdd sg13_lv_pmos w=1u l=0.13u\n.ends cell"))
     cells = trim_delay.subcircuits(tmp_path / "cells.spice")
@@ -312,9 +402,15 @@ def test_deck_without_markers_fails():
         trim_delay.deck_text(text, trim_delay.core_cells())
 
 
-def part_deck(part=0, parts=2, mode=None, text=None):
+def part_deck(part=0, parts=2, mode=None, text=None, channel="a", hierarchical=False):
     text = trim_delay.DECK.read_text() if text is None else text
-    return trim_delay.bench_deck(text, "/corner/header.spice", "/corner/cells.spice", part, parts, mode)
+    return trim_delay.bench_deck(text, "/corner/header.spice", "/corner/cells.spice", part, parts, mode, channel, hierarchical)
+
+
+def saved(deck):
+    """Vector names on the .save lines of a deck."""
+    text = re.sub(r"\n\+", " ", deck)
+    return {name for line in text.split("\n") if line.startswith(".save") for name in re.findall(r"v\(([^)]+)\)", line)}
 
 
 def test_bench_deck_takes_the_corner_and_its_part():
@@ -324,6 +420,7 @@ def test_bench_deck_takes_the_corner_and_its_part():
     assert len([line for line in lines if line.startswith(".include")]) == 2
     assert ".param vdd=1.2 vref=0.8" not in lines
     assert ".param mode=1" in lines and ".param mode=0" not in lines
+    assert ".param tracking=1" in lines
     assert "set runpart = 1" in lines and "set runparts = 2" in lines
 
 
@@ -332,17 +429,36 @@ def test_bench_deck_keeps_the_mode_unless_given():
     assert ".param mode=0" in lines and "set runpart = 0" in lines
 
 
-@pytest.mark.parametrize("line", ["set runpart = 0", "set runparts = 1", ".param mode=0"])
+def test_bench_deck_of_channel_b_saves_its_nodes():
+    deck = part_deck(channel="b")
+    assert ".param tracking=2" in deck.split("\n") and ".param tracking=1" not in deck.split("\n")
+    names = saved(deck)
+    assert {"xcore.xbootpb_gate4", "xcore.xbootnb_bottom0", "xcore.xtopb_gate", "en_b", "trk_b", "vinp"} <= names
+    assert not [name for name in names if name.startswith(("xcore.xbootpa", "xcore.xbootna", "xcore.xenablea"))]
+
+
+def test_bench_deck_of_the_schematic_takes_its_names():
+    deck = part_deck(hierarchical=True)
+    names = saved(deck)
+    assert {"xcore.xbootpa.gate4", "xcore.xtopa.gate", "xcore.xtopb.gate", "xcore.en_a0", "trk_a"} <= names
+    assert not re.search(r"xcore\.x(boot|top|enable)\w*_", deck)
+    vectors = re.findall(r"v\(([^)]+)\)", "\n".join(line for line in deck.split("\n") if line.startswith((".save", "+ "))))
+    assert len(vectors) == len(set(vectors))
+    assert "  set topgate = xcore.xtopa.gate" in deck.split("\n")
+    assert "  set topgate = xcore.xtopa_gate" in part_deck().split("\n")
+
+
+@pytest.mark.parametrize("line", ["set runpart = 0", "set runparts = 1", ".param mode=0", ".param tracking=1"])
 def test_bench_deck_without_its_lines_fails(line):
     text = trim_delay.DECK.read_text().replace(line + "\n", "")
     with pytest.raises(WaveformError):
         part_deck(text=text)
 
 
-@pytest.mark.parametrize("part, parts", [(2, 2), (-1, 2)])
-def test_bench_deck_of_no_such_part_fails(part, parts):
+@pytest.mark.parametrize("part, parts, channel", [(2, 2, "a"), (-1, 2, "a"), (0, 1, "c")])
+def test_bench_deck_of_no_such_part_fails(part, parts, channel):
     with pytest.raises(WaveformError):
-        part_deck(part=part, parts=parts)
+        part_deck(part=part, parts=parts, channel=channel)
 
 
 def test_bench_deck_with_a_foreign_include_fails():
@@ -351,49 +467,139 @@ def test_bench_deck_with_a_foreign_include_fails():
         part_deck(text=text)
 
 
-def split_log(text, parts=2):
-    """The case log dealt into part logs as the deck's loop deals them."""
-    shared = [line for line in text.split("\n") if line.split()[:1] and line.split()[0] in trim_delay.SHARED]
-    runs = [line for line in text.split("\n") if line.split()[:1] == ["trimrun"]]
-    return ["\n".join(shared + runs[part::parts]) + "\n" for part in range(parts)]
+FLAT_CORE = """* core, extracted
+.subckt core vin vdd vss
+X0 xbootpa_gate vin xbootpa_node0 vss sg13_lv_nmos w=1u l=0.13u
+X1 xbootpa_boost xbootpa_bottom cap_cmim w=2u l=2u
+.ends core
+.subckt cdac top vss
+xc top vss cap_cmim w=2u l=2u
+.ends cdac
+"""
+
+
+def test_netlist_form(tmp_path):
+    (tmp_path / "flat.spice").write_text(FLAT_CORE)
+    assert trim_delay.hierarchical_netlist(tmp_path / "flat.spice") is False
+    schematic = "".join((trim_delay.ROOT / "circuits" / f"{name}.spice").read_text()
+                        for name in ("core", "bootswitch", "auxenable", "topswitch", "cdac"))
+    (tmp_path / "schematic.spice").write_text(schematic)
+    assert trim_delay.hierarchical_netlist(tmp_path / "schematic.spice") is True
+
+
+@pytest.mark.parametrize("text", [FLAT_CORE.replace(".subckt core", ".subckt kern").replace(".ends core", ".ends kern"),
+                                  FLAT_CORE.replace("X1 xbootpa_boost xbootpa_bottom cap_cmim", "X1 a b mystery"),
+                                  FLAT_CORE.replace("X1 xbootpa_boost xbootpa_bottom cap_cmim", "X1 a b bootswitch"),
+                                  ".subckt core a\n.ends core\n"])
+def test_netlist_of_no_known_form_fails(tmp_path, text):
+    (tmp_path / "cells.spice").write_text(text)
+    with pytest.raises(WaveformError):
+        trim_delay.hierarchical_netlist(tmp_path / "cells.spice")
+    with pytest.raises(WaveformError):
+        trim_delay.hierarchical_netlist(tmp_path / "missing.spice")
+
+
+@pytest.mark.parametrize("value, channel", [(None, "a"), ("", "a"), ("1", "a"), ("2.0", "b"), ("2", "b")])
+def test_tracking_channel(value, channel):
+    assert trim_delay.tracking_channel(value) == channel
+
+
+@pytest.mark.parametrize("value", ["3", "0", "1.5", "b", "nan"])
+def test_tracking_of_no_channel_fails(value):
+    with pytest.raises(WaveformError):
+        trim_delay.tracking_channel(value)
+
+
+def test_part_plan():
+    assert trim_delay.part_plan(0, False) == [("a", 0, 2), ("a", 1, 2)]
+    assert trim_delay.part_plan(2, False, "b") == [("b", 0, 2), ("b", 1, 2)]
+    assert trim_delay.part_plan(0, True, "b") == [("a", 0, 1), ("b", 0, 1)]
+    assert trim_delay.part_plan(3, False, "b") == [("a", 0, 1), ("b", 0, 1)]
+    with pytest.raises(WaveformError):
+        trim_delay.part_plan(4, False)
+
+
+def part_logs(text, plan):
+    """The case log dealt into part logs as the deck's loops deal them for a plan of (channel, part, parts)."""
+    logs = []
+    for channel, part, parts in plan:
+        lines = [line for line in text.split("\n") if line.split()[:1] == ["trimmode"]]
+        lines += [line for line in text.split("\n")
+                  if line.split()[:1] and line.split()[0] in trim_delay.SHARED and line.split()[1] == channel]
+        runs = [line for line in text.split("\n") if line.split()[:2] == ["trimrun", channel]]
+        logs.append("\n".join(lines + runs[part::parts]) + "\n")
+    return logs
 
 
 def test_merged_parts_give_the_whole_run():
-    merged = trim_delay.merge_logs(split_log(case_log()))
+    plan = trim_delay.part_plan(0, True)
+    merged = trim_delay.merge_logs(part_logs(case_log(), plan), ["a", "b"])
     assert trim_delay.read_log(merged) == trim_delay.read_log(case_log())
     assert figures_of(merged)[0] == figures_of(case_log())[0]
 
 
+def test_merged_parts_of_a_corner():
+    plan = trim_delay.part_plan(0, False)
+    merged = trim_delay.merge_logs(part_logs(corner_log(), plan), ["a", "a"])
+    assert merged.rstrip().split("\n")[-1] == "trimchannels a"
+    assert trim_delay.read_log(merged) == trim_delay.read_log(corner_log())
+
+
 def test_merge_keeps_stress_lines_of_later_parts():
-    first = "trimmode 2\ntrimlevel 0.1 -97000 -94500\ntrimstress 1 0\n"
-    second = "trimmode 2\ntrimlevel 0.1 -97000 -94500\ntrimstress -1 0\n"
-    assert trim_delay.merge_logs([first, second]).count("trimstress") == 2
+    first = "trimmode 2\ntrimlevel a 0.1 -97000\ntrimstress a 1 0\n"
+    second = "trimmode 2\ntrimlevel a 0.1 -97000\ntrimstress a -1 0\n"
+    assert trim_delay.merge_logs([first, second], ["a", "a"]).count("trimstress") == 2
 
 
-def test_parts_that_disagree_fail():
-    first, second = split_log(case_log())
-    second = second.replace("trimlevel 0.1", "trimlevel 0.2")
+@pytest.mark.parametrize("old, new", [("trimlevel a 0.1 -97000", "trimlevel a 0.2 -97000"),
+                                      ("trimgrid a -70.0 530.0", "trimgrid a -70.0 520.0"),
+                                      ("trimramp a -1370.0", "trimramp a -1300.0"),
+                                      ("trimmode 0", "trimmode 1")])
+def test_parts_of_one_channel_that_disagree_fail(old, new):
+    first, second = part_logs(corner_log(), trim_delay.part_plan(0, False))
     with pytest.raises(WaveformError):
-        trim_delay.merge_logs([first, second])
+        trim_delay.merge_logs([first, second.replace(old, new)], ["a", "a"])
+    with pytest.raises(WaveformError):
+        trim_delay.merge_logs([first.replace(old, new), second], ["a", "a"])
+
+
+def test_parts_of_two_channels_differ_in_their_gain_runs():
+    first, second = part_logs(case_log(), trim_delay.part_plan(0, True))
+    assert "trimlevel a 0.1 -97000" in first and "trimlevel b 0.1 -94500" in second
+    merged = trim_delay.merge_logs([first, second], ["a", "b"])
+    assert trim_delay.read_log(merged)[1] == {"a": (0.1, -97000.0), "b": (0.1, -94500.0)}
+    with pytest.raises(WaveformError):
+        trim_delay.merge_logs([first, second.replace("trimmode 0", "trimmode 3")], ["a", "b"])
+
+
+def test_a_part_of_an_unplanned_channel_fails():
+    first, second = part_logs(case_log(), trim_delay.part_plan(0, True))
+    with pytest.raises(WaveformError):
+        trim_delay.merge_logs([first, second], ["a"])
+    with pytest.raises(WaveformError):
+        trim_delay.merge_logs([first, second], [])
 
 
 def test_a_missing_part_fails():
-    first, _ = split_log(case_log())
+    first, _ = part_logs(case_log(), trim_delay.part_plan(0, True))
     with pytest.raises(WaveformError):
-        trim_delay.read_log(trim_delay.merge_logs([first]))
+        trim_delay.read_log(trim_delay.merge_logs([first], ["a", "b"]))
+    first, _ = part_logs(corner_log(), trim_delay.part_plan(0, False))
     with pytest.raises(WaveformError):
-        trim_delay.merge_logs([])
+        trim_delay.read_log(trim_delay.merge_logs([first], ["a"]))
+    with pytest.raises(WaveformError):
+        trim_delay.merge_logs([], ["a"])
 
 
 def test_a_part_twice_fails():
-    first, _ = split_log(case_log())
+    first, _ = part_logs(corner_log(), trim_delay.part_plan(0, False))
     with pytest.raises(WaveformError):
-        trim_delay.read_log(trim_delay.merge_logs([first, first]))
+        trim_delay.read_log(trim_delay.merge_logs([first, first], ["a"]))
 
 
 def test_an_empty_first_part_fails():
     with pytest.raises(WaveformError):
-        trim_delay.merge_logs(["", split_log(case_log())[1]])
+        trim_delay.merge_logs(["", part_logs(corner_log(), trim_delay.part_plan(0, False))[1]], ["a"])
 
 
 def test_run_outside_signoff_fails(tmp_path, monkeypatch, capsys):
@@ -403,14 +609,22 @@ def test_run_outside_signoff_fails(tmp_path, monkeypatch, capsys):
     assert capsys.readouterr().out == ""
 
 
-def fake_ngspice(tmp_path, monkeypatch, script):
+def fake_ngspice(tmp_path, monkeypatch, script, seed="", tracking=None, mode=None):
     tools = tmp_path / "bin"
     tools.mkdir()
     (tools / "ngspice").write_text("#!/bin/sh\n" + script)
     (tools / "ngspice").chmod(0o755)
-    monkeypatch.setenv("PATH", f"{tools}:{__import__('os').environ['PATH']}")
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "netlist.spice").write_text(FLAT_CORE)
     for name in ("HEADER", "NETLIST"):
         monkeypatch.setenv(f"SIGNOFF_{name}", str(tmp_path / f"{name.lower()}.spice"))
+    monkeypatch.setenv("SIGNOFF_SEED", seed)
+    for name, value in (("TRACKING", tracking), ("MODE", mode)):
+        if value is None:
+            monkeypatch.delenv(f"SIGNOFF_{name}", raising=False)
+        else:
+            monkeypatch.setenv(f"SIGNOFF_{name}", value)
     run = tmp_path / "run"
     run.mkdir()
     monkeypatch.setenv("SIGNOFF_DIR", str(run))
@@ -429,13 +643,57 @@ def test_parts_with_an_error_line_fail(tmp_path, monkeypatch, capsys):
     assert capsys.readouterr().out == ""
 
 
-def test_each_part_gets_its_share(tmp_path, monkeypatch):
+def deck_settings(run, count=2):
+    decks = [(run / f"trim_{part}.sp").read_text().split("\n") for part in range(1, count + 1)]
+    assert not (run / f"trim_{count + 1}.sp").exists()
+    return [[line for line in deck if line.startswith((".param tracking", ".param mode", "set runpart"))] for deck in decks]
+
+
+def test_a_corner_deals_channel_a_to_two_parts(tmp_path, monkeypatch):
     run = fake_ngspice(tmp_path, monkeypatch, "exit 0\n")
     with pytest.raises(WaveformError):
         trim_delay.run_parts(run)
-    decks = [(run / f"trim_{part}.sp").read_text().split("\n") for part in (1, 2)]
-    assert "set runpart = 0" in decks[0] and "set runpart = 1" in decks[1]
-    assert all("set runparts = 2" in deck for deck in decks)
+    assert deck_settings(run) == [[".param mode=0", ".param tracking=1", "set runpart = 0", "set runparts = 2"],
+                                  [".param mode=0", ".param tracking=1", "set runpart = 1", "set runparts = 2"]]
+
+
+def test_a_corner_of_channel_b(tmp_path, monkeypatch):
+    run = fake_ngspice(tmp_path, monkeypatch, "exit 0\n", tracking="2.0", mode="2.0")
+    with pytest.raises(WaveformError):
+        trim_delay.run_parts(run)
+    assert deck_settings(run) == [[".param mode=2", ".param tracking=2", "set runpart = 0", "set runparts = 2"],
+                                  [".param mode=2", ".param tracking=2", "set runpart = 1", "set runparts = 2"]]
+
+
+@pytest.mark.parametrize("seed, mode", [("3", None), ("", "3")])
+def test_samples_and_the_table_measure_each_channel(tmp_path, monkeypatch, seed, mode):
+    run = fake_ngspice(tmp_path, monkeypatch, "exit 0\n", seed=seed, tracking="2", mode=mode)
+    with pytest.raises(WaveformError):
+        trim_delay.run_parts(run)
+    number = mode or "0"
+    assert deck_settings(run) == [[f".param mode={number}", ".param tracking=1", "set runpart = 0", "set runparts = 1"],
+                                  [f".param mode={number}", ".param tracking=2", "set runpart = 0", "set runparts = 1"]]
+
+
+def test_a_bad_tracking_setting_fails(tmp_path, monkeypatch, capsys):
+    run = fake_ngspice(tmp_path, monkeypatch, "exit 0\n", tracking="3")
+    assert trim_delay.main(["trim_delay.py", "run"]) == 1
+    assert not list(run.glob("trim_*.sp"))
+
+
+ORDER_SCRIPT = 'echo "start $2" >> ../order.txt; sleep 0.3; echo "stop $2" >> ../order.txt\n'
+
+
+@pytest.mark.parametrize("at_once", [1, 2])
+def test_parts_one_at_a_time(tmp_path, monkeypatch, at_once):
+    run = fake_ngspice(tmp_path, monkeypatch, ORDER_SCRIPT, mode="3")
+    with pytest.raises(WaveformError):
+        trim_delay.run_parts(run, at_once=at_once)
+    order = (tmp_path / "order.txt").read_text().split("\n")[:4]
+    if at_once == 1:
+        assert order == ["start trim_1.sp", "stop trim_1.sp", "start trim_2.sp", "stop trim_2.sp"]
+    else:
+        assert sorted(order[:2]) == ["start trim_1.sp", "start trim_2.sp"]
 
 
 AUX_CELLS = """.subckt core vin vdd vss
@@ -467,6 +725,19 @@ def aux_cells(tmp_path):
 def test_aux_devices_known_answer(tmp_path):
     names = trim_delay.aux_devices(aux_cells(tmp_path), ("xbootpa", "xenablea", "xtopa"))
     assert names == ["xbootpa.xcas4", "xbootpa.xaux0", "xenablea.xtrkp4"]
+
+
+def test_every_device_of_the_aux_bootstraps_is_checked():
+    names = set(trim_delay.aux_devices(trim_delay.core_cells(), trim_delay.checked("a")))
+    kinds = ("cap", "pre", "fol", "hold", "lift", "latch", "tie", "pgfol", "kcas", "kick", "cas", "off", "aux", "raux")
+    for side in ("xbootpa", "xbootna"):
+        for branch in range(5):
+            for kind in kinds:
+                assert f"{side}.x{kind}{branch}" in names
+        assert not [name for name in names if name.startswith(side) and "main" in name]
+        assert f"{side}.xcas" not in names and f"{side}.xoff" not in names
+    assert [name for name in names if name.startswith("xenablea.")]
+    assert not [name for name in names if name.startswith(("xtopa.", "xbootpb.", "xbootnb."))]
 
 
 def test_no_aux_device_fails(tmp_path):
@@ -523,5 +794,170 @@ def test_mos_count_of_an_unknown_cell_fails(tmp_path):
         trim_delay.mos_count(trim_delay.subcircuits(tmp_path / "cells.spice"), "core")
 
 
+# turn-off at the end of tracking, on waveforms with known crossings: trk falls through vdd/2 at
+# 1 ns and every other time is counted in ps from there
+
+VDD = 1.2
+END = 1e-9
+TIME = np.arange(0, 2001) * 1e-12
+
+
+def edge(start, stop, cross, level, duration=20e-12):
+    """A straight edge from start to stop that passes level at cross."""
+    begin = cross - duration * (level - start) / (stop - start)
+    return np.interp(TIME, [0, begin, begin + duration, TIME[-1]], [start, start, stop, stop])
+
+
+def falling_gate(top, ground_ps, vin):
+    """An aux gate falling straight from top to 0, at 0.1 V ground_ps after trk falls, and its off time in ps."""
+    cross = END + ground_ps * 1e-12
+    duration = 100e-12
+    off = ground_ps - 100 * (vin + trim_delay.OFF_V - trim_delay.GROUND_V) / top
+    return edge(top, 0.0, cross, trim_delay.GROUND_V, duration), off
+
+
+def turn_off_table(code, reverse=False, channel="a", hierarchical=False, inputs=(1.1, 0.1)):
+    """Node waveforms of one run of the turn-off and the expected times in ps.
+
+    Side p sits at inputs[0] and side n at inputs[1]. Bottom plate k reaches ground 40 + 2k ps after
+    trk falls and aux gate k 50 + k ps (k counted down with reverse), the main gate 60 ps, hold
+    crosses vdd/2 at 20, trkb at 15 and en at 300 ps.
+    """
+    table = {"time": TIME, "vdd": np.full_like(TIME, VDD)}
+    table[f"trk_{channel}"] = edge(VDD, 0.0, END, VDD / 2)
+    table[f"en_{channel}"] = edge(0.0, VDD, END + 300e-12, VDD / 2)
+    expected = {}
+    for side, vin in zip("pn", inputs):
+        instance = f"xboot{side}{channel}"
+
+        def name(node):
+            return f"xcore.{instance}.{node}" if hierarchical else f"xcore.{instance}_{node}"
+
+        table["vin" + side] = np.full_like(TIME, vin)
+        table[name("hold")] = edge(0.0, VDD, END + 20e-12, VDD / 2)
+        table[name("trkb")] = edge(0.0, VDD, END + 15e-12, VDD / 2)
+        table[name("gate")] = edge(vin + VDD, 0.0, END + 60e-12, trim_delay.GROUND_V)
+        for branch in range(5):
+            place = 4 - branch if reverse else branch
+            bottom_ps, gate_ps = 40 + 2 * place, 50 + place
+            table[name(f"bottom{branch}")] = edge(vin, 0.0, END + bottom_ps * 1e-12, trim_delay.GROUND_V)
+            top = vin + 0.9 * VDD if code >> branch & 1 else vin
+            table[name(f"gate{branch}")], off = falling_gate(top, gate_ps, vin)
+            expected[(instance, branch)] = (bottom_ps, gate_ps, off if code >> branch & 1 else None)
+    return table, expected
+
+
+def test_turn_off_known_answer():
+    cells = trim_delay.core_cells()
+    table, expected = turn_off_table(21)
+    rows = trim_delay.turn_off(table, cells, "a", 21)
+    assert len(rows) == 10
+    for row in rows:
+        bottom_ps, gate_ps, off_ps = expected[(row["instance"], row["branch"])]
+        assert (row["hold"] - END) * 1e12 == pytest.approx(20.0, abs=1e-6)
+        assert (row["trkb"] - END) * 1e12 == pytest.approx(15.0, abs=1e-6)
+        assert (row["main"] - END) * 1e12 == pytest.approx(60.0, abs=1e-6)
+        assert (row["en"] - END) * 1e12 == pytest.approx(300.0, abs=1e-6)
+        assert row["on"] == row["bit"] == (off_ps is not None)
+        if off_ps is not None:
+            assert (row["off"] - END) * 1e12 == pytest.approx(off_ps, abs=1e-6)
+        if row["instance"] == "xbootpa":
+            assert (row["bottom"] - END) * 1e12 == pytest.approx(bottom_ps, abs=1e-6)
+            assert (row["gate"] - END) * 1e12 == pytest.approx(gate_ps, abs=1e-6)
+        else:
+            assert row["bottom"] is None and row["gate"] is None
+    assert [row["branch"] for row in rows if row["on"]] == [0, 2, 4, 0, 2, 4]
+    assert trim_delay.turn_off_figures(rows)["dr7_latch_wrong"] == 0
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_turn_off_margins_in_either_order(reverse):
+    cells = trim_delay.core_cells()
+    table, expected = turn_off_table(31, reverse)
+    found = trim_delay.turn_off_figures(trim_delay.turn_off(table, cells, "a", 31))
+    # the latest bottom plate (48 ps) against the main gate (60 ps) and its own gate (54 ps)
+    assert found["dr7_bottom_before_main_ps"] == pytest.approx(12.0, abs=1e-6)
+    assert found["dr7_bottom_before_gate_ps"] == pytest.approx(6.0, abs=1e-6)
+    latest_off = max(off for _, _, off in expected.values())
+    assert found["dr7_aux_off_before_en_ps"] == pytest.approx(300.0 - latest_off, abs=1e-6)
+
+
+def test_turn_off_of_a_late_bottom_plate_is_negative():
+    cells = trim_delay.core_cells()
+    table, _ = turn_off_table(0)
+    table["xcore.xbootpa_bottom3"] = edge(1.1, 0.0, END + 75e-12, trim_delay.GROUND_V)
+    rows = trim_delay.turn_off(table, cells, "a", 0)
+    found = {}
+    for name, (later, earlier) in (("main", ("main", "bottom")), ("gate", ("gate", "bottom"))):
+        found[name] = min((row[later] - row[earlier]) * 1e12 for row in rows if row["bottom"] is not None)
+    assert found["main"] == pytest.approx(-15.0, abs=1e-6)
+    assert found["gate"] == pytest.approx(53.0 - 75.0, abs=1e-6)
+    # code 0 sets no aux, so no switch turns off
+    with pytest.raises(WaveformError):
+        trim_delay.turn_off_figures(rows)
+
+
+def test_turn_off_of_the_schematic_names_and_channel_b():
+    cells = trim_delay.core_cells()
+    table, _ = turn_off_table(21, hierarchical=True, channel="b", inputs=(0.1, 1.1))
+    rows = trim_delay.turn_off(table, cells, "b", 21)
+    assert {row["instance"] for row in rows if row["bottom"] is not None} == {"xbootnb"}
+    assert trim_delay.turn_off_figures(rows)["dr7_bottom_before_main_ps"] == pytest.approx(12.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("code, wrong", [(23, 2), (17, 2), (16, 4), (21, 0)])
+def test_latches_that_disagree_with_the_code_are_counted(code, wrong):
+    # the waveforms hold aux 0, 2 and 4 set, code 21
+    table, _ = turn_off_table(21)
+    rows = trim_delay.turn_off(table, trim_delay.core_cells(), "a", code)
+    assert trim_delay.turn_off_figures(rows)["dr7_latch_wrong"] == wrong
+
+
+@pytest.mark.parametrize("damage", ["gate_stays_up", "no_en", "no_node", "en_falls_again", "no_trk"])
+def test_bad_turn_off_fails(damage):
+    cells = trim_delay.core_cells()
+    code = 21
+    table, _ = turn_off_table(code)
+    if damage == "no_trk":
+        table["trk_a"] = np.full_like(TIME, VDD)
+    elif damage == "gate_stays_up":
+        table["xcore.xbootpa_gate4"] = np.full_like(TIME, 2.2)
+    elif damage == "no_en":
+        del table["en_a"]
+    elif damage == "no_node":
+        del table["xcore.xbootna_hold"]
+    else:
+        table["en_a"] = edge(VDD, 0.0, END + 900e-12, VDD / 2) * (TIME > END + 800e-12) + table["en_a"] * (TIME <= END + 800e-12)
+    with pytest.raises(WaveformError):
+        trim_delay.turn_off(table, cells, "a", code)
+
+
+def write_nodes(path, table, names):
+    columns = ["time"] + names
+    data = np.column_stack([table.get(name, np.zeros_like(TIME)) for name in columns])
+    np.savetxt(path, data, fmt="%.9e", header=" ".join(columns), comments="")
+
+
+def test_stress_run_known_answer(tmp_path, capsys):
+    cells = trim_delay.core_cells()
+    names = trim_delay.saved_nodes(cells, trim_delay.checked("a"), trim_delay.PROBES)
+    for code in trim_delay.STRESS_CODES:
+        for direction in (1, -1):
+            table, _ = turn_off_table(code, inputs=(1.1, 0.1) if direction > 0 else (0.1, 1.1))
+            write_nodes(tmp_path / f"dr7_a_{direction}_{code}.txt", table, names)
+    (tmp_path / "run.log").write_text("trimmode 2\ntrimlevel a 0.1 -97000\ntrimgrid a -70 530\n"
+                                      "trimramp a -1370\ntrimchannels a\n")
+    assert trim_delay.main(["trim_delay.py", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    found = dict(line.split(" = ") for line in out.split("\n") if " = " in line)
+    assert float(found["dr7_bottom_before_main_ps"]) == pytest.approx(12.0, abs=1e-3)
+    assert float(found["dr7_bottom_before_gate_ps"]) == pytest.approx(6.0, abs=1e-3)
+    assert float(found["dr7_aux_off_before_en_ps"]) > 200
+    assert float(found["dr7_latch_wrong"]) == 0
+    for kind in ("kick", "kcas", "tie", "lift", "latch", "pre", "cas", "off", "hold", "fol"):
+        assert f"aux device xbootpa.x{kind}4:" in out
+    assert "turn-off a +1 code 21 xbootpa (input 1.100 V)" in out
+
+
 def test_core_within_its_device_budget():
-    assert trim_delay.mos_count(trim_delay.core_cells(), "core") <= 442
+    assert trim_delay.mos_count(trim_delay.core_cells(), "core") <= 470
