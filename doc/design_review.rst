@@ -232,3 +232,73 @@ The extracted core was read as its wiring capacitance per net and as waveforms o
      - With the larger aux 4 boost capacitor and the faster turn-off, ``make dr7`` reads 1.588 V across ``xbootpa.xcas4`` for 25 ps at ff_hot, -40 C and 2 Vppd, above the model's 1.5 V.
      - None yet.
      - ``make dr7``, pending row ``dr7_device_voltage``.
+
+Review of the drawn core and the model
+--------------------------------------
+
+The drawn core, the model and the logic's flow were read as netlists and waveforms and rerun on the extracted core, with the trim deck also run with channel B converting while channel A tracks. DC1 to DC6 are its findings. DC7 to DC11 come from a second reading of the changed plan (aux bootstraps that track at every code, trim figures in the operating condition, the power budget).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - DC1
+     - high
+     - The trim bench and the delay table of ``skew_trim`` tracked both channels at once, so the source drove both DACs and both channels' aux bootstraps. At ff_hot and -40 C channel A read 17.24 ps of range and a 6.21 ps step, against 22.41 and 2.73 ps with channel B converting.
+     - Every trim figure comes from the operating condition. The trim bench and ``core_edge`` run channel A alone with B converting at the corners and each channel in turn in the mismatch samples, and the delay table of ``skew_trim`` takes each channel in turn. No figure is taken from a run that tracks both channels, so no comparison of the two conditions stands behind a row.
+     - The trim rows, ``core_edge`` and ``skew_trim``. In the delay table of ``skew_trim`` at tt, which tracks each channel in turn, channel B read within 0.01 ps of channel A at all seven codes (2026-12-22).
+   * - DC2
+     - high
+     - Each enabled aux bootstrap loaded the input through the nodes that follow it, about 1.05 ps per bit at ff_hot and -40 C, so bit 0 weighed -0.08 ps and the carry into bit 3 reached 2.73 ps.
+     - Every aux bootstrap tracks at every code and the trim bit sets a latch inside its floating domain (``circuits/bootswitch.spice``). The aux gate pull-down (gated by ``enb``) and the kick (gated by ``en``) are exact complements and both end on the bottom plate, so the node behind each cascode follows the input in one latch state each.
+     - ``input_lag_shift_ps`` of the trim bench: 0.41 to 1.18 ps over the corners and temperatures, above the 0.1 ps budget (pending ``review:input_lag_shift``, four attempts in ``doc/failures.rst``). The trim rows are met.
+   * - DC3
+     - medium
+     - The aux switches opened up to 0.2 ns after ``en`` turned the DAC drivers on, which raised the DAC residue at ss_cold to 0.220 LSB.
+     - The aux gate pull-down is high in the hold phase whatever the trim, the reset PMOS of each latch turns the lift off as the main gate falls, ``hold`` and ``trkb`` rise faster, and ``en`` rises about 0.2 ns later in the phase generator.
+     - ``make dr7`` prints ``dr7_aux_off_before_en_ps``. At ss_cold and -40 C every aux switch opens at least 106 ps before ``en``. The DAC residue of ``adc_static`` at ss_cold.
+   * - DC4
+     - high
+     - The routed logic takes 1.083 mW, so the converter reads about 1.52 mW against 1.4 mW.
+     - Clock gating of the registers that change once a conversion, with the converter records run on the gated netlist.
+     - Not yet done. Pending row ``skewtrim:spec:power``.
+   * - DC5
+     - medium
+     - The model's channel gain was written as 1 and its offset taken from the noise deck's own comparator, and its delay table carried the delay of the both-channel bench.
+     - The delay table comes from the operating condition. Gain and offset of each channel from that channel's block runs are still to come.
+     - ``skew_trim`` prints each channel's gain and its delay table from the operating condition.
+   * - DC6
+     - medium
+     - ``make dr7`` read 1.588 V across the aux 4 cascode for 25 ps at ff_hot, -40 C and 2 Vppd.
+     - The aux turn-off of the new bootstrap (DC8).
+     - ``make dr7``: 1.617 V on ``xbootpa.xpgfol4`` at code 0 (pending ``review:dr7_device_voltage``).
+   * - DC7
+     - high
+     - A kick device whose gate stays low under a clear latch would hold the lift gate, at vin + VDD, across its gate oxide.
+     - The kick reaches the lift gate through an NMOS cascode with its gate at vdd. The pgate pull-up to vdd and the enable-driven bottom-plate pull-down are gone. The core holds 462 MOS.
+     - ``make dr7`` prints the kick and its cascode of every aux (1.546 V drain to gate on the aux 3 kick at 2 Vppd, pending).
+   * - DC8
+     - high
+     - At the end of tracking the boost node of an aux bootstrap could stay near vin + VDD while the main gate and the aux gate fall, putting about 2 V across the tie, lift and precharge devices.
+     - The aux gate is pulled to its own bottom plate, never below it, and the reset and precharge PMOS are driven by the main gate.
+     - ``make dr7`` prints, per aux, when ``hold`` and ``trkb`` arrive and when the bottom plate, the aux gate and the main gate reach ground. At ff_hot, -40 C and 2 Vppd a bottom plate reaches ground up to 247 ps after the main gate and 5.5 ps after its aux gate, so the rule is not met and the device voltages stay pending (``review:dr7_device_voltage``).
+   * - DC9
+     - medium
+     - The aux resistors of the first drawn core were retuned against a load that the new bootstrap removes.
+     - The resistors started from the schematic's lengths and were tuned on the redrawn core in the operating condition: aux 4 at 1.75 um, aux 1 at 1.85 um and aux 0 at 4 um, with the boost capacitors of aux 0 to 2 raised to 15 um.
+     - The trim rows at every corner and temperature (README).
+   * - DC10
+     - medium
+     - A step read on a bench that tracks both channels may differ from the operating condition by more than the row's margin.
+     - No trim figure comes from a both-channel run (DC1).
+     - The trim rows.
+   * - DC11
+     - medium
+     - Measuring both channels in the operating condition in every run would double the trim and ``skew_trim`` runs.
+     - Channel A alone at the corners, both channels only in the samples and in the delay table.
+     - The README's CPU table and the clean-clone run.

@@ -304,3 +304,43 @@ Routed logic over its power budget
 ----------------------------------
 
 The first routed netlist of ``sar_ctrl`` took 1.083 mW at tt (0.566 mW in its 80 flip-flops, 0.399 mW in the clock tree, 0.117 mW in gates), with activity from a gate-level run of the routed netlist converting at 250 MHz. With the transistors' 0.433 mW the converter would have read 1.52 mW against the specification's 1.4 mW, and the plan had given the logic 0.5 mW. Every flip-flop was clocked every 4 ns cycle, although the trim synchronisers, the aux enables and the output word change at most once a conversion. These registers are now clocked through the kit's integrated clock gate (``sg13g2_lgcp_1``): each channel's trim synchroniser sees only the three rising edges before its aux load, the aux enables only their load in cycle 1, and the word and channel registers only their two load cycles. Their function and cycle timing are unchanged (the logic testbenches and ``logic_bench`` pass as before). The gates alone gave 0.771 mW, and clock-tree options that stop the tree builder padding the free-running clock with delay buffers and dummy loads gave 0.720 mW, and a `signoff sim` of the power bench at tt read 1.153 mW in all. In the clean-clone run J (commit f5a07c0) the gated netlist then stopped the 64-word dynamic record in ngspice with timestep too small at 1.163 us, after d_cosim had warned of an output scheduled with a negative delay, while the static and power records converted. The gating was taken back, so the logic again takes 1.083 mW and the power row stands pending at about 1.52 mW. The gated logic needs its bridge delays and the dynamic record checked together before it returns. The free-running clock also has 15 buffers for its 36 sinks, about 0.135 mW, which is the other saving left.
+
+Aux latch never set against its tie
+-----------------------------------
+
+In the first aux bootstrap that tracks at every code, the tie that holds a clear latch was as strong as the two 0.5 um NMOS of the kick path, so at ff_hot and -40 C the lift gate fell only to 0.86 V and no trim bit set. The tie is now 0.5/0.3 um and the kick and its cascode are wider. The lift gate then reaches the bottom plate within 0.2 ns.
+
+Aux switches held on into the readout
+-------------------------------------
+
+A latch cleared only by a PMOS that pulls the lift gate to the boost node once the main gate falls left a set aux gate at the boost node, about VDD, for 0.8 ns after the bottom plate had gone to ground. The aux switch conducted while the DAC drivers were on. Every aux gate now has its own pull-down, and the reset PMOS stays to turn the lift off as the main gate falls.
+
+Code-dependent load of the pull-down and kick nodes
+---------------------------------------------------
+
+The node between each aux gate and its pull-down follows the input while the latch is clear, and the node between the lift gate and the kick follows it while the latch is set. With the pull-down ending on ground, the cascode node coupled to ground and the pull-down gate, and the kick node to the domain, so the input lag at code 31 differed from code 0 by 0.44 ps at ff_hot and -40 C. Ending the pull-down on the bottom plate, with the kick and pull-down pairs of one size, made the two nodes alike and brought the spread to 0.02 ps at ff_hot and -40 C. The rest depends on corner and temperature (see the input lag below).
+
+Small trim bits weak at slow and cold
+-------------------------------------
+
+With the boost capacitors of the schematic (6 to 9.35 um) the aux 0 gate sat only 0.58 V above its bottom plate at ss_cold and 85 C, and bit 0 weighed 0.84 ps against 25.3 ps for bit 4 at ss_cold and -40 C. The aux 0 to 2 capacitors are now 15 um, so every aux gate rides 0.94 to 0.97 V above its bottom plate at ss_cold and -40 C.
+
+Kick pulse taken back
+---------------------
+
+A kick confined to a pulse at the start of tracking (a slow inverter of ``trk`` in ``auxenable``) was tried so that no kick device would be on while the input moves. At ss_cold and -40 C the pulse came 0.7 ns after ``trk`` and ended 1.5 ns later, close to the ramp of the trim bench, the small bits weighed 0.54 and 1.18 ps, and the input lag spread did not fall at any corner. The kick follows ``trk`` and the trim bit again.
+
+Aux switches open after the DAC drivers at slow and cold
+--------------------------------------------------------
+
+With the aux gate pull-down gated by ``trkb`` and ending on the bottom plate, its gate-source voltage is ``trkb`` less the input, and at ss_cold and -40 C the aux switches opened up to 87 ps after ``en``. The pull-down is now gated by the bit's ``enb``, which is high in the hold phase and while a clear bit tracks, so the kick and pull-down are exact complements. ``hold`` and ``trkb`` rise faster, the pull-down devices of aux 3 and 4 are wider, and ``en`` rises about 0.2 ns later in the phase generator (``XMda5``, ``XMdb5`` lengthened from 0.55 to 1.1 um). At ss_cold and -40 C every aux switch now opens at least 106 ps before ``en``.
+
+Held charge read too early
+--------------------------
+
+At ss_cold and -40 C the weights read from 1.6 ns after the sampling instant differed from a read at 2.2 ns by up to 0.18 ps, with or without the input ramp running. The trim bench reads from 2.2 ns, where a read from 2.8 ns gives the same weights to 0.01 ps.
+
+Input lag still moves with the code
+-----------------------------------
+
+The trim bench prints the spread of the input's lag behind the source over the 32 codes (``input_lag_shift_ps``). It reads 0.04 to 0.05 ps at ff_hot and -40 C but 0.4 to 1.2 ps at the other corners and temperatures, where the single bits each move the lag by 0.03 to 0.12 ps in one direction at ss_cold and in the other at ff_hot and 85 C, and the whole code by more than their sum. Four attempts were recorded: the pull-down ending on ground (0.44 ps at ff_hot and -40 C), the pull-down on the bottom plate with its cascode lengthened against the kick's channel (0.02 to 0.31 ps over five corners and temperatures, with the switches opening late), the kick pulse (0.05 to 0.49 ps), and boost capacitors twice the area (no change: 0.62 and 0.61 ps at ss_cold -40 C and ff_hot 85 C). On the schematic the spread is 0.03 to 0.16 ps, so about half comes from the drawn wiring of the domain. The trim rows are met with this residue, since it is part of each code's measured delay, and the figure stands in ``signoff/pending``.

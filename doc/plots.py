@@ -221,6 +221,9 @@ def draw_trim(pyplot, curves, path):
             name = None if samples else "mismatch samples"
             samples += 1
         for axes, channel in zip(panels, CHANNELS):
+            # the corners measure channel A alone
+            if channel not in delay:
+                continue
             codes = sorted(delay[channel])
             axes.plot(codes, [delay[channel][code] for code in codes], ".-", color=colour, markersize=2.5,
                       linewidth=0.6 if sample else 1.0, label=name)

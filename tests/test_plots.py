@@ -209,3 +209,24 @@ def test_only_the_named_plots(tmp_path):
 def test_folder_that_is_no_run_fails(tmp_path, capsys):
     assert plots.main([str(tmp_path)]) == 1
     assert "no spec folder" in capsys.readouterr().err
+
+
+def channel_a_only(text):
+    kept = []
+    for line in text.split("\n"):
+        words = line.split()
+        if words[:1] == ["trimchannels"]:
+            line = "trimchannels a"
+        elif len(words) > 1 and words[0].startswith("trim") and words[1] == "b":
+            continue
+        kept.append(line)
+    return "\n".join(kept)
+
+
+def test_corner_run_of_channel_a_alone_is_drawn(tmp_path):
+    root = whole_run(tmp_path / "run")
+    text = channel_a_only((CASES / "trim_run.log").read_text())
+    run = run_folder(root, "trim", "ff_hot_temp_85", "run.log", text)
+    assert set(plots.trim_delays(run)) == {"a"}
+    assert plots.main([str(root), "--out", str(tmp_path / "out")]) == 0
+    assert (tmp_path / "out" / plots.FILES["trim"]).stat().st_size > 5_000
