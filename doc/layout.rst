@@ -22,37 +22,38 @@ Channel B is the mirror image of channel A about the vertical line between them,
 
 Each leaf is one row of devices inside a P+ substrate ring. Every PMOS group with a common bulk sits in its own N-well with an N+ tie at least every 12 um. Above the row runs a channel of Metal3 tracks, one per net, and every device terminal reaches its track by a Metal2 drop. The MIM capacitors lie over the row and the channel, and reach their tracks by Metal4 drops. The bootswitch channels face the centre line, so the enables between the two sides of a channel stay short.
 
-In the bootswitch row each aux branch (bootstrap, switch and resistor) sits beside the main branch of the same capacitor, so no bottom-plate track runs along another. The main bootstrap and the main branches of bits 8, 0, 1 and 2 follow at the inner end. In the auxenable each bit's NAND and inverter sit under the branch they drive, and each enable pair runs on its own Metal4 column through the auxenable to both sides. The supplies have Metal4 columns at the outer edge of every channel and beside the line between the channels.
+In the bootswitch row each aux branch (bootstrap, switch and resistor) sits beside the main branch of the same capacitor, so no bottom-plate track runs along another. Within a branch the kick pair (``xkcas``, ``xkick``) sits next to the gate pull-down pair (``xcas``, ``xoff``), and both end on the bottom plate, so the two nodes behind the cascodes see alike neighbours (3.4 and 3.5 fF of wiring on aux 0). The main bootstrap and the main branches of bits 8, 0, 1 and 2 follow at the inner end. In the auxenable each bit's NAND and inverter sit under the branch they drive, and each enable pair runs on its own Metal4 column through the auxenable to both sides. The supplies have Metal4 columns at the outer edge of every channel and beside the line between the channels.
 
 The track channel assigns the shortest nets to the tracks nearest the row, and keeps both tracks next to a track longer than 40 um free along its length.
 
 Checks
 ------
 
-``signoff/core.toml`` (kind analog) runs the kit's KLayout DRC deck and LVS by Magic and netgen on the whole core, and simulates the extracted netlist (capacitance only). The core has 442 MOS, 56 ``rppd`` resistors and 32 MIM capacitors. Magic extracts each finger as its own device (686 MOS).
+``signoff/core.toml`` (kind analog) runs the kit's KLayout DRC deck and LVS by Magic and netgen on the whole core, and simulates the extracted netlist (capacitance only). The core has 462 MOS, 56 ``rppd`` resistors and 32 MIM capacitors. Magic extracts each finger as its own device (728 MOS).
 
-In run H (README) the configuration ended ``SIGNOFF PASS``: DRC with no violation, LVS matched, and ``core_edge`` read a spread of the sampling edge over the 32 codes of 0.087 ps at worst (ss_cold, 85 C) against the 0.3 ps limit, 0.020 to 0.079 ps at the other corners and temperatures. The core measures 665 by 82 um (54,662 um²).
+The core measures 674 by 82 um. Its ``core_edge`` figures are in the README.
 
 The planted fault ``tests/faults/layout_missing_via.patch`` leaves out the Via2 of one drop of the aux enable's ``en4`` output, so one device of the bit 4 enable is off the net. LVS refuses that layout, and no simulation runs.
 
 Wiring loads
 ------------
 
-The extracted wiring on the nodes that set the trim and the edge timing, from ``signoff extract`` on the layout of the final commit, is listed below for channel A, P side. The gate loads are those of the schematic devices on the node.
+The extracted wiring on the nodes that set the trim and the edge timing is listed below for channel A, P side.
 
 ================================  =======================  ======================================
 Net                               Extracted wiring (fF)    Note
 ================================  =======================  ======================================
-``vinp``                          225                      both channels' P inputs
+``vinp``                          223                      both channels' P inputs
 ``trk_a``                         73                       both sides and the auxenable
-``enb_a0`` to ``enb_a4``          35 to 39                 shared by both sides
-``en_a0`` to ``en_a4``            28 to 29                 shared by both sides
-main ``gate``                     63                       boosted gate of the main switches
-``hold``                          40                       bottom-plate hold of every bootstrap
-aux ``gate0`` to ``gate4``        15 to 18
-aux ``bottom0`` to ``bottom4``    18 to 27
-``bpa0`` to ``bpa8``              1 to 4                   core side of the bottom plates
+``en_a0`` to ``en_a4``            23 to 26                 kick gates of both sides
+``enb_a0`` to ``enb_a4``          30 to 33                 aux gate pull-downs of both sides
+main ``gate``                     102                      main switches, and the precharge, follower and reset of every aux
+``hold``                          42                       bottom-plate hold of every bootstrap
+``trkb``                          12                       main gate pull-down alone
+aux ``gate0`` to ``gate4``        17 to 22
+aux ``bottom0`` to ``bottom4``    26 to 36
+``bpa3``                          3                        core side of a bottom plate
 ``xtopa.gate``                    31                       top-plate switch gate
 ================================  =======================  ======================================
 
-These loads are two to five times the device loads on the enables, the bootstrap hold and the small aux bootstraps. The drivers and boost capacitors were resized for them (``doc/failures.rst``).
+The figures are the sums of every extracted capacitor on the net, from ``signoff extract`` of the layout of 2026-12-22, channel A, P side.
