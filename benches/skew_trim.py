@@ -360,7 +360,7 @@ def check(trim_folder, table_folder):
     mode, level, runs = trim_delay.read_log(text)
     if mode != 0:
         raise WaveformError(f"{trim_folder} holds no run of every code")
-    measured = trim_delay.delays(level, runs)[0]
+    measured = trim_delay.rising_delays(level, runs, range(CODES))[0]
     for channel in measured:
         errors = [table[channel][code] - measured[channel][code] for code in range(CODES)]
         worst = int(np.argmax(np.abs(errors)))

@@ -66,9 +66,10 @@ def checked(channel):
 
 
 def mode_runs(mode):
-    """(direction, code) of every ramp run of a mode. The table mode runs code 0 both ways and its other codes rising only."""
-    if mode == 3:
-        return [(1, code) for code in TABLE_CODES] + [(-1, 0)]
+    """(direction, code) of every ramp run of a mode. The run of every code and the delay table run
+    code 0 both ways and their other codes rising only."""
+    if mode in (0, 3):
+        return [(1, code) for code in MODES[mode]] + [(-1, 0)]
     return [(direction, code) for direction in (1, -1) for code in MODES[mode]]
 
 
@@ -239,8 +240,8 @@ def delays(level, runs):
     return result, gains
 
 
-def table_delays(level, runs):
-    """Delay in ps of each channel at the table codes from rising ramps alone, each channel's gain,
+def rising_delays(level, runs, codes):
+    """Delay in ps of each channel at the given codes from rising ramps alone, each channel's gain,
     and each channel's held value at the nominal edge in uV.
 
     Code 0's two ramps give the gain and K, the held value at the nominal edge, and K stands for
@@ -250,13 +251,13 @@ def table_delays(level, runs):
     for channel, found in runs.items():
         zero = {key: values for key, values in found.items() if key[1] == 0}
         if set(zero) != {(1, 0), (-1, 0)}:
-            raise WaveformError(f"channel {channel}: the table needs code 0 rising and falling")
+            raise WaveformError(f"channel {channel}: the delays need code 0 rising and falling")
         gains[channel] = channel_delays(channel, level[channel], zero)[1]
         middle = (found[(1, 0)][0] + found[(-1, 0)][0]) / 2
         values = {}
-        for code in TABLE_CODES:
+        for code in codes:
             if (1, code) not in found:
-                raise WaveformError(f"channel {channel}: the table lacks the rising ramp of code {code}")
+                raise WaveformError(f"channel {channel}: the rising ramp of code {code} is missing")
             rising = found[(1, code)]
             if rising[2] < 0.025:
                 raise WaveformError(f"channel {channel}: the ramp of code {code} does not rise ({rising[2]:g} V/ns)")
@@ -265,16 +266,40 @@ def table_delays(level, runs):
     return result, gains, held
 
 
+def table_delays(level, runs):
+    """rising_delays at the codes of the skew search's delay table."""
+    return rising_delays(level, runs, TABLE_CODES)
+
+
+def sweeps(runs):
+    """{(channel, direction): {code: values}} of each ramp direction that holds every code of its
+    channel's runs, two codes at least. The falling ramp of code 0 alone, as in modes 0 and 3, is no sweep."""
+    found = {}
+    for channel, channel_runs in runs.items():
+        codes = sorted({code for _, code in channel_runs})
+        for direction in (1, -1):
+            if len(codes) > 1 and all((direction, code) in channel_runs for code in codes):
+                found[(channel, direction)] = {code: channel_runs[(direction, code)] for code in codes}
+    return found
+
+
 def trim_figures(delay, runs):
-    """range_ps, step_max_ps, step_min_ps and edge_shift_ps, the worst of the measured channels."""
+    """range_ps, step_max_ps, step_min_ps and edge_shift_ps, the worst of the measured channels.
+
+    The edge shift is the spread of the sampling edge over the codes within one ramp direction
+    that holds every code, one run a code.
+    """
     if not delay:
         raise WaveformError("no channel was measured")
     steps = [delay[channel][code] - delay[channel][code + 1] for channel in delay for code in range(CODES - 1)]
     shifts = []
+    found = sweeps(runs)
     for channel in runs:
-        for direction in (1, -1):
-            edges = [runs[channel][(direction, code)][1] for code in range(CODES)]
-            shifts.append(max(edges) - min(edges))
+        edges = [[values[1] for values in sweep.values()] for (name, _), sweep in found.items()
+                 if name == channel and len(sweep) == CODES]
+        if not edges:
+            raise WaveformError(f"channel {channel}: no ramp direction holds every code, so the edge shift cannot be taken")
+        shifts += [max(times) - min(times) for times in edges]
     return {
         "range_ps": min(delay[channel][0] - delay[channel][CODES - 1] for channel in delay),
         "step_max_ps": max(steps),
@@ -284,23 +309,27 @@ def trim_figures(delay, runs):
 
 
 def input_lags(runs):
-    """(lowest, highest) lag of the input node behind the source in ps over the codes, by (channel, direction).
+    """(lowest, highest) lag of the input node behind the source in ps over the codes, by (channel,
+    direction), for each ramp direction that holds every code of its channel (sweeps).
 
     The lag is positive on both ramps, since the node trails the source either way, so a lag of
-    zero or less fails.
+    zero or less fails on any run. A channel without such a direction fails, since a single code
+    gives no spread.
     """
-    found = {}
-    for channel, channel_runs in runs.items():
-        for direction in (1, -1):
-            lags = [values[3] for (sign, _), values in channel_runs.items() if sign == direction]
-            if not lags:
-                continue
-            if min(lags) <= 0:
-                raise WaveformError(f"channel {channel}: an input lag of {min(lags):g} ps on the "
-                                    f"{'rising' if direction > 0 else 'falling'} ramp is not positive")
-            found[(channel, direction)] = (min(lags), max(lags))
-    if not found:
+    if not runs:
         raise WaveformError("no input lag to compare")
+    for channel, channel_runs in runs.items():
+        for (direction, code), values in channel_runs.items():
+            if values[3] <= 0:
+                raise WaveformError(f"channel {channel}: an input lag of {values[3]:g} ps on the "
+                                    f"{'rising' if direction > 0 else 'falling'} ramp of code {code} is not positive")
+    found = {}
+    for key, sweep in sweeps(runs).items():
+        lags = [values[3] for values in sweep.values()]
+        found[key] = (min(lags), max(lags))
+    for channel in runs:
+        if not any(name == channel for name, _ in found):
+            raise WaveformError(f"channel {channel}: no ramp direction holds every code, so the input lag has no spread")
     return found
 
 
@@ -500,19 +529,21 @@ def stress(table, cells, top, instances, limit=math.inf):
     return max(pair[0] for pair in found), max(pair[1] for pair in found)
 
 
-def device_voltages(folder, cells, channels, prefix="stress", codes=STRESS_CODES):
+def device_voltages(folder, cells, channels, mode=0):
     """Worst terminal pair and worst bulk pair of each node file, keyed by (channel, direction, code).
 
-    A node file holds the nodes of the channel that tracks in it, and time above the supply is
-    counted against the highest supply voltage in the file.
+    The deck writes a node file at each run of the mode at codes 0, 21 and 31, and every one of them
+    must be there. A node file holds the nodes of the channel that tracks in it, and time above the
+    supply is counted against the highest supply voltage in the file.
     """
     found = {}
     for channel in channels:
-        for direction in (1, -1):
-            for code in codes:
-                table = read_table(Path(folder) / f"{prefix}_{channel}_{direction}_{code}.txt", ("vdd",))
-                limit = float(np.max(table["vdd"]))
-                found[(channel, direction, code)] = stress(table, cells, "core", checked(channel), limit)
+        for direction, code in mode_runs(mode):
+            if code not in STRESS_CODES:
+                continue
+            table = read_table(Path(folder) / f"stress_{channel}_{direction}_{code}.txt", ("vdd",))
+            limit = float(np.max(table["vdd"]))
+            found[(channel, direction, code)] = stress(table, cells, "core", checked(channel), limit)
     return found
 
 
@@ -526,17 +557,21 @@ def device_line(label, worst):
 
 
 def lag_lines(runs):
-    lines = []
-    for (channel, direction), (lowest, highest) in input_lags(runs).items():
-        ramp = "rising" if direction > 0 else "falling"
-        lines.append(f"channel {channel}, {ramp} ramps: input lag {lowest:.4f} to {highest:.4f} ps over the codes")
+    spans, lines = input_lags(runs), []
+    for channel, channel_runs in runs.items():
+        for direction in (1, -1):
+            ramp = "rising" if direction > 0 else "falling"
+            if (channel, direction) in spans:
+                lowest, highest = spans[(channel, direction)]
+                lines.append(f"channel {channel}, {ramp} ramps: input lag {lowest:.4f} to {highest:.4f} ps over the codes")
+                continue
+            for code in sorted(code for sign, code in channel_runs if sign == direction):
+                lines.append(f"channel {channel}, {ramp} ramp of code {code}: input lag {channel_runs[(direction, code)][3]:.4f} ps")
     return lines
 
 
 def trim_run(folder, level, runs):
-    delay, gains = delays(level, runs)
-    if any(len(delay[channel]) != CODES for channel in delay):
-        raise WaveformError("the trim figures need every code")
+    delay, gains, _ = rising_delays(level, runs, range(CODES))
     found = trim_figures(delay, runs)
     found["input_lag_shift_ps"] = input_lag_shift(runs)
     stresses = device_voltages(folder, core_cells(), list(runs))

@@ -74,7 +74,7 @@ The first trim bench with the phase generator read the top plates 0.7 ns after t
 Rising ramps alone gave different steps
 ---------------------------------------
 
-Dropping the falling ramps would halve the cost of a trim run, since a step is a difference of held values and the offset cancels. On the ss and 85 C run of the first bench, however, the offset and injection term (the mean of the rising and falling held values) moved by the equivalent of 0.58 ps from code to code, and steps from the rising ramps alone differed by up to 0.48 ps from the steps of both ramps. Both ramps are kept.
+Dropping the falling ramps would halve the cost of a trim run, since a step is a difference of held values and the offset cancels. On the ss and 85 C run of the first bench, however, the offset and injection term (the mean of the rising and falling held values) moved by the equivalent of 0.58 ps from code to code, and steps from the rising ramps alone differed by up to 0.48 ps from the steps of both ramps. Both ramps are kept. Once every aux bootstrap tracked at every code, that term no longer moved with the code: on the extracted core in the operating condition the rising ramps alone gave every delay within 0.055 ps of both ramps at the three corners and both temperatures, and the trim bench now runs code 0 both ways and the other codes rising only (``doc/simulator_settings.rst``, Rising ramps alone).
 
 Edge shift read from time-step noise
 ------------------------------------
@@ -343,4 +343,4 @@ At ss_cold and -40 C the weights read from 1.6 ns after the sampling instant dif
 Input lag still moves with the code
 -----------------------------------
 
-The trim bench prints the spread of the input's lag behind the source over the 32 codes (``input_lag_shift_ps``). It reads 0.04 to 0.05 ps at ff_hot and -40 C but 0.4 to 1.2 ps at the other corners and temperatures, where the single bits each move the lag by 0.03 to 0.12 ps in one direction at ss_cold and in the other at ff_hot and 85 C, and the whole code by more than their sum. Four attempts were recorded: the pull-down ending on ground (0.44 ps at ff_hot and -40 C), the pull-down on the bottom plate with its cascode lengthened against the kick's channel (0.02 to 0.31 ps over five corners and temperatures, with the switches opening late), the kick pulse (0.05 to 0.49 ps), and boost capacitors twice the area (no change: 0.62 and 0.61 ps at ss_cold -40 C and ff_hot 85 C). On the schematic the spread is 0.03 to 0.16 ps, so about half comes from the drawn wiring of the domain. The trim rows are met with this residue, since it is part of each code's measured delay, and the figure stands in ``signoff/pending``.
+The trim bench prints the spread of the input's lag behind the source over the 32 codes (``input_lag_shift_ps``). On the extracted core in the operating condition (``signoff sim`` runs of 2026-12-22, both ramps) it read 0.64 and 0.44 ps at ss_cold and -40 and 85 C, 0.19 and 0.14 ps at tt, and 0.41 and 1.19 ps at ff_hot, against the 0.1 ps of the design review. Four attempts were recorded: the pull-down ending on ground (0.44 ps at ff_hot and -40 C), the pull-down on the bottom plate with its cascode lengthened against the kick's channel (0.02 to 0.31 ps over five corners and temperatures, with the switches opening late), the kick pulse (0.05 to 0.49 ps), and boost capacitors twice the area (no change: 0.62 and 0.61 ps at ss_cold -40 C and ff_hot 85 C). On the schematic the spread is 0.03 to 0.16 ps, so about half comes from the drawn wiring of the domain. The trim rows are met with this residue, since it is part of each code's measured delay, and the figure stands in ``signoff/pending``.

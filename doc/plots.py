@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from codes import LEVELS
 from converter import RECORDS, WORD, input_frequency
 from spectrum import power_spectrum
-from trim_delay import CHANNELS, CODES, delays, read_log
+from trim_delay import CHANNELS, CODES, read_log, rising_delays
 from waveforms import WaveformError, numbers
 
 LIMITS = ROOT / "signoff" / "skewtrim.limits.toml"
@@ -145,7 +145,7 @@ def trim_delays(run):
         mode, level, ramps = read_log(read_text(run / "run.log"))
         if mode != 0:
             raise PlotError(f"{run} is a mode {mode} run, which does not sweep every code")
-        found, _ = delays(level, ramps)
+        found = rising_delays(level, ramps, range(CODES))[0]
     except WaveformError as error:
         raise PlotError(f"{run}: {error}") from None
     return found

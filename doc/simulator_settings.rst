@@ -677,3 +677,49 @@ Linear solver on the extracted core
 -----------------------------------
 
 The extracted core adds about 4,100 wiring capacitors and splits every finger into its own device (686 MOS against 442). On one trim transient at ss_cold and 85 C (gain run and code 5, rising ramp, on an earlier drawing of the core that was not committed), ngspice's default sparse solver took 44.5 CPU-seconds against 25.0 without the wiring capacitors, 35.4 with the fingers merged again and 22.7 for the schematic. With ``.option klu`` the same run took 22.7 CPU-seconds, its held value moved by 0.1 uV (55070.5 against 55070.6 uV) and its edge not at all (420.954 ps). Every configuration now sets ``klu``. A whole trim run on the extracted core of commit 3d3e0b4 took 13.9 CPU-minutes at ss_cold and 85 C and 13.3 at ff_hot and -40 C, against 11.0 to 14.1 for the schematic in run G, with the held charge now read 0.5 ns later.
+
+Rising ramps alone
+------------------
+
+Once every aux bootstrap tracked at every code, the part of the held value that the two ramps of a code cancel no longer moved with the code. On the extracted core of 2026-12-22, in the operating condition (channel A tracking while B converts), the two-ramp delays of all 32 codes were compared with delays taken from the rising ramps alone, with code 0's two ramps giving the gain and the held value at the nominal edge. Both come from the same ``signoff sim`` runs of the trim bench, so the comparison is free of solver scatter between runs.
+
+.. list-table:: rising ramps alone minus both ramps, in ps
+   :header-rows: 1
+
+   * - Corner
+     - Range
+     - Largest step
+     - Smallest step
+     - Largest delay difference
+   * - ss_cold, -40 C
+     - +0.002
+     - -0.004
+     - +0.014
+     - 0.022
+   * - ss_cold, 85 C
+     - +0.050
+     - +0.051
+     - -0.035
+     - 0.050
+   * - tt, -40 C
+     - +0.005
+     - +0.029
+     - +0.003
+     - 0.024
+   * - tt, 85 C
+     - -0.055
+     - -0.041
+     - +0.012
+     - 0.055
+   * - ff_hot, -40 C
+     - -0.007
+     - +0.006
+     - +0.002
+     - 0.010
+   * - ff_hot, 85 C
+     - -0.016
+     - +0.005
+     - -0.003
+     - 0.022
+
+Every difference lies within 0.055 ps, against 0.176 ps on the schematic of the corners work, and three times it leaves every trim row its margin (the smallest margin is 0.34 ps, on the largest step at ss_cold and -40 C). The trim bench therefore runs code 0 both ways and every other code on a rising ramp, 33 ramp runs a channel in place of 64. The edge spread and the input lag spread are taken over the rising ramps.

@@ -114,6 +114,7 @@ def test_trim_delays_of_the_case(tmp_path):
     delay = plots.trim_delays(run)
     assert delay["a"][0] == pytest.approx(101.0, abs=2e-3)
     assert delay["b"][31] == pytest.approx(99.5 - 1.125 * 31, abs=2e-3)
+    assert delay["a"][16] == pytest.approx(101.0 - 1.25 * 16, abs=2e-3)
     assert delay["a"][0] > delay["a"][31]
 
 
@@ -131,9 +132,8 @@ def test_garbled_trim_log_fails(tmp_path):
 
 
 def test_carry_run_is_refused(tmp_path):
-    text = (CASES / "trim_run.log").read_text().replace("trimmode 0", "trimmode 1")
-    run = run_folder(tmp_path, "trim", "tt", "run.log", text)
-    with pytest.raises(plots.PlotError):
+    run = run_folder(tmp_path, "trim", "tt", "run.log", (CASES / "carry_run.log").read_text())
+    with pytest.raises(plots.PlotError, match="mode 1"):
         plots.trim_delays(run)
 
 

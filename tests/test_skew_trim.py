@@ -156,7 +156,7 @@ def trim_folders(tmp_path, trim_text):
     lines = []
     for line in trim_text.split("\n"):
         words = line.split()
-        # code 5 of channel b 0.5 ps later on both ramps
+        # code 5 of channel b 0.5 ps later
         if words[:2] == ["trimrun", "b"] and words[3] == "5":
             words[4] = f"{float(words[4]) - int(words[2]) * 0.92 * 375 * 0.5:g}"
             line = " ".join(words)

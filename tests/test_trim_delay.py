@@ -25,7 +25,7 @@ def corner_log(channel="a"):
 
 def figures_of(text):
     _, level, runs = trim_delay.read_log(text)
-    delay, gains = trim_delay.delays(level, runs)
+    delay, gains, _ = trim_delay.rising_delays(level, runs, range(trim_delay.CODES))
     return trim_delay.trim_figures(delay, runs), delay, gains
 
 
@@ -36,13 +36,15 @@ def swap_channels(text):
 
 def edit_run(text, channel, direction, code, column, value):
     """The log with one word of a ramp line replaced; column counts from the keyword."""
-    lines = []
+    lines, edited = [], 0
     for line in text.split("\n"):
         words = line.split()
         if words[:4] == ["trimrun", channel, str(direction), str(code)]:
             words[column] = value
             line = " ".join(words)
+            edited += 1
         lines.append(line)
+    assert edited == 1, f"the log holds {edited} runs {channel} {direction} {code}"
     return "\n".join(lines)
 
 
@@ -52,6 +54,9 @@ def test_known_delays_and_figures():
     assert gains["b"] == pytest.approx(0.92, abs=1e-4)
     assert delay["a"][0] == pytest.approx(101.0, abs=2e-3)
     assert delay["b"][31] == pytest.approx(99.5 - 1.125 * 31, abs=2e-3)
+    for code in range(32):
+        assert delay["a"][code] == pytest.approx(101.0 - 1.25 * code, abs=2e-3)
+        assert delay["b"][code] == pytest.approx(99.5 - 1.125 * code, abs=2e-3)
     assert found["range_ps"] == pytest.approx(1.125 * 31, abs=3e-3)
     assert found["step_max_ps"] == pytest.approx(1.25, abs=3e-3)
     assert found["step_min_ps"] == pytest.approx(1.125, abs=3e-3)
@@ -71,15 +76,29 @@ def test_a_corner_measures_one_channel():
     assert found["range_ps"] == pytest.approx(1.125 * 31, abs=3e-3)
 
 
-def test_swapped_ramps_give_negative_delays():
-    rows = {tuple(line.split()[1:4]): line.split() for line in case_log().split("\n") if line.startswith("trimrun")}
+def test_mode_runs():
+    assert trim_delay.mode_runs(0) == [(1, code) for code in range(32)] + [(-1, 0)]
+    assert trim_delay.mode_runs(3) == [(1, code) for code in trim_delay.TABLE_CODES] + [(-1, 0)]
+    assert len(trim_delay.mode_runs(1)) == 2 * len(trim_delay.CARRY_CODES)
+    assert (-1, 28) in trim_delay.mode_runs(1)
+
+
+def test_deck_skips_the_falling_ramps_of_every_code_and_the_table():
+    lines = trim_delay.DECK.read_text().split("\n")
+    place = lines.index("    if $runmode = 0 or $runmode = 3")
+    assert lines[place + 1] == "      if $direction lt 0 and $code gt 0"
+
+
+def test_mirrored_ramps_give_negative_delays():
+    # every held value of channel a mirrored about its value at the nominal edge, -3000 uV
     text = case_log()
-    for code in range(32):
-        rising, falling = rows[("a", "1", str(code))], rows[("a", "-1", str(code))]
-        text = edit_run(text, "a", 1, code, 4, falling[4])
-        text = edit_run(text, "a", -1, code, 4, rising[4])
-    _, delay, _ = figures_of(text)
+    for direction, code in trim_delay.mode_runs(0):
+        line = next(line for line in text.split("\n") if line.startswith(f"trimrun a {direction} {code} "))
+        text = edit_run(text, "a", direction, code, 4, f"{-6000 - float(line.split()[4]):g}")
+    _, delay, gains = figures_of(text)
+    assert gains["a"] == pytest.approx(0.94, abs=1e-4)
     assert delay["a"][0] == pytest.approx(-101.0, abs=2e-3)
+    assert delay["a"][31] == pytest.approx(-101.0 + 1.25 * 31, abs=2e-3)
     assert delay["b"][0] == pytest.approx(99.5, abs=2e-3)
 
 
@@ -93,11 +112,9 @@ def test_worse_channel_in_either_order():
 @pytest.mark.parametrize("swap", [False, True])
 def test_smallest_and_largest_step_from_either_channel(swap):
     text = case_log()
-    # raise channel a's delay at code 10 by 2 ps: step 9 grows, step 10 turns negative
-    for direction in (1, -1):
-        line = next(l for l in text.split("\n") if l.startswith(f"trimrun a {direction} 10 "))
-        held = float(line.split()[4]) + direction * 0.94 * 375 * 2.0
-        text = edit_run(text, "a", direction, 10, 4, f"{held:g}")
+    # raise channel a's delay at code 10 by 2 ps: step 10 grows, step 9 turns negative
+    line = next(line for line in text.split("\n") if line.startswith("trimrun a 1 10 "))
+    text = edit_run(text, "a", 1, 10, 4, f"{float(line.split()[4]) + 0.94 * 375 * 2.0:g}")
     if swap:
         text = swap_channels(text)
     found, _, _ = figures_of(text)
@@ -107,42 +124,86 @@ def test_smallest_and_largest_step_from_either_channel(swap):
 
 @pytest.mark.parametrize("swap", [False, True])
 def test_edge_shift_from_either_channel(swap):
-    text = edit_run(case_log(), "a", -1, 20, 5, "67.4")
+    text = edit_run(case_log(), "a", 1, 20, 5, "67.4")
     if swap:
         text = swap_channels(text)
     found, _, _ = figures_of(text)
-    assert found["edge_shift_ps"] == pytest.approx(0.399, abs=1e-6)
+    assert found["edge_shift_ps"] == pytest.approx(0.4, abs=1e-6)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_falling_edge_of_code_0_gives_no_spread(swap):
+    text = edit_run(case_log(), "a", -1, 0, 5, "67.4")
+    if swap:
+        text = swap_channels(text)
+    found, _, _ = figures_of(text)
+    assert found["edge_shift_ps"] == pytest.approx(0.05, abs=1e-6)
+
+
+@pytest.mark.parametrize("channel", ["a", "b"])
+def test_edge_shift_without_every_code_fails(channel):
+    _, level, runs = trim_delay.read_log(case_log())
+    delay, _, _ = trim_delay.rising_delays(level, runs, range(32))
+    del runs[channel][(1, 17)]
+    with pytest.raises(WaveformError):
+        trim_delay.trim_figures(delay, runs)
 
 
 def test_input_lag_known_answer():
     _, _, runs = trim_delay.read_log(case_log())
     lags = trim_delay.input_lags(runs)
+    assert sorted(lags) == [("a", 1), ("b", 1)]
     assert lags[("a", 1)] == pytest.approx((59.0, 59.062))
-    assert lags[("a", -1)] == pytest.approx((59.3, 59.331))
-    assert lags[("b", -1)] == pytest.approx((58.9, 58.95))
-    # b rising spreads 0.093 ps; mixing a's directions would give 0.331
+    assert lags[("b", 1)] == pytest.approx((58.8, 58.893))
+    # b rising spreads 0.093 ps; mixing a's directions would give 0.3
     assert trim_delay.input_lag_shift(runs) == pytest.approx(0.093, abs=1e-9)
+    lines = trim_delay.lag_lines(runs)
+    assert "channel a, rising ramps: input lag 59.0000 to 59.0620 ps over the codes" in lines
+    assert "channel a, falling ramp of code 0: input lag 59.3000 ps" in lines
 
 
 @pytest.mark.parametrize("swap", [False, True])
 def test_input_lag_shift_of_the_worse_channel_and_direction(swap):
-    text = edit_run(case_log(), "a", -1, 9, 7, "59.5")
+    text = edit_run(case_log(), "a", 1, 9, 7, "59.2")
     if swap:
         text = swap_channels(text)
     _, _, runs = trim_delay.read_log(text)
     assert trim_delay.input_lag_shift(runs) == pytest.approx(0.2, abs=1e-9)
 
 
+@pytest.mark.parametrize("swap", [False, True])
+def test_falling_lag_of_code_0_gives_no_spread(swap):
+    text = edit_run(case_log(), "a", -1, 0, 7, "70.0")
+    if swap:
+        text = swap_channels(text)
+    _, _, runs = trim_delay.read_log(text)
+    assert trim_delay.input_lag_shift(runs) == pytest.approx(0.093, abs=1e-9)
+
+
+@pytest.mark.parametrize("channel", ["a", "b"])
+def test_input_lag_of_a_channel_without_every_code_fails(channel):
+    _, _, runs = trim_delay.read_log(case_log())
+    runs[channel] = {key: values for key, values in runs[channel].items() if key[1] == 0}
+    with pytest.raises(WaveformError):
+        trim_delay.input_lags(runs)
+
+
+def test_input_lag_of_no_channel_fails():
+    with pytest.raises(WaveformError):
+        trim_delay.input_lags({})
+
+
+@pytest.mark.parametrize("direction, code", [(-1, 0), (1, 3)])
 @pytest.mark.parametrize("lag", ["-59.0", "0"])
-def test_an_input_lag_that_is_not_positive_fails(lag):
-    _, _, runs = trim_delay.read_log(edit_run(case_log(), "b", -1, 3, 7, lag))
+def test_an_input_lag_that_is_not_positive_fails(lag, direction, code):
+    _, _, runs = trim_delay.read_log(edit_run(case_log(), "b", direction, code, 7, lag))
     with pytest.raises(WaveformError):
         trim_delay.input_lag_shift(runs)
 
 
-@pytest.mark.parametrize("damage", ["missing", "garbled", "twice", "no_gain", "flat_ramp", "no_mode", "bad_mode",
-                                    "no_channels", "two_channel_lines", "unplanned", "missing_channel",
-                                    "bad_channel", "short_line", "two_gains", "half_code"])
+@pytest.mark.parametrize("damage", ["missing", "missing_falling", "falling", "garbled", "twice", "no_gain", "flat_ramp",
+                                    "flat_rising", "no_mode", "bad_mode", "no_channels", "two_channel_lines",
+                                    "unplanned", "missing_channel", "bad_channel", "short_line", "two_gains", "half_code"])
 def test_bad_logs_fail(damage):
     text = case_log()
     if damage == "no_mode":
@@ -150,7 +211,12 @@ def test_bad_logs_fail(damage):
     elif damage == "bad_mode":
         text = text.replace("trimmode 0\n", "trimmode 7\n")
     elif damage == "missing":
-        text = "\n".join(line for line in text.split("\n") if not line.startswith("trimrun b -1 17 "))
+        text = "\n".join(line for line in text.split("\n") if not line.startswith("trimrun b 1 17 "))
+    elif damage == "missing_falling":
+        text = "\n".join(line for line in text.split("\n") if not line.startswith("trimrun a -1 0 "))
+    elif damage == "falling":
+        # a falling ramp at a code other than 0
+        text += "trimrun a -1 5 -36399.375 67.011 -0.375 59.305\n"
     elif damage == "garbled":
         text = edit_run(text, "a", 1, 3, 5, "12.3.4")
     elif damage == "twice":
@@ -173,29 +239,29 @@ def test_bad_logs_fail(damage):
         text += "trimlevel a 0.1 -97000\n"
     elif damage == "half_code":
         text = text.replace("trimrun a 1 6 ", "trimrun a 1 6.5 ")
+    elif damage == "flat_rising":
+        text = edit_run(text, "b", 1, 7, 6, "0.01")
     else:
         text = edit_run(text, "a", -1, 0, 6, "0.375")
+    assert text != case_log()
     with pytest.raises(WaveformError):
         figures_of(text)
 
 
-def carry_log(text, shift=0.0):
-    """The case log cut to the carry codes, with channel a's codes 8 to 31 moved by shift ps."""
+def carry_log(shift=0.0):
+    """The carry case, both ramps at the carry codes, with channel a's codes 8 to 31 moved by shift ps."""
     lines = []
-    for line in text.replace("trimmode 0", "trimmode 1").split("\n"):
+    for line in (CASES / "carry_run.log").read_text().split("\n"):
         words = line.split()
-        if words and words[0] == "trimrun":
-            if int(words[3]) not in trim_delay.CARRY_CODES:
-                continue
-            if words[1] == "a" and int(words[3]) >= 8:
-                words[4] = f"{float(words[4]) + int(words[2]) * 0.94 * 375 * shift:g}"
+        if words[:2] == ["trimrun", "a"] and int(words[3]) >= 8:
+            words[4] = f"{float(words[4]) + int(words[2]) * 0.94 * 375 * shift:g}"
             line = " ".join(words)
         lines.append(line)
     return "\n".join(lines)
 
 
 def test_carry_steps_known_answer():
-    mode, level, runs = trim_delay.read_log(carry_log(case_log(), shift=-3.0))
+    mode, level, runs = trim_delay.read_log(carry_log(shift=-3.0))
     assert mode == 1
     steps = trim_delay.carry_steps(trim_delay.delays(level, runs)[0])
     assert steps["a"][7] == pytest.approx(1.25 + 3.0, abs=3e-3)
@@ -282,6 +348,76 @@ def test_main_fails_without_node_files(tmp_path, capsys):
     assert "stress_a_1_0.txt" in capsys.readouterr().err
 
 
+# node files that the run of every code writes for each channel
+NODE_RUNS = [(1, 0), (1, 21), (1, 31), (-1, 0)]
+
+
+def node_files(folder, peak=None):
+    """Node files of both channels with every node at ground but the supply, and in the file of
+    peak, a (channel, direction, code), that channel's aux gate 4 at 1.9 V for one time point."""
+    cells = trim_delay.core_cells()
+    time = np.array([0.0, 1e-9, 2e-9])
+    for channel in trim_delay.CHANNELS:
+        columns = ["time"] + sorted(set(trim_delay.saved_nodes(cells, trim_delay.checked(channel))) | {"vdd"})
+        for direction, code in NODE_RUNS:
+            table = {"time": time, "vdd": np.full_like(time, 1.2)}
+            if peak == (channel, direction, code):
+                table[f"xcore.xbootp{channel}_gate4"] = np.array([0.0, 1.9, 0.0])
+            data = np.column_stack([table.get(name, np.zeros_like(time)) for name in columns])
+            np.savetxt(folder / f"stress_{channel}_{direction}_{code}.txt", data, fmt="%.9e",
+                       header=" ".join(columns), comments="")
+
+
+def printed_figures(out):
+    return {name: float(value) for name, value in (line.split(" = ") for line in out.split("\n") if " = " in line)}
+
+
+def test_main_known_answer(tmp_path, capsys):
+    (tmp_path / "run.log").write_text(case_log())
+    node_files(tmp_path)
+    assert trim_delay.main(["trim_delay.py", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    found = printed_figures(out)
+    assert found["range_ps"] == pytest.approx(1.125 * 31, abs=3e-3)
+    assert found["step_max_ps"] == pytest.approx(1.25, abs=3e-3)
+    assert found["step_min_ps"] == pytest.approx(1.125, abs=3e-3)
+    assert found["edge_shift_ps"] == pytest.approx(0.05, abs=1e-6)
+    assert found["input_lag_shift_ps"] == pytest.approx(0.093, abs=1e-6)
+    assert found["delay0_a_ps"] == pytest.approx(101.0, abs=2e-3)
+    assert found["delay31_a_ps"] == pytest.approx(101.0 - 1.25 * 31, abs=2e-3)
+    assert found["delay0_b_ps"] == pytest.approx(99.5, abs=2e-3)
+    assert found["delay31_b_ps"] == pytest.approx(99.5 - 1.125 * 31, abs=2e-3)
+    assert found["gain_a"] == pytest.approx(0.94, abs=1e-4)
+    assert found["gain_b"] == pytest.approx(0.92, abs=1e-4)
+    assert found["device_v_max"] == pytest.approx(1.2, abs=1e-6)
+    assert "channel b, falling ramp of code 0: input lag 58.9000 ps" in out
+
+
+@pytest.mark.parametrize("peak", [(channel, direction, code) for channel in "ab" for direction, code in NODE_RUNS])
+def test_device_voltages_read_every_node_file_of_the_run(tmp_path, capsys, peak):
+    (tmp_path / "run.log").write_text(case_log())
+    node_files(tmp_path, peak)
+    assert trim_delay.main(["trim_delay.py", str(tmp_path)]) == 0
+    assert printed_figures(capsys.readouterr().out)["device_v_max"] == pytest.approx(1.9, abs=1e-6)
+
+
+def test_device_voltages_of_the_planned_runs(tmp_path):
+    node_files(tmp_path)
+    found = trim_delay.device_voltages(tmp_path, trim_delay.core_cells(), ["b"])
+    assert sorted(found) == sorted(("b", direction, code) for direction, code in NODE_RUNS)
+
+
+@pytest.mark.parametrize("missing", [(channel, direction, code) for channel in "ab" for direction, code in NODE_RUNS])
+def test_main_fails_without_a_planned_node_file(tmp_path, capsys, missing):
+    (tmp_path / "run.log").write_text(case_log())
+    node_files(tmp_path)
+    name = "stress_{}_{}_{}.txt".format(*missing)
+    (tmp_path / name).unlink()
+    assert trim_delay.main(["trim_delay.py", str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert name in captured.err and captured.out == ""
+
+
 def test_main_fails_without_log(tmp_path, capsys):
     assert trim_delay.main(["trim_delay.py", str(tmp_path)]) == 1
     assert capsys.readouterr().out == ""
@@ -304,7 +440,7 @@ def test_carry_summary_of_two_runs(tmp_path, capsys):
     for index, shift in enumerate((-1.0, -3.0)):
         folder = tmp_path / f"sample_{index}"
         folder.mkdir()
-        (folder / "run.log").write_text(carry_log(case_log(), shift=shift))
+        (folder / "run.log").write_text(carry_log(shift=shift))
         folders.append(str(folder))
     assert trim_delay.main(["trim_delay.py", "carries", *folders]) == 0
     row = next(line for line in capsys.readouterr().out.split("\n") if line.startswith(" 7 to  8"))
@@ -328,6 +464,13 @@ def test_edge_outside_the_grid_fails(grid, channel):
     grids = {"a": (-70.0, 530.0), "b": (-70.0, 530.0), channel: grid}
     with pytest.raises(WaveformError):
         trim_delay.check_grid(runs, grids)
+
+
+@pytest.mark.parametrize("direction", [1, -1])
+def test_edge_of_code_0_outside_the_grid_fails(direction):
+    _, _, runs = trim_delay.read_log(edit_run(case_log(), "b", direction, 0, 5, "510.0"))
+    with pytest.raises(WaveformError):
+        trim_delay.check_grid(runs, trim_delay.read_grid(case_log()))
 
 
 def test_a_channel_without_its_grid_fails():

@@ -1,6 +1,6 @@
 # skewtrim: two-way time-interleaved 8-bit SAR ADC with input-path skew trim
 
-This is a 50 MS/s, 8-bit, two-way time-interleaved SAR ADC on IHP SG13G2 whose sampling skew is trimmed in the input path rather than in the clock. Each channel samples on the bottom plates of a differential binary-weighted capacitor DAC. The top-plate switch to common mode opens first and sets the sampling instant. The bootstrapped input switch of each side drives nine resistor-set branches, one per DAC capacitor, and five auxiliary branches on the capacitors of bits 7 to 3. Each auxiliary branch has its own small bootstrap and is enabled by one bit of the channel's 5-bit trim code. An enabled branch lowers the tracking RC of its capacitor, so the held input is less delayed, while the sampling clock and its edge stay untouched.
+This is a 50 MS/s, 8-bit, two-way time-interleaved SAR ADC on IHP SG13G2 whose sampling skew is trimmed in the input path rather than in the clock. Each channel samples on the bottom plates of a differential binary-weighted capacitor DAC. The top-plate switch to common mode opens first and sets the sampling instant. The bootstrapped input switch of each side drives nine resistor-set branches, one per DAC capacitor, and five auxiliary branches on the capacitors of bits 7 to 3. Each auxiliary branch has its own small bootstrap, which tracks the input at every code, and one bit of the channel's 5-bit trim code sets a latch inside that bootstrap's floating domain. With the bit set the aux gate rides on the boost node and the branch conducts, and with the bit clear it rides on the bottom plate and the switch is off at zero gate-source voltage, so the input sees nearly the same load at every code. An enabled branch lowers the tracking RC of its capacitor, so the held input is less delayed, while the sampling clock and its edge stay untouched.
 
 Channels A and B each convert at 25 MS/s from the 250 MHz clock, B half a channel period (20 ns) behind A. A conversion takes ten clock cycles. Cycles 0 to 7 resolve one bit each, MSB first, and cycles 8 and 9 track. The comparator decision goes straight into a bit-cell array that stores the bit and raises the next trial. The SystemVerilog logic only moves a one-hot pointer a cycle ahead, sets the track and convert windows on falling edges, and reads the word. The phase generator retimes the sampling edge and the strobe window to the rising clock edge, so neither depends on logic delay.
 
@@ -97,18 +97,18 @@ The main job alone, the converter at tt printing its 64 codes and its SNDR, is `
 | `adc_static` | command (`benches/converter.py static`) | 32 interleaved samples of a 3.125 MHz sine (two periods) at 99% of full scale: largest code error against the ideal code at each sampling instant, lowest top-plate voltage, largest DAC residue at a strobe | 3 corners + 5 mismatch samples |
 | `adc_dynamic` | command (`benches/converter.py dynamic`) | 64-sample coherent sine at 7/64 x 50 MHz, SNDR; beside it the seven-code block run of `skew_trim` in one process, and then the model on the same record and trim codes with its noise off (`model_delta_db`) and on (`model_sndr_noise_db`) | tt |
 | `power` | command (`benches/converter.py power`) | supply and reference power over four conversions per channel, plus the routed logic's power from the flow's report (`total_mw`) | tt |
-| `skew_trim` | command (`benches/skew_trim.py run`) | the trim deck at codes 0, 1, 2, 4, 8, 16 and 31 (gain run, code 0 both ways, six codes rising, two processes), the delay table of all 32 codes from the bit weights, `.noise` of the comparator and the sampled kT/C as a noise estimate, then the real-number model (`model/`) in Icarus for injected skew of -12 to 12 ps in 1 ps steps on top of the measured skew, equal gain and offset, the best code pair from the table: worst image at fs/2 - fin for a 24.01 MHz input on 4096 samples with the noise off (`spur_dbc`), and the worst SNDR with the noise on (`sndr_db`) | 3 corners x 5 samples, and tt (project row `skew_spur_tt`) |
+| `skew_trim` | command (`benches/skew_trim.py run`) | the trim deck at codes 0, 1, 2, 4, 8, 16 and 31 of each channel in turn while the other converts (gain run, code 0 both ways, six codes rising, one process a channel), the delay table of all 32 codes from the bit weights, `.noise` of the comparator and the sampled kT/C as a noise estimate, then the real-number model (`model/`) in Icarus for injected skew of -12 to 12 ps in 1 ps steps on top of the measured skew, equal gain and offset, the best code pair from the table: worst image at fs/2 - fin for a 24.01 MHz input on 4096 samples with the noise off (`spur_dbc`), and the worst SNDR with the noise on (`sndr_db`) | 3 corners x 5 samples, and tt (project row `skew_spur_tt`) |
 | `flow`, `logic_reset`, `logic_bench` | command, no corners (`benches/flow.py`, `benches/logic_reset.py`, `benches/logic_bench.py`) | routing and antenna violations, derate and setup and hold slack at the slow and fast Liberty corners from the reports of `make flow`; unknown outputs of the routed netlist after reset in Icarus; failures of the self-checking bench of `sar_ctrl` inside the model (words against ideal codes, channel order, word rate, reset, trim pins toggled near the sampling edges) | once |
-| `trim` | command (`benches/trim_delay.py run`, deck `benches/trim.sp`) | core, DAC arrays and phase generator from the bench clock through 50 ohm, supply through 0.5 ohm: held values of rising and falling ramps at all 32 codes, trim range, largest and smallest step, sampling edge at the top-switch gate against the clock edge (on a 10 ps grid of forced time points through the edge chain), largest device voltage; gear, reltol 1e-3 and trtol 1, chosen against a reltol 1e-5 reference (`doc/simulator_settings.rst`) | 3 corners at -40 and 85 C + 5 mismatch samples |
+| `trim` | command (`benches/trim_delay.py run`, deck `benches/trim.sp`) | core, DAC arrays and phase generator from the bench clock through 50 ohm, supply through 0.5 ohm, one channel tracking while the other converts (channel A at the corners, each channel in turn in the samples): held values of a rising ramp at each of the 32 codes and a falling ramp at code 0, read from 2.2 ns after the sampling instant, trim range, largest and smallest step, sampling edge at the top-switch gate against the clock edge (on a 10 ps grid of forced time points through the edge chain), spread of the input's lag behind the source over the codes (`input_lag_shift_ps`), largest device voltage; gear, reltol 1e-3 and trtol 1, chosen against a reltol 1e-5 reference (`doc/simulator_settings.rst`) | 3 corners at -40 and 85 C + 5 mismatch samples |
 | `bitcells_loop` | deck (`benches/blocks/bitcells_loop.sp`) | bit-cell array with an undecided comparison and with every comparison decided | 3 corners |
 | `phasegen_timing` | deck (`benches/blocks/phasegen_timing.sp`) | highest strobe voltage while a channel tracks | 3 corners |
-| `core_edge` (configuration `core`) | deck (`benches/core_edge.sp`, post `benches/core_edge.py`) | extracted core alone with the four DAC arrays as load and the phase generator driving it, inputs held at mid-scale: sampling edge of each channel's top-switch gate at all 32 trim codes, largest spread | 3 corners at -40 and 85 C |
+| `core_edge` (configuration `core`) | deck (`benches/core_edge.sp`, post `benches/core_edge.py`) | extracted core alone with the four DAC arrays as load and the phase generator driving it, inputs held at mid-scale, channel A tracking while B converts: sampling edge of channel A's top-switch gate at all 32 trim codes, largest spread | 3 corners at -40 and 85 C |
 
 The whole-converter benches hold both trim codes at 16 and run the logic in Icarus through ngspice's d_cosim. The bridges carry the clock-to-output delays and slews of the synthesised netlist at each corner's Liberty (`synth/bridges.py`). They run at gear with `trtol` 7, which d_cosim would otherwise lower to 1. The static record runs at `reltol` 1e-4, and the dynamic and power records at 1e-3, the cheapest settings that hold each record's figures within the bars of a comparison against gear at 1e-4 (`doc/simulator_settings.rst`). The supply, reference and common mode ramp up from 1 to 11 ns and reset is released at 20 ns. The first conversion of each channel tracks with the reset value of its trim code, so a record starts with channel A's second conversion (72.7 ns at tt) and the run ends two words after the record.
 
 `make converter` runs the 64-sample record as three ngspice runs at once (`PIECES=3` by default, `make converter PIECES=1` for one run). Each piece has its own folder under the run folder, its own start-up, and 22, 22 or 20 samples. The input phase of each piece is set so that its samples fall on the same instants of the same sine as in the whole record, and the codes are joined in order before the SNDR is computed. Inside `signoff run` the bench stays one run, because signoff already gives every core a run. Note that `make converter` exits with status 1 while the model is missing, since `signoff sim` then reports the `model_agreement` row as not measured.
 
-The trim bench runs its deck as two ngspice processes at once, each taking every other ramp run, and merges their logs before the figures are computed. Both processes repeat the gain run, and the merge fails unless they echo the same gain, mode, grid and ramp start, so both hold the same corner and mismatch draw. The held values, edges and slopes of each code are the same as from one process (run T2 in `doc/simulator_settings.rst`). The measurement fails when a sampling edge lies within 30 ps of either end of the time-point grid, or comes less than 1 ns after the input ramp starts, since the tracking network needs that long to reach its ramp lag.
+The trim bench holds the converting channel's track window low and its convert window high, so its DAC drivers stay on and its input switches open, as in the converter, and the 50 ohm source sees the tracking channel alone. At the corners it runs channel A as two ngspice processes at once, each taking every other ramp run, and in a mismatch sample one process a channel. Every process repeats its channel's gain run, and the merge fails unless the parts of one channel echo the same gain, mode, grid and ramp start. `signoff sim ... --at tracking=2` runs channel B at a corner. The measurement fails when a sampling edge lies within 30 ps of either end of the time-point grid, or comes less than 1 ns after the input ramp starts, since the tracking network needs that long to reach its ramp lag. With `--schematic` the probes take the schematic's hierarchical names, read from the netlist that signoff hands over.
 
 Block testbenches used while designing are in `benches/blocks/` and are run by hand with ngspice.
 
@@ -133,8 +133,8 @@ The planted logic fault `tests/faults/aux_load_while_tracking.patch` loads chann
 | `make crossed` | each block's shortest testbench at six crossed corners (`benches/crossed.py`) | `doc/crossed_corners.rst`: every figure within its budget since the top-plate switches were widened (46.9 ohm at ss, 1.08 V, -40 C with bcs capacitors, schematic, circuits of commit c85fa28); the trim bench, run by hand at the three crossings its rows do not cover, meets every trim row and reads 1.450 V on a return-driver device at ff, 1.32 V, 85 C with wcs passives (circuits of commit 34f76e0) |
 | `make dr1` | converter at tt with a 2.0 Vppd sine, 16 words (`benches/review.toml`, bench `overrange`) | on the extracted core of commit 30adbdc at reltol 1e-4, every word beyond full scale reads 0 or 255 (`fold_back_codes` 0) and the lowest top plate of the record is -14.3 mV; on the schematic of commit 6c1e36b the plates stayed above ground up to 1.08 times full scale (`doc/review_runs.rst`) |
 | `make dr9` | converter at tt with the trim pins toggled between codes 15 and 16 within 0.5 ns of the sampling edges, against fixed-code runs (bench `trim_toggle`) | on the extracted core of commit 30adbdc, no word disturbed, 9 words switched aux code, none at a stray code (`doc/review_runs.rst`) |
-| `make dr7` | trim bench at ff_hot and -40 C with inputs at 2 Vppd, codes 0, 21 and 31: worst device and worst MOS of each code, and the worst terminal pair of every aux device | on the extracted core of commit 3d3e0b4, worst MOS 1.4773, 1.5884 and 1.5807 V (`xtopa.xlag2p` gate to source for code 0, `xbootpa.xcas4` drain to source for 25 ps for codes 21 and 31), above the model's 1.5 V (pending). On the schematic of commit e601eae it read 1.4497 V at most |
-| `make dr5` | trim with 30 seeds at tt, mean, spread and lowest value of the carries into bits 2 to 4 | lowest carry 1.082 ps (3 to 4), largest sigma 0.123 ps (15 to 16), over all 30 seeds (`doc/review_runs.rst`, schematic, commit e601eae); 1.112 and 0.118 ps before the enables were shared (commit 6c1e36b) |
+| `make dr7` | trim bench at ff_hot and -40 C with inputs at 2 Vppd, channel A tracking while B converts, codes 0, 21 and 31: worst device and worst MOS of each code, the worst terminal pair of every aux device, and per aux the turn-off times of `hold`, `trkb`, the bottom plate, the aux gate and the main gate against `en` | on the extracted core of 2026-12-22, worst MOS 1.617 V (`xbootpa.xpgfol4` drain to source, code 0) and 1.546 V (`xbootpa.xkick3` drain to gate, code 21), above the model's 1.5 V (pending); every aux switch off at least 80.6 ps before `en`, a bottom plate at ground up to 247 ps after the main gate. The first drawn core read 1.588 V (commit 3d3e0b4) |
+| `make dr5` | trim with 30 seeds at tt, mean, spread and lowest value of the carries into bits 2 to 4 | lowest carry 1.082 ps (3 to 4), largest sigma 0.123 ps (15 to 16), over all 30 seeds (`doc/review_runs.rst`, schematic, commit e601eae); 1.112 and 0.118 ps before the enables were shared (commit 6c1e36b); not rerun on the aux bootstraps that track at every code |
 | `make comparator_seeds` | floating-input comparator testbench over seeds 1 to 16 (`SEEDS=N` for more) | 2.57 mV rms against the 2 mV budget (schematic; pending) |
 | `make converter` | the 64-sample record at tt in three pieces | codes and SNDR equal to the whole record on the circuits of commit 3aed4ad (run P1 in `doc/simulator_settings.rst`); on commit 3f14151, 50.04 dB in 22.5 minutes in a fresh clone, against 49.98 dB for the whole record in run D, so some codes now differ between the pieced and whole records |
 
