@@ -10,6 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
+import fingers
 import flow
 import skew_trim
 from codes import code_error_lsb, dac_residue_lsb, disturbed_words, fold_back_codes, ideal_code, sampling_instants, words
@@ -158,7 +159,8 @@ def deck(kind, corner, vdd, vref, trim_a, trim_b, folder, first=0, count=None):
         start, end = SETTLE, SETTLE + 8 * WORD
         measures = [f"meas tran supply_a avg i(vsupply) from={start:g} to={end:g}",
                     f"meas tran reference_a avg i(vreference) from={start:g} to={end:g}"]
-    includes = [setting("HEADER"), setting("NETLIST")] + [ROOT / "circuits" / f"{name}.spice" for name in UPPER_LEVELS]
+    includes = [setting("HEADER"), fingers.merged_copy(setting("NETLIST"), folder)]
+    includes += [ROOT / "circuits" / f"{name}.spice" for name in UPPER_LEVELS]
     includes += [logic_wrapper(folder), ROOT / "build" / "logic" / f"bridges_{corner}.inc"]
     missing = [str(path) for path in includes if not Path(path).is_file()]
     if missing:

@@ -183,8 +183,8 @@ def sample_instant(text):
 
 
 def run_blocks(folder, at_once=trim_delay.PARTS):
-    """The delay-table runs of the trim deck, each channel in its own process, at_once of them at a
-    time, then the noise deck, in folder."""
+    """The delay-table runs of the trim deck, both channels tracking at once in trim_delay.PARTS
+    processes, at_once of them at a time, then the noise deck, in folder."""
     (folder / "table").mkdir(parents=True, exist_ok=True)
     trim_delay.run_parts(folder / "table", mode=3, at_once=at_once)
     finish_noise(start_noise(folder / "noise"), folder / "noise")

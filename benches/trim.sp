@@ -58,8 +58,9 @@ rgrid gridsource 0 1k
 * Windows as the logic drives them, 350 ps after the falling clock edge. One channel tracks
 * (tracking 1 for A, 2 for B) and its convert window opens at the sampling edge, so that en reads
 * the held charge. The other channel converts throughout, with its drivers on and its input
-* switches open, so the source drives one channel's network as in the converter.
-.param tracka={tracking==1} trackb={tracking==2}
+* switches open, so the source drives one channel's network as in the converter. With tracking 3
+* both channels track and sample at once and both are measured.
+.param tracka={(tracking==1)+(tracking==3)} trackb={(tracking==2)+(tracking==3)}
 vtracka tracksourcea 0 pwl(0 {vdd*tracka} 2.45n {vdd*tracka} 2.53n 0)
 vconverta convertsourcea 0 pwl(0 {vdd*(1-tracka)} 2.45n {vdd*(1-tracka)} 2.53n {vdd})
 vtrackb tracksourceb 0 pwl(0 {vdd*trackb} 2.45n {vdd*trackb} 2.53n 0)
@@ -95,7 +96,7 @@ rcodeb1 codesource1 aux_b1 50
 rcodeb0 codesource0 aux_b0 50
 
 * run selectors read back by the control block: mode 0 every code, 1 carry codes only, 2 device
-* stress, 3 the skew search's delay table; tracking 1 or 2 as above
+* stress, 3 the skew search's delay table; tracking 1, 2 or 3 as above
 vmode modeflag 0 {mode}
 vtracking trackingflag 0 {tracking}
 
@@ -179,42 +180,50 @@ let mode = v(modeflag)[0]
 set runmode = $&mode
 let tracking = floor(v(trackingflag)[0] + 0.5)
 
-* Probes of the tracking channel. The converting channel's top-switch gate never falls, so
-* nothing of that channel is measured.
-if tracking = 1
+* Tracking channels. A converting channel's top-switch gate never falls, so nothing of that
+* channel is measured.
+set channels = ( 1 )
+if tracking = 2
+  set channels = ( 2 )
+end
+if tracking = 3
+  set channels = ( 1 2 )
+end
+if tracking lt 1 or tracking gt 3
+  echo "error: tracking is $&tracking, where 1 (channel a), 2 (channel b) or 3 (both) is needed"
+end
+
+echo "trimmode $runmode"
+foreach track $channels
   set channel = a
   set topp = topp_a
   set topn = topn_a
   set topgate = xcore.xtopa_gate
-else
-  set channel = b
-  set topp = topp_b
-  set topn = topn_b
-  set topgate = xcore.xtopb_gate
-  if tracking ne 2
-    echo "error: tracking is $&tracking, where 1 (channel a) or 2 (channel b) is needed"
+  if $track = 2
+    set channel = b
+    set topp = topp_b
+    set topn = topn_b
+    set topgate = xcore.xtopb_gate
   end
-end
-
-meas tran heldp avg v($topp) from=$&heldfrom to=$&stoptime
-meas tran heldn avg v($topn) from=$&heldfrom to=$&stoptime
-meas tran levelp find v(inpsource) at=$&before
-meas tran leveln find v(innsource) at=$&before
-let levelin = levelp - leveln
-let held = (heldp - heldn)*1e6
-meas tran supply find v(supply) at=$&rampstart
-let halfsupply = supply/2
-meas tran nominal when v(clocksource)=$&halfsupply rise=2
-let gridfrom = (gridstart - nominal)*1e12
-let gridto = (gridstop - nominal)*1e12
-let rampfrom = (tsample - preroll - nominal)*1e12
-echo "trimmode $runmode"
-echo "trimlevel $channel $&levelin $&held"
-echo "trimgrid $channel $&gridfrom $&gridto"
-echo "trimramp $channel $&rampfrom"
-if $runmode = 3
-  let sampleafter = (tsample - nominal)*1e12
-  echo "trimsample $channel $&sampleafter"
+  meas tran heldp avg v($topp) from=$&heldfrom to=$&stoptime
+  meas tran heldn avg v($topn) from=$&heldfrom to=$&stoptime
+  meas tran levelp find v(inpsource) at=$&before
+  meas tran leveln find v(innsource) at=$&before
+  let levelin = levelp - leveln
+  let held = (heldp - heldn)*1e6
+  meas tran supplylevel find v(supply) at=$&rampstart
+  let halfsupply = supplylevel/2
+  meas tran nominal when v(clocksource)=$&halfsupply rise=2
+  let gridfrom = (gridstart - nominal)*1e12
+  let gridto = (gridstop - nominal)*1e12
+  let rampfrom = (tsample - preroll - nominal)*1e12
+  echo "trimlevel $channel $&levelin $&held"
+  echo "trimgrid $channel $&gridfrom $&gridto"
+  echo "trimramp $channel $&rampfrom"
+  if $runmode = 3
+    let sampleafter = (tsample - nominal)*1e12
+    echo "trimsample $channel $&sampleafter"
+  end
 end
 destroy all
 alterparam level=0
@@ -276,6 +285,17 @@ foreach direction $directions
       tran 50p $&stoptime
 
       * node voltages for the device check at codes 0, 21 and 31
+      foreach track $channels
+      set channel = a
+      set topp = topp_a
+      set topn = topn_a
+      set topgate = xcore.xtopa_gate
+      if $track = 2
+        set channel = b
+        set topp = topp_b
+        set topn = topn_b
+        set topgate = xcore.xtopb_gate
+      end
       if $runmode = 2
         set nodefile = dr7_{$channel}_{$direction}_{$code}.txt
         wrdata $nodefile all
@@ -290,8 +310,8 @@ foreach direction $directions
 
         meas tran heldp avg v($topp) from=$&heldfrom to=$&stoptime
         meas tran heldn avg v($topn) from=$&heldfrom to=$&stoptime
-        meas tran supply find v(supply) at=$&rampstart
-        let halfsupply = supply/2
+        meas tran supplylevel find v(supply) at=$&rampstart
+        let halfsupply = supplylevel/2
         meas tran nominal when v(clocksource)=$&halfsupply rise=2
         * high level before the clock edge, since at ff_hot and -40 C the gate starts to fall before tsample
         meas tran gatehigh find v($topgate) at=$&gridstart
@@ -309,6 +329,7 @@ foreach direction $directions
         * lag of the input node behind the source, in ps for either ramp direction
         let lag = ((stopp - stopn) - (nodep - noden))/slope*1e3
         echo "trimrun $channel $direction $code $&held $&lateness $&slope $&lag"
+      end
       end
       destroy all
     end

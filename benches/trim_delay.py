@@ -8,12 +8,21 @@ from pathlib import Path
 
 import numpy as np
 
+import fingers
 from waveforms import WaveformError, crossings, figure, finish_together, ngspice_trouble, numbers, read_table
 
 CODES = 32
 CHANNELS = ("a", "b")
-# the deck's tracking parameter of each channel
-TRACKING = {"a": 1, "b": 2}
+# the deck's tracking parameter of the channels that track in a run: one channel while the other
+# converts, or both at once
+TRACKING = {"a": 1, "b": 2, "ab": 3}
+# the bench's tracking setting 4 runs each channel in turn while the other converts
+EACH = 4
+# The delay table tracks both channels at once, which the comparison with the operating condition
+# in doc/simulator_settings.rst (Both channels at once) allows for the skew search but not for the
+# trim rows, so a mismatch sample of the trim rows runs each channel in turn.
+TABLE_TRACKING = "ab"
+SAMPLE_TRACKING = "each"
 STRESS_CODES = (0, 21, 31)
 # codes on either side of the carries into bits 2, 3 and 4, with code 0 for the offset
 CARRY_STEPS = (3, 7, 11, 15, 19, 23, 27)
@@ -61,8 +70,8 @@ DECK_SUPPLY = ".param vdd=1.2 vref=0.8"
 
 
 def checked(channel):
-    """Core instances of a channel whose devices the bench checks."""
-    return (f"xbootp{channel}", f"xbootn{channel}", f"xenable{channel}", f"xtop{channel}")
+    """Core instances of a channel, or of both channels ("ab"), whose devices the bench checks."""
+    return tuple(name for one in channel for name in (f"xbootp{one}", f"xbootn{one}", f"xenable{one}", f"xtop{one}"))
 
 
 def mode_runs(mode):
@@ -802,7 +811,7 @@ def bench_deck(text, header, netlist, part, parts, mode=None, channel="a", hiera
     models and cells, the tracking channel, and the saved nodes and probes in the netlist's form."""
     if not 0 <= part < parts:
         raise WaveformError(f"no part {part} of {parts}")
-    if channel not in CHANNELS:
+    if channel not in TRACKING:
         raise WaveformError(f"no channel {channel}")
     cells = core_cells()
     instances = "|".join(name for name, _, _ in cells["core"][1])
@@ -892,31 +901,40 @@ def merge_logs(texts, channels):
 
 
 def tracking_channel(value):
-    """Channel named by the tracking setting (1 or 2), channel a when it is not set."""
+    """Tracking named by the tracking setting: "a" (1), "b" (2), both at once "ab" (3), each channel
+    in turn "each" (4), or None when it is not set."""
     if value is None or not value.strip():
-        return "a"
+        return None
     try:
         number = float(value)
     except ValueError:
         number = math.nan
+    if number == EACH:
+        return "each"
     for channel, tracking in TRACKING.items():
         if number == tracking:
             return channel
-    raise WaveformError(f"tracking {value} names no channel; 1 is channel a and 2 channel b")
+    raise WaveformError(f"tracking {value} names nothing; 1 is channel a, 2 channel b, 3 both at once "
+                        f"and 4 each channel in turn")
 
 
-def part_plan(mode, sample, channel="a"):
-    """(channel, part, parts) of each process of a run.
+def part_plan(mode, sample, tracking=None):
+    """(tracking, part, parts) of each process of a run.
 
-    A corner measures one channel, with its runs dealt between the processes. A mismatch sample
-    and the delay table measure each channel in turn, a process for each, which runs one gain
-    run less than dealing both channels' runs between them.
+    Unless the tracking is set, a corner measures channel A while B converts, a mismatch sample
+    each channel in turn and the delay table both channels at once. One channel, or both at once,
+    has its runs dealt between PARTS processes. Each channel in turn takes a process a channel,
+    which runs one gain run less than dealing both channels' runs between them.
     """
     if mode not in MODES:
         raise WaveformError(f"no run mode {mode}")
-    if sample or mode == 3:
+    if tracking is None:
+        tracking = TABLE_TRACKING if mode == 3 else SAMPLE_TRACKING if sample else "a"
+    if tracking == "each":
         return [(name, 0, 1) for name in CHANNELS]
-    return [(channel, part, PARTS) for part in range(PARTS)]
+    if tracking not in TRACKING:
+        raise WaveformError(f"no tracking {tracking}")
+    return [(tracking, part, PARTS) for part in range(PARTS)]
 
 
 def run_parts(folder, mode=None, at_once=PARTS):
@@ -937,6 +955,7 @@ def run_parts(folder, mode=None, at_once=PARTS):
     sample = bool(os.environ.get("SIGNOFF_SEED", "").strip())
     plan = part_plan(mode, sample, tracking_channel(os.environ.get("SIGNOFF_TRACKING")))
     hierarchical = hierarchical_netlist(netlist)
+    netlist = fingers.merged_copy(netlist, folder)
     text = DECK.read_text()
     for index, (channel, part, parts) in enumerate(plan, 1):
         deck = bench_deck(text, header, netlist, part, parts, mode, channel, hierarchical)
@@ -961,7 +980,7 @@ def run_parts(folder, mode=None, at_once=PARTS):
             return printed
 
         texts += finish_together(started, finish)
-    (folder / "run.log").write_text(merge_logs(texts, [channel for channel, _, _ in plan]))
+    (folder / "run.log").write_text(merge_logs(texts, [channel for tracking, _, _ in plan for channel in tracking]))
 
 
 def main(argv):

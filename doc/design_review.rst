@@ -250,8 +250,8 @@ The drawn core, the model and the logic's flow were read as netlists and wavefor
    * - DC1
      - high
      - The trim bench and the delay table of ``skew_trim`` tracked both channels at once, so the source drove both DACs and both channels' aux bootstraps. At ff_hot and -40 C channel A read 17.24 ps of range and a 6.21 ps step, against 22.41 and 2.73 ps with channel B converting.
-     - Every trim figure comes from the operating condition. The trim bench and ``core_edge`` run channel A alone with B converting at the corners and each channel in turn in the mismatch samples, and the delay table of ``skew_trim`` takes each channel in turn. No figure is taken from a run that tracks both channels, so no comparison of the two conditions stands behind a row.
-     - The trim rows, ``core_edge`` and ``skew_trim``. In the delay table of ``skew_trim`` at tt, which tracks each channel in turn, channel B read within 0.01 ps of channel A at all seven codes (2026-12-22).
+     - Every trim figure comes from the operating condition. The trim bench and ``core_edge`` run channel A alone with B converting at the corners, and the trim bench runs each channel in turn in the mismatch samples. The delay table of ``skew_trim`` tracks both channels at once, which the recorded comparison of the two conditions allows for the skew search and not for the trim rows (DC10).
+     - The comparison at ss_cold and 85 C, ff_hot and -40 C and tt sample 1 (``doc/simulator_settings.rst``, Both channels at once): the code-dependent part of a delay moves by 0.45 ps at most, the edge spread by -0.073 ps. In the delay table of ``skew_trim`` at tt with each channel in turn, channel B read within 0.01 ps of channel A at all seven codes (2026-12-22).
    * - DC2
      - high
      - Each enabled aux bootstrap loaded the input through the nodes that follow it, about 1.05 ps per bit at ff_hot and -40 C, so bit 0 weighed -0.08 ps and the carry into bit 3 reached 2.73 ps.
@@ -295,10 +295,10 @@ The drawn core, the model and the logic's flow were read as netlists and wavefor
    * - DC10
      - medium
      - A step read on a bench that tracks both channels may differ from the operating condition by more than the row's margin.
-     - No trim figure comes from a both-channel run (DC1).
-     - The trim rows.
+     - A figure comes from runs of both channels at once only where three times the sum of the measured condition difference and the solver's measured error fits inside its row's margin. The edge row of the samples does not fit (three times 0.093 ps against about 0.2 ps), so no trim row does; the skew search's delay table does (3.4 ps against 6.3 ps of skew margin).
+     - The comparison of DC1, recorded with the runs that made it.
    * - DC11
      - medium
      - Measuring both channels in the operating condition in every run would double the trim and ``skew_trim`` runs.
-     - Channel A alone at the corners, both channels only in the samples and in the delay table.
+     - Channel A alone at the corners and each channel in turn in the samples, both channels at once in the delay table (10 ramp runs a ``skew_trim`` run in place of 18), rising ramps alone but for code 0 (33 ramp runs a channel in place of 64), and the extracted core's fingers merged for the converter and trim benches (25% less CPU time on a trim run).
      - The README's CPU table and the clean-clone run.

@@ -723,3 +723,94 @@ Once every aux bootstrap tracked at every code, the part of the held value that 
      - 0.022
 
 Every difference lies within 0.055 ps, against 0.176 ps on the schematic of the corners work, and three times it leaves every trim row its margin (the smallest margin is 0.34 ps, on the largest step at ss_cold and -40 C). The trim bench therefore runs code 0 both ways and every other code on a rising ramp, 33 ramp runs a channel in place of 64. The edge spread and the input lag spread are taken over the rising ramps.
+
+Fingers merged
+--------------
+
+The extractor writes every finger of a drawn transistor as an instance of its own: 728 instances in the extracted core for the schematic's 462 transistors. Fingers of one transistor share model, width, length, gate, bulk and the pair of diffusion nets, so they carry the same current at every instant, and one instance with ``m`` set to the number of fingers solves the same equations. ``benches/fingers.py`` writes such a copy of the netlist that signoff hands over into each run folder, with each merged instance's diffusion areas and perimeters the means of its fingers' (drain and source taken side by side with the nets), and the converter and trim benches include that copy. The wiring capacitors stay as extracted, and every cell outside the core keeps its schematic. The kit's mismatch model spreads threshold and mobility by 1/sqrt(m w l), so a merged instance draws the spread of its fingers' mean; a sample therefore draws other values than with the fingers apart, from the same distribution. ``core_edge`` is a deck that signoff runs with the netlist as extracted, so it keeps the fingers apart.
+
+On the same trim transients (extracted core of commit 2bdb226, channel A tracking while B converts, gear reltol 1e-3 trtol 1), the run with merged fingers of 2026-12-23 against the run with the fingers apart of 2026-12-22, rising ramps of all 32 codes:
+
+.. list-table:: merged minus apart, in ps
+   :header-rows: 1
+
+   * - Corner
+     - Range
+     - Largest step
+     - Smallest step
+     - Edge spread
+     - Input lag spread
+     - Largest delay difference (code 0 shift)
+     - Largest step difference
+   * - ss_cold, 85 C
+     - +0.013
+     - -0.020
+     - +0.058
+     - +0.002
+     - 0.000
+     - 0.151 (-0.013)
+     - 0.249
+   * - ff_hot, -40 C
+     - +0.020
+     - -0.007
+     - +0.004
+     - +0.003
+     - +0.003
+     - 0.033 (+0.011)
+     - 0.027
+
+At ff_hot and -40 C every delay lies within 0.033 ps. At ss_cold and 85 C single delays moved by up to 0.15 ps and one step by 0.25 ps, while range, largest and smallest step moved by 0.06 ps at most. That is the scatter of that corner between any two runs of slightly different decks (0.64 ps at single codes in the rerun of commit e601eae, Trim bench setting against a converged reference), so the merge is no change there that the solver can resolve. The same three transients (gain run and code 0 both ways, tt), started together on the loaded machine, took 126.4 CPU-seconds with the fingers merged against 169.5 with them apart (25% less), with 2332 against 2266 transient iterations and held values 2 µV apart.
+
+Both channels at once
+---------------------
+
+The trim deck's ``tracking`` parameter 3 tracks and samples both channels at once and measures both; 1 and 2 track channel A or B while the other converts (the operating condition), and the bench setting 4 runs each channel in turn. Both conditions were run with the merged fingers on the extracted core at ss_cold and 85 C and at ff_hot and -40 C (``signoff sim``, 2026-12-23, rising ramps of all 32 codes, channel A; with both tracking, channels A and B read the same to the digit at a corner), and in one mismatch sample at tt (sample 1, each channel in turn against both at once). Differences are both at once minus the operating condition, in ps:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Delay at code 0
+     - Largest delay difference less that of code 0
+     - Range
+     - Largest step
+     - Smallest step
+     - Edge spread
+     - Input lag spread
+   * - ss_cold, 85 C
+     - +42.93
+     - 0.443
+     - -0.353
+     - +0.009
+     - -0.129
+     - -0.073
+     - +0.444
+   * - ff_hot, -40 C
+     - +43.80
+     - 0.448
+     - -0.448
+     - +0.158
+     - +0.095
+     - -0.030
+     - +0.450
+   * - tt sample 1, channel A
+     - +45.56
+     - 0.070
+     - +0.048
+     - -0.020
+     - -0.008
+     - -0.039
+     - +0.080
+   * - tt sample 1, channel B
+     - +45.65
+     - 0.052
+     - +0.030
+     - -0.011
+     - -0.001
+     - -0.031
+     - +0.078
+
+The second channel's DACs on the source add about 43 ps to every code, and what depends on the code moves by up to 0.45 ps, about the added input lag spread, since the other channel's aux bootstraps load the input alike. The rule of the design review (DC10) lets a figure come from runs of both channels at once where three times the sum of the condition's difference and the solver's measured error (Trim bench setting against a converged reference: at ss_cold and 85 C 0.323 ps on the range, 0.103 and 0.051 ps on the largest and smallest step and 0.020 ps on the edge spread) fits inside the row's margin.
+
+- Trim rows of the mismatch samples (at tt): the edge spread moved by -0.073 ps at ss_cold and 85 C (-0.039 ps in the sample), so three times 0.093 ps is 0.28 ps against a margin of about 0.2 ps (0.3 ps less the 0.09 ps that sample 1 reads in the operating condition), and the smallest step by -0.129 ps, three times 0.180 ps or 0.54 ps against a margin of 0.80 ps. The edge row does not fit, so the trim bench runs each channel in turn in the samples.
+- Delay table of ``skew_trim``: the skew search takes the difference of the two channels' delays, so the delay common to every code cancels, and the part that moves with the code is the same function of the code in both channels, since both are loaded alike. It moves a channel's delay at the seven codes by 0.45 ps at most, so the skew left after the search moves by 0.45 ps or less. With the solver's error at single codes (0.69 ps at ss_cold and 85 C against the reference) three times the sum is 3.4 ps. The ``skew_spur`` row allows 7.5 ps of skew left after trim (-65 dBc at 24 MHz, from the 5 ps that read -68.5 dBc), against about 1.2 ps read (-81.1 dBc worst in run J), a margin of 6.3 ps, so the delay table tracks both channels at once: 10 ramp runs in two processes in place of 18.

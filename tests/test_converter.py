@@ -254,8 +254,8 @@ def test_aux_codes_need_every_enable():
 
 @pytest.mark.parametrize("kind, reltol", [("static", "0.0001"), ("clip", "0.0001"), ("dynamic", "0.001"), ("power", "0.001")])
 def test_each_record_sets_its_tolerance(monkeypatch, tmp_path, kind, reltol):
-    for name in ("HEADER", "NETLIST"):
-        (tmp_path / name).write_text("* empty\n")
+    for name, text in (("HEADER", "* empty\n"), ("NETLIST", ".subckt core a b\n.ends\n")):
+        (tmp_path / name).write_text(text)
         monkeypatch.setenv(f"SIGNOFF_{name}", str(tmp_path / name))
     lines = converter.deck(kind, "tt", 1.2, 0.8, 16, 16, tmp_path).split("\n")
     assert [line for line in lines if line.startswith("option reltol")] == [f"option reltol={reltol}"]

@@ -642,12 +642,13 @@ def test_netlist_of_no_known_form_fails(tmp_path, text):
         trim_delay.hierarchical_netlist(tmp_path / "missing.spice")
 
 
-@pytest.mark.parametrize("value, channel", [(None, "a"), ("", "a"), ("1", "a"), ("2.0", "b"), ("2", "b")])
+@pytest.mark.parametrize("value, channel", [(None, None), ("", None), ("1", "a"), ("2.0", "b"), ("2", "b"),
+                                            ("3", "ab"), ("4", "each")])
 def test_tracking_channel(value, channel):
     assert trim_delay.tracking_channel(value) == channel
 
 
-@pytest.mark.parametrize("value", ["3", "0", "1.5", "b", "nan"])
+@pytest.mark.parametrize("value", ["5", "0", "1.5", "b", "nan"])
 def test_tracking_of_no_channel_fails(value):
     with pytest.raises(WaveformError):
         trim_delay.tracking_channel(value)
@@ -656,27 +657,36 @@ def test_tracking_of_no_channel_fails(value):
 def test_part_plan():
     assert trim_delay.part_plan(0, False) == [("a", 0, 2), ("a", 1, 2)]
     assert trim_delay.part_plan(2, False, "b") == [("b", 0, 2), ("b", 1, 2)]
-    assert trim_delay.part_plan(0, True, "b") == [("a", 0, 1), ("b", 0, 1)]
-    assert trim_delay.part_plan(3, False, "b") == [("a", 0, 1), ("b", 0, 1)]
+    assert trim_delay.part_plan(0, True, "b") == [("b", 0, 2), ("b", 1, 2)]
+    assert trim_delay.part_plan(0, True) == [("a", 0, 1), ("b", 0, 1)]
+    assert trim_delay.part_plan(3, False) == [("ab", 0, 2), ("ab", 1, 2)]
+    assert trim_delay.part_plan(3, True) == [("ab", 0, 2), ("ab", 1, 2)]
+    assert trim_delay.part_plan(0, False, "ab") == [("ab", 0, 2), ("ab", 1, 2)]
+    assert trim_delay.part_plan(3, False, "each") == [("a", 0, 1), ("b", 0, 1)]
+    assert trim_delay.part_plan(0, True, "each") == [("a", 0, 1), ("b", 0, 1)]
     with pytest.raises(WaveformError):
         trim_delay.part_plan(4, False)
 
 
 def part_logs(text, plan):
-    """The case log dealt into part logs as the deck's loops deal them for a plan of (channel, part, parts)."""
+    """The case log dealt into part logs as the deck's loops deal them for a plan of (tracking, part,
+    parts): each tracking channel's runs, the same turns of the loop for every channel."""
     logs = []
-    for channel, part, parts in plan:
+    for tracking, part, parts in plan:
         lines = [line for line in text.split("\n") if line.split()[:1] == ["trimmode"]]
         lines += [line for line in text.split("\n")
-                  if line.split()[:1] and line.split()[0] in trim_delay.SHARED and line.split()[1] == channel]
-        runs = [line for line in text.split("\n") if line.split()[:2] == ["trimrun", channel]]
-        logs.append("\n".join(lines + runs[part::parts]) + "\n")
+                  if line.split()[:1] and line.split()[0] in trim_delay.SHARED and line.split()[1] in tracking]
+        for channel in tracking:
+            runs = [line for line in text.split("\n") if line.split()[:2] == ["trimrun", channel]]
+            lines += runs[part::parts]
+        logs.append("\n".join(lines) + "\n")
     return logs
 
 
-def test_merged_parts_give_the_whole_run():
-    plan = trim_delay.part_plan(0, True)
-    merged = trim_delay.merge_logs(part_logs(case_log(), plan), ["a", "b"])
+@pytest.mark.parametrize("tracking", ["each", "ab"])
+def test_merged_parts_give_the_whole_run(tracking):
+    plan = trim_delay.part_plan(0, True, tracking)
+    merged = trim_delay.merge_logs(part_logs(case_log(), plan), [channel for key, _, _ in plan for channel in key])
     assert trim_delay.read_log(merged) == trim_delay.read_log(case_log())
     assert figures_of(merged)[0] == figures_of(case_log())[0]
 
@@ -707,7 +717,7 @@ def test_parts_of_one_channel_that_disagree_fail(old, new):
 
 
 def test_parts_of_two_channels_differ_in_their_gain_runs():
-    first, second = part_logs(case_log(), trim_delay.part_plan(0, True))
+    first, second = part_logs(case_log(), trim_delay.part_plan(0, True, "each"))
     assert "trimlevel a 0.1 -97000" in first and "trimlevel b 0.1 -94500" in second
     merged = trim_delay.merge_logs([first, second], ["a", "b"])
     assert trim_delay.read_log(merged)[1] == {"a": (0.1, -97000.0), "b": (0.1, -94500.0)}
@@ -716,7 +726,7 @@ def test_parts_of_two_channels_differ_in_their_gain_runs():
 
 
 def test_a_part_of_an_unplanned_channel_fails():
-    first, second = part_logs(case_log(), trim_delay.part_plan(0, True))
+    first, second = part_logs(case_log(), trim_delay.part_plan(0, True, "each"))
     with pytest.raises(WaveformError):
         trim_delay.merge_logs([first, second], ["a"])
     with pytest.raises(WaveformError):
@@ -724,7 +734,7 @@ def test_a_part_of_an_unplanned_channel_fails():
 
 
 def test_a_missing_part_fails():
-    first, _ = part_logs(case_log(), trim_delay.part_plan(0, True))
+    first, _ = part_logs(case_log(), trim_delay.part_plan(0, True, "each"))
     with pytest.raises(WaveformError):
         trim_delay.read_log(trim_delay.merge_logs([first], ["a", "b"]))
     first, _ = part_logs(corner_log(), trim_delay.part_plan(0, False))
@@ -808,9 +818,20 @@ def test_a_corner_of_channel_b(tmp_path, monkeypatch):
                                   [".param mode=2", ".param tracking=2", "set runpart = 1", "set runparts = 2"]]
 
 
-@pytest.mark.parametrize("seed, mode", [("3", None), ("", "3")])
-def test_samples_and_the_table_measure_each_channel(tmp_path, monkeypatch, seed, mode):
-    run = fake_ngspice(tmp_path, monkeypatch, "exit 0\n", seed=seed, tracking="2", mode=mode)
+@pytest.mark.parametrize("seed, mode", [("3", "3"), ("", "3")])
+def test_the_table_measures_both_channels_at_once(tmp_path, monkeypatch, seed, mode):
+    run = fake_ngspice(tmp_path, monkeypatch, "exit 0\n", seed=seed, mode=mode)
+    with pytest.raises(WaveformError):
+        trim_delay.run_parts(run)
+    number = mode or "0"
+    assert deck_settings(run) == [[f".param mode={number}", ".param tracking=3", "set runpart = 0", "set runparts = 2"],
+                                  [f".param mode={number}", ".param tracking=3", "set runpart = 1", "set runparts = 2"]]
+
+
+@pytest.mark.parametrize("seed, mode, tracking", [("3", None, None), ("3", "1", None), ("3", None, "4"),
+                                                  ("", "3", "4"), ("", None, "4")])
+def test_each_channel_in_turn_takes_a_process_a_channel(tmp_path, monkeypatch, seed, mode, tracking):
+    run = fake_ngspice(tmp_path, monkeypatch, "exit 0\n", seed=seed, tracking=tracking, mode=mode)
     with pytest.raises(WaveformError):
         trim_delay.run_parts(run)
     number = mode or "0"
@@ -818,8 +839,16 @@ def test_samples_and_the_table_measure_each_channel(tmp_path, monkeypatch, seed,
                                   [f".param mode={number}", ".param tracking=2", "set runpart = 0", "set runparts = 1"]]
 
 
-def test_a_bad_tracking_setting_fails(tmp_path, monkeypatch, capsys):
+def test_both_channels_at_a_corner(tmp_path, monkeypatch):
     run = fake_ngspice(tmp_path, monkeypatch, "exit 0\n", tracking="3")
+    with pytest.raises(WaveformError):
+        trim_delay.run_parts(run)
+    assert deck_settings(run) == [[".param mode=0", ".param tracking=3", "set runpart = 0", "set runparts = 2"],
+                                  [".param mode=0", ".param tracking=3", "set runpart = 1", "set runparts = 2"]]
+
+
+def test_a_bad_tracking_setting_fails(tmp_path, monkeypatch, capsys):
+    run = fake_ngspice(tmp_path, monkeypatch, "exit 0\n", tracking="5")
     assert trim_delay.main(["trim_delay.py", "run"]) == 1
     assert not list(run.glob("trim_*.sp"))
 

@@ -97,18 +97,20 @@ The main job alone, the converter at tt printing its 64 codes and its SNDR, is `
 | `adc_static` | command (`benches/converter.py static`) | 32 interleaved samples of a 3.125 MHz sine (two periods) at 99% of full scale: largest code error against the ideal code at each sampling instant, lowest top-plate voltage, largest DAC residue at a strobe | 3 corners + 5 mismatch samples |
 | `adc_dynamic` | command (`benches/converter.py dynamic`) | 64-sample coherent sine at 7/64 x 50 MHz, SNDR; beside it the seven-code block run of `skew_trim` in one process, and then the model on the same record and trim codes with its noise off (`model_delta_db`) and on (`model_sndr_noise_db`) | tt |
 | `power` | command (`benches/converter.py power`) | supply and reference power over four conversions per channel, plus the routed logic's power from the flow's report (`total_mw`) | tt |
-| `skew_trim` | command (`benches/skew_trim.py run`) | the trim deck at codes 0, 1, 2, 4, 8, 16 and 31 of each channel in turn while the other converts (gain run, code 0 both ways, six codes rising, one process a channel), the delay table of all 32 codes from the bit weights, `.noise` of the comparator and the sampled kT/C as a noise estimate, then the real-number model (`model/`) in Icarus for injected skew of -12 to 12 ps in 1 ps steps on top of the measured skew, equal gain and offset, the best code pair from the table: worst image at fs/2 - fin for a 24.01 MHz input on 4096 samples with the noise off (`spur_dbc`), and the worst SNDR with the noise on (`sndr_db`) | 3 corners x 5 samples, and tt (project row `skew_spur_tt`) |
+| `skew_trim` | command (`benches/skew_trim.py run`) | the trim deck at codes 0, 1, 2, 4, 8, 16 and 31 with both channels tracking at once (gain run, code 0 both ways, six codes rising, dealt between two processes; the comparison with the operating condition that allows it is in `doc/simulator_settings.rst`, Both channels at once), the delay table of all 32 codes from the bit weights, `.noise` of the comparator and the sampled kT/C as a noise estimate, then the real-number model (`model/`) in Icarus for injected skew of -12 to 12 ps in 1 ps steps on top of the measured skew, equal gain and offset, the best code pair from the table: worst image at fs/2 - fin for a 24.01 MHz input on 4096 samples with the noise off (`spur_dbc`), and the worst SNDR with the noise on (`sndr_db`) | 3 corners x 5 samples, and tt (project row `skew_spur_tt`) |
 | `flow`, `logic_reset`, `logic_bench` | command, no corners (`benches/flow.py`, `benches/logic_reset.py`, `benches/logic_bench.py`) | routing and antenna violations, derate and setup and hold slack at the slow and fast Liberty corners from the reports of `make flow`; unknown outputs of the routed netlist after reset in Icarus; failures of the self-checking bench of `sar_ctrl` inside the model (words against ideal codes, channel order, word rate, reset, trim pins toggled near the sampling edges) | once |
 | `trim` | command (`benches/trim_delay.py run`, deck `benches/trim.sp`) | core, DAC arrays and phase generator from the bench clock through 50 ohm, supply through 0.5 ohm, one channel tracking while the other converts (channel A at the corners, each channel in turn in the samples): held values of a rising ramp at each of the 32 codes and a falling ramp at code 0, read from 2.2 ns after the sampling instant, trim range, largest and smallest step, sampling edge at the top-switch gate against the clock edge (on a 10 ps grid of forced time points through the edge chain), spread of the input's lag behind the source over the codes (`input_lag_shift_ps`), largest device voltage; gear, reltol 1e-3 and trtol 1, chosen against a reltol 1e-5 reference (`doc/simulator_settings.rst`) | 3 corners at -40 and 85 C + 5 mismatch samples |
 | `bitcells_loop` | deck (`benches/blocks/bitcells_loop.sp`) | bit-cell array with an undecided comparison and with every comparison decided | 3 corners |
 | `phasegen_timing` | deck (`benches/blocks/phasegen_timing.sp`) | highest strobe voltage while a channel tracks | 3 corners |
 | `core_edge` (configuration `core`) | deck (`benches/core_edge.sp`, post `benches/core_edge.py`) | extracted core alone with the four DAC arrays as load and the phase generator driving it, inputs held at mid-scale, channel A tracking while B converts: sampling edge of channel A's top-switch gate at all 32 trim codes, largest spread | 3 corners at -40 and 85 C |
 
+The converter and trim benches include the netlist that signoff hands over with the extracted core's parallel fingers merged, one instance with `m` set to the finger count for the fingers of each transistor (`benches/fingers.py`, 728 instances into 462), which solves the same equations with 25% less CPU time on a trim run; the comparison with the fingers apart is in `doc/simulator_settings.rst` (Fingers merged). `core_edge` runs the netlist as extracted.
+
 The whole-converter benches hold both trim codes at 16 and run the logic in Icarus through ngspice's d_cosim. The bridges carry the clock-to-output delays and slews of the synthesised netlist at each corner's Liberty (`synth/bridges.py`). They run at gear with `trtol` 7, which d_cosim would otherwise lower to 1. The static record runs at `reltol` 1e-4, and the dynamic and power records at 1e-3, the cheapest settings that hold each record's figures within the bars of a comparison against gear at 1e-4 (`doc/simulator_settings.rst`). The supply, reference and common mode ramp up from 1 to 11 ns and reset is released at 20 ns. The first conversion of each channel tracks with the reset value of its trim code, so a record starts with channel A's second conversion (72.7 ns at tt) and the run ends two words after the record.
 
 `make converter` runs the 64-sample record as three ngspice runs at once (`PIECES=3` by default, `make converter PIECES=1` for one run). Each piece has its own folder under the run folder, its own start-up, and 22, 22 or 20 samples. The input phase of each piece is set so that its samples fall on the same instants of the same sine as in the whole record, and the codes are joined in order before the SNDR is computed. Inside `signoff run` the bench stays one run, because signoff already gives every core a run. Note that `make converter` exits with status 1 while the model is missing, since `signoff sim` then reports the `model_agreement` row as not measured.
 
-The trim bench holds the converting channel's track window low and its convert window high, so its DAC drivers stay on and its input switches open, as in the converter, and the 50 ohm source sees the tracking channel alone. At the corners it runs channel A as two ngspice processes at once, each taking every other ramp run, and in a mismatch sample one process a channel. Every process repeats its channel's gain run, and the merge fails unless the parts of one channel echo the same gain, mode, grid and ramp start. `signoff sim ... --at tracking=2` runs channel B at a corner. The measurement fails when a sampling edge lies within 30 ps of either end of the time-point grid, or comes less than 1 ns after the input ramp starts, since the tracking network needs that long to reach its ramp lag. With `--schematic` the probes take the schematic's hierarchical names, read from the netlist that signoff hands over.
+The trim bench holds the converting channel's track window low and its convert window high, so its DAC drivers stay on and its input switches open, as in the converter, and the 50 ohm source sees the tracking channel alone. At the corners it runs channel A as two ngspice processes at once, each taking every other ramp run, and in a mismatch sample one process a channel. The delay table of `skew_trim` tracks both channels at once (`tracking` 3) in two processes. Every process repeats its gain run, and the merge fails unless the parts of one channel echo the same gain, mode, grid and ramp start. `signoff sim ... --at tracking=2` runs channel B at a corner, 3 both channels at once and 4 each channel in turn. The measurement fails when a sampling edge lies within 30 ps of either end of the time-point grid, or comes less than 1 ns after the input ramp starts, since the tracking network needs that long to reach its ramp lag. With `--schematic` the probes take the schematic's hierarchical names, read from the netlist that signoff hands over.
 
 Block testbenches used while designing are in `benches/blocks/` and are run by hand with ngspice.
 
