@@ -256,12 +256,12 @@ The drawn core, the model and the logic's flow were read as netlists and wavefor
      - high
      - Each enabled aux bootstrap loaded the input through the nodes that follow it, about 1.05 ps per bit at ff_hot and -40 C, so bit 0 weighed -0.08 ps and the carry into bit 3 reached 2.73 ps.
      - Every aux bootstrap tracks at every code and the trim bit sets a latch inside its floating domain (``circuits/bootswitch.spice``). The aux gate pull-down (gated by ``enb``) and the kick (gated by ``en``) are exact complements and both end on the bottom plate, so the node behind each cascode follows the input in one latch state each.
-     - ``input_lag_shift_ps`` of the trim bench: 0.41 to 1.18 ps over the corners and temperatures, above the 0.1 ps budget (pending ``review:input_lag_shift``, four attempts in ``doc/failures.rst``). The trim rows are met.
+     - ``input_lag_shift_ps`` of the trim bench: 0.14 to 1.17 ps over the corners and temperatures and 0.09 to 0.13 ps in the five samples in run K (clean-clone run of commit 294b2d6), above the 0.1 ps budget (pending ``review:input_lag_shift``, four attempts in ``doc/failures.rst``). The trim rows are met.
    * - DC3
      - medium
      - The aux switches opened up to 0.2 ns after ``en`` turned the DAC drivers on, which raised the DAC residue at ss_cold to 0.220 LSB.
      - The aux gate pull-down is high in the hold phase whatever the trim, the reset PMOS of each latch turns the lift off as the main gate falls, ``hold`` and ``trkb`` rise faster, and ``en`` rises about 0.2 ns later in the phase generator.
-     - ``make dr7`` prints ``dr7_aux_off_before_en_ps``. At ss_cold and -40 C every aux switch opens at least 106 ps before ``en``. The DAC residue of ``adc_static`` at ss_cold.
+     - ``make dr7`` prints ``dr7_aux_off_before_en_ps``. At ss_cold and -40 C every aux switch opens at least 106 ps before ``en``. The DAC residue of ``adc_static`` at ss_cold read 0.572 LSB at the bit 7 strobe in run K, against 0.25 LSB, since the later ``en`` leaves the MSB drivers less time (pending ``review:dac_residue``, ``doc/failures.rst``).
    * - DC4
      - high
      - The routed logic takes 1.083 mW, so the converter reads about 1.52 mW against 1.4 mW.

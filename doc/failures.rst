@@ -344,3 +344,13 @@ Input lag still moves with the code
 -----------------------------------
 
 The trim bench prints the spread of the input's lag behind the source over the 32 codes (``input_lag_shift_ps``). On the extracted core in the operating condition (``signoff sim`` runs of 2026-12-22, both ramps) it read 0.64 and 0.44 ps at ss_cold and -40 and 85 C, 0.19 and 0.14 ps at tt, and 0.41 and 1.19 ps at ff_hot, against the 0.1 ps of the design review. Four attempts were recorded: the pull-down ending on ground (0.44 ps at ff_hot and -40 C), the pull-down on the bottom plate with its cascode lengthened against the kick's channel (0.02 to 0.31 ps over five corners and temperatures, with the switches opening late), the kick pulse (0.05 to 0.49 ps), and boost capacitors twice the area (no change: 0.62 and 0.61 ps at ss_cold -40 C and ff_hot 85 C). On the schematic the spread is 0.03 to 0.16 ps, so about half comes from the drawn wiring of the domain. The trim rows are met with this residue, since it is part of each code's measured delay, and the figure stands in ``signoff/pending``.
+
+Measure named after a node
+--------------------------
+
+The first trim deck that measured both channels in one run failed at the second channel with "measure supply find(AT): out of interval". The measurement of the supply at the ramp start was named ``supply``, and once that vector existed, ``v(supply)`` in the next measurement of the same run read the one-point vector instead of the node. The measurement is now named ``supplylevel``.
+
+DAC residue at ss_cold after the later enable
+---------------------------------------------
+
+In run K (commit 294b2d6) ``adc_static`` at ss_cold read a DAC residue of 0.572 LSB at the bit 7 strobe, against the 0.25 LSB budget, 0.220 LSB in run H and 0.138 LSB on the schematic; every other bit read 0.097 LSB or less, and the code error stayed at 0.543 LSB. At the first word of the record the negative side's MSB plate was still 8.7 mV below vref at the strobe, 2.10 ns after the sampling edge (0.7913 V, read from the run's waveforms), and the later words 1 to 2 mV. ``en`` has risen about 0.2 ns later since the phase generator's ``XMda5`` and ``XMdb5`` were lengthened so that every aux switch opens before it (Edge shift read from time-step noise), and the strobe did not move, so the MSB drivers have that much less time to settle at ss_cold. The cause is inferred from that timing and was not checked by a run with the earlier ``en``; no fix has been tried yet, and the figure stands in ``signoff/pending``.

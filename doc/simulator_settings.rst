@@ -131,6 +131,11 @@ Run I, the clean-clone ``.ci/run`` of commit 2e5ea5f with the pending row remove
 
 In both runs the trim runs started only when the static runs ended, so their two processes each shared the cores with seven other runs, and the last static run ran alone from 62 to 75 minutes.
 
+Clean-clone run of commit 85b4bb0
+---------------------------------
+
+The clean-clone ``.ci/run`` of commit 85b4bb0, the first with aux bootstraps that track at every code, started at 23:08 on 2026-12-22 and was stopped after 79 minutes, when it could no longer end within 120. Its eight static runs had each taken more than 61 CPU-minutes and were still running, against 31 to 32.5 in run J, and its trim runs measured rising and falling ramps of all 32 codes, with each channel in turn in the samples and in the delay table of ``skew_trim``. On 2026-12-23 the power bench took 13.3 CPU-minutes on the drawn core of that commit and 13.3 on the core of commit b0ede0b before it, run side by side, against 5.2 in run H, and one trim deck of three transients on the earlier core took 105.7 CPU-seconds against 78.8 on the evening before. On the power bench the new core is therefore no dearer to simulate than the old one (the static runs of the two cores were started side by side as well but stopped unfinished), and the machine ran the same work 1.3 to 2.5 times slower than when the CPU table was measured. The rising ramps alone, the merged fingers and the delay table with both channels at once (sections below) were adopted to bring the run back within its time.
+
 Converter decks
 ---------------
 
@@ -812,5 +817,5 @@ The trim deck's ``tracking`` parameter 3 tracks and samples both channels at onc
 
 The second channel's DACs on the source add about 43 ps to every code, and what depends on the code moves by up to 0.45 ps, about the added input lag spread, since the other channel's aux bootstraps load the input alike. The rule of the design review (DC10) lets a figure come from runs of both channels at once where three times the sum of the condition's difference and the solver's measured error (Trim bench setting against a converged reference: at ss_cold and 85 C 0.323 ps on the range, 0.103 and 0.051 ps on the largest and smallest step and 0.020 ps on the edge spread) fits inside the row's margin.
 
-- Trim rows of the mismatch samples (at tt): the edge spread moved by -0.073 ps at ss_cold and 85 C (-0.039 ps in the sample), so three times 0.093 ps is 0.28 ps against a margin of about 0.2 ps (0.3 ps less the 0.09 ps that sample 1 reads in the operating condition), and the smallest step by -0.129 ps, three times 0.180 ps or 0.54 ps against a margin of 0.80 ps. The edge row does not fit, so the trim bench runs each channel in turn in the samples.
-- Delay table of ``skew_trim``: the skew search takes the difference of the two channels' delays, so the delay common to every code cancels, and the part that moves with the code is the same function of the code in both channels, since both are loaded alike. It moves a channel's delay at the seven codes by 0.45 ps at most, so the skew left after the search moves by 0.45 ps or less. With the solver's error at single codes (0.69 ps at ss_cold and 85 C against the reference) three times the sum is 3.4 ps. The ``skew_spur`` row allows 7.5 ps of skew left after trim (-65 dBc at 24 MHz, from the 5 ps that read -68.5 dBc), against about 1.2 ps read (-81.1 dBc worst in run J), a margin of 6.3 ps, so the delay table tracks both channels at once: 10 ramp runs in two processes in place of 18.
+- Trim rows of the mismatch samples (at tt): the edge spread moved by -0.073 ps at ss_cold and 85 C (-0.039 ps in the sample), so three times 0.093 ps is 0.28 ps against margins of 0.17 to 0.21 ps (0.3 ps less the 0.088 to 0.133 ps that the five samples read in the operating condition in run K), and the smallest step by -0.129 ps, three times 0.180 ps or 0.54 ps against margins of 0.536 to 0.799 ps. Neither the edge row nor the smallest step of sample 2 fits, so the trim bench runs each channel in turn in the samples.
+- Delay table of ``skew_trim``: the skew search takes the difference of the two channels' delays, so the delay common to every code cancels, and the part that moves with the code is the same function of the code in both channels, since both are loaded alike. It moves a channel's delay at the seven codes by 0.45 ps at most, so the skew left after the search moves by 0.45 ps or less. With the solver's error at single codes (0.69 ps at ss_cold and 85 C against the reference) three times the sum is 3.4 ps. The ``skew_spur`` row allows 7.5 ps of skew left after trim (-65 dBc at 24 MHz, from the 5 ps that read -68.5 dBc), against about 1.2 ps read (-81.13 dBc worst, ff_hot sample 5, in run K with this delay table), a margin of 6.3 ps, so the delay table tracks both channels at once: 10 ramp runs in two processes in place of 18.

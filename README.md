@@ -22,62 +22,50 @@ Channels A and B each convert at 25 MS/s from the 250 MHz clock, B half a channe
 
 ## Results
 
-Run J, the clean-clone `.ci/run` of commit f5a07c0 (2026-12-22, empty HOME), took 73.7 minutes and 533.6 CPU-minutes (`/usr/bin/time`) on 8 cores and ended with exit status 2. `signoff/core.toml` ended `SIGNOFF PASS`. `signoff/skewtrim.toml` ended `SIGNOFF FAIL`, because its clock-gated logic netlist stopped the dynamic record with timestep too small at 1.163 us, so `sndr_5mhz` and `model_agreement` gave no value. Every other failure stood in `signoff/pending`, and the skew_trim, flow, logic and fault checks passed. The gating was taken back after run J (power pending at about 1.52 mW), and the commit that does so was not run through `.ci/run` again. The tables below still give run H.
+Run K is the clean-clone `.ci/run` of commit 294b2d6 (2026-12-23, empty HOME, 8 cores). It took 148.4 minutes and 993 CPU-minutes (`/usr/bin/time`) and ended with exit status 0. `signoff/core.toml` ended `SIGNOFF PASS` (DRC, LVS, extraction, `core_edge` and the layout fault). `signoff/skewtrim.toml` ended `SIGNOFF OPEN`: 25 of its 26 rows passed, and `power` failed under its row in `signoff/pending`. The run exceeded both the plan's 90 minutes and the 120-minute landing limit, because this machine ran every simulation about 2.2 times slower than the machine of runs H to J (Run time, below). Every figure below is from run K unless a row names another run.
 
-| Row (run J, commit f5a07c0) | Limit | Figure | Source |
-|---|---|---|---|
-| skew_spur | -65 dBc or less | -81.07 dBc worst (ff_hot sample 2), 15 samples at 3 corners | model, delays from the extracted core |
-| skew_spur_tt (project row) | -65 dBc or less | -83.46 dBc at tt | model |
-| sndr_24mhz_trimmed (stretch) | 46 dB or more | 49.03 dB worst (ff_hot sample 2) | model |
-| power | 1.4 mW or less | 1.153 mW with the clock-gated logic of run J (0.433 transistors, 0.720 logic); about 1.52 mW with the logic of the final commit (pending) | extracted core, routed logic |
-| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | model with the logic, routed netlist in Icarus |
-| flow rows | 0 violations, 5% derate, slack 0 or more | 0, 5%, setup 0.166 / 0.880 ns and hold 0.219 / 0.075 ns at slow / fast | routed logic of run J |
-| sndr_5mhz, model_agreement | | no value in run J (see above); 50.07 dB in run H, model_delta_db 0.058 dB on a saved tt record | extracted core, model |
+The trim rows come from the operating condition: channel A tracking while channel B converts at the corners, and each channel in turn while the other converts in the mismatch samples, since a comparison with both channels tracking at once did not fit the edge and smallest-step rows' margins. The delay table of `skew_trim` tracks both channels at once, which that comparison allows for the skew search (`doc/simulator_settings.rst`, Both channels at once). At a corner the two channels are one drawing mirrored: in the delay table at tt with each channel in turn, channel B read within 0.01 ps of channel A at all seven codes (2026-12-22). The converter and trim benches simulate the extracted core with its parallel fingers merged (`doc/simulator_settings.rst`, Fingers merged), and `core_edge` the core as extracted. The arrays, comparator, bit cells, latches and phase generator are their schematics in every bench.
 
-The logic and flow figures of run J are those of the clock-gated netlist, which the final commit does not hold.
-
-Every figure of run H below comes from the extracted layout of the sampling core (capacitance only), with the arrays, comparator, bit cells, latches and phase generator from the schematic, and run G is the same on the schematic before the core was drawn. Rows and limits are those of the specification, whose locked copies are `signoff/skewtrim.limits.toml` and `signoff/core.limits.toml`. Open rows stand in `signoff/pending`.
-
-Run H is the whole `.ci/run` of 2026-12-22 in a clean clone of commit 9caa4ca with an empty HOME, which ran `signoff/skewtrim.toml` and `signoff/core.toml` side by side. It took 75.9 minutes and 504 CPU-minutes on 8 cores. `signoff/core.toml` ended `SIGNOFF PASS`. `signoff/skewtrim.toml` failed only because `trim_range_mismatch` passed under its pending row, which was removed before run I. Run I, the clean-clone `.ci/run` of commit 2e5ea5f, ended with exit status 0 after 78.7 minutes and 537 CPU-minutes: `SIGNOFF OPEN` for the converter, with every failure in `signoff/pending`, and `SIGNOFF PASS` for the core. Its runs are those of run H, each about 7% slower on the machine. Run G is the clean-clone run of commit e61543b on the schematic (52.3 minutes).
-
-| Row | Limit | Run H, extracted core | Run G, schematic | Where |
+| Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
-| sndr_5mhz | 42 dB or more at tt | 50.07 dB | 50.07 dB | tt |
-| static_codes | 3 LSB or less | 0.653 (tt), 0.543 (ss_cold), 0.681 (ff_hot) LSB | 0.640, 0.521, 0.581 LSB | 3 corners |
-| static_codes_mismatch | 3 LSB or less | 1.784 LSB worst of 5 samples (0.880, 0.878, 1.784, 0.866, 1.680) | 1.269 LSB | tt |
-| trim_range | 20 ps or more | 17.24 ps (ff_hot, -40 C) and 18.14 ps (ff_hot, 85 C), not met (pending); 24.38 to 37.55 ps elsewhere | 29.98 ps worst | 3 corners x 2 temperatures |
-| trim_step | 2.5 ps or less | 5.40 to 6.21 ps, not met (pending) | 1.922 ps worst | 3 corners x 2 temperatures |
-| trim_monotonic | 0 ps or more | -1.42 to -0.39 ps, not met (pending) | 0.646 ps worst | 3 corners x 2 temperatures |
-| edge_shift | 0.3 ps or less | 0.129 ps worst (ss_cold, 85 C), 0.020 to 0.072 ps elsewhere | 0.118 ps | 3 corners x 2 temperatures |
-| trim_range_mismatch | 20 ps or more | 24.15 ps worst of 5 samples | 36.50 ps | tt |
-| trim_step_mismatch | 2.5 ps or less | 5.78 ps worst of 5 samples, not met (pending) | 1.602 ps | tt |
-| trim_monotonic_mismatch | 0 ps or more | -1.13 ps worst of 5 samples, not met (pending) | 1.042 ps | tt |
-| edge_shift_mismatch | 0.3 ps or less | 0.113 ps worst of 5 samples | 0.080 ps | tt |
-| core_edge_shift (`signoff/core.toml`) | 0.3 ps or less | 0.087 ps worst (ss_cold, 85 C), 0.020 to 0.079 ps elsewhere; DRC, LVS and the layout fault pass | | 3 corners x 2 temperatures |
-| power | 1.4 mW or less at tt | transistors 0.433 mW (supply 0.391, reference 0.043); routed logic not built (pending) | 0.363 mW | tt |
-| skew_spur, model_agreement, sndr_24mhz_trimmed (stretch) | | not measured, the model is not built (pending) | | |
-| logic_bench, logic_reset, flow rows | | not measured, not built (pending) | | |
+| sndr_5mhz | 42 dB or more | 49.99 dB | tt | extracted core, logic in Icarus |
+| model_agreement | 1.5 dB or less | 0.140 dB (model 50.13 dB with its noise off, 50.13 dB with it on) | tt | model against the record above, parameters from its own block runs |
+| static_codes | 3 LSB or less | 0.653 (tt), 0.543 (ss_cold), 0.758 (ff_hot) LSB | 3 corners | extracted core |
+| static_codes_mismatch | 3 LSB or less | 1.483 LSB worst (sample 1); 1.482, 0.876, 1.271 and 1.220 LSB in samples 2 to 5 | tt, 5 samples | extracted core |
+| trim_range | 20 ps or more | 26.64 ps worst (ff_hot, 85 C); 26.64 (ff_hot, -40 C), 35.45 to 35.66 (tt), 49.59 to 51.74 (ss_cold) | 3 corners x -40 and 85 C | extracted core, channel A while B converts |
+| trim_step | 2.5 ps or less | 2.165 ps worst (ss_cold, -40 C); 2.051 (ss_cold, 85 C), 0.927 to 1.368 elsewhere | 3 corners x 2 temperatures | extracted core, channel A while B converts |
+| trim_monotonic | 0 ps or more | 0.600 ps worst (ff_hot, -40 C); 0.636 to 0.749 elsewhere | 3 corners x 2 temperatures | extracted core, channel A while B converts |
+| edge_shift | 0.3 ps or less | 0.206 ps worst (ss_cold, 85 C); 0.065 to 0.140 elsewhere | 3 corners x 2 temperatures | extracted core, channel A while B converts |
+| trim_range_mismatch | 20 ps or more | 35.15 ps worst (sample 2) | tt, 5 samples | extracted core, each channel in turn |
+| trim_step_mismatch | 2.5 ps or less | 1.329 ps worst (sample 3) | tt, 5 samples | extracted core, each channel in turn |
+| trim_monotonic_mismatch | 0 ps or more | 0.536 ps worst (sample 2) | tt, 5 samples | extracted core, each channel in turn |
+| edge_shift_mismatch | 0.3 ps or less | 0.133 ps worst (sample 3) | tt, 5 samples | extracted core, each channel in turn |
+| core_edge_shift (`signoff/core.toml`) | 0.3 ps or less | 0.212 ps worst (ss_cold, 85 C); 0.051 to 0.136 elsewhere | 3 corners x 2 temperatures | extracted core (fingers as extracted), channel A while B converts |
+| skew_spur | -65 dBc or less | -81.13 dBc worst (ff_hot sample 5); -81.16 to -87.21 at tt, -82.02 to -89.63 at ss_cold | 3 corners x 5 samples | model, delay table from the extracted core with both channels at once |
+| skew_spur_tt (project row) | -65 dBc or less | -82.56 dBc | tt | model, as above |
+| sndr_24mhz_trimmed (stretch) | 46 dB or more | 49.02 dB worst (ff_hot sample 2) | 3 corners x 5 samples | model with its noise estimate |
+| power | 1.4 mW or less | 1.528 mW (transistors 0.445, routed logic 1.083), not met (pending) | tt | extracted core, routed logic's report |
+| logic_bench | 0 failures | 0 (219 words, trim pins toggled near the sampling edges on 20 and 17 words) | once | model around the logic in Icarus |
+| logic_reset | 0 unknown outputs | 0 of 126 checks | once | routed netlist in Icarus |
+| flow_violations, flow_derate | 0, 5% | 0, 5% | once | stock OpenROAD flow of `sar_ctrl` |
+| setup and hold slack | 0 ns or more | setup 0.250 / 0.701 ns, hold 0.257 / 0.107 ns (slow / fast) | once | routed logic, 5% derate |
+| undecided_bit, decided_code | code 93, code 178 | 93 and 178 at all three corners | 3 corners | schematic (`benches/blocks/bitcells_loop.sp`) |
+| strobe_idle | 0.1 V or less | 1.07 mV worst (ff_hot); 0.72 (ss_cold) and 0.91 mV (tt) | 3 corners | schematic (`benches/blocks/phasegen_timing.sp`) |
 
-The trim rows fail on the extracted core because each enabled aux bootstrap loads the input through about 25 fF of its own wiring, which costs every trim bit 1.3 ps at ss_cold and 85 C and 2.2 ps at ff_hot and -40 C (design review LY4). Bit 0 then has a negative weight and the carries into bits 2 to 4 exceed 2.5 ps. Attempts and the analysis are in `doc/failures.rst`. The trim figures of run G hold within the bars of the setting comparison against a reltol 1e-5 reference (`doc/simulator_settings.rst`).
+The planted faults were all caught: the bit-cell fault by `decided_code`, the model-moving circuit fault (channel B's sampling edge slowed in the phase generator) by `skew_spur_tt`, the logic fault by `logic_bench`, and the layout fault of the core by LVS.
 
-The project's own rows, for the review cases of the bit loop and the strobe window, read the same in runs H and G, since their blocks are not in the core:
+Figures outside the rows, with their budgets from the plan and the design review:
 
-| Row | Limit | Figure | Source, run |
+| Figure | Budget | Run K | Source |
 |---|---|---|---|
-| undecided_bit | code 93 | 93 at tt, ss_cold and ff_hot | schematic, run H (`benches/blocks/bitcells_loop.sp`) |
-| decided_code | code 178 | 178 at all three corners | schematic, run H |
-| strobe_idle | 0.1 V or less | 1.1 mV worst | schematic, run H (`benches/blocks/phasegen_timing.sp`) |
+| `input_lag_shift_ps` of the trim bench | 0.1 ps | 0.366 and 1.173 ps (ff_hot, -40 and 85 C), 0.587 and 0.435 (ss_cold), 0.189 and 0.139 (tt); 0.092 to 0.133 in the samples; not met (pending) | extracted core, operating condition |
+| largest DAC residue at a strobe | 0.25 LSB | 0.572 LSB at ss_cold on the bit 7 strobe, not met (pending); 0.066 (tt), 0.072 (ff_hot), 0.061 to 0.070 in the samples | extracted core |
+| lowest top plate | 0 V or more | 62.4 mV (ss_cold), 66.2 (tt), 88.3 (ff_hot), 66.3 or more in the samples | extracted core |
+| channel offsets A / B | 6 mV (3 sigma) | +0.78 / 0.00 mV (tt), 0.00 / 0.00 (ss_cold), +2.34 / 0.00 (ff_hot), up to +6.25 mV (B, sample 2) | extracted core |
+| largest device voltage on the trim bench | 1.5 V | 1.489 V (ff_hot, -40 C) | extracted core |
+| `make dr7` worst MOS at 2 Vppd | 1.5 V | 1.617 V on `xbootpa.xpgfol4` (2026-12-22), not met (pending) | extracted core |
 
-`adc_static` also prints the parts of the code error and the plan's budgets. Run H first, run G after the slash:
-
-| Figure | Budget | tt | ss_cold | ff_hot | samples 1 to 5 at tt |
-|---|---|---|---|---|---|
-| channel offsets A / B (mV) | 6 mV (3 sigma) | +0.78 / 0.00, the same in run G | 0.00 / 0.00, the same | +1.56 / +0.78 (0.00 / +0.78) | up to 3.13 in either channel / up to +9.38 (B, sample 3) |
-| error left after each channel's offset and gain (LSB) | | 0.46 / 0.45 | 0.61 / 0.59 | 0.50 / 0.47 | 0.60 or less / 0.69 or less |
-| largest DAC residue at a strobe (LSB) | 0.25 | 0.054 / 0.077 | 0.220 / 0.138 | 0.072 / 0.091 | 0.055 or less / 0.080 or less |
-| lowest top plate (mV) | 0 or more | 66.3 / 69.1 | 62.3 / 78.0 | 87.7 / 59.8 | 64.7 or more / 69.0 or more |
-
-The DAC residue at ss_cold rose to 0.220 LSB on the extracted core, within its 0.25 LSB budget, since the bottom plates of the low bits settle later behind the aux switches. The trim bench's largest device voltage is 1.477 V at ff_hot and -40 C, and `make dr7` reads 1.588 V on `xbootpa.xcas4` (pending).
+The DAC residue at ss_cold did not come back to about 0.14 LSB: it rose from 0.220 LSB in run H to 0.572 LSB, on the MSB plate of the record's first word, since `en` rises about 0.2 ns later (`doc/failures.rst`). The code error at ss_cold stayed at 0.543 LSB.
 
 ## Commands
 
@@ -142,28 +130,25 @@ The planted logic fault `tests/faults/aux_load_while_tracking.patch` loads chann
 
 ### Run time
 
-The table counts every run of the specification as it will stand, with the model, the flow and the four planted faults. CPU minutes a run are those of run H, read from `/proc` for every process of each run, and the stages not built yet are counted from the measured rate of the runs they repeat.
+CPU minutes of each run in run K were read from `/proc` every 5 s for every process under the clone, and the whole run from `/usr/bin/time`: 148.4 minutes and 993 CPU-minutes on 8 cores, exit status 0. The machine ran the same work about 2.2 times slower than the machine of runs H to J: a static run with the fingers merged took 52 to 59 CPU-minutes against 31 to 32.5 with the fingers apart in run J, and the power run 7.8 against 5.2 in run H (`doc/simulator_settings.rst`, Clean-clone run of commit 85b4bb0).
 
-| Bench or phase | Runs | CPU-min a run | CPU-min in all | Basis |
+| Bench or phase | Runs | CPU-min a run | CPU-min in all | Minutes from the start of the run |
 |---|---|---|---|---|
-| adc_dynamic | 1 (tt) | 29.9 | 29.9 | 28.9 measured, plus about 1 for the model (estimate) |
-| adc_static | 8 (3 corners + 5 samples at tt) | 31.0 to 32.5 | 252 | measured at reltol 1e-4 |
-| trim | 11 (3 corners x 2 temperatures + 5 samples) | 15.4 to 17.2 | 175 | measured |
-| power | 1 (tt) | 5.2 | 5.2 | measured |
-| bitcells_loop, phasegen_timing | 6 (3 corners each) | 0.2 to 0.3 | 1.7 | measured |
-| skew_trim | 16 (3 corners x 5 samples, and the project row at tt) | 3.7 | 59 | 10 of a trim run's 66 transient runs (gain, code 0 both ways, six codes one way), plus about 1 for the model and its code-pair search (estimate) |
-| logic_bench, logic_reset | 1 each | 1 | 2 | estimate |
-| faults of the converter configuration | 3 (bit-cell fault on decided_code) + 1 (model-moving fault on the skew_trim row at tt) + 1 (logic fault on logic_bench) | 0.5 to 3.7 | 6.1 | 1.4 measured for the bit-cell fault, the others as their rows |
-| core_edge (configuration `core`) | 6 (3 corners x 2 temperatures) | 5.5 to 6.8 | 36.7 | measured |
-| DRC, LVS, extraction and the layout fault of the core | 1 | 8 | 8 | measured (7.5 minutes of DRC beside the busy converter runs) |
-| build: logic, layout and the flow | 1 | 11 | 11 | 0.3 measured for the layout, 10 for the flow (estimate) |
-| Total | | | about 587 | |
-| Whole clean-clone `.ci/run` today (run H, commit 9caa4ca) | 1 | 504 measured | 504 | 75.9 minutes on 8 cores |
-| Whole clean-clone `.ci/run` of the final commit (run I, commit 2e5ea5f) | 1 | 537 measured | 537 | 78.7 minutes on 8 cores, exit status 0 |
+| adc_static | 8 (3 corners + 5 samples at tt) | 52.2 to 58.6 | 447.9 | 3.7 to 74.5 for seven, 69.7 to 145.1 for the eighth |
+| adc_dynamic, with its delay table and model | 1 (tt) | 56.6 | 56.6 | 3.7 to 69.6 |
+| trim, corners (channel A while B converts, 33 ramp runs and the gain run in two processes) | 6 (3 corners x 2 temperatures) | 17.0 to 18.3 | 106.6 | 73.0 to 91.4 |
+| trim, samples (each channel in turn, one process a channel) | 5 | 31.8 to 35.4 | 164.0 | 77.3 to 119.8 |
+| skew_trim (delay table with both channels at once in two processes, noise deck, model) | 16 (3 corners x 5 samples, and tt) | 4.4 to 5.4 for the block runs | 71.6 with the model runs | 91.5 to 126.0 |
+| power | 1 (tt) | 7.8 | 7.8 | 119.9 to 129.3 |
+| bitcells_loop, phasegen_timing | 6 | 0.6 to 0.7 | 3.8 | 122.1 to 123.9 |
+| logic_bench, logic_reset, flow, signoff itself and the tests | | | 8.1 | whole run |
+| faults of the converter configuration | 3 (bit-cell fault at 3 corners, model-moving fault on skew_trim at tt, logic fault) | 0.1 to 4.2 | 6.4 | 145.3 to 147.5 |
+| core_edge (configuration `core`) | 6 | 13.6 to 16.5 | 90.1 | 4.0 to 62.2 |
+| DRC, LVS, extraction and the layout fault of the core | 1 | | 1.1 | 3.4 to 62.5 |
+| build: logic, flow and layout | 1 | | 1.7 | 0.1 to 2.6 |
+| Total | | | 966 read from `/proc` | 993 from `/usr/bin/time` |
 
-In run H the static runs and the dynamic run started first, the core's six edge runs beside them, and the trim runs when the dynamic run ended. The eighth static run waited for the dynamic run and then ran from 34 to 75 minutes, alone on the machine for its last 13 minutes. For the finished specification the table gives about 10 minutes of flow in the build, about 76 minutes for the rows of both configurations, whose skew_trim runs fit on the cores that sit idle beside the last static run today, and about 4 minutes for the faults, about 90 minutes and 587 CPU-minutes in all. That meets the plan's 90 minutes with no margin, so the eighth static run, the longest single run at about 32 CPU-minutes, is the run to shorten next. On 2 cores the same work would take about 300 minutes.
-
-The extracted core costs more than the schematic did in run G: 31 to 32.5 CPU-minutes a static run against 22.7 to 25.7, 15.4 to 17.2 a trim run against 11.0 to 14.1 (with the held charge now read 0.5 ns later), and 28.9 for the dynamic run against 21.2, all with ngspice's KLU solver, without which a trim transient of the extracted core took twice as long. How signoff orders the runs, the records of runs D to H, and the comparisons of settings are in `doc/simulator_settings.rst`.
+The 90-minute plan is not met on this machine, and neither is the 120-minute limit within which a submission lands. The rows alone hold about 960 CPU-minutes, which even on 8 cores kept busy throughout takes 120 minutes here; the eighth static run, started only when the dynamic run ended at 69.7 minutes, ran for 75 minutes, its last 25 alone. At the rates of run J (2.2 times faster) the same runs would come to about 440 CPU-minutes, which on 8 cores is an estimated 60 to 75 minutes; that estimate was not run. What was cut since the run of commit 85b4bb0, which was stopped at 79 minutes: the trim bench runs code 0 both ways and the other codes rising only (33 ramp runs a channel in place of 64), the extracted core's fingers are merged for the converter and trim benches (25% less CPU time on a trim run), and the delay table of `skew_trim` tracks both channels at once (10 ramp runs in place of 18). The comparisons behind each are in `doc/simulator_settings.rst`. The static runs (about 45% of the total) are the run to shorten next, by a setting judged against a converged reference or by running the record in pieces inside the command.
 
 ## Ports
 
