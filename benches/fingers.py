@@ -11,12 +11,9 @@ source side), which keeps their sums; the model's junction charge and current ar
 them. The kit's mismatch model spreads threshold and mobility by 1/sqrt(m w l), so a merged
 instance draws the spread of its fingers' mean. Wiring capacitors and resistors are kept as
 extracted.
-
-    python3 benches/fingers.py NETLIST OUT     writes the netlist with the core's fingers merged
 """
 
 import re
-import sys
 from pathlib import Path
 
 from waveforms import WaveformError
@@ -43,14 +40,9 @@ def value(text):
 
 
 def logical_lines(text):
-    """Lines of a SPICE text with '+' continuations joined to the line before."""
-    lines = []
-    for line in text.split("\n"):
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
+    """Lines of a SPICE text with '+' continuations joined to the line before, as
+    trim_delay.subcircuits joins them."""
+    return re.sub(r"\n\+", " ", text).split("\n")
 
 
 def device(line):
@@ -151,22 +143,3 @@ def merged_copy(netlist, folder, cell="core"):
     header = f"* written by benches/fingers.py from {netlist}: {before} instances of {cell} merged into {after}\n"
     path.write_text(header + merged + "\n")
     return path
-
-
-def main(argv):
-    if len(argv) != 3:
-        print(__doc__.strip().split("\n")[-1].strip(), file=sys.stderr)
-        return 2
-    try:
-        text = Path(argv[1]).read_text()
-        merged, before, after = merge(text)
-        Path(argv[2]).write_text(merged + "\n")
-    except (OSError, NetlistError) as error:
-        print(f"fingers: {error}", file=sys.stderr)
-        return 1
-    print(f"{before} instances of core merged into {after}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main(sys.argv))
