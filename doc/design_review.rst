@@ -270,7 +270,7 @@ The drawn core, the model and the logic's flow were read as netlists and wavefor
    * - DC5
      - medium
      - The model's channel gain was written as 1 and its offset taken from the noise deck's own comparator, and its delay table carried the delay of the both-channel bench.
-     - The delay table comes from the operating condition. Gain and offset of each channel from that channel's block runs are still to come.
+     - The delay table tracks both channels at once, which the comparison of DC1 allows for the skew search. Gain and offset of each channel from that channel's block runs are still to come.
      - ``skew_trim`` prints each channel's gain and its delay table. The model still takes a gain of 1 and the comparator offset for both channels (pending ``review:model_gain_offset``).
    * - DC6
      - medium
