@@ -88,11 +88,14 @@ converter: logic
 	PIECES=$(PIECES) signoff sim signoff/skewtrim.toml adc_dynamic --corner tt
 
 # The drawn core's checks run beside the converter's, on the cores that the converter's last
-# runs leave idle. Both verdicts are printed and both must pass.
+# runs leave idle. Both verdicts are printed and both must pass. The converter takes one worker
+# more than the machine has cores, so that on 8 cores its first nine runs (the dynamic record and
+# the eight static ones, the longest of all) start together and no static run waits for the
+# dynamic one to end.
 signoff: all
 	mkdir -p build
 	signoff run -j 2 signoff/core.toml > build/core_signoff.log 2>&1 & core=$$!; \
-	signoff run signoff/skewtrim.toml; converter=$$?; \
+	signoff run -j $$(( $$(nproc) + 1 )) signoff/skewtrim.toml; converter=$$?; \
 	wait $$core; analog=$$?; cat build/core_signoff.log; \
 	echo 'open items (signoff/pending):'; cat signoff/pending; \
 	test $$converter -eq 0 && test $$analog -eq 0

@@ -25,10 +25,12 @@ WORD = 20e-9
 SETTLE = 60e-9
 PHASE = 17
 
-# The static and over-range records read the top plates and the residue, which reltol 1e-3 and
-# 3e-4 moved by more than their bars against a reltol 1e-4 run, so they run at 1e-4.
+# The static record reads the codes, the top plates and the residue. Against a reltol 1e-5
+# reference, 3e-4 kept every code and held those figures within their bars at ss_cold, ff_hot and
+# mismatch sample 1, while 1e-3 moved two codes (doc/simulator_settings.rst, Static record against
+# a converged reference). The over-range record was not compared and stays at 1e-4.
 RECORDS = {
-    "static": {"samples": 32, "cycles": 2, "amplitude": 0.99, "reltol": 1e-4},
+    "static": {"samples": 32, "cycles": 2, "amplitude": 0.99, "reltol": 3e-4},
     "dynamic": {"samples": 64, "cycles": 7, "amplitude": 0.95, "reltol": 1e-3},
     "power": {"samples": 8, "cycles": 7, "amplitude": 0.95, "reltol": 1e-3},
     "clip": {"samples": 16, "cycles": 3, "amplitude": 1.25, "reltol": 1e-4},

@@ -1,9 +1,24 @@
-"""Movement of the tracking channel's sampling edge over the 32 trim codes, from the core_edge bench's log."""
+"""Movement of the tracking channel's sampling edge over the 32 trim codes, from the core_edge bench's log.
+
+Usage: core_edge.py run         (under signoff: write the deck, run it and print the figure)
+       core_edge.py [FOLDER]    (print the figure from FOLDER/run.log, by default $SIGNOFF_DIR)
+"""
 import os
+import re
+import subprocess
 import sys
 from pathlib import Path
 
+import fingers
+import trim_delay
 from waveforms import WaveformError, figure, ngspice_trouble, numbers
+
+ROOT = Path(__file__).resolve().parents[1]
+DECK = ROOT / "benches" / "core_edge.sp"
+# lines of the deck that the run replaces: the core by the extracted one with its fingers merged,
+# and the deck's own supply by the corner's
+CORE_INCLUDE = ".include $ROOT/circuits/core.spice"
+DECK_SUPPLY = ".param vdd=1.2 vref=0.8"
 
 CODES = 32
 CHANNELS = ("a", "b")
@@ -68,8 +83,56 @@ def edge_shift(edges):
     return latest - earliest
 
 
+def bench_deck(text, header, netlist, root=ROOT, hierarchical=True):
+    """The deck with the corner's header and the given core netlist in place of its own models,
+    supply and core, and its other cells included from the project. The probes name the core's
+    inner nets as the schematic does (xcore.xtopa.gate); for a flat extracted core they become
+    its net names (xcore.xtopa_gate)."""
+    if not hierarchical:
+        text = re.sub(r"\bxcore\.(\w+)\.(\w+)", r"xcore.\1_\2", text)
+    lines = text.split("\n")
+    found = {CORE_INCLUDE: 0, DECK_SUPPLY: 0}
+    result = [lines[0], f'.include "{header}"']
+    for line in lines[1:]:
+        words = line.split()
+        if line in found:
+            found[line] += 1
+        if words[:1] == [".lib"] or line == DECK_SUPPLY:
+            continue
+        if line == CORE_INCLUDE:
+            result.append(f'.include "{netlist}"')
+            continue
+        if words[:1] == [".include"]:
+            if len(words) != 2 or not re.fullmatch(r"\$ROOT/circuits/\w+\.spice", words[1]):
+                raise WaveformError(f"unexpected include in the core_edge deck: {line}")
+            result.append(f'.include "{root}/{words[1][len("$ROOT/"):]}"')
+            continue
+        result.append(line)
+    missing = [line for line, count in found.items() if count != 1]
+    if missing:
+        raise WaveformError(f"the core_edge deck needs exactly one line '{missing[0]}'")
+    return "\n".join(result)
+
+
+def run(folder):
+    """Write the deck for the corner that signoff sets, with the extracted core's fingers merged
+    (benches/fingers.py), and run it in folder into run.log."""
+    header, netlist = (os.environ.get(f"SIGNOFF_{name}") for name in ("HEADER", "NETLIST"))
+    if not header or not netlist:
+        raise WaveformError("SIGNOFF_HEADER and SIGNOFF_NETLIST are not set; run this through signoff")
+    hierarchical = trim_delay.hierarchical_netlist(netlist)
+    merged = fingers.merged_copy(netlist, folder)
+    (folder / "core_edge.sp").write_text(bench_deck(DECK.read_text(), header, merged, hierarchical=hierarchical))
+    with open(folder / "run.log", "w") as output:
+        status = subprocess.run(["ngspice", "-b", "core_edge.sp"], cwd=folder, stdout=output,
+                                stderr=subprocess.STDOUT).returncode
+    if status:
+        raise WaveformError(f"ngspice failed (exit {status}); see {folder / 'run.log'}")
+
+
 def main(argv):
-    if len(argv) > 1:
+    running = argv[1:2] == ["run"]
+    if len(argv) > 1 and not running:
         folder = Path(argv[1])
     elif os.environ.get("SIGNOFF_DIR"):
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -77,6 +140,8 @@ def main(argv):
         print("core_edge: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
     try:
+        if running:
+            run(folder)
         try:
             text = (folder / "run.log").read_text(errors="replace")
         except OSError as error:

@@ -50,31 +50,35 @@ xdrv8_pe b8 en_b up8 vref sg13_lv_pmos w=0.8u ng=1 l=0.13u
 xdrv8_ne b8 en down8 vss sg13_lv_nmos w=0.15u ng=1 l=0.13u
 xdrv8_nd down8 dn8 vss vss sg13_lv_nmos w=0.15u ng=1 l=0.13u
 
-* sized for the 1.7 ns from en to the first strobe at ss_cold, when every plate moves at once
-xdrv7_pd up7 dn7 vref vref sg13_lv_pmos w=24u ng=6 l=0.13u
+* The plate-side devices (pe, ne) set the plate's load while it tracks and stay as sized for the
+* first cut. From bit 7 to bit 3 the rail-side devices (pd, nd), whose drains see only the stack's
+* inner node, are twice as wide, since at ss_cold en rises about 1.0 ns after the clock edge and
+* every plate must settle in the 1.3 ns left before the first strobe; this cut the residue there
+* from 0.56 to 0.15 LSB on a 16-word static record (doc/failures.rst).
+xdrv7_pd up7 dn7 vref vref sg13_lv_pmos w=48u ng=12 l=0.13u
 xdrv7_pe b7 en_b up7 vref sg13_lv_pmos w=24u ng=6 l=0.13u
 xdrv7_ne b7 en down7 vss sg13_lv_nmos w=4u ng=1 l=0.13u
-xdrv7_nd down7 dn7 vss vss sg13_lv_nmos w=4u ng=1 l=0.13u
+xdrv7_nd down7 dn7 vss vss sg13_lv_nmos w=8u ng=2 l=0.13u
 
-xdrv6_pd up6 dn6 vref vref sg13_lv_pmos w=12u ng=3 l=0.13u
+xdrv6_pd up6 dn6 vref vref sg13_lv_pmos w=24u ng=6 l=0.13u
 xdrv6_pe b6 en_b up6 vref sg13_lv_pmos w=12u ng=3 l=0.13u
 xdrv6_ne b6 en down6 vss sg13_lv_nmos w=2u ng=1 l=0.13u
-xdrv6_nd down6 dn6 vss vss sg13_lv_nmos w=2u ng=1 l=0.13u
+xdrv6_nd down6 dn6 vss vss sg13_lv_nmos w=4u ng=1 l=0.13u
 
-xdrv5_pd up5 dn5 vref vref sg13_lv_pmos w=6u ng=2 l=0.13u
+xdrv5_pd up5 dn5 vref vref sg13_lv_pmos w=12u ng=3 l=0.13u
 xdrv5_pe b5 en_b up5 vref sg13_lv_pmos w=6u ng=2 l=0.13u
 xdrv5_ne b5 en down5 vss sg13_lv_nmos w=1u ng=1 l=0.13u
-xdrv5_nd down5 dn5 vss vss sg13_lv_nmos w=1u ng=1 l=0.13u
+xdrv5_nd down5 dn5 vss vss sg13_lv_nmos w=2u ng=1 l=0.13u
 
-xdrv4_pd up4 dn4 vref vref sg13_lv_pmos w=3u ng=1 l=0.13u
+xdrv4_pd up4 dn4 vref vref sg13_lv_pmos w=6u ng=2 l=0.13u
 xdrv4_pe b4 en_b up4 vref sg13_lv_pmos w=3u ng=1 l=0.13u
 xdrv4_ne b4 en down4 vss sg13_lv_nmos w=0.5u ng=1 l=0.13u
-xdrv4_nd down4 dn4 vss vss sg13_lv_nmos w=0.5u ng=1 l=0.13u
+xdrv4_nd down4 dn4 vss vss sg13_lv_nmos w=1u ng=1 l=0.13u
 
-xdrv3_pd up3 dn3 vref vref sg13_lv_pmos w=1.5u ng=1 l=0.13u
+xdrv3_pd up3 dn3 vref vref sg13_lv_pmos w=3u ng=1 l=0.13u
 xdrv3_pe b3 en_b up3 vref sg13_lv_pmos w=1.5u ng=1 l=0.13u
 xdrv3_ne b3 en down3 vss sg13_lv_nmos w=0.27u ng=1 l=0.13u
-xdrv3_nd down3 dn3 vss vss sg13_lv_nmos w=0.27u ng=1 l=0.13u
+xdrv3_nd down3 dn3 vss vss sg13_lv_nmos w=0.54u ng=1 l=0.13u
 
 xdrv2_pd up2 dn2 vref vref sg13_lv_pmos w=1.2u ng=1 l=0.13u
 xdrv2_pe b2 en_b up2 vref sg13_lv_pmos w=1.2u ng=1 l=0.13u

@@ -353,4 +353,14 @@ The first trim deck that measured both channels in one run failed at the second 
 DAC residue at ss_cold after the later enable
 ---------------------------------------------
 
-In run K (commit 294b2d6) ``adc_static`` at ss_cold read a DAC residue of 0.572 LSB at the bit 7 strobe, against the 0.25 LSB budget, 0.220 LSB in run H and 0.138 LSB on the schematic; every other bit read 0.097 LSB or less, and the code error stayed at 0.543 LSB. At the first word of the record the negative side's MSB plate was still 8.7 mV below vref at the strobe, 2.10 ns after the sampling edge (0.7913 V, read from the run's waveforms), and the later words 1 to 2 mV. ``en`` has risen about 0.2 ns later since the phase generator's ``XMda5`` and ``XMdb5`` were lengthened so that every aux switch opens before it (Edge shift read from time-step noise), and the strobe did not move, so the MSB drivers have that much less time to settle at ss_cold. The cause is inferred from that timing and was not checked by a run with the earlier ``en``; no fix has been tried yet, and the figure stands in ``signoff/pending``.
+In run K (commit 294b2d6) ``adc_static`` at ss_cold read a DAC residue of 0.572 LSB at the bit 7 strobe, against the 0.25 LSB budget, 0.220 LSB in run H and 0.138 LSB on the schematic; every other bit read 0.097 LSB or less, and the code error stayed at 0.543 LSB.
+
+Cause, read from the waveforms of run K (extracted core): at ss_cold ``en`` rises 0.99 ns (-40 C) to 1.08 ns (85 C) after the clock edge, against 0.67 ns at tt and 0.57 ns at ff_hot (trim runs at code 0), since ``XMda5`` and ``XMdb5`` were lengthened so that every aux switch opens before it. The first strobe comes 2.10 ns after the sampling edge, so every plate has about 1.3 ns to travel from the tracked input to its rail, and the plates still moved at the strobe: at the first word of the record the MSB plates stood 1.9 mV below vref and 5.7 mV above ground, and the plates of bits 6 to 3, heading for ground, added +0.24, +0.18, +0.28 and +0.37 LSB to a residue whose MSB term was -0.58 LSB. The residue follows the word's input and is largest for the words nearest full scale (0.56 LSB at code 253 of channel A, 0.06 LSB or less near mid-scale).
+
+Attempts, each a 16-word static record (one input period, the record's first half) at ss_cold on run K's extracted core and header, at reltol 1e-3, against 0.559 LSB for the same record as built (scratch runs of 2026-12-23):
+
+- Rail-side devices (``pd``, ``nd``) of bit 7 alone twice as wide: the MSB term fell to -0.34 LSB and the residue rose to 0.727 LSB, since the terms of bits 6 to 3 no longer cancelled against it.
+- Rail-side devices of bits 7 to 3 twice as wide: 0.147 LSB, code error 0.549 LSB as before, bit 6 strobe 0.040 LSB against 0.047.
+- Every driver device of bits 7 to 3 and the enable inverter twice as wide: 0.133 LSB, but the plate-side devices add drain capacitance to the plates that the tracking network must charge, which would move the trim delays.
+
+The second is adopted in ``circuits/cdac.spice``: it leaves the plates' load while tracking as it was, since the wider devices' drains sit on the inner node of each driver stack, and it adds load only to the bit cells' outputs. The figure of the whole record is read again by ``adc_static`` in CI.

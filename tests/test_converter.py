@@ -252,7 +252,7 @@ def test_aux_codes_need_every_enable():
         converter.aux_codes(table, 1.2, [0, 1], [10e-9, 20e-9])
 
 
-@pytest.mark.parametrize("kind, reltol", [("static", "0.0001"), ("clip", "0.0001"), ("dynamic", "0.001"), ("power", "0.001")])
+@pytest.mark.parametrize("kind, reltol", [("static", "0.0003"), ("clip", "0.0001"), ("dynamic", "0.001"), ("power", "0.001")])
 def test_each_record_sets_its_tolerance(monkeypatch, tmp_path, kind, reltol):
     for name, text in (("HEADER", "* empty\n"), ("NETLIST", ".subckt core a b\n.ends\n")):
         (tmp_path / name).write_text(text)

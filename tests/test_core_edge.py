@@ -141,3 +141,65 @@ def test_deck_tracks_one_channel():
     assert ".param tracking=1" in text.split("\n")
     assert "vtrackb tracksourceb 0 pwl(0 {vdd*trackb} 2.45n {vdd*trackb} 2.53n 0)" in text
     assert "rwinb0 tracksourceb win_b0 1k" in text and "rwina0 tracksourcea win_a0 1k" in text
+
+
+def bench_lines(text=None):
+    deck = core_edge.bench_deck(DECK.read_text() if text is None else text, "/run/header.spice", "/run/cells_merged.spice",
+                                root=Path("/project"))
+    return deck.split("\n")
+
+
+def test_bench_deck_puts_the_corner_and_the_merged_core_in_place():
+    lines = bench_lines()
+    assert lines[0] == DECK.read_text().split("\n")[0]
+    assert lines[1] == '.include "/run/header.spice"'
+    includes = [line for line in lines if line.startswith(".include")]
+    assert includes == ['.include "/run/header.spice"', '.include "/run/cells_merged.spice"',
+                        '.include "/project/circuits/cdac.spice"', '.include "/project/circuits/phasegen.spice"']
+    assert not [line for line in lines if line.startswith(".lib")]
+    assert core_edge.DECK_SUPPLY not in lines
+    assert ".param tracking=1" in lines and "foreach code " + " ".join(map(str, range(32))) in lines
+
+
+def test_bench_deck_keeps_everything_else():
+    text = DECK.read_text()
+    dropped = [line for line in text.split("\n") if line.startswith((".lib", ".include")) or line == core_edge.DECK_SUPPLY]
+    assert len(bench_lines()) == len(text.split("\n")) - len(dropped) + 4
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace(core_edge.CORE_INCLUDE + "\n", ""),
+    lambda text: text.replace(core_edge.DECK_SUPPLY + "\n", ""),
+    lambda text: text.replace(core_edge.DECK_SUPPLY, core_edge.DECK_SUPPLY + "\n" + core_edge.DECK_SUPPLY),
+    lambda text: text.replace(".include $ROOT/circuits/cdac.spice", ".include /elsewhere/cdac.spice"),
+])
+def test_bench_deck_refuses_a_changed_deck(edit):
+    with pytest.raises(WaveformError):
+        bench_lines(edit(DECK.read_text()))
+
+
+def test_run_fails_outside_signoff(tmp_path, monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "run.log").write_text(case_log())
+    assert core_edge.main(["core_edge.py", "run"]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_run_fails_on_a_missing_netlist(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "no_such_cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "run.log").write_text(case_log())
+    assert core_edge.main(["core_edge.py", "run"]) == 1
+    assert "no_such_cells" in capsys.readouterr().err
+
+
+def test_bench_deck_names_the_probes_of_a_flat_core():
+    flat = core_edge.bench_deck(DECK.read_text(), "h", "n", root=Path("/project"), hierarchical=False)
+    schematic = "\n".join(bench_lines())
+    assert "v(xcore.xtopa.gate)" in schematic and "v(xcore.xtopb.gate)" in schematic
+    assert "xcore.xtopa.gate" not in flat and "xcore.xtopb.gate" not in flat
+    assert flat.count("v(xcore.xtopa_gate)") == schematic.count("v(xcore.xtopa.gate)") > 0
+    assert flat.count("v(xcore.xtopb_gate)") == schematic.count("v(xcore.xtopb.gate)") > 0
