@@ -28,9 +28,12 @@ PHASE = 17
 # The static record reads the codes, the top plates and the residue. Against a reltol 1e-5
 # reference, 3e-4 kept every code and held those figures within their bars at ss_cold, ff_hot and
 # mismatch sample 1, while 1e-3 moved two codes (doc/simulator_settings.rst, Static record against
-# a converged reference). The over-range record was not compared and stays at 1e-4.
+# a converged reference). At 3e-4 mismatch sample 1 stopped at 47 ns with "timestep too small"
+# (doc/failures.rst), and 1 Tohm from every node to ground (rshunt), which moves a held top plate
+# by less than a microvolt over a conversion, lets it run through. The over-range record was not
+# compared and stays at 1e-4.
 RECORDS = {
-    "static": {"samples": 32, "cycles": 2, "amplitude": 0.99, "reltol": 3e-4},
+    "static": {"samples": 32, "cycles": 2, "amplitude": 0.99, "reltol": 3e-4, "rshunt": 1e12},
     "dynamic": {"samples": 64, "cycles": 7, "amplitude": 0.95, "reltol": 1e-3},
     "power": {"samples": 8, "cycles": 7, "amplitude": 0.95, "reltol": 1e-3},
     "clip": {"samples": 16, "cycles": 3, "amplitude": 1.25, "reltol": 1e-4},
@@ -195,6 +198,7 @@ def deck(kind, corner, vdd, vref, trim_a, trim_b, folder, first=0, count=None):
         "* ngspice tightens trtol to 1 for any a-device, which made the first converter runs 2.6 times slower",
         "set xtrtol=7",
         f"option reltol={record['reltol']:g}",
+        *([f"option rshunt={record['rshunt']:g}"] if "rshunt" in record else []),
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=7",

@@ -165,7 +165,7 @@ The corners work was read as netlists and waveforms, with a trim run at ss_cold 
    * - TR2
      - medium
      - The trim bench's figures at reltol 1e-4 lay a few tenths of a ps from reltol 1e-5 runs, so a faster setting judged within 0.05 ps of the present one could never pass.
-     - Settings are judged against a reltol 1e-5 reference whose resolution is measured by moving its time grid by half a step. At ss_cold and 85 C that resolution is 0.326 ps on the range. Reltol 1e-4 misses the reference's range there by 0.515 ps, and reltol 1e-3 with trtol 1 is adopted, with every trim row keeping three times its measured error as margin. The converter benches were judged against a gear reltol 1e-4 reference. Trap read the DAC residue 0.138 LSB high at ss_cold and was not adopted. Reltol 1e-3 read the lowest top plate up to 4.8 mV high, and both 1e-3 and 3e-4 moved two codes of mismatch sample 1, against bars of 2 mV and 0.05 LSB, so the static record runs at reltol 1e-4, while the dynamic and power records hold their figures at 1e-3.
+     - Settings are judged against a reltol 1e-5 reference whose resolution is measured by moving its time grid by half a step. At ss_cold and 85 C that resolution is 0.326 ps on the range. Reltol 1e-4 misses the reference's range there by 0.515 ps, and reltol 1e-3 with trtol 1 is adopted, with every trim row keeping three times its measured error as margin. The converter benches were judged against a gear reltol 1e-4 reference. Trap read the DAC residue 0.138 LSB high at ss_cold and was not adopted. Reltol 1e-3 read the lowest top plate up to 4.8 mV high, and both 1e-3 and 3e-4 moved two codes of mismatch sample 1, against bars of 2 mV and 0.05 LSB, so the static record ran at reltol 1e-4, while the dynamic and power records hold their figures at 1e-3. Judged again against a reltol 1e-5 reference on the extracted core, 3e-4 kept every code and held every bar, and the static record now runs at 3e-4.
      - The comparison in ``doc/simulator_settings.rst``, and the trim rows in CI at the adopted setting.
    * - TR3
      - medium
@@ -261,7 +261,7 @@ The drawn core, the model and the logic's flow were read as netlists and wavefor
      - medium
      - The aux switches opened up to 0.2 ns after ``en`` turned the DAC drivers on, which raised the DAC residue at ss_cold to 0.220 LSB.
      - The aux gate pull-down is high in the hold phase whatever the trim, the reset PMOS of each latch turns the lift off as the main gate falls, ``hold`` and ``trkb`` rise faster, and ``en`` rises about 0.2 ns later in the phase generator.
-     - ``make dr7`` prints ``dr7_aux_off_before_en_ps``. At ss_cold and -40 C every aux switch opens at least 106 ps before ``en``. The DAC residue of ``adc_static`` at ss_cold read 0.572 LSB at the bit 7 strobe in run K, against 0.25 LSB, since the later ``en`` leaves the MSB drivers less time (pending ``review:dac_residue``, ``doc/failures.rst``).
+     - ``make dr7`` prints ``dr7_aux_off_before_en_ps``. At ss_cold and -40 C every aux switch opens at least 106 ps before ``en``. The DAC residue of ``adc_static`` at ss_cold read 0.572 LSB at the bit 7 strobe in run K, against 0.25 LSB, since the later ``en`` leaves the drivers about 1.3 ns before the first strobe. With the rail-side driver devices of bits 7 to 3 twice as wide it read 0.145 LSB in run L (``doc/failures.rst``, DAC residue at ss_cold after the later enable).
    * - DC4
      - high
      - The routed logic takes 1.083 mW, so the converter reads about 1.52 mW against 1.4 mW.

@@ -105,6 +105,8 @@ The stop was reproduced with the deck and header of that run, and also with the 
 
 A 10 aF capacitor on every node stopped the run at the same instant. A 1 Tohm resistor on every node, or logic input delays of 10 ps in place of 1 ps, each ran through 64 ns, but both change the step history, as the shorter start-up did at ff_hot, so neither shows the cause. With the resized comparator of the next section, whose narrower tail and wider buffer change the draws of sample 1's comparators, sample 1 ran through with a worst code error of 1.467 LSB (channel offsets +3.1 mV for A and -6.2 mV for B). That comparator was not adopted, and a change of draws would not have mended the cause. The repairs of the core's device voltages then added devices that move the draws again, and in the clean-clone run of commit b0e1f09 sample 1 ran through with a worst code error of 1.868 LSB. The cause of the stop has not been found, so a later change can bring it back.
 
+It came back in run L, the clean-clone run of commit 99c1dd1, whose static record ran at reltol 3e-4 with the wider rail-side DAC drivers: sample 1 stopped at 47.08 ns with "timestep too small" ("cause unrecorded", after a singular-matrix warning naming ``xcore.enb_a0``, the output of a static NAND gate), and ``static_codes_mismatch`` got no value. The same deck cut to 55 ns stopped at the same instant; at reltol 1e-4, and at 3e-4 with ``rshunt`` 1e12 (1 Tohm from every node to ground), it ran through (scratch runs of 2026-12-23). The static record now sets ``rshunt`` 1e12: it draws 1 pA at 1 V, which moves a held top plate (0.55 pF) by less than 0.1 uV over a conversion and a 2 fF node by 10 uV over a word, and it gives the stacked nodes of the bit cells, which have no dc path while both of their devices are off, a path to ground. Its figures were compared with the reltol 1e-5 reference (``doc/simulator_settings.rst``, Static record against a converged reference). As before, the cause of the stop is not known.
+
 Comparator offset read over too few seeds
 -----------------------------------------
 
@@ -278,7 +280,7 @@ The rule that a faster trim setting must stay within 0.05 ps of reltol 1e-4 coul
 Static converter figures at reltol 1e-3 off a tighter reference
 ---------------------------------------------------------------
 
-The converter decks had run at ngspice's default reltol of 1e-3 since the first cut. Against gear at reltol 1e-4 the static record at 1e-3 read the lowest top plate 3.5 to 4.8 mV high at tt, ff_hot and mismatch sample 1, and in sample 1 it decided one input near a code threshold one code higher, which moved the code error by 0.057 LSB. Reltol 3e-4 mended the top plate but not the code, and trap at 1e-3 read the DAC residue 0.138 LSB high, over its budget. The static record now runs at reltol 1e-4, which costs 1.8 times the CPU time, and the dynamic and power records, whose figures held at 1e-3, stay there (``doc/simulator_settings.rst``).
+The converter decks had run at ngspice's default reltol of 1e-3 since the first cut. Against gear at reltol 1e-4 the static record at 1e-3 read the lowest top plate 3.5 to 4.8 mV high at tt, ff_hot and mismatch sample 1, and in sample 1 it decided one input near a code threshold one code higher, which moved the code error by 0.057 LSB. Reltol 3e-4 mended the top plate but not the code, and trap at 1e-3 read the DAC residue 0.138 LSB high, over its budget. The static record now runs at reltol 1e-4, which costs 1.8 times the CPU time, and the dynamic and power records, whose figures held at 1e-3, stay there (``doc/simulator_settings.rst``). That comparison took reltol 1e-4 as its reference. Against a reltol 1e-5 reference on the extracted core, 3e-4 decided those words as the reference does and held every bar, while 1e-3 still moved codes, so the static record now runs at 3e-4 (``doc/simulator_settings.rst``, Static record against a converged reference).
 
 First core layout failed DRC
 ----------------------------
@@ -344,6 +346,8 @@ Input lag still moves with the code
 -----------------------------------
 
 The trim bench prints the spread of the input's lag behind the source over the 32 codes (``input_lag_shift_ps``). On the extracted core in the operating condition (``signoff sim`` runs of 2026-12-22, both ramps) it read 0.64 and 0.44 ps at ss_cold and -40 and 85 C, 0.19 and 0.14 ps at tt, and 0.41 and 1.19 ps at ff_hot, against the 0.1 ps of the design review. Four attempts were recorded: the pull-down ending on ground (0.44 ps at ff_hot and -40 C), the pull-down on the bottom plate with its cascode lengthened against the kick's channel (0.02 to 0.31 ps over five corners and temperatures, with the switches opening late), the kick pulse (0.05 to 0.49 ps), and boost capacitors twice the area (no change: 0.62 and 0.61 ps at ss_cold -40 C and ff_hot 85 C). On the schematic the spread is 0.03 to 0.16 ps, so about half comes from the drawn wiring of the domain. The trim rows are met with this residue, since it is part of each code's measured delay, and the figure stands in ``signoff/pending``.
+
+How the lag moves with each trim bit, read from the rising ramps of channel A in run K (codes 1, 2, 4, 8 and 16 against code 0): at ff_hot and 85 C bits 0, 1 and 2 each add 0.14 to 0.15 ps, bit 3 0.26 ps and bit 4 0.40 ps, and their sum, 1.09 ps, comes close to the 1.17 ps of code 31; at ss_cold and -40 C bits 0 to 2 each take 0.15 to 0.17 ps away, bit 3 0.10 ps and bit 4 nothing; at tt and 85 C each bit adds 0.02 to 0.04 ps. The part of a bit does not follow the weight of its aux switch, which doubles from bit to bit, but the widths of its kick and gate pull-down pairs (``xkcas``/``xkick`` and ``xcas``/``xoff``: 3/2 um for bits 0 to 2, 6/4 um for bit 3, 9/6 um for bit 4), which are the devices that trade places between a set and a clear latch. The input therefore sees those pairs differently in the two states, by an amount whose sign depends on the corner, although the pairs are of equal size so that it would see the same junctions. This was read from the logs and no run has yet separated the devices' own capacitance from the drawn wiring of their nodes.
 
 Measure named after a node
 --------------------------

@@ -1,7 +1,7 @@
 Design review runs
 ==================
 
-Two rows of the design review are checked with whole-converter runs at tt that lie outside CI, and two more with sweeps of the trim bench. They are started with ``make dr1`` and ``make dr9``, which run the benches ``overrange`` and ``trim_toggle`` of ``benches/review.toml``. That configuration includes ``signoff/skewtrim.toml`` and adds the two benches and their rows, so ``signoff sim`` fails the target when a row is not met. Both benches are commands of ``benches/converter.py`` and use the converter deck of the sign-off benches (logic in d_cosim) with records of 16 words. The over-range record runs at reltol 1e-4 like the static one, and the trim-toggle record at 1e-3. The first results below were made at reltol 1e-3 on the circuits of commit 6c1e36b, before the enables were shared. Both targets were run again on the extracted core, as given under Runs on the extracted core.
+Two rows of the design review are checked with whole-converter runs at tt that lie outside CI, and two more with sweeps of the trim bench. They are started with ``make dr1`` and ``make dr9``, which run the benches ``overrange`` and ``trim_toggle`` of ``benches/review.toml``. That configuration includes ``signoff/skewtrim.toml`` and adds the two benches and their rows, so ``signoff sim`` fails the target when a row is not met. Both benches are commands of ``benches/converter.py`` and use the converter deck of the sign-off benches (logic in d_cosim) with records of 16 words. The over-range record runs at reltol 1e-4, the static record's setting until it was compared against a reltol 1e-5 reference and moved to 3e-4, and the trim-toggle record at 1e-3. The first results below were made at reltol 1e-3 on the circuits of commit 6c1e36b, before the enables were shared. Both targets were run again on the extracted core, as given under Runs on the extracted core.
 
 .. list-table::
    :header-rows: 1

@@ -676,7 +676,7 @@ Gear at reltol 3e-4 was run as a second candidate on the same circuits, and the 
 
 Trap samples every word 10 to 11 ps later than the reference, and at ss_cold it reads the residue 0.138 LSB high, over the 0.25 LSB budget, and the lowest top plate 8.4 mV high, so it was not run at the other points and is not adopted. Gear 1e-3 holds the SNDR (-0.086 dB), the power (+0.002 mW) and every bar at ss_cold, but reads the lowest top plate 3.5 to 4.8 mV high at tt, ff_hot and sample 1 against the 2 mV bar. Gear 3e-4 holds the top plate and the residue everywhere and the SNDR exactly. At sample 1, however, both looser settings decide two words (the same input, one period apart) one code higher than the reference, which moves the code error by 0.057 LSB against 0.05. That input lies 0.14 LSB below a code threshold once channel A's offset is added, and the reference with the other step limit decides it as the reference does, so the difference is not within the reference's resolution.
 
-Each converter record therefore runs at the cheapest setting that holds its own figures. The static record (and the over-range record of ``make dr1``, which reads the same figures) runs at reltol 1e-4, 1.8 times the CPU time of 1e-3, and the dynamic and power records stay at 1e-3. The trim-toggle record of ``make dr9`` compares codes with runs at the same setting and stays at 1e-3. All keep gear and trtol 7.
+Each converter record therefore runs at the cheapest setting that holds its own figures. The static record (and the over-range record of ``make dr1``, which reads the same figures) runs at reltol 1e-4, 1.8 times the CPU time of 1e-3, and the dynamic and power records stay at 1e-3. The trim-toggle record of ``make dr9`` compares codes with runs at the same setting and stays at 1e-3. All keep gear and trtol 7. The static record was compared again against a reltol 1e-5 reference on the extracted core and now runs at 3e-4 (Static record against a converged reference, below).
 
 Linear solver on the extracted core
 -----------------------------------
@@ -732,7 +732,7 @@ Every difference lies within 0.055 ps, against 0.176 ps on the schematic of the 
 Fingers merged
 --------------
 
-The extractor writes every finger of a drawn transistor as an instance of its own: 728 instances in the extracted core for the schematic's 462 transistors. Fingers of one transistor share model, width, length, gate, bulk and the pair of diffusion nets, so they carry the same current at every instant, and one instance with ``m`` set to the number of fingers solves the same equations. ``benches/fingers.py`` writes such a copy of the netlist that signoff hands over into each run folder, with each merged instance's diffusion areas and perimeters the means of its fingers' (drain and source taken side by side with the nets), and the converter and trim benches include that copy. The wiring capacitors stay as extracted, and every cell outside the core keeps its schematic. The kit's mismatch model spreads threshold and mobility by 1/sqrt(m w l), so a merged instance draws the spread of its fingers' mean; a sample therefore draws other values than with the fingers apart, from the same distribution. ``core_edge`` is a deck that signoff runs with the netlist as extracted, so it keeps the fingers apart.
+The extractor writes every finger of a drawn transistor as an instance of its own: 728 instances in the extracted core for the schematic's 462 transistors. Fingers of one transistor share model, width, length, gate, bulk and the pair of diffusion nets, so they carry the same current at every instant, and one instance with ``m`` set to the number of fingers solves the same equations. ``benches/fingers.py`` writes such a copy of the netlist that signoff hands over into each run folder, with each merged instance's diffusion areas and perimeters the means of its fingers' (drain and source taken side by side with the nets), and the converter and trim benches include that copy. The wiring capacitors stay as extracted, and every cell outside the core keeps its schematic. The kit's mismatch model spreads threshold and mobility by 1/sqrt(m w l), so a merged instance draws the spread of its fingers' mean; a sample therefore draws other values than with the fingers apart, from the same distribution. ``core_edge`` runs the same copy since commit 99c1dd1 (below).
 
 On the same trim transients (extracted core of commit 2bdb226, channel A tracking while B converts, gear reltol 1e-3 trtol 1), the run with merged fingers of 2026-12-23 against the run with the fingers apart of 2026-12-22, rising ramps of all 32 codes:
 
@@ -819,3 +819,112 @@ The second channel's DACs on the source add about 43 ps to every code, and what 
 
 - Trim rows of the mismatch samples (at tt): the edge spread moved by -0.073 ps at ss_cold and 85 C (-0.039 ps in the sample), so three times 0.093 ps is 0.28 ps against margins of 0.17 to 0.21 ps (0.3 ps less the 0.088 to 0.133 ps that the five samples read in the operating condition in run K), and the smallest step by -0.129 ps, three times 0.180 ps or 0.54 ps against margins of 0.536 to 0.799 ps. Neither the edge row nor the smallest step of sample 2 fits, so the trim bench runs each channel in turn in the samples.
 - Delay table of ``skew_trim``: the skew search takes the difference of the two channels' delays, so the delay common to every code cancels, and the part that moves with the code is the same function of the code in both channels, since both are loaded alike. It moves a channel's delay at the seven codes by 0.45 ps at most, so the skew left after the search moves by 0.45 ps or less. With the solver's error at single codes (0.69 ps at ss_cold and 85 C against the reference) three times the sum is 3.4 ps. The ``skew_spur`` row allows 7.5 ps of skew left after trim (-65 dBc at 24 MHz, from the 5 ps that read -68.5 dBc), against about 1.2 ps read (-81.13 dBc worst, ff_hot sample 5, in run K with this delay table), a margin of 6.3 ps, so the delay table tracks both channels at once: 10 ramp runs in two processes in place of 18.
+
+``core_edge`` with the fingers merged
+-------------------------------------
+
+``core_edge`` was a deck that signoff ran with the netlist as extracted. It is now a command (``python3 benches/core_edge.py run``) that writes the same deck with the corner's header and the merged copy of the netlist in place of the deck's own models and core, and runs it. At ss_cold and 85 C (``signoff sim signoff/core.toml core_edge``, 2026-12-23, circuits of commit 294b2d6) the merged run read an edge spread of 0.155 ps against 0.212 ps for the fingers apart in run K. Code by code the merged edges lay 0.096 ps earlier to 0.008 ps later than those of run K, 0.048 ps earlier on average, a spread of 0.10 ps, about the scatter between runs that differ only in their time points at that corner (Fingers merged, above). The run took 580 s and about 10 CPU-minutes beside eleven other simulations, against 1095 s and 15.5 CPU-minutes in run K.
+
+Static record against a converged reference
+-------------------------------------------
+
+The static record had run at reltol 1e-4 since a comparison in which 1e-4 itself was the reference (Converter benches against a tighter reference, above). It was compared again with gear at reltol 1e-5 on the circuits of run K (commit 294b2d6, extracted core with the fingers merged), with the decks of ``benches/converter.py`` and the headers and netlists of run K's static runs, on the record's first 16 words. Sixteen words are one period of the record's input, whose second period repeats the same input values on the same channels, so the piece holds every input of the record. The bars are those of the earlier comparison: the same codes, the code error within 0.05 LSB, the DAC residue within 0.03 LSB and the lowest top plate within 2 mV. The reference's resolution was taken at mismatch sample 1 from a second 1e-5 run with a 71 ps step limit: it kept every code and moved the code error by less than 1e-4 LSB, the residue by 5e-5 LSB and the top plate by 0.02 mV. Twelve simulations shared the 8 cores, so CPU minutes are those of each run under that load (``/usr/bin/time``, user time).
+
+.. list-table:: 16-word static record, scratch runs of 2026-12-23
+   :header-rows: 1
+
+   * - Point
+     - Setting
+     - code_error_lsb
+     - dac_residue_lsb
+     - top_min_v (mV)
+     - Codes differing
+     - CPU-min
+   * - tt, sample 1
+     - gear 1e-5 (reference)
+     - 1.48200
+     - 0.06748
+     - 80.81
+     -
+     - 58.7
+   * - tt, sample 1
+     - gear 3e-4 with rshunt 1e12
+     - 1.48450
+     - 0.06490
+     - 81.90
+     - 0 of 16
+     - 18.6
+   * - tt, sample 1
+     - gear 3e-4
+     - 1.48450
+     - 0.06491
+     - 82.24
+     - 0 of 16
+     - 20.6
+   * - tt, sample 1
+     - gear 1e-3
+     - 1.33420
+     - 0.06259
+     - 83.71
+     - 1 of 16
+     - 14.4
+   * - ss_cold
+     - gear 1e-5 (reference)
+     - 0.54190
+     - 0.57241
+     - 62.20
+     -
+     - 60.8
+   * - ss_cold
+     - gear 3e-4 with rshunt 1e12
+     - 0.54260
+     - 0.55991
+     - 62.76
+     - 0 of 16
+     - 19.1
+   * - ss_cold
+     - gear 3e-4
+     - 0.54295
+     - 0.56467
+     - 62.70
+     - 0 of 16
+     - 21.2
+   * - ss_cold
+     - gear 1e-3
+     - 0.54918
+     - 0.55865
+     - 64.02
+     - 0 of 16
+     - 14.5
+   * - ff_hot
+     - gear 1e-5 (reference)
+     - 0.75726
+     - 0.07398
+     - 88.24
+     -
+     - 56.6
+   * - ff_hot
+     - gear 3e-4 with rshunt 1e12
+     - 0.75866
+     - 0.06903
+     - 88.23
+     - 0 of 16
+     - 18.5
+   * - ff_hot
+     - gear 3e-4
+     - 0.75866
+     - 0.06888
+     - 88.26
+     - 0 of 16
+     - 20.4
+   * - ff_hot
+     - gear 1e-3
+     - 0.68265
+     - 0.07433
+     - 88.17
+     - 1 of 16
+     - 14.0
+
+Gear at 3e-4 keeps every code and holds every figure within its bar at the three points: the code error within 0.0025 LSB, the residue within 0.008 LSB and the top plate within 1.43 mV. Gear at 1e-3 decides one word of sample 1 (input 0.02 LSB above a threshold) and one of ff_hot one code lower than the reference, which moves the code error by 0.148 and 0.075 LSB, and reads the top plate 2.9 mV high in sample 1, so it is not adopted. In the earlier comparison 3e-4 had moved two codes of sample 1 against the 1e-4 reference; against 1e-5 it decides them as the reference does. The static record now runs at 3e-4, which took 0.70 times the CPU time of 1e-3 here and 0.73 times that of 1e-4 in the earlier comparison. The 3 LSB limit of the code error leaves 1.5 LSB of margin above the 1.48 LSB of the worst sample, many times the bar. The over-range record of ``make dr1`` was not compared and stays at 1e-4.
+
+Run L, the clean-clone run of commit 99c1dd1, then stopped the whole static record of mismatch sample 1 at 47.08 ns with "timestep too small", on the wider DAC drivers of that commit (``doc/failures.rst``, Mismatch sample 1 stopped in the converter). With ``rshunt`` 1e12 added to 3e-4 the same deck ran through, and the rows "gear 3e-4 with rshunt 1e12" above, made afterwards on run K's circuits beside eight other simulations, hold every bar against the reference: the same codes, the code error within 0.0025 LSB, the residue within 0.0125 LSB and the top plate within 1.09 mV. Their CPU time (18.5 to 19.1 minutes) was no higher than that of 3e-4 alone, made under another load. The static record runs at 3e-4 with ``rshunt`` 1e12.

@@ -259,3 +259,12 @@ def test_each_record_sets_its_tolerance(monkeypatch, tmp_path, kind, reltol):
         monkeypatch.setenv(f"SIGNOFF_{name}", str(tmp_path / name))
     lines = converter.deck(kind, "tt", 1.2, 0.8, 16, 16, tmp_path).split("\n")
     assert [line for line in lines if line.startswith("option reltol")] == [f"option reltol={reltol}"]
+
+
+@pytest.mark.parametrize("kind, lines", [("static", ["option rshunt=1e+12"]), ("clip", []), ("dynamic", []), ("power", [])])
+def test_only_the_static_record_sets_a_shunt(monkeypatch, tmp_path, kind, lines):
+    for name, text in (("HEADER", "* empty\n"), ("NETLIST", ".subckt core a b\n.ends\n")):
+        (tmp_path / name).write_text(text)
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(tmp_path / name))
+    deck = converter.deck(kind, "tt", 1.2, 0.8, 16, 16, tmp_path).split("\n")
+    assert [line for line in deck if line.startswith("option rshunt")] == lines

@@ -22,29 +22,29 @@ Channels A and B each convert at 25 MS/s from the 250 MHz clock, B half a channe
 
 ## Results
 
-Run K is the clean-clone `.ci/run` of commit 294b2d6 (2026-12-23, empty HOME, 8 cores). It took 148.4 minutes and 993 CPU-minutes (`/usr/bin/time`) and ended with exit status 0. `signoff/core.toml` ended `SIGNOFF PASS` (DRC, LVS, extraction, `core_edge` and the layout fault). `signoff/skewtrim.toml` ended `SIGNOFF OPEN`: 25 of its 26 rows passed, and `power` failed under its row in `signoff/pending`. The run exceeded both the plan's 90 minutes and the 120-minute landing limit, because this machine ran every simulation about 2.2 times slower than the machine of runs H to J (Run time, below). Every figure below is from run K unless a row names another run.
+Run L is the clean-clone `.ci/run` of commit 99c1dd1 (2026-12-23, empty HOME, 8 cores). It took 97.0 minutes and 706 CPU-minutes (`/usr/bin/time`) and ended with exit status 2. `signoff/core.toml` ended `SIGNOFF PASS` (DRC, LVS, extraction, `core_edge` and the layout fault). `signoff/skewtrim.toml` ended `SIGNOFF FAIL`: 24 of its 26 rows passed, `power` failed under its row in `signoff/pending`, and `static_codes_mismatch` got no value, because the static record of mismatch sample 1 stopped at 47 ns with "timestep too small". The static record now sets `rshunt` (`doc/failures.rst`, Mismatch sample 1 stopped in the converter), and its eight runs were made again on the commit that does so (`signoff sim signoff/skewtrim.toml adc_static`, 2026-12-23, run S below); no clean-clone run of that commit was made. Every figure below is from run L unless a row names run S or another run.
 
-The trim rows come from the operating condition: channel A tracking while channel B converts at the corners, and each channel in turn while the other converts in the mismatch samples, since a comparison with both channels tracking at once did not fit the edge and smallest-step rows' margins. The delay table of `skew_trim` tracks both channels at once, which that comparison allows for the skew search (`doc/simulator_settings.rst`, Both channels at once). At a corner the two channels are one drawing mirrored: in the delay table at tt with each channel in turn, channel B read within 0.01 ps of channel A at all seven codes (2026-12-22). The converter and trim benches simulate the extracted core with its parallel fingers merged (`doc/simulator_settings.rst`, Fingers merged), and `core_edge` the core as extracted. The arrays, comparator, bit cells, latches and phase generator are their schematics in every bench.
+The trim rows come from the operating condition: channel A tracking while channel B converts at the corners, and each channel in turn while the other converts in the mismatch samples, since a comparison with both channels tracking at once did not fit the edge and smallest-step rows' margins. The delay table of `skew_trim` tracks both channels at once, which that comparison allows for the skew search (`doc/simulator_settings.rst`, Both channels at once). At a corner the two channels are one drawing mirrored: in the delay table at tt with each channel in turn, channel B read within 0.01 ps of channel A at all seven codes (2026-12-22). The converter, trim and `core_edge` benches simulate the extracted core with its parallel fingers merged (`doc/simulator_settings.rst`, Fingers merged). The arrays, comparator, bit cells, latches and phase generator are their schematics in every bench.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
-| sndr_5mhz | 42 dB or more | 49.99 dB | tt | extracted core, logic in Icarus |
-| model_agreement | 1.5 dB or less | 0.140 dB (model 50.13 dB with its noise off, 50.13 dB with it on) | tt | model against the record above, parameters from its own block runs |
-| static_codes | 3 LSB or less | 0.653 (tt), 0.543 (ss_cold), 0.758 (ff_hot) LSB | 3 corners | extracted core |
-| static_codes_mismatch | 3 LSB or less | 1.483 LSB worst (sample 1); 1.482, 0.876, 1.271 and 1.220 LSB in samples 2 to 5 | tt, 5 samples | extracted core |
-| trim_range | 20 ps or more | 26.64 ps worst (ff_hot, 85 C); 26.64 (ff_hot, -40 C), 35.45 to 35.66 (tt), 49.59 to 51.74 (ss_cold) | 3 corners x -40 and 85 C | extracted core, channel A while B converts |
-| trim_step | 2.5 ps or less | 2.165 ps worst (ss_cold, -40 C); 2.051 (ss_cold, 85 C), 0.927 to 1.368 elsewhere | 3 corners x 2 temperatures | extracted core, channel A while B converts |
-| trim_monotonic | 0 ps or more | 0.600 ps worst (ff_hot, -40 C); 0.636 to 0.749 elsewhere | 3 corners x 2 temperatures | extracted core, channel A while B converts |
-| edge_shift | 0.3 ps or less | 0.206 ps worst (ss_cold, 85 C); 0.065 to 0.140 elsewhere | 3 corners x 2 temperatures | extracted core, channel A while B converts |
-| trim_range_mismatch | 20 ps or more | 35.15 ps worst (sample 2) | tt, 5 samples | extracted core, each channel in turn |
-| trim_step_mismatch | 2.5 ps or less | 1.329 ps worst (sample 3) | tt, 5 samples | extracted core, each channel in turn |
-| trim_monotonic_mismatch | 0 ps or more | 0.536 ps worst (sample 2) | tt, 5 samples | extracted core, each channel in turn |
-| edge_shift_mismatch | 0.3 ps or less | 0.133 ps worst (sample 3) | tt, 5 samples | extracted core, each channel in turn |
-| core_edge_shift (`signoff/core.toml`) | 0.3 ps or less | 0.212 ps worst (ss_cold, 85 C); 0.051 to 0.136 elsewhere | 3 corners x 2 temperatures | extracted core (fingers as extracted), channel A while B converts |
-| skew_spur | -65 dBc or less | -81.13 dBc worst (ff_hot sample 5); -81.16 to -87.21 at tt, -82.02 to -89.63 at ss_cold | 3 corners x 5 samples | model, delay table from the extracted core with both channels at once |
-| skew_spur_tt (project row) | -65 dBc or less | -82.56 dBc | tt | model, as above |
+| sndr_5mhz | 42 dB or more | 49.83 dB | tt | extracted core, logic in Icarus |
+| model_agreement | 1.5 dB or less | 0.297 dB (model 50.13 dB with its noise off, 50.13 dB with it on) | tt | model against the record above, parameters from its own block runs |
+| static_codes | 3 LSB or less | 0.654 (tt), 0.543 (ss_cold), 0.682 (ff_hot) LSB (run S) | 3 corners | extracted core |
+| static_codes_mismatch | 3 LSB or less | 1.484 LSB worst (samples 1 and 2); 0.878, 1.271 and 0.780 LSB in samples 3 to 5 (run S); no value in run L, where sample 1 stopped | tt, 5 samples | extracted core |
+| trim_range | 20 ps or more | 26.62 ps worst (ff_hot, -40 C); 26.64 (ff_hot, 85 C), 35.43 to 35.70 (tt), 49.46 to 51.75 (ss_cold) | 3 corners x -40 and 85 C | extracted core, channel A while B converts |
+| trim_step | 2.5 ps or less | 2.165 ps worst (ss_cold, -40 C); 2.014 (ss_cold, 85 C), 0.927 to 1.336 elsewhere | 3 corners x 2 temperatures | extracted core, channel A while B converts |
+| trim_monotonic | 0 ps or more | 0.608 ps worst (ff_hot, -40 C); 0.651 to 0.721 elsewhere | 3 corners x 2 temperatures | extracted core, channel A while B converts |
+| edge_shift | 0.3 ps or less | 0.195 ps worst (ss_cold, 85 C); 0.073 to 0.143 elsewhere | 3 corners x 2 temperatures | extracted core, channel A while B converts |
+| trim_range_mismatch | 20 ps or more | 35.20 ps worst (sample 5) | tt, 5 samples | extracted core, each channel in turn |
+| trim_step_mismatch | 2.5 ps or less | 1.351 ps worst (sample 3) | tt, 5 samples | extracted core, each channel in turn |
+| trim_monotonic_mismatch | 0 ps or more | 0.522 ps worst (sample 2) | tt, 5 samples | extracted core, each channel in turn |
+| edge_shift_mismatch | 0.3 ps or less | 0.118 ps worst (sample 5) | tt, 5 samples | extracted core, each channel in turn |
+| core_edge_shift (`signoff/core.toml`) | 0.3 ps or less | 0.202 ps worst (ss_cold, 85 C); 0.066 to 0.161 elsewhere | 3 corners x 2 temperatures | extracted core (fingers merged), channel A while B converts |
+| skew_spur | -65 dBc or less | -80.75 dBc worst (tt sample 1); -81.03 to -86.93 at ff_hot, -81.27 to -88.67 at ss_cold | 3 corners x 5 samples | model, delay table from the extracted core with both channels at once |
+| skew_spur_tt (project row) | -65 dBc or less | -82.13 dBc | tt | model, as above |
 | sndr_24mhz_trimmed (stretch) | 46 dB or more | 49.02 dB worst (ff_hot sample 2) | 3 corners x 5 samples | model with its noise estimate |
-| power | 1.4 mW or less | 1.528 mW (transistors 0.445, routed logic 1.083), not met (pending) | tt | extracted core, routed logic's report |
+| power | 1.4 mW or less | 1.543 mW (transistors 0.460, routed logic 1.083), not met (pending) | tt | extracted core, routed logic's report |
 | logic_bench | 0 failures | 0 (219 words, trim pins toggled near the sampling edges on 20 and 17 words) | once | model around the logic in Icarus |
 | logic_reset | 0 unknown outputs | 0 of 126 checks | once | routed netlist in Icarus |
 | flow_violations, flow_derate | 0, 5% | 0, 5% | once | stock OpenROAD flow of `sar_ctrl` |
@@ -56,16 +56,16 @@ The planted faults were all caught: the bit-cell fault by `decided_code`, the mo
 
 Figures outside the rows, with their budgets from the plan and the design review:
 
-| Figure | Budget | Run K | Source |
+| Figure | Budget | Run L (static figures run S) | Source |
 |---|---|---|---|
-| `input_lag_shift_ps` of the trim bench | 0.1 ps | 0.366 and 1.173 ps (ff_hot, -40 and 85 C), 0.587 and 0.435 (ss_cold), 0.189 and 0.139 (tt); 0.092 to 0.133 in the samples; not met (pending) | extracted core, operating condition |
-| largest DAC residue at a strobe | 0.25 LSB | 0.572 LSB at ss_cold on the bit 7 strobe, not met (pending); 0.066 (tt), 0.072 (ff_hot), 0.061 to 0.070 in the samples | extracted core |
-| lowest top plate | 0 V or more | 62.4 mV (ss_cold), 66.2 (tt), 88.3 (ff_hot), 66.3 or more in the samples | extracted core |
-| channel offsets A / B | 6 mV (3 sigma) | +0.78 / 0.00 mV (tt), 0.00 / 0.00 (ss_cold), +2.34 / 0.00 (ff_hot), up to +6.25 mV (B, sample 2) | extracted core |
+| `input_lag_shift_ps` of the trim bench | 0.1 ps | 0.366 and 1.174 ps (ff_hot, -40 and 85 C), 0.586 and 0.435 (ss_cold), 0.188 and 0.139 (tt); 0.091 to 0.132 in the samples; not met (pending) | extracted core, operating condition |
+| largest DAC residue at a strobe | 0.25 LSB | 0.145 LSB (ss_cold, bit 7 strobe), 0.052 (tt), 0.061 (ff_hot), 0.048 to 0.056 in the samples (run S) | extracted core |
+| lowest top plate | 0 V or more | 64.3 mV (ss_cold), 68.0 (tt), 87.9 (ff_hot), 68.1 or more in the samples (run S) | extracted core |
+| channel offsets A / B | 6 mV (3 sigma) | +0.78 / 0.00 mV (tt), 0.00 / 0.00 (ss_cold), +1.56 / +0.78 (ff_hot), up to +5.47 mV (A and B, sample 2) (run S) | extracted core |
 | largest device voltage on the trim bench | 1.5 V | 1.489 V (ff_hot, -40 C) | extracted core |
 | `make dr7` worst MOS at 2 Vppd | 1.5 V | 1.617 V on `xbootpa.xpgfol4` (2026-12-22), not met (pending) | extracted core |
 
-The DAC residue at ss_cold did not come back to about 0.14 LSB: it rose from 0.220 LSB in run H to 0.572 LSB, on the MSB plate of the record's first word, since `en` rises about 0.2 ns later (`doc/failures.rst`). The code error at ss_cold stayed at 0.543 LSB.
+The DAC residue at ss_cold read 0.572 LSB in run K, since at ss_cold `en` rises about 1.0 ns after the clock edge and leaves the drivers 1.3 ns before the first strobe. The rail-side driver devices of bits 7 to 3 are now twice as wide, and it reads 0.145 LSB (`doc/failures.rst`, DAC residue at ss_cold after the later enable). Run S is `signoff sim signoff/skewtrim.toml adc_static` of the present commit (2026-12-23): the eight static runs with `rshunt`, on the extracted core, about 37 CPU-minutes each with eleven simulations sharing the 8 cores.
 
 ## Commands
 
@@ -92,9 +92,9 @@ The main job alone, the converter at tt printing its 64 codes and its SNDR, is `
 | `phasegen_timing` | deck (`benches/blocks/phasegen_timing.sp`) | highest strobe voltage while a channel tracks | 3 corners |
 | `core_edge` (configuration `core`) | deck (`benches/core_edge.sp`, post `benches/core_edge.py`) | extracted core alone with the four DAC arrays as load and the phase generator driving it, inputs held at mid-scale, channel A tracking while B converts: sampling edge of channel A's top-switch gate at all 32 trim codes, largest spread | 3 corners at -40 and 85 C |
 
-The converter and trim benches include the netlist that signoff hands over with the extracted core's parallel fingers merged, one instance with `m` set to the finger count for the fingers of each transistor (`benches/fingers.py`, 728 instances into 462), which solves the same equations with 25% less CPU time on a trim run; the comparison with the fingers apart is in `doc/simulator_settings.rst` (Fingers merged). `core_edge` runs the netlist as extracted.
+The converter, trim and `core_edge` benches include the netlist that signoff hands over with the extracted core's parallel fingers merged, one instance with `m` set to the finger count for the fingers of each transistor (`benches/fingers.py`, 728 instances into 462), which solves the same equations with 25% less CPU time on a trim run and about a third less on a `core_edge` run; the comparisons with the fingers apart are in `doc/simulator_settings.rst` (Fingers merged, and `core_edge` with the fingers merged). `core_edge` is a command (`benches/core_edge.py run`) that writes `benches/core_edge.sp` with the corner's header and the merged netlist and runs it.
 
-The whole-converter benches hold both trim codes at 16 and run the logic in Icarus through ngspice's d_cosim. The bridges carry the clock-to-output delays and slews of the synthesised netlist at each corner's Liberty (`synth/bridges.py`). They run at gear with `trtol` 7, which d_cosim would otherwise lower to 1. The static record runs at `reltol` 1e-4, and the dynamic and power records at 1e-3, the cheapest settings that hold each record's figures within the bars of a comparison against gear at 1e-4 (`doc/simulator_settings.rst`). The supply, reference and common mode ramp up from 1 to 11 ns and reset is released at 20 ns. The first conversion of each channel tracks with the reset value of its trim code, so a record starts with channel A's second conversion (72.7 ns at tt) and the run ends two words after the record.
+The whole-converter benches hold both trim codes at 16 and run the logic in Icarus through ngspice's d_cosim. The bridges carry the clock-to-output delays and slews of the synthesised netlist at each corner's Liberty (`synth/bridges.py`). They run at gear with `trtol` 7, which d_cosim would otherwise lower to 1. The static record runs at `reltol` 3e-4 with `rshunt` 1e12 (1 Tohm from every node to ground, without which mismatch sample 1 stopped at 47 ns), a setting that kept every code and held the code error, residue and top plate within their bars against a reltol 1e-5 reference at ss_cold, ff_hot and mismatch sample 1, while 1e-3 moved codes (`doc/simulator_settings.rst`, Static record against a converged reference). The dynamic and power records run at 1e-3, which held their figures against gear at 1e-4 (same page, Converter benches against a tighter reference). The supply, reference and common mode ramp up from 1 to 11 ns and reset is released at 20 ns. The first conversion of each channel tracks with the reset value of its trim code, so a record starts with channel A's second conversion (72.7 ns at tt) and the run ends two words after the record.
 
 `make converter` runs the 64-sample record as three ngspice runs at once (`PIECES=3` by default, `make converter PIECES=1` for one run). Each piece has its own folder under the run folder, its own start-up, and 22, 22 or 20 samples. The input phase of each piece is set so that its samples fall on the same instants of the same sine as in the whole record, and the codes are joined in order before the SNDR is computed. Inside `signoff run` the bench stays one run, because signoff already gives every core a run. Note that `make converter` exits with status 1 while the model is missing, since `signoff sim` then reports the `model_agreement` row as not measured.
 
@@ -130,25 +130,25 @@ The planted logic fault `tests/faults/aux_load_while_tracking.patch` loads chann
 
 ### Run time
 
-CPU minutes of each run in run K were read from `/proc` every 5 s for every process under the clone, and the whole run from `/usr/bin/time`: 148.4 minutes and 993 CPU-minutes on 8 cores, exit status 0. The machine ran the same work about 2.2 times slower than the machine of runs H to J: a static run with the fingers merged took 52 to 59 CPU-minutes against 31 to 32.5 with the fingers apart in run J, and the power run 7.8 against 5.2 in run H (`doc/simulator_settings.rst`, Clean-clone run of commit 85b4bb0).
+CPU minutes of each run in run L were read from `/proc` every 5 s for every process under the clone, and the whole run from `/usr/bin/time`: 97.0 minutes and 706 CPU-minutes on 8 cores. The static record of mismatch sample 1 stopped after 1.8 CPU-minutes (see Results), so a whole run holds about 35 CPU-minutes more. Run L ran its trim and dynamic runs 8 to 16% faster than run K did the same work, so the machine was somewhat less slow than in run K.
 
 | Bench or phase | Runs | CPU-min a run | CPU-min in all | Minutes from the start of the run |
 |---|---|---|---|---|
-| adc_static | 8 (3 corners + 5 samples at tt) | 52.2 to 58.6 | 447.9 | 3.7 to 74.5 for seven, 69.7 to 145.1 for the eighth |
-| adc_dynamic, with its delay table and model | 1 (tt) | 56.6 | 56.6 | 3.7 to 69.6 |
-| trim, corners (channel A while B converts, 33 ramp runs and the gain run in two processes) | 6 (3 corners x 2 temperatures) | 17.0 to 18.3 | 106.6 | 73.0 to 91.4 |
-| trim, samples (each channel in turn, one process a channel) | 5 | 31.8 to 35.4 | 164.0 | 77.3 to 119.8 |
-| skew_trim (delay table with both channels at once in two processes, noise deck, model) | 16 (3 corners x 5 samples, and tt) | 4.4 to 5.4 for the block runs | 71.6 with the model runs | 91.5 to 126.0 |
-| power | 1 (tt) | 7.8 | 7.8 | 119.9 to 129.3 |
-| bitcells_loop, phasegen_timing | 6 | 0.6 to 0.7 | 3.8 | 122.1 to 123.9 |
-| logic_bench, logic_reset, flow, signoff itself and the tests | | | 8.1 | whole run |
-| faults of the converter configuration | 3 (bit-cell fault at 3 corners, model-moving fault on skew_trim at tt, logic fault) | 0.1 to 4.2 | 6.4 | 145.3 to 147.5 |
-| core_edge (configuration `core`) | 6 | 13.6 to 16.5 | 90.1 | 4.0 to 62.2 |
-| DRC, LVS, extraction and the layout fault of the core | 1 | | 1.1 | 3.4 to 62.5 |
-| build: logic, flow and layout | 1 | | 1.7 | 0.1 to 2.6 |
-| Total | | | 966 read from `/proc` | 993 from `/usr/bin/time` |
+| adc_static (reltol 3e-4) | 8 (3 corners + 5 samples at tt), all started at once | 34.6 to 35.5; sample 1 stopped at 1.8 | 246.7 | 2.8 to 56.7 |
+| adc_dynamic, with its delay table and model | 1 (tt) | 49.6 | 49.6 | 2.8 to 76.1 |
+| trim, corners (channel A while B converts, 33 ramp runs and the gain run in two processes) | 6 (3 corners x 2 temperatures) | 13.5 to 15.9 | 87.8 | 5.5 to 69.3 |
+| trim, samples (each channel in turn, one process a channel) | 5 | 28.5 to 29.2 | 144.2 | 54.1 to 86.6 |
+| skew_trim (delay table with both channels at once in two processes, noise deck, model) | 16 (3 corners x 5 samples, and tt) | 3.9 to 7.1 with the model runs | 67.9 | 56.9 to 90.1 |
+| power | 1 (tt) | 7.4 | 7.4 | 85.2 to 94.0 |
+| bitcells_loop, phasegen_timing | 6 | 0.5 to 0.8 | 3.8 | 85.5 to 88.5 |
+| logic_bench, logic_reset, flow, signoff itself and the tests | | | 6.8 | whole run |
+| faults of the converter configuration | 3 (bit-cell fault at 3 corners, model-moving fault on skew_trim at tt, logic fault) | 0.5 to 3.4 | 5.2 | 94.1 to 96.0 |
+| core_edge (configuration `core`, fingers merged) | 6 | 9.1 to 11.0 | 59.5 | 3.1 to 48.0 |
+| DRC, LVS, extraction and the layout fault of the core | 1 | | 0.8 | 2.7 to 48.3 |
+| build: logic, flow and layout | 1 | | 1.2 | 0.1 to 1.9 |
+| Total | | | 681 read from `/proc` | 706 from `/usr/bin/time` |
 
-The 90-minute plan is not met on this machine, and neither is the 120-minute limit within which a submission lands. The rows alone hold about 960 CPU-minutes, which even on 8 cores kept busy throughout takes 120 minutes here; the eighth static run, started only when the dynamic run ended at 69.7 minutes, ran for 75 minutes, its last 25 alone. At the rates of run J (2.2 times faster) the same runs would come to about 440 CPU-minutes, which on 8 cores is an estimated 60 to 75 minutes; that estimate was not run. What was cut since the run of commit 85b4bb0, which was stopped at 79 minutes: the trim bench runs code 0 both ways and the other codes rising only (33 ramp runs a channel in place of 64), the extracted core's fingers are merged for the converter and trim benches (25% less CPU time on a trim run), and the delay table of `skew_trim` tracks both channels at once (10 ramp runs in place of 18). The comparisons behind each are in `doc/simulator_settings.rst`. The static runs (about 45% of the total) are the run to shorten next, by a setting judged against a converged reference or by running the record in pieces inside the command.
+Run L is within the 120-minute limit within which a submission lands, and 7 minutes over the plan's 90. Against run K it cut 287 CPU-minutes and 51 minutes: the static record runs at reltol 3e-4 after a comparison with a reltol 1e-5 reference (a static run 35 CPU-minutes against 52 to 59), `core_edge` runs the extracted core with its fingers merged (9 to 11 CPU-minutes against 13.6 to 16.5), and the converter's sign-off takes one worker more than the cores, so all eight static runs and the dynamic run start together and no static run waits for the dynamic one (the eighth static run of run K started at 69.7 minutes and ended last at 145.1). The comparisons behind each are in `doc/simulator_settings.rst`. Since run L the static record also sets `rshunt`; its eight runs in run S took about 37 CPU-minutes each (Results), so a clean-clone run of the present commit is estimated at about 100 minutes on this machine, and none has been made. The last 40 minutes of run L are the trim samples, `skew_trim`, `power` and the faults, each started when a worker came free.
 
 ## Ports
 
