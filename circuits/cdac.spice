@@ -50,8 +50,8 @@ xdrv8_pe b8 en_b up8 vref sg13_lv_pmos w=0.8u ng=1 l=0.13u
 xdrv8_ne b8 en down8 vss sg13_lv_nmos w=0.15u ng=1 l=0.13u
 xdrv8_nd down8 dn8 vss vss sg13_lv_nmos w=0.15u ng=1 l=0.13u
 
-* The plate-side devices (pe, ne) set the plate's load while it tracks and stay as sized for the
-* first cut. From bit 7 to bit 3 the rail-side devices (pd, nd), whose drains see only the stack's
+* The plate-side devices (pe, ne) set the plate's load while it tracks and keep their sizes. The
+* rail-side devices (pd, nd) of bits 7 to 3, whose drains see only the stack's
 * inner node, are twice as wide, since at ss_cold en rises about 1.0 ns after the clock edge and
 * every plate must settle in the 1.3 ns left before the first strobe; this cut the residue there
 * from 0.56 to 0.15 LSB on a 16-word static record (doc/failures.rst).
