@@ -252,19 +252,21 @@ def test_aux_codes_need_every_enable():
         converter.aux_codes(table, 1.2, [0, 1], [10e-9, 20e-9])
 
 
-@pytest.mark.parametrize("kind, reltol", [("static", "0.0003"), ("clip", "0.0001"), ("dynamic", "0.001"), ("power", "0.001")])
-def test_each_record_sets_its_tolerance(monkeypatch, tmp_path, kind, reltol):
+def record_deck_lines(monkeypatch, tmp_path, kind):
+    """Lines of a record's deck, written with an empty header and core."""
     for name, text in (("HEADER", "* empty\n"), ("NETLIST", ".subckt core a b\n.ends\n")):
         (tmp_path / name).write_text(text)
         monkeypatch.setenv(f"SIGNOFF_{name}", str(tmp_path / name))
-    lines = converter.deck(kind, "tt", 1.2, 0.8, 16, 16, tmp_path).split("\n")
+    return converter.deck(kind, "tt", 1.2, 0.8, 16, 16, tmp_path).split("\n")
+
+
+@pytest.mark.parametrize("kind, reltol", [("static", "0.0003"), ("clip", "0.0001"), ("dynamic", "0.001"), ("power", "0.001")])
+def test_each_record_sets_its_tolerance(monkeypatch, tmp_path, kind, reltol):
+    lines = record_deck_lines(monkeypatch, tmp_path, kind)
     assert [line for line in lines if line.startswith("option reltol")] == [f"option reltol={reltol}"]
 
 
 @pytest.mark.parametrize("kind, lines", [("static", ["option rshunt=1e+12"]), ("clip", []), ("dynamic", []), ("power", [])])
 def test_only_the_static_record_sets_a_shunt(monkeypatch, tmp_path, kind, lines):
-    for name, text in (("HEADER", "* empty\n"), ("NETLIST", ".subckt core a b\n.ends\n")):
-        (tmp_path / name).write_text(text)
-        monkeypatch.setenv(f"SIGNOFF_{name}", str(tmp_path / name))
-    deck = converter.deck(kind, "tt", 1.2, 0.8, 16, 16, tmp_path).split("\n")
+    deck = record_deck_lines(monkeypatch, tmp_path, kind)
     assert [line for line in deck if line.startswith("option rshunt")] == lines
