@@ -368,3 +368,8 @@ Attempts, each a 16-word static record (one input period, the record's first hal
 - Every driver device of bits 7 to 3 and the enable inverter twice as wide: 0.133 LSB, but the plate-side devices add drain capacitance to the plates that the tracking network must charge, which would move the trim delays.
 
 The second is adopted in ``circuits/cdac.spice``: it leaves the plates' load while tracking as it was, since the wider devices' drains sit on the inner node of each driver stack, and it adds load only to the bit cells' outputs. The figure of the whole record is read again by ``adc_static`` in CI.
+
+core_edge as a command missed the flat probe names
+--------------------------------------------------
+
+The first cut of ``core_edge`` as a command wrote the deck with the merged netlist but kept the deck's probes as the schematic names them (``v(xcore.xtopa.gate)``). signoff had renamed them to the extracted core's flat nets (``xcore.xtopa_gate``) while the bench was a deck, and the command does not pass through that step, so its first ``signoff sim`` at ss_cold and 85 C stopped with "no such vector as v(xcore.xtopa.gate)". The command now asks ``trim_delay.hierarchical_netlist`` whether the core is flat and renames the probes itself, and a unit test checks both forms.
