@@ -148,7 +148,7 @@ CPU minutes of each run in run L were read from `/proc` every 5 s for every proc
 | build: logic, flow and layout | 1 | | 1.2 | 0.1 to 1.9 |
 | Total | | | 681 read from `/proc` | 706 from `/usr/bin/time` |
 
-Run L is within the 120-minute limit within which a submission lands, and 7 minutes over the plan's 90. Against run K it cut 287 CPU-minutes and 51 minutes: the static record runs at reltol 3e-4 after a comparison with a reltol 1e-5 reference (a static run 35 CPU-minutes against 52 to 59), `core_edge` runs the extracted core with its fingers merged (9 to 11 CPU-minutes against 13.6 to 16.5), and the converter's sign-off takes one worker more than the cores, so all eight static runs and the dynamic run start together and no static run waits for the dynamic one (the eighth static run of run K started at 69.7 minutes and ended last at 145.1). The comparisons behind each are in `doc/simulator_settings.rst`. Since run L the static record also sets `rshunt`; its eight runs in run S took about 37 CPU-minutes each (Results), so a clean-clone run of the present commit is estimated at about 100 minutes on this machine, and none has been made. The last 40 minutes of run L are the trim samples, `skew_trim`, `power` and the faults, each started when a worker came free.
+Run L is within the 120-minute limit within which a submission lands, and 7 minutes over the plan's 90. Against run K it cut 287 CPU-minutes and 51 minutes: the static record runs at reltol 3e-4 after a comparison with a reltol 1e-5 reference (a static run 35 CPU-minutes against 52 to 59), `core_edge` runs the extracted core with its fingers merged (9 to 11 CPU-minutes against 13.6 to 16.5), and the converter's sign-off takes one worker more than the cores, so all eight static runs and the dynamic run start together and no static run waits for the dynamic one (the eighth static run of run K started at 69.7 minutes and ended last at 145.1). The comparisons behind each are in `doc/simulator_settings.rst`. Since run L the static record also sets `rshunt`; its eight runs in run S took about 37 CPU-minutes each (Results), so a clean-clone run of the present commit is estimated at about 100 minutes on this machine. Run M, the clean-clone `.ci/run` of commit 6ba0845 started at 12:52 on 2026-12-23, had not ended when the session closed: at 44.5 minutes all eight static runs, mismatch sample 1 among them, were still running at 30 to 31 CPU-minutes each, and `core_edge` had passed its six runs; its result is not known. The last 40 minutes of run L are the trim samples, `skew_trim`, `power` and the faults, each started when a worker came free.
 
 ## Ports
 
