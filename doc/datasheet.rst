@@ -13,7 +13,7 @@ The output is offset binary. For a differential input vid = vinp - vinn the idea
 Skew trim
 ~~~~~~~~~
 
-Each side of each channel has one main bootstrap that drives nine tracking branches, one for each DAC capacitor (bits 7 to 0 and the dummy). Five auxiliary branches sit on the capacitors of bits 7 to 3 and are enabled by bits 4 to 0 of the channel's trim code. Every branch is a kit rppd resistor in series with a bootstrapped switch of at most a quarter of its resistance, so the tracking delay follows the resistors over process, supply and temperature. Each aux switch has its own small bootstrap, and a disabled aux gate rests at ground.
+Each side of each channel has one main bootstrap that drives nine tracking branches, one for each DAC capacitor (bits 7 to 0 and the dummy). Five auxiliary branches sit on the capacitors of bits 7 to 3 and are enabled by bits 4 to 0 of the channel's trim code. Every branch is a kit rppd resistor in series with a bootstrapped switch of at most a quarter of its resistance, so the tracking delay follows the resistors over process, supply and temperature. Each aux switch has its own small bootstrap, which tracks the input at every code. A clear trim bit holds its aux gate on that bootstrap's bottom plate, so the switch is off at zero gate-source voltage.
 
 An enabled aux branch lowers the tracking RC of its capacitor, so the held input lags the true input by less. Code 0 gives the longest tracking delay. Raising a channel's code therefore moves that channel's effective sampling instant later, while its sampling edge stays where it is. The skew between the channels follows the difference of the two delays. The whole-converter testbenches hold both codes at 16.
 
@@ -125,14 +125,12 @@ Operating conditions
    * - trim codes
      - static, 0 to 31 each
 
-The rows below are verified at three corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs resistors, capacitors and HBTs) and ff_hot (ff, 1.32 V, 85 C, bcs). The trim and edge rows also run at -40 and 85 C at each corner, and the mismatch rows draw five fixed seeds at tt.
+The rows below are simulated at three corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs resistors, capacitors and HBTs) and ff_hot (ff, 1.32 V, 85 C, bcs). The trim and edge rows also run at -40 and 85 C at each corner, and the mismatch rows draw five fixed seeds at tt.
 
 Specification
 -------------
 
-Every row of the specification is listed below. The transistor figures come from the clean-clone sign-off run H (commit 9caa4ca), in which every converter and trim testbench simulated the extracted layout of the sampling core (capacitance only), with the capacitor arrays, comparator, bit cells, latches and phase generator from the schematic. Run I (commit 2e5ea5f) ran the same circuits and ended ``SIGNOFF OPEN`` for the converter, with every failure on the pending list, and ``SIGNOFF PASS`` for the core. A row marked not yet measured has no figure because its testbench or model is not built, and it is not met.
-
-The rows marked not yet measured were first measured in the clean-clone run J (commit f5a07c0), whose figures are in the README's results: the model rows, the logic and flow rows and the power total. Run J's logic was clock-gated, and that netlist was taken back after it stopped the dynamic record, so this table has not been refreshed from run J.
+Every row of the specification is listed below. The figures come from the clean-clone sign-off run L (commit 99c1dd1, 2026-12-23), in which every converter and trim testbench simulated the extracted layout of the sampling core (capacitance only), with the capacitor arrays, comparator, bit cells, latches and phase generator from the schematic. The static rows come from run S, the eight static runs of ``signoff sim signoff/skewtrim.toml adc_static`` on commit 05e9842 (2026-12-23), because in run L the static record of mismatch sample 1 stopped with "timestep too small" and the record has since run with a 1 Tohm shunt on every node. The trim and edge rows come from one clock cycle of tracking from a charged operating point, with channel A tracking while channel B converts at the corners and each channel in turn while the other converts in the mismatch samples. The converter tracks for two cycles (cycles 8 and 9).
 
 .. list-table::
    :header-rows: 1
@@ -146,150 +144,150 @@ The rows marked not yet measured were first measured in the clean-clone run J (c
      - Status
    * - sndr_5mhz, SNDR of a 64-sample coherent sine at 5.47 MHz
      - 42 dB or more at tt
-     - 50.07 dB at tt
-     - extracted core
-     - H
+     - 49.83 dB at tt
+     - extracted core, logic in Icarus
+     - L
      - met
    * - static_codes, largest code error of 32 samples of a 3.125 MHz sine, offset included
      - 3 LSB or less
-     - 0.653 LSB at tt, 0.543 LSB at ss_cold, 0.681 LSB at ff_hot
+     - 0.654 LSB at tt, 0.543 LSB at ss_cold, 0.682 LSB at ff_hot
      - extracted core
-     - H
+     - S
      - met
    * - static_codes_mismatch
      - 3 LSB or less
-     - 0.880, 0.878, 1.784, 0.866 and 1.680 LSB in samples 1 to 5 at tt
+     - 1.484 LSB at worst (samples 1 and 2), 0.878, 1.271 and 0.780 LSB in samples 3 to 5 at tt
      - extracted core
-     - H
+     - S
      - met
    * - trim_range, each channel
      - 20 ps or more
-     - 17.24 ps at ff_hot and -40 C, 18.14 ps at ff_hot and 85 C, 24.38 to 37.55 ps at tt and ss_cold at both temperatures
+     - 26.62 ps at ff_hot and -40 C, 26.64 ps at ff_hot and 85 C, 35.43 to 35.70 ps at tt, 49.46 to 51.75 ps at ss_cold
      - extracted core
-     - H
-     - unmet
+     - L
+     - met
    * - trim_step, largest step between adjacent codes
      - 2.5 ps or less
-     - 5.40 to 6.21 ps over every corner and temperature, 6.21 ps at ff_hot and -40 C
+     - 2.165 ps at ss_cold and -40 C, 2.014 ps at ss_cold and 85 C, 0.927 to 1.336 ps at the other corners and temperatures
      - extracted core
-     - H
-     - unmet
+     - L
+     - met
    * - trim_monotonic, smallest step between adjacent codes
      - 0 ps or more
-     - -1.42 to -0.39 ps over every corner and temperature, -1.42 ps at ff_hot and -40 C
+     - 0.608 ps at ff_hot and -40 C, 0.651 to 0.721 ps at the other corners and temperatures
      - extracted core
-     - H
-     - unmet
+     - L
+     - met
    * - edge_shift, sampling-edge movement over the 32 codes
      - 0.3 ps or less
-     - 0.129 ps at ss_cold and 85 C, 0.020 to 0.072 ps at the other corners and temperatures
+     - 0.195 ps at ss_cold and 85 C, 0.073 to 0.143 ps at the other corners and temperatures
      - extracted core
-     - H
+     - L
      - met
    * - trim_range_mismatch
      - 20 ps or more
-     - 24.15 ps at worst over samples 1 to 5 at tt
+     - 35.20 ps at worst (sample 5) at tt
      - extracted core
-     - H
+     - L
      - met
    * - trim_step_mismatch
      - 2.5 ps or less
-     - 5.78 ps at worst over samples 1 to 5 at tt
+     - 1.351 ps at worst (sample 3) at tt
      - extracted core
-     - H
-     - unmet
+     - L
+     - met
    * - trim_monotonic_mismatch
      - 0 ps or more
-     - -1.13 ps at worst over samples 1 to 5 at tt
+     - 0.522 ps at worst (sample 2) at tt
      - extracted core
-     - H
-     - unmet
+     - L
+     - met
    * - edge_shift_mismatch
      - 0.3 ps or less
-     - 0.113 ps at worst over samples 1 to 5 at tt
+     - 0.118 ps at worst (sample 5) at tt
      - extracted core
-     - H
+     - L
      - met
    * - core_edge_shift, the core alone with the DAC arrays as its load
      - 0.3 ps or less
-     - 0.087 ps at ss_cold and 85 C, 0.020 to 0.079 ps at the other corners and temperatures
+     - 0.202 ps at ss_cold and 85 C, 0.066 to 0.161 ps at the other corners and temperatures
      - extracted core
-     - H
+     - L
      - met
    * - skew_spur, spur at fs/2 - fin at 24 MHz after trim against injected skew up to 12 ps
      - -65 dBc or less, 5 samples at each corner
-     - not yet measured
-     - model
-     - none
-     - not yet measured
+     - -80.75 dBc at worst (tt, sample 1), -81.03 to -86.93 dBc at ff_hot, -81.27 to -88.67 dBc at ss_cold
+     - model, delay table from the extracted core
+     - L
+     - met
    * - model_agreement, model SNDR against transistors on the 5.47 MHz record
      - 1.5 dB or less at tt
-     - not yet measured
-     - model
-     - none
-     - not yet measured
+     - 0.297 dB (model 50.13 dB with its noise off)
+     - model against the extracted core
+     - L
+     - met
    * - sndr_24mhz_trimmed (stretch), SNDR at 24 MHz after trim
      - 46 dB or more, 5 samples at each corner
-     - not yet measured
-     - model
-     - none
-     - not yet measured
+     - 49.02 dB at worst (ff_hot, sample 2)
+     - model with its noise estimate
+     - L
+     - met
    * - power, supply and reference of the transistors plus the routed logic
      - 1.4 mW or less at tt
-     - Total not yet measured. The transistors alone take 0.433 mW at tt (supply 0.391 mW, reference 0.043 mW).
+     - 1.543 mW at tt (transistors 0.460 mW, routed logic 1.083 mW)
      - extracted core and routed logic
-     - H
-     - not yet measured
+     - L
+     - not met
    * - logic_bench, failures of the self-checking bench around the model
      - 0
-     - not yet measured
+     - 0 in 219 words
      - logic with the model
-     - none
-     - not yet measured
+     - L
+     - met
    * - logic_reset, outputs unknown after reset in Icarus
      - 0
-     - not yet measured
-     - logic in Icarus
-     - none
-     - not yet measured
+     - 0 of 126 checks
+     - routed logic in Icarus
+     - L
+     - met
    * - flow_violations, routing and antenna violations
      - 0
-     - not yet measured
+     - 0
      - routed logic
-     - none
-     - not yet measured
+     - L
+     - met
    * - flow_derate, on-chip variation derate in timing
      - 5 % or more
-     - not yet measured
+     - 5 %
      - routed logic
-     - none
-     - not yet measured
+     - L
+     - met
    * - setup_slack_slow, worst setup slack at the slow corner
      - 0 ns or more
-     - not yet measured
+     - 0.250 ns
      - routed logic
-     - none
-     - not yet measured
+     - L
+     - met
    * - hold_slack_slow, worst hold slack at the slow corner
      - 0 ns or more
-     - not yet measured
+     - 0.257 ns
      - routed logic
-     - none
-     - not yet measured
+     - L
+     - met
    * - setup_slack_fast, worst setup slack at the fast corner
      - 0 ns or more
-     - not yet measured
+     - 0.701 ns
      - routed logic
-     - none
-     - not yet measured
+     - L
+     - met
    * - hold_slack_fast, worst hold slack at the fast corner
      - 0 ns or more
-     - not yet measured
+     - 0.107 ns
      - routed logic
-     - none
-     - not yet measured
+     - L
+     - met
 
-The project adds three rows for the bit loop and the strobe window, whose blocks lie outside the core.
+The project adds four rows, for the bit loop, the strobe window and the model-moving fault.
 
 .. list-table::
    :header-rows: 1
@@ -305,38 +303,42 @@ The project adds three rows for the bit loop and the strobe window, whose blocks
      - code 93
      - 93 at tt, ss_cold and ff_hot
      - schematic
-     - H
+     - L
      - met
    * - decided_code, the same stimulus with every comparison decided
      - code 178
      - 178 at tt, ss_cold and ff_hot
      - schematic
-     - H
+     - L
      - met
    * - strobe_idle, highest strobe voltage while the channel tracks
      - 0.1 V or less
-     - 1.1 mV at worst
+     - 1.07 mV at worst (ff_hot)
      - schematic
-     - H
+     - L
+     - met
+   * - skew_spur_tt, skew_spur at tt alone
+     - -65 dBc or less
+     - -82.13 dBc
+     - model, delay table from the extracted core
+     - L
      - met
 
-The trim rows are unmet on the extracted core, while the schematic met every trim row before the core was drawn (run G). Each enabled aux bootstrap loads the input through about 25 fF of its own wiring, which costs every trim bit about 1.3 ps at ss_cold and 85 C and 2.2 ps at ff_hot and -40 C (Design review, "Review of the drawn core", LY4). Trim bit 0 sits on the bit 3 capacitor, where even an aux branch of zero resistance gains less than 1.9 ps, so its weight turns negative and the delay is not monotonic in the code. The carries into bits 2 to 4 then exceed 2.5 ps, and at ff_hot the range falls below 20 ps. The drivers and boost capacitors were sized for the extracted loads, the held charge is read after the plates settle, and the aux 0, 1 and 4 resistors were retuned, without meeting the rows (Design failures, from "Trim collapsed on the first extracted core" to "Small trim bits lost to the aux bootstraps' wiring"). The fix left is a compact drawing of the aux bootstraps, or aux branches 0 and 1 on larger capacitors.
-
-The largest voltage across two terminals of a core device lies above the supply. This is an open item of the design budget, not a row of the specification.
+The largest voltage between drain, gate and source of a core device lies above the supply. This is an open item of the design budget, not a row of the specification. In the floating domains of the bootstraps the gates, drains and sources of the NMOS devices sit up to about vin + vdd above the grounded substrate, which is above the 1.6 V that the kit's lv MOS model card sets from gate, drain and source to bulk.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 30 30
 
-   * - Figure
+   * - Figure, between drain, gate and source
      - Value
      - Run
    * - largest device voltage in the trim testbench, inputs within full scale
-     - 1.477 V at ff_hot and -40 C, above the 1.32 V supply and below the model's 1.5 V Vds
-     - H
+     - 1.489 V at ff_hot and -40 C, above the 1.32 V supply and below the model's 1.5 V Vds
+     - L
    * - largest device voltage at 2 Vppd, codes 0, 21 and 31
-     - 1.588 V for 25 ps across drain and source of the aux 4 cascode (``xbootpa.xcas4``), above the model's 1.5 V Vds
-     - ``make dr7`` at ff_hot and -40 C, extracted core of commit 3d3e0b4
+     - 1.617 V drain to source on ``xbootpa.xpgfol4`` at code 0, above the model's 1.5 V Vds
+     - ``make dr7`` at ff_hot and -40 C, extracted core of 2026-12-22
 
 Plots
 -----

@@ -24,7 +24,7 @@ Channels A and B each convert at 25 MS/s from the 250 MHz clock, B half a channe
 
 Run L is the clean-clone `.ci/run` of commit 99c1dd1 (2026-12-23, empty HOME, 8 cores). It took 97.0 minutes and 706 CPU-minutes (`/usr/bin/time`) and ended with exit status 2. `signoff/core.toml` ended `SIGNOFF PASS` (DRC, LVS, extraction, `core_edge` and the layout fault). `signoff/skewtrim.toml` ended `SIGNOFF FAIL`: 24 of its 26 rows passed, `power` failed under its row in `signoff/pending`, and `static_codes_mismatch` got no value, because the static record of mismatch sample 1 stopped at 47 ns with "timestep too small". The static record now sets `rshunt` (`doc/failures.rst`, Mismatch sample 1 stopped in the converter), and its eight runs were made again on the commit that does so (`signoff sim signoff/skewtrim.toml adc_static`, 2026-12-23, run S below); no clean-clone run of that commit was made. Every figure below is from run L unless a row names run S or another run.
 
-The trim rows come from the operating condition: channel A tracking while channel B converts at the corners, and each channel in turn while the other converts in the mismatch samples, since a comparison with both channels tracking at once did not fit the edge and smallest-step rows' margins. The delay table of `skew_trim` tracks both channels at once, which that comparison allows for the skew search (`doc/simulator_settings.rst`, Both channels at once). At a corner the two channels are one drawing mirrored: in the delay table at tt with each channel in turn, channel B read within 0.01 ps of channel A at all seven codes (2026-12-22). The converter, trim and `core_edge` benches simulate the extracted core with its parallel fingers merged (`doc/simulator_settings.rst`, Fingers merged). The arrays, comparator, bit cells, latches and phase generator are their schematics in every bench.
+The trim rows come from the operating condition: channel A tracking while channel B converts at the corners, and each channel in turn while the other converts in the mismatch samples, since a comparison with both channels tracking at once did not fit the edge and smallest-step rows' margins. The trim and `core_edge` benches track for one clock cycle from a charged operating point, while the converter tracks for two (cycles 8 and 9), so the trim and edge figures are those of one cycle of tracking. The delay table of `skew_trim` tracks both channels at once, which that comparison allows for the skew search (`doc/simulator_settings.rst`, Both channels at once). At a corner the two channels are one drawing mirrored: in the delay table at tt with each channel in turn, channel B read within 0.01 ps of channel A at all seven codes (2026-12-22). The converter, trim and `core_edge` benches simulate the extracted core with its parallel fingers merged (`doc/simulator_settings.rst`, Fingers merged). The arrays, comparator, bit cells, latches and phase generator are their schematics in every bench.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
@@ -62,8 +62,8 @@ Figures outside the rows, with their budgets from the plan and the design review
 | largest DAC residue at a strobe | 0.25 LSB | 0.145 LSB (ss_cold, bit 7 strobe), 0.052 (tt), 0.061 (ff_hot), 0.048 to 0.056 in the samples (run S) | extracted core |
 | lowest top plate | 0 V or more | 64.3 mV (ss_cold), 68.0 (tt), 87.9 (ff_hot), 68.1 or more in the samples (run S) | extracted core |
 | channel offsets A / B | 6 mV (3 sigma) | +0.78 / 0.00 mV (tt), 0.00 / 0.00 (ss_cold), +1.56 / +0.78 (ff_hot), up to +5.47 mV (A and B, sample 2) (run S) | extracted core |
-| largest device voltage on the trim bench | 1.5 V | 1.489 V (ff_hot, -40 C) | extracted core |
-| `make dr7` worst MOS at 2 Vppd | 1.5 V | 1.617 V on `xbootpa.xpgfol4` (2026-12-22), not met (pending) | extracted core |
+| largest device voltage between drain, gate and source on the trim bench | 1.5 V | 1.489 V (ff_hot, -40 C) | extracted core |
+| `make dr7` worst MOS between drain, gate and source at 2 Vppd | 1.5 V | 1.617 V on `xbootpa.xpgfol4` (2026-12-22), not met (pending) | extracted core |
 
 The DAC residue at ss_cold read 0.572 LSB in run K, since at ss_cold `en` rises about 1.0 ns after the clock edge and leaves the drivers 1.3 ns before the first strobe. The rail-side driver devices of bits 7 to 3 are now twice as wide, and it reads 0.145 LSB (`doc/failures.rst`, DAC residue at ss_cold after the later enable). Run S is `signoff sim signoff/skewtrim.toml adc_static` of the present commit (2026-12-23): the eight static runs with `rshunt`, on the extracted core, about 37 CPU-minutes each with eleven simulations sharing the 8 cores.
 
@@ -87,10 +87,10 @@ The main job alone, the converter at tt printing its 64 codes and its SNDR, is `
 | `power` | command (`benches/converter.py power`) | supply and reference power over four conversions per channel, plus the routed logic's power from the flow's report (`total_mw`) | tt |
 | `skew_trim` | command (`benches/skew_trim.py run`) | the trim deck at codes 0, 1, 2, 4, 8, 16 and 31 with both channels tracking at once (gain run, code 0 both ways, six codes rising, dealt between two processes; the comparison with the operating condition that allows it is in `doc/simulator_settings.rst`, Both channels at once), the delay table of all 32 codes from the bit weights, `.noise` of the comparator and the sampled kT/C as a noise estimate, then the real-number model (`model/`) in Icarus for injected skew of -12 to 12 ps in 1 ps steps on top of the measured skew, equal gain and offset, the best code pair from the table: worst image at fs/2 - fin for a 24.01 MHz input on 4096 samples with the noise off (`spur_dbc`), and the worst SNDR with the noise on (`sndr_db`) | 3 corners x 5 samples, and tt (project row `skew_spur_tt`) |
 | `flow`, `logic_reset`, `logic_bench` | command, no corners (`benches/flow.py`, `benches/logic_reset.py`, `benches/logic_bench.py`) | routing and antenna violations, derate and setup and hold slack at the slow and fast Liberty corners from the reports of `make flow`; unknown outputs of the routed netlist after reset in Icarus; failures of the self-checking bench of `sar_ctrl` inside the model (words against ideal codes, channel order, word rate, reset, trim pins toggled near the sampling edges) | once |
-| `trim` | command (`benches/trim_delay.py run`, deck `benches/trim.sp`) | core, DAC arrays and phase generator from the bench clock through 50 ohm, supply through 0.5 ohm, one channel tracking while the other converts (channel A at the corners, each channel in turn in the samples): held values of a rising ramp at each of the 32 codes and a falling ramp at code 0, read from 2.2 ns after the sampling instant, trim range, largest and smallest step, sampling edge at the top-switch gate against the clock edge (on a 10 ps grid of forced time points through the edge chain), spread of the input's lag behind the source over the codes (`input_lag_shift_ps`), largest device voltage; gear, reltol 1e-3 and trtol 1, chosen against a reltol 1e-5 reference (`doc/simulator_settings.rst`) | 3 corners at -40 and 85 C + 5 mismatch samples |
+| `trim` | command (`benches/trim_delay.py run`, deck `benches/trim.sp`) | core, DAC arrays and phase generator from the bench clock through 50 ohm, supply through 0.5 ohm, one channel tracking for one clock cycle while the other converts (channel A at the corners, each channel in turn in the samples): held values of a rising ramp at each of the 32 codes and a falling ramp at code 0, read from 2.2 ns after the sampling instant, trim range, largest and smallest step, sampling edge at the top-switch gate against the clock edge (on a 10 ps grid of forced time points through the edge chain), spread of the input's lag behind the source over the codes (`input_lag_shift_ps`), largest device voltage; gear, reltol 1e-3 and trtol 1, chosen against a reltol 1e-5 reference (`doc/simulator_settings.rst`) | 3 corners at -40 and 85 C + 5 mismatch samples |
 | `bitcells_loop` | deck (`benches/blocks/bitcells_loop.sp`) | bit-cell array with an undecided comparison and with every comparison decided | 3 corners |
 | `phasegen_timing` | deck (`benches/blocks/phasegen_timing.sp`) | highest strobe voltage while a channel tracks | 3 corners |
-| `core_edge` (configuration `core`) | deck (`benches/core_edge.sp`, post `benches/core_edge.py`) | extracted core alone with the four DAC arrays as load and the phase generator driving it, inputs held at mid-scale, channel A tracking while B converts: sampling edge of channel A's top-switch gate at all 32 trim codes, largest spread | 3 corners at -40 and 85 C |
+| `core_edge` (configuration `core`) | command (`benches/core_edge.py run`, deck `benches/core_edge.sp`) | extracted core alone with the four DAC arrays as load and the phase generator driving it, inputs held at mid-scale, channel A tracking for one clock cycle while B converts: sampling edge of channel A's top-switch gate at all 32 trim codes, largest spread | 3 corners at -40 and 85 C |
 
 The converter, trim and `core_edge` benches include the netlist that signoff hands over with the extracted core's parallel fingers merged, one instance with `m` set to the finger count for the fingers of each transistor (`benches/fingers.py`, 728 instances into 462), which solves the same equations with 25% less CPU time on a trim run and about a third less on a `core_edge` run; the comparisons with the fingers apart are in `doc/simulator_settings.rst` (Fingers merged, and `core_edge` with the fingers merged). `core_edge` is a command (`benches/core_edge.py run`) that writes `benches/core_edge.sp` with the corner's header and the merged netlist and runs it.
 
