@@ -255,11 +255,16 @@ def simulate(kind):
     return (table, text) + supplies()
 
 
-def converted(table, vdd, vref, count):
+def sampled_words(table, vdd):
+    """Code, channel and sampling instant of every word, and which words belong to the record after the start-up."""
     times, codes, channels = words(table, vdd)
     instants = sampling_instants(table, vdd, times, channels)
-    keep = np.isfinite(instants) & (instants > SETTLE - 5e-9)
-    times, codes, channels, instants = times[keep], codes[keep], channels[keep], instants[keep]
+    return codes, channels, instants, np.isfinite(instants) & (instants > SETTLE - 5e-9)
+
+
+def converted(table, vdd, vref, count):
+    codes, channels, instants, keep = sampled_words(table, vdd)
+    codes, channels, instants = codes[keep], channels[keep], instants[keep]
     if len(codes) < count:
         raise WaveformError(f"only {len(codes)} words after the start-up, {count} needed")
     if np.any(channels[:-1] == channels[1:]):
@@ -268,11 +273,26 @@ def converted(table, vdd, vref, count):
     return codes[:count], channels[:count], instants[:count], vid
 
 
+def first_words(table, vdd):
+    """Code, channel, instant and input of the words before the record, which must be A's first word and then B's."""
+    codes, channels, instants, recorded = sampled_words(table, vdd)
+    early = np.arange(len(codes)) < np.argmax(recorded)
+    if list(channels[early]) != [0, 1]:
+        raise WaveformError(f"channels {list(channels[early])} before the record, where A's first word and B's were expected")
+    if not np.all(np.isfinite(instants[early])):
+        raise WaveformError("a first word has no sampling edge")
+    vid = value_at(table["time"], table["vinp_src"] - table["vinn_src"], instants[early])
+    return codes[early], channels[early], instants[early], vid
+
+
 def static():
     table, _, vdd, vref = simulate("static")
     codes, channels, instants, vid = converted(table, vdd, vref, RECORDS["static"]["samples"])
     print_words(codes, channels, instants, vid, vref)
     figure("code_error_lsb", code_error_lsb(codes, vid, vref))
+    first = first_words(table, vdd)
+    print_words(*first, vref, label="first word")
+    figure("first_word_error_lsb", code_error_lsb(first[0], first[3], vref))
     static_parts(codes, channels, vid, vref)
     time = table["time"]
     residue, by_bit = [], {}
@@ -308,9 +328,9 @@ def lowest_top_plate(table, vdd):
     return min(lowest)
 
 
-def print_words(codes, channels, instants, vid, vref):
+def print_words(codes, channels, instants, vid, vref, label="word"):
     for code, channel, instant, value in zip(codes, channels, instants, vid):
-        print(f"word {'ab'[channel]} {instant * 1e9:9.3f} ns  vid {value:+.4f} V  code {code:3d}  ideal {int(ideal_code(value, vref)):3d}")
+        print(f"{label} {'ab'[channel]} {instant * 1e9:9.3f} ns  vid {value:+.4f} V  code {code:3d}  ideal {int(ideal_code(value, vref)):3d}")
 
 
 def static_parts(codes, channels, vid, vref):

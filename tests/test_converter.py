@@ -270,3 +270,45 @@ def test_each_record_sets_its_tolerance(monkeypatch, tmp_path, kind, reltol):
 def test_only_the_static_record_sets_a_shunt(monkeypatch, tmp_path, kind, lines):
     deck = record_deck_lines(monkeypatch, tmp_path, kind)
     assert [line for line in deck if line.startswith("option rshunt")] == lines
+
+
+def start_table(codes, vid=0.1, words=range(6), smp_a_first=32.5e-9):
+    """Outputs from reset: A samples at 32.5 ns and B at 52.5 ns, every 40 ns, each word 32 ns after its edge."""
+    time = np.arange(0, 200e-9, 20e-12)
+    table = {"time": time, "vinp_src": np.full(time.size, 0.6 + vid / 2), "vinn_src": np.full(time.size, 0.6 - vid / 2)}
+    for name, first in (("smp_a", smp_a_first), ("smp_b", 52.5e-9)):
+        table[name] = np.where((time > first - 8e-9) & ((time - first) % 40e-9 > 32e-9), 1.2, 0.0)
+    table["valid"], table["channel"] = np.zeros_like(time), np.zeros_like(time)
+    for bit in range(8):
+        table[f"data{bit}"] = np.zeros_like(time)
+    for word in words:
+        inside = (time >= 64.5e-9 + word * 20e-9) & (time < 68.5e-9 + word * 20e-9)
+        table["valid"][inside], table["channel"][inside] = 1.2, 1.2 * (word % 2)
+        for bit in range(8):
+            table[f"data{bit}"][inside] = 1.2 * (codes[word] >> bit & 1)
+    return table
+
+
+@pytest.mark.parametrize("first, second", [(144, 147), (147, 144), (140, 144)])
+def test_first_words_read_against_their_inputs(first, second):
+    codes, channels, instants, vid = converter.first_words(start_table([first, second, 144, 144, 144, 144]), 1.2)
+    assert list(codes) == [first, second] and list(channels) == [0, 1]
+    assert instants == pytest.approx([32.5e-9, 52.5e-9], abs=30e-12)
+    assert converter.code_error_lsb(codes, vid, 0.8) == pytest.approx(3.5)
+
+
+def test_first_words_leave_the_record_alone():
+    table = start_table([0, 255, 144, 145, 146, 147])
+    assert list(converter.first_words(table, 1.2)[0]) == [0, 255]
+    assert list(converter.converted(table, 1.2, 0.8, 4)[0]) == [144, 145, 146, 147]
+
+
+@pytest.mark.parametrize("words", [[1, 2, 3, 4, 5], [0, 2, 3, 4, 5], [2, 3, 4, 5]])
+def test_missing_first_word_fails(words):
+    with pytest.raises(WaveformError, match="first word"):
+        converter.first_words(start_table([144] * 6, words=words), 1.2)
+
+
+def test_first_word_without_a_sampling_edge_fails():
+    with pytest.raises(WaveformError, match="sampling edge"):
+        converter.first_words(start_table([144] * 6, smp_a_first=72.5e-9), 1.2)
