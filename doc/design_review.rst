@@ -302,3 +302,8 @@ The drawn core, the model and the logic's flow were read as netlists and wavefor
      - Measuring both channels in the operating condition in every run would double the trim and ``skew_trim`` runs.
      - Channel A alone at the corners and each channel in turn in the samples, both channels at once in the delay table (10 ramp runs a ``skew_trim`` run in place of 18), rising ramps alone but for code 0 (33 ramp runs a channel in place of 64), and the extracted core's fingers merged for the converter and trim benches (25% less CPU time on a trim run).
      - The README's CPU table and the clean-clone run.
+   * - DC12
+     - high
+     - Reset tracked both channels with empty boost capacitors, so each first word read up to 62 LSB off with valid raised.
+     - Both channels hold from reset until their first tracking window.
+     - Row ``first_words`` of ``adc_static`` at every corner.

@@ -373,3 +373,10 @@ core_edge as a command missed the flat probe names
 --------------------------------------------------
 
 The first cut of ``core_edge`` as a command wrote the deck with the merged netlist but kept the deck's probes as the schematic names them (``v(xcore.xtopa.gate)``). signoff had renamed them to the extracted core's flat nets (``xcore.xtopa_gate``) while the bench was a deck, and the command does not pass through that step, so its first ``signoff sim`` at ss_cold and 85 C stopped with "no such vector as v(xcore.xtopa.gate)". The command now asks ``trim_delay.hierarchical_netlist`` whether the core is flat and renames the probes itself, and a unit test checks both forms.
+
+First word after reset tracked with empty boost capacitors
+----------------------------------------------------------
+
+Reset put both channels in track and kept each there until its own cycle 8. The boost capacitors of the main, aux and top-plate bootstraps charge only while a channel holds, so after power-up the first tracking ran with gates that were not boosted and the DAC plates followed the input only in part. Every converter record starts at channel A's second conversion and the logic benches run around the model, which has no bootstrap state, so no bench read the first words, and valid flagged them like any other. Once ``adc_static`` read them (``first_word_error_lsb``, row ``first_words``), channel A's first word read 176 where 230 was ideal and channel B's 189 where 251 was, 61.6 LSB off at tt (``signoff sim`` of ``adc_static``, extracted core, 2026-12-24).
+
+``sar_ctrl`` now holds both channels from reset until each one's first tracking window, so every boost capacitor is charged when tracking starts. Channel A's first sample then tracks for cycle 9 alone and channel B's for cycles 8 and 9. On the same bench at ss_cold the first words read 229 where 230 was ideal and 251 where 251 was (0.90 LSB), and the static record's code error, top plate and residue read 0.543 LSB, 64.3 mV and 0.149 LSB, against 0.543 LSB, 64.3 mV and 0.145 LSB in run S. A hand run of the same deck at ss_cold with the supply and references ramped in 100 ns and rst_n released 10 ns after them read the first words 0.17 and 0.30 LSB off.

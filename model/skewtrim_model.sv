@@ -147,7 +147,7 @@ module skewtrim_model (
   endtask
 
   // phase generator: windows registered on the rising edge, which opens the top switch
-  logic track_a = 1'b1, track_b = 1'b1;
+  logic track_a = 1'b0, track_b = 1'b0;
   logic convert_a = 1'b0, convert_b = 1'b0;
 
   always @(posedge clk) begin

@@ -50,9 +50,10 @@ module sar_ctrl (
   assign phase_a_next = count_next;
   assign phase_b_next = plus_five(count_next);
 
-  // The counter leaves reset in channel A's cycle 8. Each channel stays in
-  // track until it first reaches its own cycle 8, so both get at least two
-  // whole tracking cycles before their first conversion.
+  // Both channels hold from reset until their own first tracking window,
+  // because the boost capacitors of the input switches charge only while
+  // a channel holds. The counter leaves reset in channel A's cycle 8, so
+  // A's first sample tracks for cycle 9 alone and B's for cycles 8 and 9.
   logic run_a, run_b;
   logic run_a_next, run_b_next;
 
@@ -104,16 +105,16 @@ module sar_ctrl (
   // windows, cell reset and aux enables on the falling edge
   always_ff @(negedge clk or negedge reset_n)
     if (!reset_n) begin
-      win_a <= 2'b01;
-      win_b <= 2'b01;
+      win_a <= 2'b00;
+      win_b <= 2'b00;
       rst_a <= 1'b1;
       rst_b <= 1'b1;
       aux_a <= 5'd0;
       aux_b <= 5'd0;
     end else begin
-      win_a[0] <= !run_a || phase_a == 4'd7 || phase_a == 4'd8;
+      win_a[0] <= phase_a == 4'd7 || phase_a == 4'd8;
       win_a[1] <= run_a && phase_a != 4'd7 && phase_a != 4'd8;
-      win_b[0] <= !run_b || phase_b == 4'd7 || phase_b == 4'd8;
+      win_b[0] <= phase_b == 4'd7 || phase_b == 4'd8;
       win_b[1] <= run_b && phase_b != 4'd7 && phase_b != 4'd8;
       rst_a    <= !run_a || phase_a == 4'd8;
       rst_b    <= !run_b || phase_b == 4'd8;

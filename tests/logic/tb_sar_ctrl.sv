@@ -29,7 +29,7 @@ module tb_sar_ctrl;
   endtask
 
   // analog loop model: phasegen registers, bit cells, comparator
-  logic       track_reg_a = 1'b1, track_reg_b = 1'b1;
+  logic       track_reg_a = 1'b0, track_reg_b = 1'b0;
   logic       convert_reg_a = 1'b0, convert_reg_b = 1'b0;
   logic [7:0] cells_a = 8'h80, cells_b = 8'h80;
   logic [7:0] input_a = 8'h00, input_b = 8'h00;
@@ -41,7 +41,7 @@ module tb_sar_ctrl;
   int         last_channel = -1;
 
   always @(posedge clk) begin
-    if (track_reg_a && !win_a[0]) begin
+    if (rst_n && track_reg_a && !win_a[0]) begin
       held_a = input_a;
       samples_a++;
       sample_time_a = $time;
@@ -50,7 +50,7 @@ module tb_sar_ctrl;
       last_sample = $time;
       last_channel = 0;
     end
-    if (track_reg_b && !win_b[0]) begin
+    if (rst_n && track_reg_b && !win_b[0]) begin
       held_b = input_b;
       samples_b++;
       sample_time_b = $time;
@@ -112,6 +112,14 @@ module tb_sar_ctrl;
     return channel_b ? n >= 8 : n >= 3;
   endfunction
 
+  // The track window stands as set at the last falling edge, so before the falling edge of cycle n
+  // it is that of cycle n - 1. The first falling edge out of reset is that of cycle 2.
+  function automatic bit tracking(input int n, input int half, input int channel_b);
+    int set = half ? n : n - 1;
+    int p = (phase_a(set) + (channel_b ? 5 : 0)) % 10;
+    return set >= 2 && (p == 7 || p == 8);
+  endfunction
+
   task automatic check_channel(input int n, input int half, input int b,
                                input logic [1:0] win, input logic [7:0] sel, input logic cell_reset);
     int p;
@@ -119,17 +127,16 @@ module tb_sar_ctrl;
     logic [7:0] pointer;
     string name = b ? "B" : "A";
     p = (phase_a(n) + (b ? 5 : 0)) % 10;
+    track = tracking(n, half, b);
     if (running(n, b)) begin
-      track = (p == 7 && half == 1) || p == 8 || (p == 9 && half == 0);
       reset_cell = (p == 8 && half == 1) || (p == 9 && half == 0);
       pointer = (p <= 7) ? 8'h80 >> p : 8'h00;
     end else begin
-      track = 1'b1;
       reset_cell = 1'b1;
       pointer = 8'h00;
     end
-    if (win !== {!track, track})
-      fail($sformatf("win_%s = %b, expected %b (cycle %0d, half %0d)", name, win, {!track, track}, p, half));
+    if (win !== {running(n, b) && !track, track})
+      fail($sformatf("win_%s = %b, expected %b (cycle %0d, half %0d)", name, win, {running(n, b) && !track, track}, p, half));
     if (sel !== pointer)
       fail($sformatf("sel_%s = %b, expected %b (cycle %0d)", name, sel, pointer, p));
     if (cell_reset !== reset_cell)
@@ -155,7 +162,7 @@ module tb_sar_ctrl;
   endtask
 
   task automatic check_reset_values();
-    if ({win_a, win_b} !== 4'b0101 || {rst_a, rst_b} !== 2'b11 || {sel_a, sel_b} !== 16'h0 ||
+    if ({win_a, win_b} !== 4'b0000 || {rst_a, rst_b} !== 2'b11 || {sel_a, sel_b} !== 16'h0 ||
         {aux_a, aux_b} !== 10'h0 || data !== 8'h00 || valid !== 1'b0 || channel !== 1'b0)
       fail("outputs not at reset values");
   endtask
