@@ -132,7 +132,7 @@ The rows below are simulated at three corners: tt (1.2 V, 27 C), ss_cold (ss, 1.
 Specification
 -------------
 
-Every row of the specification is listed below. The figures come from the clean-clone sign-off run L (commit 99c1dd1, 2026-12-23), in which every converter and trim testbench simulated the extracted layout of the sampling core (capacitance only), with the capacitor arrays, comparator, bit cells, latches and phase generator from the schematic. The static rows come from run S, the eight static runs of ``signoff sim signoff/skewtrim.toml adc_static`` on commit 05e9842 (2026-12-23), because in run L the static record of mismatch sample 1 stopped with "timestep too small" and the record has since run with a 1 Tohm shunt on every node. The trim and edge rows come from one clock cycle of tracking from a charged operating point, with channel A tracking while channel B converts at the corners and each channel in turn while the other converts in the mismatch samples. The converter tracks for two cycles (cycles 8 and 9).
+Every row of the specification is listed below. The figures come from the clean-clone sign-off run N (commit 98b2f8d, 2026-12-24), in which every converter and trim testbench simulated the extracted layout of the sampling core (capacitance only), with the capacitor arrays, comparator, bit cells, latches and phase generator from the schematic. The trim and edge rows come from one clock cycle of tracking from a charged operating point, with channel A tracking while channel B converts at the corners and each channel in turn while the other converts in the mismatch samples. The converter tracks for two cycles (cycles 8 and 9).
 
 .. list-table::
    :header-rows: 1
@@ -148,148 +148,148 @@ Every row of the specification is listed below. The figures come from the clean-
      - 42 dB or more at tt
      - 49.83 dB at tt
      - extracted core, logic in Icarus
-     - L
+     - N
      - met
    * - static_codes, largest code error of 32 samples of a 3.125 MHz sine, offset included
      - 3 LSB or less
      - 0.654 LSB at tt, 0.543 LSB at ss_cold, 0.682 LSB at ff_hot
      - extracted core
-     - S
+     - N
      - met
    * - static_codes_mismatch
      - 3 LSB or less
      - 1.484 LSB at worst (samples 1 and 2), 0.878, 1.271 and 0.780 LSB in samples 3 to 5 at tt
      - extracted core
-     - S
+     - N
      - met
    * - trim_range, each channel
      - 20 ps or more
      - 26.62 ps at ff_hot and -40 C, 26.64 ps at ff_hot and 85 C, 35.43 to 35.70 ps at tt, 49.46 to 51.75 ps at ss_cold
      - extracted core
-     - L
+     - N
      - met
    * - trim_step, largest step between adjacent codes
      - 2.5 ps or less
      - 2.165 ps at ss_cold and -40 C, 2.014 ps at ss_cold and 85 C, 0.927 to 1.336 ps at the other corners and temperatures
      - extracted core
-     - L
+     - N
      - met
    * - trim_monotonic, smallest step between adjacent codes
      - 0 ps or more
      - 0.608 ps at ff_hot and -40 C, 0.651 to 0.721 ps at the other corners and temperatures
      - extracted core
-     - L
+     - N
      - met
    * - edge_shift, sampling-edge movement over the 32 codes
      - 0.3 ps or less
      - 0.195 ps at ss_cold and 85 C, 0.073 to 0.143 ps at the other corners and temperatures
      - extracted core
-     - L
+     - N
      - met
    * - trim_range_mismatch
      - 20 ps or more
      - 35.20 ps at worst (sample 5) at tt
      - extracted core
-     - L
+     - N
      - met
    * - trim_step_mismatch
      - 2.5 ps or less
      - 1.351 ps at worst (sample 3) at tt
      - extracted core
-     - L
+     - N
      - met
    * - trim_monotonic_mismatch
      - 0 ps or more
      - 0.522 ps at worst (sample 2) at tt
      - extracted core
-     - L
+     - N
      - met
    * - edge_shift_mismatch
      - 0.3 ps or less
      - 0.118 ps at worst (sample 5) at tt
      - extracted core
-     - L
+     - N
      - met
    * - core_edge_shift, the core alone with the DAC arrays as its load
      - 0.3 ps or less
      - 0.202 ps at ss_cold and 85 C, 0.066 to 0.161 ps at the other corners and temperatures
      - extracted core
-     - L
+     - N
      - met
    * - skew_spur, spur at fs/2 - fin at 24 MHz after trim against injected skew up to 12 ps
      - -65 dBc or less, 5 samples at each corner
      - -80.75 dBc at worst (tt, sample 1), -81.03 to -86.93 dBc at ff_hot, -81.27 to -88.67 dBc at ss_cold
      - model, delay table from the extracted core
-     - L
+     - N
      - met
    * - model_agreement, model SNDR against transistors on the 5.47 MHz record
      - 1.5 dB or less at tt
      - 0.297 dB (model 50.13 dB with its noise off)
      - model against the extracted core
-     - L
+     - N
      - met
    * - sndr_24mhz_trimmed (stretch), SNDR at 24 MHz after trim
      - 46 dB or more, 5 samples at each corner
      - 49.02 dB at worst (ff_hot, sample 2)
      - model with its noise estimate
-     - L
+     - N
      - met
    * - power, supply and reference of the transistors plus the routed logic
      - 1.4 mW or less at tt
-     - 1.543 mW at tt (transistors 0.460 mW, routed logic 1.083 mW)
+     - 1.555 mW at tt (transistors 0.459 mW, routed logic 1.095 mW)
      - extracted core and routed logic
-     - L
+     - N
      - not met
    * - logic_bench, failures of the self-checking bench around the model
      - 0
      - 0 in 219 words
      - logic with the model
-     - L
+     - N
      - met
    * - logic_reset, outputs unknown after reset in Icarus
      - 0
      - 0 of 126 checks
      - routed logic in Icarus
-     - L
+     - N
      - met
    * - flow_violations, routing and antenna violations
      - 0
      - 0
      - routed logic
-     - L
+     - N
      - met
    * - flow_derate, on-chip variation derate in timing
      - 5 % or more
      - 5 %
      - routed logic
-     - L
+     - N
      - met
    * - setup_slack_slow, worst setup slack at the slow corner
      - 0 ns or more
-     - 0.250 ns
+     - 0.273 ns
      - routed logic
-     - L
+     - N
      - met
    * - hold_slack_slow, worst hold slack at the slow corner
      - 0 ns or more
-     - 0.257 ns
+     - 0.235 ns
      - routed logic
-     - L
+     - N
      - met
    * - setup_slack_fast, worst setup slack at the fast corner
      - 0 ns or more
-     - 0.701 ns
+     - 0.685 ns
      - routed logic
-     - L
+     - N
      - met
    * - hold_slack_fast, worst hold slack at the fast corner
      - 0 ns or more
-     - 0.107 ns
+     - 0.097 ns
      - routed logic
-     - L
+     - N
      - met
 
-The project adds four rows, for the bit loop, the strobe window and the model-moving fault.
+The project adds five rows, for the bit loop, the strobe window, the model-moving fault and the first words after reset.
 
 .. list-table::
    :header-rows: 1
@@ -305,25 +305,31 @@ The project adds four rows, for the bit loop, the strobe window and the model-mo
      - code 93
      - 93 at tt, ss_cold and ff_hot
      - schematic
-     - L
+     - N
      - met
    * - decided_code, the same stimulus with every comparison decided
      - code 178
      - 178 at tt, ss_cold and ff_hot
      - schematic
-     - L
+     - N
      - met
    * - strobe_idle, highest strobe voltage while the channel tracks
      - 0.1 V or less
      - 1.07 mV at worst (ff_hot)
      - schematic
-     - L
+     - N
      - met
    * - skew_spur_tt, skew_spur at tt alone
      - -65 dBc or less
      - -82.13 dBc
      - model, delay table from the extracted core
-     - L
+     - N
+     - met
+   * - first_words, largest code error of each channel's first word after reset from power-up
+     - 3 LSB or less
+     - 0.904 LSB at ss_cold, 0.387 LSB at tt, 0.416 LSB at ff_hot
+     - extracted core
+     - N
      - met
 
 The largest voltage between drain, gate and source of a core device lies above the supply. This is an open item of the design budget, not a row of the specification. In the floating domains of the bootstraps the gates, drains and sources of the NMOS devices sit up to about vin + vdd above the grounded substrate, which is above the 1.6 V that the kit's lv MOS model card sets from gate, drain and source to bulk.
@@ -337,7 +343,7 @@ The largest voltage between drain, gate and source of a core device lies above t
      - Run
    * - largest device voltage in the trim testbench, inputs within full scale
      - 1.489 V at ff_hot and -40 C, above the 1.32 V supply and below the model's 1.5 V Vds
-     - L
+     - N
    * - largest device voltage at 2 Vppd, codes 0, 21 and 31
      - 1.617 V drain to source on ``xbootpa.xpgfol4`` at code 0, above the model's 1.5 V Vds
      - ``make dr7`` at ff_hot and -40 C, extracted core of 2026-12-22

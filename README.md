@@ -22,7 +22,7 @@ Channels A and B each convert at 25 MS/s from the 250 MHz clock, B half a channe
 
 ## Results
 
-Run L is the clean-clone `.ci/run` of commit 99c1dd1 (2026-12-23, empty HOME, 8 cores). It took 97.0 minutes and 706 CPU-minutes (`/usr/bin/time`) and ended with exit status 2. `signoff/core.toml` ended `SIGNOFF PASS` (DRC, LVS, extraction, `core_edge` and the layout fault). `signoff/skewtrim.toml` ended `SIGNOFF FAIL`: 24 of its 26 rows passed, `power` failed under its row in `signoff/pending`, and `static_codes_mismatch` got no value, because the static record of mismatch sample 1 stopped at 47 ns with "timestep too small". The static record now sets `rshunt` (`doc/failures.rst`, Mismatch sample 1 stopped in the converter), and its eight runs were made again on the commit that does so (`signoff sim signoff/skewtrim.toml adc_static`, 2026-12-23, run S below); no clean-clone run of that commit was made. Every figure below is from run L unless a row names run S or another run.
+Run N is the clean-clone `.ci/run` of commit 98b2f8d (2026-12-24, empty HOME, 8 cores). It took 60.3 minutes and 443 CPU-minutes (`/usr/bin/time`) and ended with exit status 0. `signoff/core.toml` ended `SIGNOFF PASS` (DRC, LVS, extraction, `core_edge` and the layout fault). `signoff/skewtrim.toml` ended `SIGNOFF OPEN`: 26 of its 27 rows passed, and `power` failed under its row in `signoff/pending`. Every figure below is from run N.
 
 The trim rows come from the operating condition: channel A tracking while channel B converts at the corners, and each channel in turn while the other converts in the mismatch samples, since a comparison with both channels tracking at once did not fit the edge and smallest-step rows' margins. The trim and `core_edge` benches track for one clock cycle from a charged operating point, while the converter tracks for two (cycles 8 and 9), so the trim and edge figures are those of one cycle of tracking. The delay table of `skew_trim` tracks both channels at once, which that comparison allows for the skew search (`doc/simulator_settings.rst`, Both channels at once). At a corner the two channels are one drawing mirrored: in the delay table at tt with each channel in turn, channel B read within 0.01 ps of channel A at all seven codes (2026-12-22). The converter, trim and `core_edge` benches simulate the extracted core with its parallel fingers merged (`doc/simulator_settings.rst`, Fingers merged). The arrays, comparator, bit cells, latches and phase generator are their schematics in every bench.
 
@@ -30,8 +30,9 @@ The trim rows come from the operating condition: channel A tracking while channe
 |---|---|---|---|---|
 | sndr_5mhz | 42 dB or more | 49.83 dB | tt | extracted core, logic in Icarus |
 | model_agreement | 1.5 dB or less | 0.297 dB (model 50.13 dB with its noise off, 50.13 dB with it on) | tt | model against the record above, parameters from its own block runs |
-| static_codes | 3 LSB or less | 0.654 (tt), 0.543 (ss_cold), 0.682 (ff_hot) LSB (run S) | 3 corners | extracted core |
-| static_codes_mismatch | 3 LSB or less | 1.484 LSB worst (samples 1 and 2); 0.878, 1.271 and 0.780 LSB in samples 3 to 5 (run S); no value in run L, where sample 1 stopped | tt, 5 samples | extracted core |
+| static_codes | 3 LSB or less | 0.654 (tt), 0.543 (ss_cold), 0.682 (ff_hot) LSB | 3 corners | extracted core |
+| static_codes_mismatch | 3 LSB or less | 1.484 LSB worst (samples 1 and 2); 0.878, 1.271 and 0.780 LSB in samples 3 to 5 | tt, 5 samples | extracted core |
+| first_words (project row) | 3 LSB or less | 0.904 (ss_cold), 0.387 (tt), 0.416 (ff_hot) LSB; 0.386 to 1.244 LSB in the samples | 3 corners | extracted core, each channel's first word after reset in the static record |
 | trim_range | 20 ps or more | 26.62 ps worst (ff_hot, -40 C); 26.64 (ff_hot, 85 C), 35.43 to 35.70 (tt), 49.46 to 51.75 (ss_cold) | 3 corners x -40 and 85 C | extracted core, channel A while B converts |
 | trim_step | 2.5 ps or less | 2.165 ps worst (ss_cold, -40 C); 2.014 (ss_cold, 85 C), 0.927 to 1.336 elsewhere | 3 corners x 2 temperatures | extracted core, channel A while B converts |
 | trim_monotonic | 0 ps or more | 0.608 ps worst (ff_hot, -40 C); 0.651 to 0.721 elsewhere | 3 corners x 2 temperatures | extracted core, channel A while B converts |
@@ -44,11 +45,11 @@ The trim rows come from the operating condition: channel A tracking while channe
 | skew_spur | -65 dBc or less | -80.75 dBc worst (tt sample 1); -81.03 to -86.93 at ff_hot, -81.27 to -88.67 at ss_cold | 3 corners x 5 samples | model, delay table from the extracted core with both channels at once |
 | skew_spur_tt (project row) | -65 dBc or less | -82.13 dBc | tt | model, as above |
 | sndr_24mhz_trimmed (stretch) | 46 dB or more | 49.02 dB worst (ff_hot sample 2) | 3 corners x 5 samples | model with its noise estimate |
-| power | 1.4 mW or less | 1.543 mW (transistors 0.460, routed logic 1.083), not met (pending) | tt | extracted core, routed logic's report |
+| power | 1.4 mW or less | 1.555 mW (transistors 0.459, routed logic 1.095), not met (pending) | tt | extracted core, routed logic's report |
 | logic_bench | 0 failures | 0 (219 words, trim pins toggled near the sampling edges on 20 and 17 words) | once | model around the logic in Icarus |
 | logic_reset | 0 unknown outputs | 0 of 126 checks | once | routed netlist in Icarus |
 | flow_violations, flow_derate | 0, 5% | 0, 5% | once | stock OpenROAD flow of `sar_ctrl` |
-| setup and hold slack | 0 ns or more | setup 0.250 / 0.701 ns, hold 0.257 / 0.107 ns (slow / fast) | once | routed logic, 5% derate |
+| setup and hold slack | 0 ns or more | setup 0.273 / 0.685 ns, hold 0.235 / 0.097 ns (slow / fast) | once | routed logic, 5% derate |
 | undecided_bit, decided_code | code 93, code 178 | 93 and 178 at all three corners | 3 corners | schematic (`benches/blocks/bitcells_loop.sp`) |
 | strobe_idle | 0.1 V or less | 1.07 mV worst (ff_hot); 0.72 (ss_cold) and 0.91 mV (tt) | 3 corners | schematic (`benches/blocks/phasegen_timing.sp`) |
 
@@ -56,16 +57,17 @@ The planted faults were all caught: the bit-cell fault by `decided_code`, the mo
 
 Figures outside the rows, with their budgets from the plan and the design review:
 
-| Figure | Budget | Run L (static figures run S) | Source |
+| Figure | Budget | Run N | Source |
 |---|---|---|---|
 | `input_lag_shift_ps` of the trim bench | 0.1 ps | 0.366 and 1.174 ps (ff_hot, -40 and 85 C), 0.586 and 0.435 (ss_cold), 0.188 and 0.139 (tt); 0.091 to 0.132 in the samples; not met (pending) | extracted core, operating condition |
-| largest DAC residue at a strobe | 0.25 LSB | 0.145 LSB (ss_cold, bit 7 strobe), 0.052 (tt), 0.061 (ff_hot), 0.048 to 0.056 in the samples (run S) | extracted core |
-| lowest top plate | 0 V or more | 64.3 mV (ss_cold), 68.0 (tt), 87.9 (ff_hot), 68.1 or more in the samples (run S) | extracted core |
-| channel offsets A / B | 6 mV (3 sigma) | +0.78 / 0.00 mV (tt), 0.00 / 0.00 (ss_cold), +1.56 / +0.78 (ff_hot), up to +5.47 mV (A and B, sample 2) (run S) | extracted core |
+| largest DAC residue at a strobe | 0.25 LSB | 0.149 LSB (ss_cold, bit 7 strobe), 0.052 (tt), 0.061 (ff_hot), 0.048 to 0.056 in the samples | extracted core |
+| lowest top plate | 0 V or more | 64.3 mV (ss_cold), 68.1 (tt), 87.9 (ff_hot), 68.1 or more in the samples | extracted core |
+| channel offsets A / B | 6 mV (3 sigma) | +0.78 / 0.00 mV (tt), 0.00 / 0.00 (ss_cold), +1.56 / +0.78 (ff_hot), up to +5.47 mV (A and B, sample 2) | extracted core |
 | largest device voltage between drain, gate and source on the trim bench | 1.5 V | 1.489 V (ff_hot, -40 C) | extracted core |
+| largest device voltage to bulk on the trim bench (`device_bulk_v_max`) | 1.6 V, the kit's lv MOS model card | 2.186 V drain to bulk on `xbootpa.xpgfol3` (ff_hot, -40 C), 1.733 V or more at every corner and temperature, not met (pending) | extracted core |
 | `make dr7` worst MOS between drain, gate and source at 2 Vppd | 1.5 V | 1.617 V on `xbootpa.xpgfol4` (2026-12-22), not met (pending) | extracted core |
 
-The DAC residue at ss_cold read 0.572 LSB in run K, since at ss_cold `en` rises about 1.0 ns after the clock edge and leaves the drivers 1.3 ns before the first strobe. The rail-side driver devices of bits 7 to 3 are now twice as wide, and it reads 0.145 LSB (`doc/failures.rst`, DAC residue at ss_cold after the later enable). Run S is `signoff sim signoff/skewtrim.toml adc_static` of the present commit (2026-12-23): the eight static runs with `rshunt`, on the extracted core, about 37 CPU-minutes each with eleven simulations sharing the 8 cores.
+The DAC residue at ss_cold read 0.572 LSB in run K, since at ss_cold `en` rises about 1.0 ns after the clock edge and leaves the drivers 1.3 ns before the first strobe. The rail-side driver devices of bits 7 to 3 are now twice as wide, and it reads 0.149 LSB (`doc/failures.rst`, DAC residue at ss_cold after the later enable).
 
 ## Commands
 
@@ -104,7 +106,7 @@ Block testbenches used while designing are in `benches/blocks/` and are run by h
 
 The model (`model/skewtrim_model.sv`) holds each channel's input as gain x vin(t + skew - delay(code)) + offset, with a second-order expansion of the input about the clock edge, adds the sampled kT/C noise and the comparator noise when its noise is on, and converts it with the complementary transfer of the P and N arrays, driven by the project's own `sar_ctrl` through its windows, pointers and bits. Its parameters come from a text file that the calling bench writes from its block runs at the same corner and sample. The noise is an estimate: ngspice gives no noise in a transient and has no periodic noise analysis, so the comparator's share is taken from `.noise` of the comparator with its drains held at their mean level over the integration window, its pair's drain-current noise referred to the input and integrated over that window (`benches/blocks/comparator_noise.sp`, run with the sparse solver, since KLU breaks `.noise`). At tt the estimate is 409 uV rms from the comparator and 146 uV from kT/C at the input, 434 uV in all (skew_trim at tt, 2026-12-22). The kT/C share leaves out the extracted top-switch parasitics of the top plates and the estimate leaves out the latch's own noise. Two parameters are not yet taken from a block run of the converter's own loads. The conversion gain of each channel is written as 1, because the trim deck reads the held charge through the DAC and cannot see a conversion gain, and the offset is the threshold of the comparator pair in the noise deck divided by the top-plate gain, which in a mismatch sample is that deck's own comparator draw rather than the channel's. `skew_trim` sets both channels' gain and offset equal, as the specification asks, so its figures do not depend on them, and on the dynamic record 7 of the 64 model codes differ from the transistors' (tt, 2026-12-22). The seven-code delay table of `skew_trim` was checked against all 32 codes of the trim bench at tt and 27 C (`python3 benches/skew_trim.py check TRIM_RUN TABLE_RUN` on the runs of 2026-12-22 of commit 30adbdc's circuits): the table differs by 0.171 ps at most, at code 31, in both channels.
 
-The logic goes through the kit's stock OpenROAD flow in the build (`make flow`, `synth/flow.sh`, 71 s and 85 CPU-seconds in run J), with the slow and fast Liberty corners, then is timed at each corner alone in OpenSTA with the routed netlist and its parasitics and a 5% derate, and its power at tt is read with activity from a gate-level Icarus run of the routed netlist converting at 250 MHz. OpenSTA 3.1.0 adds an input pin's internal-power group that has no `when` condition on top of the pin's conditional groups, where Liberty uses it only for the states that no condition covers, so the power is read from a copy of the typical Liberty in which that group is given the complement of the other conditions (`synth/power_liberty.py`). Read this way the routed logic takes 1.083 mW at tt, so the converter reads about 1.52 mW against the specification's 1.4 mW (pending). A clock-gated netlist took 0.720 mW but stopped the dynamic record of run J in ngspice and was taken back (`doc/failures.rst`).
+The logic goes through the kit's stock OpenROAD flow in the build (`make flow`, `synth/flow.sh`, 71 s and 85 CPU-seconds in run J), with the slow and fast Liberty corners, then is timed at each corner alone in OpenSTA with the routed netlist and its parasitics and a 5% derate, and its power at tt is read with activity from a gate-level Icarus run of the routed netlist converting at 250 MHz. OpenSTA 3.1.0 adds an input pin's internal-power group that has no `when` condition on top of the pin's conditional groups, where Liberty uses it only for the states that no condition covers, so the power is read from a copy of the typical Liberty in which that group is given the complement of the other conditions (`synth/power_liberty.py`). Read this way the routed logic takes 1.095 mW at tt, so the converter reads 1.555 mW against the specification's 1.4 mW (run N, pending). A clock-gated netlist took 0.720 mW but stopped the dynamic record of run J in ngspice and was taken back (`doc/failures.rst`).
 
 The core (`circuits/core.spice` with its bootswitch, auxenable and topswitch) is a drawn cell in both configurations. `make gds` draws it, signoff checks it by DRC and LVS, and every converter, trim and core bench simulates its extracted netlist (capacitance only). The arrays, the comparator and the phase generator stay schematic, and the route from the core's ports to the arrays is an estimated load in `cdac`. All benches use ngspice's KLU solver. On a trim transient of the extracted core (code 5 at ss_cold and 85 C) it cut the time from 44.5 to 22.7 CPU-seconds and moved the held value by 0.1 uV and the edge by less than 1 fs (`doc/simulator_settings.rst`). The layout is described in `doc/layout.rst`.
 
@@ -130,25 +132,24 @@ The planted logic fault `tests/faults/aux_load_while_tracking.patch` loads chann
 
 ### Run time
 
-CPU minutes of each run in run L were read from `/proc` every 5 s for every process under the clone, and the whole run from `/usr/bin/time`: 97.0 minutes and 706 CPU-minutes on 8 cores. The static record of mismatch sample 1 stopped after 1.8 CPU-minutes (see Results), so a whole run holds about 35 CPU-minutes more. Run L ran its trim and dynamic runs 8 to 16% faster than run K did the same work, so the machine was somewhat less slow than in run K.
+CPU minutes of each run in run N were read from `/proc` every 5 s for every process under the clone, and the whole run from `/usr/bin/time`: 60.3 minutes and 443 CPU-minutes on 8 cores. A process that lived less than 5 s is not in the table.
 
 | Bench or phase | Runs | CPU-min a run | CPU-min in all | Minutes from the start of the run |
 |---|---|---|---|---|
-| adc_static (reltol 3e-4) | 8 (3 corners + 5 samples at tt), all started at once | 34.6 to 35.5; sample 1 stopped at 1.8 | 246.7 | 2.8 to 56.7 |
-| adc_dynamic, with its delay table and model | 1 (tt) | 49.6 | 49.6 | 2.8 to 76.1 |
-| trim, corners (channel A while B converts, 33 ramp runs and the gain run in two processes) | 6 (3 corners x 2 temperatures) | 13.5 to 15.9 | 87.8 | 5.5 to 69.3 |
-| trim, samples (each channel in turn, one process a channel) | 5 | 28.5 to 29.2 | 144.2 | 54.1 to 86.6 |
-| skew_trim (delay table with both channels at once in two processes, noise deck, model) | 16 (3 corners x 5 samples, and tt) | 3.9 to 7.1 with the model runs | 67.9 | 56.9 to 90.1 |
-| power | 1 (tt) | 7.4 | 7.4 | 85.2 to 94.0 |
-| bitcells_loop, phasegen_timing | 6 | 0.5 to 0.8 | 3.8 | 85.5 to 88.5 |
-| logic_bench, logic_reset, flow, signoff itself and the tests | | | 6.8 | whole run |
-| faults of the converter configuration | 3 (bit-cell fault at 3 corners, model-moving fault on skew_trim at tt, logic fault) | 0.5 to 3.4 | 5.2 | 94.1 to 96.0 |
-| core_edge (configuration `core`, fingers merged) | 6 | 9.1 to 11.0 | 59.5 | 3.1 to 48.0 |
-| DRC, LVS, extraction and the layout fault of the core | 1 | | 0.8 | 2.7 to 48.3 |
-| build: logic, flow and layout | 1 | | 1.2 | 0.1 to 1.9 |
-| Total | | | 681 read from `/proc` | 706 from `/usr/bin/time` |
+| adc_static (reltol 3e-4, `rshunt`) | 8 (3 corners + 5 samples at tt), all started at once | 21.0 to 21.5 | 170.5 | 1.7 to 31.5 |
+| adc_dynamic, with its delay table and model | 1 (tt) | 29.8 | 29.8 | 1.7 to 44.7 |
+| trim, corners (channel A while B converts, 33 ramp runs and the gain run in two processes) | 6 (3 corners x 2 temperatures) | 8.8 to 9.5 | 54.7 | 30.3 to 41.3 |
+| trim, samples (each channel in turn, one process a channel) | 5 | 16.5 to 18.1 | 85.7 | 31.5 to 57.2 |
+| skew_trim (delay table with both channels at once in two processes, noise deck, model) | 16 (3 corners x 5 samples, and tt) | 2.0 to 2.6 with the model runs | 39.0 | 41.1 to 56.5 |
+| power | 1 (tt) | 4.3 | 4.3 | 53.1 to 58.6 |
+| bitcells_loop, phasegen_timing | 6 | 0.2 to 0.4 | 1.9 | 53.2 to 55.5 |
+| faults of the converter configuration | 3 (bit-cell fault at 3 corners, model-moving fault on skew_trim at tt, logic fault) | 1.2 and 2.1 | 3.3 | 58.8 to 59.9 |
+| core_edge (configuration `core`, fingers merged) | 6 | 5.2 to 6.2 | 34.5 | 1.8 to 26.6 |
+| DRC, LVS, extraction and the layout fault of the core | 1 | | 0.2 | 1.6 to 26.8 |
+| build with the flow, tests, logic benches and signoff itself | | | 3.5 | whole run |
+| Total | | | 428 read from `/proc` | 443 from `/usr/bin/time` |
 
-Run L is within the 120-minute limit within which a submission lands, and 7 minutes over the plan's 90. Against run K it cut 287 CPU-minutes and 51 minutes: the static record runs at reltol 3e-4 after a comparison with a reltol 1e-5 reference (a static run 35 CPU-minutes against 52 to 59), `core_edge` runs the extracted core with its fingers merged (9 to 11 CPU-minutes against 13.6 to 16.5), and the converter's sign-off takes one worker more than the cores, so all eight static runs and the dynamic run start together and no static run waits for the dynamic one (the eighth static run of run K started at 69.7 minutes and ended last at 145.1). The comparisons behind each are in `doc/simulator_settings.rst`. Since run L the static record also sets `rshunt`; its eight runs in run S took about 37 CPU-minutes each (Results), so a clean-clone run of the present commit is estimated at about 100 minutes on this machine. Run M, the clean-clone `.ci/run` of commit 6ba0845 started at 12:52 on 2026-12-23, had not ended when the session closed: at 44.5 minutes all eight static runs, mismatch sample 1 among them, were still running at 30 to 31 CPU-minutes each, and `core_edge` had passed its six runs; its result is not known. The last 40 minutes of run L are the trim samples, `skew_trim`, `power` and the faults, each started when a worker came free.
+Run N is within the plan's 90 minutes and about 660 CPU-minutes. Run L, the clean-clone run of commit 99c1dd1 on 2026-12-23, took 97.0 minutes and 706 CPU-minutes. The trim and `core_edge` decks are the same in both runs, and their runs took 35 to 45% less CPU time in run N (a `core_edge` run 5.2 to 6.2 CPU-minutes against 9.1 to 11.0), so most of the difference is the machine's speed. At run L's rates the present benches would take about 100 minutes. The last 25 minutes of run N are the trim samples, `skew_trim`, `power` and the faults, each started when a worker came free.
 
 ## Ports
 
