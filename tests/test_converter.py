@@ -5,6 +5,7 @@ import pytest
 
 import converter
 from converter import WORD, input_frequency, input_phase, pieces, stop_time
+from test_codes import bus
 from waveforms import WaveformError
 
 
@@ -274,18 +275,12 @@ def test_only_the_static_record_sets_a_shunt(monkeypatch, tmp_path, kind, lines)
 
 def start_table(codes, vid=0.1, words=range(6), smp_a_first=32.5e-9):
     """Outputs from reset: A samples at 32.5 ns and B at 52.5 ns, every 40 ns, each word 32 ns after its edge."""
-    time = np.arange(0, 200e-9, 20e-12)
-    table = {"time": time, "vinp_src": np.full(time.size, 0.6 + vid / 2), "vinn_src": np.full(time.size, 0.6 - vid / 2)}
+    words = list(words)
+    table = bus([64.5e-9 + word * 20e-9 for word in words], [codes[word] for word in words], [word % 2 for word in words])
+    time = table["time"]
+    table["vinp_src"], table["vinn_src"] = np.full(time.size, 0.6 + vid / 2), np.full(time.size, 0.6 - vid / 2)
     for name, first in (("smp_a", smp_a_first), ("smp_b", 52.5e-9)):
         table[name] = np.where((time > first - 8e-9) & ((time - first) % 40e-9 > 32e-9), 1.2, 0.0)
-    table["valid"], table["channel"] = np.zeros_like(time), np.zeros_like(time)
-    for bit in range(8):
-        table[f"data{bit}"] = np.zeros_like(time)
-    for word in words:
-        inside = (time >= 64.5e-9 + word * 20e-9) & (time < 68.5e-9 + word * 20e-9)
-        table["valid"][inside], table["channel"][inside] = 1.2, 1.2 * (word % 2)
-        for bit in range(8):
-            table[f"data{bit}"][inside] = 1.2 * (codes[word] >> bit & 1)
     return table
 
 
