@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Usage: converter.py static|dynamic|power|clip|toggle"""
+"""Usage: converter.py static|first|dynamic|power|clip|toggle"""
 
 import os
 import re
@@ -40,6 +40,16 @@ RECORDS = {
     "toggle": {"samples": 16, "cycles": 7, "amplitude": 0.95, "reltol": 1e-3},
 }
 
+# The first words after reset near either end of full scale: a 1.5625 MHz sine at 99% of full
+# scale with its top, or its bottom, on channel A's first sampling instant, and channel B's first
+# sample 20 ns later at 97%. Each run stops after B's first word. It keeps the configuration's
+# reltol of 1e-4, since the static record's 3e-4 was judged on the record alone.
+FIRST = {"frequency": 1.5625e6, "amplitude": 0.99, "reltol": 1e-4}
+# channel A's first sampling instant at tt; at 1.5625 MHz a nanosecond either side moves the
+# input by 0.02% of full scale at the top of the sine
+FIRST_SAMPLE_A = 36.7e-9
+RECORDS["first"] = {"samples": 0, **FIRST}
+
 # trim toggling: the two codes, the toggle offsets from a sampling edge, and the spread of the bits
 TOGGLE_CODES = (15, 16)
 TOGGLE_OFFSETS = (-0.25e-9, 0.25e-9)
@@ -56,9 +66,16 @@ def setting(name, default=None):
 
 
 def input_frequency(kind):
-    """Coherent input: exactly `cycles` periods in the record, one word every 20 ns."""
+    """Coherent input: exactly `cycles` periods in the record, one word every 20 ns; or the record's own frequency."""
     record = RECORDS[kind]
+    if "frequency" in record:
+        return record["frequency"]
     return record["cycles"] / (record["samples"] * WORD)
+
+
+def end_phase(kind, top, instant=FIRST_SAMPLE_A):
+    """Degrees at time 0 that put the top (or the bottom) of the input sine on `instant`."""
+    return ((90 if top else 270) - 360 * input_frequency(kind) * instant) % 360
 
 
 def input_phase(kind, first=0):
@@ -145,10 +162,10 @@ def toggle_steps(edges, codes=TOGGLE_CODES):
     return steps
 
 
-def deck(kind, corner, vdd, vref, trim_a, trim_b, folder, first=0, count=None):
+def deck(kind, corner, vdd, vref, trim_a, trim_b, folder, first=0, count=None, phase=None):
     record = RECORDS[kind]
     fin = input_frequency(kind)
-    phase = input_phase(kind, first)
+    phase = input_phase(kind, first) if phase is None else phase
     amplitude = record["amplitude"] * vref / 2
     stop = stop_time(record["samples"] if count is None else count)
     pins = trim_sources("a", trim_a, vdd) + trim_sources("b", trim_b, vdd)
@@ -217,13 +234,13 @@ def supplies():
     return float(setting("VDD")), float(setting("VREF", "0.8"))
 
 
-def launch(kind, folder, first=0, count=None, trims=None):
+def launch(kind, folder, first=0, count=None, trims=None, phase=None):
     vdd, vref = supplies()
     if trims is None:
         trims = int(os.environ.get("TRIM_A", "16")), int(os.environ.get("TRIM_B", "16"))
     trim_a, trim_b = trims
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "converter.sp").write_text(deck(kind, setting("CORNER"), vdd, vref, trim_a, trim_b, folder, first, count))
+    (folder / "converter.sp").write_text(deck(kind, setting("CORNER"), vdd, vref, trim_a, trim_b, folder, first, count, phase))
     with open(folder / "converter.log", "w") as output:
         return subprocess.Popen(["ngspice", "-b", "converter.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
 
@@ -274,9 +291,10 @@ def converted(table, vdd, vref, count):
 
 
 def first_words(table, vdd):
-    """Code, channel, instant and input of the words before the record, which must be A's first word and then B's."""
+    """Code, channel, instant and input of the words before the record (every word of a run that stops
+    before the record), which must be A's first word and then B's."""
     codes, channels, instants, recorded = sampled_words(table, vdd)
-    early = np.arange(len(codes)) < np.argmax(recorded)
+    early = np.cumsum(recorded) == 0
     if list(channels[early]) != [0, 1]:
         raise WaveformError(f"channels {list(channels[early])} before the record, where A's first word and B's were expected")
     if not np.all(np.isfinite(instants[early])):
@@ -308,6 +326,21 @@ def static():
         raise WaveformError("some bit was never strobed")
     for bit in range(7, -1, -1):
         figure(f"dac_residue_bit{bit}_lsb", by_bit[bit])
+
+
+def first():
+    """Each channel's first word after reset from power-up, with channel A's first sample at the top of the
+    input sine in one run and at its bottom in the next."""
+    folder, (vdd, vref) = Path(setting("DIR")), supplies()
+    errors = []
+    for name, top in (("top", True), ("bottom", False)):
+        where = folder / name
+        table, _ = collect(launch("first", where, count=0, phase=end_phase("first", top)), where)
+        found = first_words(table, vdd)
+        print_words(*found, vref, label=f"first word at the {name}")
+        errors.append(code_error_lsb(found[0], found[3], vref))
+        figure(f"first_word_{name}_lsb", errors[-1])
+    figure("first_word_error_lsb", max(errors))
 
 
 def record_strobes(table, vdd, channel):
@@ -505,7 +538,7 @@ def toggle():
 
 
 def main():
-    benches = {"static": static, "dynamic": dynamic, "power": power, "clip": clip, "toggle": toggle}
+    benches = {"static": static, "first": first, "dynamic": dynamic, "power": power, "clip": clip, "toggle": toggle}
     if len(sys.argv) != 2 or sys.argv[1] not in benches:
         print(__doc__, file=sys.stderr)
         return 2

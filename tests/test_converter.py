@@ -307,3 +307,35 @@ def test_missing_first_word_fails(words):
 def test_first_word_without_a_sampling_edge_fails():
     with pytest.raises(WaveformError, match="sampling edge"):
         converter.first_words(start_table([144] * 6, smp_a_first=72.5e-9), 1.2)
+
+
+def test_full_scale_runs_are_slow():
+    assert input_frequency("first") == pytest.approx(1.5625e6)
+
+
+@pytest.mark.parametrize("top, sign", [(True, 1), (False, -1)])
+@pytest.mark.parametrize("instant", [36.7e-9, 52e-9])
+def test_end_phase_puts_the_top_or_the_bottom_on_the_instant(top, sign, instant):
+    frequency = input_frequency("first")
+    def sine(time):
+        return math.sin(math.radians(converter.end_phase("first", top, instant)) + 2 * math.pi * frequency * time)
+    assert sine(instant) == pytest.approx(sign, abs=1e-12)
+    assert sign * sine(instant + 20e-9) == pytest.approx(math.cos(2 * math.pi * frequency * 20e-9))
+    assert sign * sine(instant + 20e-9) < 0.99
+
+
+def test_full_scale_deck_puts_the_top_on_a_first_sample(monkeypatch, tmp_path):
+    for name, text in (("HEADER", "* empty\n"), ("NETLIST", ".subckt core a b\n.ends\n")):
+        (tmp_path / name).write_text(text)
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(tmp_path / name))
+    phase = converter.end_phase("first", True)
+    lines = converter.deck("first", "tt", 1.2, 0.8, 16, 16, tmp_path, count=0, phase=phase).split("\n")
+    assert f"vinp vinp_src 0 sin(0.6 0.396 1562500 0 0 {phase:.9g})" in lines
+    assert "tran 100p 1e-07" in lines
+
+
+def test_first_words_of_a_run_that_stops_before_the_record():
+    table = start_table([251, 4], words=range(2))
+    codes, channels, instants, _ = converter.first_words(table, 1.2)
+    assert list(codes) == [251, 4] and list(channels) == [0, 1]
+    assert instants == pytest.approx([32.5e-9, 52.5e-9], abs=30e-12)
