@@ -101,7 +101,7 @@ signoff: all
 	test $$converter -eq 0 && test $$analog -eq 0
 
 test: logic
-	python3 -m pytest -q tests
+	python3 -m pytest -q -rx tests
 	$(MAKE) logic_test
 	$(MAKE) signoff
 

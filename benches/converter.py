@@ -22,7 +22,8 @@ ROOT = Path(__file__).resolve().parents[1]
 UPPER_LEVELS = ["channel", "skewtrim_adc"]
 CLOCK = 4e-9
 WORD = 20e-9
-SETTLE = 60e-9
+# the record starts at channel A's second sample, 76.7 ns at tt, and B's first lies near 57 ns
+SETTLE = 64e-9
 PHASE = 17
 
 # The static record reads the codes, the top plates and the residue. Against a reltol 1e-5
@@ -45,9 +46,9 @@ RECORDS = {
 # sample 20 ns later at 97%. Each run stops after B's first word. It keeps the configuration's
 # reltol of 1e-4, since the static record's 3e-4 was judged on the record alone.
 FIRST = {"frequency": 1.5625e6, "amplitude": 0.99, "reltol": 1e-4}
-# channel A's first sampling instant at tt; at 1.5625 MHz a nanosecond either side moves the
-# input by 0.02% of full scale at the top of the sine
-FIRST_SAMPLE_A = 36.7e-9
+# channel A's first sampling instant (36.8 ns at ss_cold); at 1.5625 MHz a nanosecond either side
+# moves the input by 0.02% of full scale at the top of the sine
+FIRST_SAMPLE_A = 36.8e-9
 RECORDS["first"] = {"samples": 0, **FIRST}
 
 # trim toggling: the two codes, the toggle offsets from a sampling edge, and the spread of the bits

@@ -101,7 +101,7 @@ The trim pins pass through a two-stage synchroniser on the rising clock edge. A 
 
 A word appears on data at the clock edge eight cycles (32 ns) after the edge that sampled it, plus the clock-to-output delay of the logic.
 
-While rst_n is low, and after its release until each channel's first tracking window, both channels hold. Their input and top-plate switches are open, their DAC drivers are at high impedance, and the boost capacitors of every bootstrap charge to the supply. The synchronised reset releases the logic in channel A's cycle 8, so channel A's first sample tracks for cycle 9 alone and channel B's, 20 ns later, for its cycles 8 and 9. Channel A's first word appears at the twelfth rising clock edge after rst_n rises. It is a full conversion at trim code 0, valid is raised for it as for any word, and it is held to the same 3 LSB as every later word (project row first_words).
+While rst_n is low, and after its release until each channel's first tracking window, both channels hold. Their input and top-plate switches are open, their DAC drivers are at high impedance, and the boost capacitors of every bootstrap charge to the supply. The synchronised reset releases the logic in channel A's cycle 7, so each channel's first sample, channel B's 20 ns after channel A's, tracks for its cycles 8 and 9 like every later sample. Channel A's first word appears at the thirteenth rising clock edge after rst_n rises. It is a full conversion at trim code 0, valid is raised for it as for any word, and it is held to the same 3 LSB as every later word, for an input anywhere within full scale (project rows first_words and first_words_full_scale).
 
 Operating conditions
 --------------------

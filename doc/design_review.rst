@@ -304,6 +304,6 @@ The drawn core, the model and the logic's flow were read as netlists and wavefor
      - The README's CPU table and the clean-clone run.
    * - DC12
      - high
-     - Reset tracked both channels with empty boost capacitors, so each first word read up to 62 LSB off with valid raised.
-     - Both channels hold from reset until their first tracking window.
-     - Row ``first_words`` of ``adc_static`` at every corner.
+     - Reset tracked both channels with empty boost capacitors, so each first word read up to 62 LSB off with valid raised; then channel A's first sample tracked one cycle, 4.1 LSB off near full scale.
+     - Both channels hold from reset, and every first sample tracks two cycles.
+     - Rows ``first_words`` and ``first_words_full_scale`` at every corner.

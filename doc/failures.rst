@@ -380,3 +380,10 @@ First word after reset tracked with empty boost capacitors
 Reset put both channels in track and kept each there until its own cycle 8. The boost capacitors of the main, aux and top-plate bootstraps charge only while a channel holds, so after power-up the first tracking ran with gates that were not boosted and the DAC plates followed the input only in part. Every converter record starts at channel A's second conversion and the logic benches run around the model, which has no bootstrap state, so no bench read the first words, and valid flagged them like any other. Once ``adc_static`` read them (``first_word_error_lsb``, row ``first_words``), channel A's first word read 176 where 230 was ideal and channel B's 189 where 251 was, 61.6 LSB off at tt (``signoff sim`` of ``adc_static``, extracted core, 2026-12-24).
 
 ``sar_ctrl`` now holds both channels from reset until each one's first tracking window, so every boost capacitor is charged when tracking starts. Channel A's first sample then tracks for cycle 9 alone and channel B's for cycles 8 and 9. On the same bench at ss_cold the first words read 229 where 230 was ideal and 251 where 251 was (0.90 LSB), and the static record's code error, top plate and residue read 0.543 LSB, 64.3 mV and 0.149 LSB, against 0.543 LSB, 64.3 mV and 0.145 LSB in run S. A hand run of the same deck at ss_cold with the supply and references ramped in 100 ns and rst_n released 10 ns after them read the first words 0.17 and 0.30 LSB off.
+
+Channel A's first sample after reset tracked for one clock cycle
+----------------------------------------------------------------
+
+With both channels holding from reset, the counter still left reset in channel A's cycle 8, so A's first sample tracked for cycle 9 alone (4 ns), while every other sample, B's first among them, tracks for cycles 8 and 9. One cycle settles the DAC bottom plates near mid-scale, and row ``first_words`` read A's first sample at +0.64 V in the static record, where it passed. Near either end of the range, on the side with the high input, the switches conduct least and the plates, lifted when the top-plate switch pulls the top plates to vcm, did not settle in one cycle. ``adc_first``, which puts A's first sample at the top and then at the bottom of a 99% sine, read A's first word 250 where 254 was ideal and 5 where 1 was, 4.13 LSB at ss_cold, with B's first words on their ideal codes (``signoff sim`` of ``adc_first``, extracted core, 2026-12-24).
+
+The counter now leaves reset in channel A's cycle 7, so A's first sample tracks for cycles 8 and 9 like every other. Every word after reset comes one clock later than before, and the converter records start at A's second sample, 4 ns later. On the same bench at ss_cold the first words read 254 and 1 where 254 and 1 were ideal, and B's 252 and 3 where 252 and 3 were (0.22 LSB).

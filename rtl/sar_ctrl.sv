@@ -52,8 +52,8 @@ module sar_ctrl (
 
   // Both channels hold from reset until their own first tracking window,
   // because the boost capacitors of the input switches charge only while
-  // a channel holds. The counter leaves reset in channel A's cycle 8, so
-  // A's first sample tracks for cycle 9 alone and B's for cycles 8 and 9.
+  // a channel holds. The counter leaves reset in channel A's cycle 7, so
+  // every sample, A's first among them, tracks for cycles 8 and 9.
   logic run_a, run_b;
   logic run_a_next, run_b_next;
 
@@ -62,7 +62,7 @@ module sar_ctrl (
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
-      count <= 4'd8;
+      count <= 4'd7;
       run_a <= 1'b0;
       run_b <= 1'b0;
     end else begin

@@ -34,8 +34,8 @@ def test_piece_samples_meet_the_sine_where_the_whole_record_had_them(kind, first
 
 
 def test_stop_leaves_two_words_after_the_record():
-    assert stop_time(32) == pytest.approx(740e-9)
-    assert stop_time(22) == pytest.approx(540e-9)
+    assert stop_time(32) == pytest.approx(744e-9)
+    assert stop_time(22) == pytest.approx(544e-9)
 
 
 def test_pieces_start_on_channel_a_and_cover_the_record():
@@ -273,13 +273,13 @@ def test_only_the_static_record_sets_a_shunt(monkeypatch, tmp_path, kind, lines)
     assert [line for line in deck if line.startswith("option rshunt")] == lines
 
 
-def start_table(codes, vid=0.1, words=range(6), smp_a_first=32.5e-9):
-    """Outputs from reset: A samples at 32.5 ns and B at 52.5 ns, every 40 ns, each word 32 ns after its edge."""
+def start_table(codes, vid=0.1, words=range(6), smp_a_first=36.5e-9):
+    """Outputs from reset: A samples at 36.5 ns and B at 56.5 ns, every 40 ns, each word 32 ns after its edge."""
     words = list(words)
-    table = bus([64.5e-9 + word * 20e-9 for word in words], [codes[word] for word in words], [word % 2 for word in words])
+    table = bus([68.5e-9 + word * 20e-9 for word in words], [codes[word] for word in words], [word % 2 for word in words])
     time = table["time"]
     table["vinp_src"], table["vinn_src"] = np.full(time.size, 0.6 + vid / 2), np.full(time.size, 0.6 - vid / 2)
-    for name, first in (("smp_a", smp_a_first), ("smp_b", 52.5e-9)):
+    for name, first in (("smp_a", smp_a_first), ("smp_b", 56.5e-9)):
         table[name] = np.where((time > first - 8e-9) & ((time - first) % 40e-9 > 32e-9), 1.2, 0.0)
     return table
 
@@ -288,7 +288,7 @@ def start_table(codes, vid=0.1, words=range(6), smp_a_first=32.5e-9):
 def test_first_words_read_against_their_inputs(first, second):
     codes, channels, instants, vid = converter.first_words(start_table([first, second, 144, 144, 144, 144]), 1.2)
     assert list(codes) == [first, second] and list(channels) == [0, 1]
-    assert instants == pytest.approx([32.5e-9, 52.5e-9], abs=30e-12)
+    assert instants == pytest.approx([36.5e-9, 56.5e-9], abs=30e-12)
     assert converter.code_error_lsb(codes, vid, 0.8) == pytest.approx(3.5)
 
 
@@ -306,7 +306,7 @@ def test_missing_first_word_fails(words):
 
 def test_first_word_without_a_sampling_edge_fails():
     with pytest.raises(WaveformError, match="sampling edge"):
-        converter.first_words(start_table([144] * 6, smp_a_first=72.5e-9), 1.2)
+        converter.first_words(start_table([144] * 6, smp_a_first=76.5e-9), 1.2)
 
 
 def test_full_scale_runs_are_slow():
@@ -331,11 +331,11 @@ def test_full_scale_deck_puts_the_top_on_a_first_sample(monkeypatch, tmp_path):
     phase = converter.end_phase("first", True)
     lines = converter.deck("first", "tt", 1.2, 0.8, 16, 16, tmp_path, count=0, phase=phase).split("\n")
     assert f"vinp vinp_src 0 sin(0.6 0.396 1562500 0 0 {phase:.9g})" in lines
-    assert "tran 100p 1e-07" in lines
+    assert "tran 100p 1.04e-07" in lines
 
 
 def test_first_words_of_a_run_that_stops_before_the_record():
     table = start_table([251, 4], words=range(2))
     codes, channels, instants, _ = converter.first_words(table, 1.2)
     assert list(codes) == [251, 4] and list(channels) == [0, 1]
-    assert instants == pytest.approx([32.5e-9, 52.5e-9], abs=30e-12)
+    assert instants == pytest.approx([36.5e-9, 56.5e-9], abs=30e-12)

@@ -239,8 +239,8 @@ module tb_model;
     first_edge = first_edge_after(release_time);
     if (last_channel[run] < 0) begin
       if (side != 0) fail($sformatf("%s: the first word after reset is from channel B", name));
-      if (index != first_edge + 11)
-        fail($sformatf("%s: the first word after reset comes %0d edges after the release, expected 12",
+      if (index != first_edge + 12)
+        fail($sformatf("%s: the first word after reset comes %0d edges after the release, expected 13",
                        name, index - first_edge + 1));
     end else begin
       if (side == last_channel[run]) fail($sformatf("%s: two words in a row from channel %s", name, side ? "B" : "A"));

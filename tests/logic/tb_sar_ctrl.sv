@@ -105,11 +105,11 @@ module tb_sar_ctrl;
     else        edges <= edges + 1;
 
   function automatic int phase_a(input int n);
-    return ((n - 4) % 10 + 10) % 10;
+    return ((n - 5) % 10 + 10) % 10;
   endfunction
 
   function automatic bit running(input int n, input int channel_b);
-    return channel_b ? n >= 8 : n >= 3;
+    return channel_b ? n >= 9 : n >= 4;
   endfunction
 
   // The track window stands as set at the last falling edge, so before the falling edge of cycle n
@@ -148,7 +148,7 @@ module tb_sar_ctrl;
   task automatic check_word(input int n);
     int pa = phase_a(n);
     int pb = (pa + 5) % 10;
-    if (running(n, 0) && pa == 8 && n >= 12) begin
+    if (running(n, 0) && pa == 8 && n >= 13) begin
       words_a++;
       if (valid !== 1'b1 || channel !== 1'b0 || data !== held_a)
         fail($sformatf("word A: valid %b channel %b data %h, expected 1 0 %h", valid, channel, data, held_a));

@@ -85,6 +85,7 @@ The main job alone, the converter at tt printing its 64 codes and its SNDR, is `
 | Bench | Kind | What it measures | Runs in CI |
 |---|---|---|---|
 | `adc_static` | command (`benches/converter.py static`) | 32 interleaved samples of a 3.125 MHz sine (two periods) at 99% of full scale: largest code error against the ideal code at each sampling instant, lowest top-plate voltage, largest DAC residue at a strobe; from the same run, the largest code error of each channel's first word after reset from power-up (`first_word_error_lsb`, project row `first_words`) | 3 corners + 5 mismatch samples |
+| `adc_first` | command (`benches/converter.py first`) | the converter from power-up twice, with a 1.5625 MHz sine at 99% of full scale whose top, and then whose bottom, lies on channel A's first sampling instant; each run stops after channel B's first word: largest code error of each channel's first word (`first_word_error_lsb`, project row `first_words_full_scale`) | 3 corners |
 | `adc_dynamic` | command (`benches/converter.py dynamic`) | 64-sample coherent sine at 7/64 x 50 MHz, SNDR; beside it the seven-code block run of `skew_trim` in one process, and then the model on the same record and trim codes with its noise off (`model_delta_db`) and on (`model_sndr_noise_db`) | tt |
 | `power` | command (`benches/converter.py power`) | supply and reference power over four conversions per channel, plus the routed logic's power from the flow's report (`total_mw`) | tt |
 | `skew_trim` | command (`benches/skew_trim.py run`) | the trim deck at codes 0, 1, 2, 4, 8, 16 and 31 with both channels tracking at once (gain run, code 0 both ways, six codes rising, dealt between two processes; the comparison with the operating condition that allows it is in `doc/simulator_settings.rst`, Both channels at once), the delay table of all 32 codes from the bit weights, `.noise` of the comparator and the sampled kT/C as a noise estimate, then the real-number model (`model/`) in Icarus for injected skew of -12 to 12 ps in 1 ps steps on top of the measured skew, equal gain and offset, the best code pair from the table: worst image at fs/2 - fin for a 24.01 MHz input on 4096 samples with the noise off (`spur_dbc`), and the worst SNDR with the noise on (`sndr_db`) | 3 corners x 5 samples, and tt (project row `skew_spur_tt`) |
@@ -96,7 +97,7 @@ The main job alone, the converter at tt printing its 64 codes and its SNDR, is `
 
 The converter, trim and `core_edge` benches include the netlist that signoff hands over with the extracted core's parallel fingers merged, one instance with `m` set to the finger count for the fingers of each transistor (`benches/fingers.py`, 728 instances into 462), which solves the same equations with 25% less CPU time on a trim run and about a third less on a `core_edge` run; the comparisons with the fingers apart are in `doc/simulator_settings.rst` (Fingers merged, and `core_edge` with the fingers merged). `core_edge` is a command (`benches/core_edge.py run`) that writes `benches/core_edge.sp` with the corner's header and the merged netlist and runs it.
 
-The whole-converter benches hold both trim codes at 16 and run the logic in Icarus through ngspice's d_cosim. The bridges carry the clock-to-output delays and slews of the synthesised netlist at each corner's Liberty (`synth/bridges.py`). They run at gear with `trtol` 7, which d_cosim would otherwise lower to 1. The static record runs at `reltol` 3e-4 with `rshunt` 1e12 (1 Tohm from every node to ground, without which mismatch sample 1 stopped at 47 ns), a setting that kept every code and held the code error, residue and top plate within their bars against a reltol 1e-5 reference at ss_cold, ff_hot and mismatch sample 1, while 1e-3 moved codes (`doc/simulator_settings.rst`, Static record against a converged reference). The dynamic and power records run at 1e-3, which held their figures against gear at 1e-4 (same page, Converter benches against a tighter reference). The supply, reference and common mode ramp up from 1 to 11 ns and reset is released at 20 ns. The first conversion of each channel tracks with the reset value of its trim code, so a record starts with channel A's second conversion (72.7 ns at tt) and the run ends two words after the record.
+The whole-converter benches hold both trim codes at 16 and run the logic in Icarus through ngspice's d_cosim. The bridges carry the clock-to-output delays and slews of the synthesised netlist at each corner's Liberty (`synth/bridges.py`). They run at gear with `trtol` 7, which d_cosim would otherwise lower to 1. The static record runs at `reltol` 3e-4 with `rshunt` 1e12 (1 Tohm from every node to ground, without which mismatch sample 1 stopped at 47 ns), a setting that kept every code and held the code error, residue and top plate within their bars against a reltol 1e-5 reference at ss_cold, ff_hot and mismatch sample 1, while 1e-3 moved codes (`doc/simulator_settings.rst`, Static record against a converged reference). The dynamic and power records run at 1e-3, which held their figures against gear at 1e-4 (same page, Converter benches against a tighter reference). The two short runs of `adc_first` keep the configuration's reltol of 1e-4. The supply, reference and common mode ramp up from 1 to 11 ns and reset is released at 20 ns. The first conversion of each channel tracks with the reset value of its trim code, so a record starts with channel A's second conversion (76.7 ns at tt) and the run ends two words after the record.
 
 `make converter` runs the 64-sample record as three ngspice runs at once (`PIECES=3` by default, `make converter PIECES=1` for one run). Each piece has its own folder under the run folder, its own start-up, and 22, 22 or 20 samples. The input phase of each piece is set so that its samples fall on the same instants of the same sine as in the whole record, and the codes are joined in order before the SNDR is computed. Inside `signoff run` the bench stays one run, because signoff already gives every core a run. Note that `make converter` exits with status 1 while the model is missing, since `signoff sim` then reports the `model_agreement` row as not measured.
 
