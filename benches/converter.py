@@ -39,17 +39,16 @@ RECORDS = {
     "power": {"samples": 8, "cycles": 7, "amplitude": 0.95, "reltol": 1e-3},
     "clip": {"samples": 16, "cycles": 3, "amplitude": 1.25, "reltol": 1e-4},
     "toggle": {"samples": 16, "cycles": 7, "amplitude": 0.95, "reltol": 1e-3},
+    # The first words after reset near either end of full scale: a 1.5625 MHz sine at 99% of full
+    # scale with its top, or its bottom, on channel A's first sampling instant, and channel B's first
+    # sample 20 ns later at 97%. Each run stops after B's first word. It keeps the configuration's
+    # reltol of 1e-4, since the static record's 3e-4 was judged on the record alone.
+    "first": {"samples": 0, "frequency": 1.5625e6, "amplitude": 0.99, "reltol": 1e-4},
 }
 
-# The first words after reset near either end of full scale: a 1.5625 MHz sine at 99% of full
-# scale with its top, or its bottom, on channel A's first sampling instant, and channel B's first
-# sample 20 ns later at 97%. Each run stops after B's first word. It keeps the configuration's
-# reltol of 1e-4, since the static record's 3e-4 was judged on the record alone.
-FIRST = {"frequency": 1.5625e6, "amplitude": 0.99, "reltol": 1e-4}
 # channel A's first sampling instant (36.8 ns at ss_cold); at 1.5625 MHz a nanosecond either side
 # moves the input by 0.02% of full scale at the top of the sine
 FIRST_SAMPLE_A = 36.8e-9
-RECORDS["first"] = {"samples": 0, **FIRST}
 
 # trim toggling: the two codes, the toggle offsets from a sampling edge, and the spread of the bits
 TOGGLE_CODES = (15, 16)

@@ -253,12 +253,12 @@ def test_aux_codes_need_every_enable():
         converter.aux_codes(table, 1.2, [0, 1], [10e-9, 20e-9])
 
 
-def record_deck_lines(monkeypatch, tmp_path, kind):
+def record_deck_lines(monkeypatch, tmp_path, kind, **options):
     """Lines of a record's deck, written with an empty header and core."""
     for name, text in (("HEADER", "* empty\n"), ("NETLIST", ".subckt core a b\n.ends\n")):
         (tmp_path / name).write_text(text)
         monkeypatch.setenv(f"SIGNOFF_{name}", str(tmp_path / name))
-    return converter.deck(kind, "tt", 1.2, 0.8, 16, 16, tmp_path).split("\n")
+    return converter.deck(kind, "tt", 1.2, 0.8, 16, 16, tmp_path, **options).split("\n")
 
 
 @pytest.mark.parametrize("kind, reltol", [("static", "0.0003"), ("clip", "0.0001"), ("dynamic", "0.001"), ("power", "0.001")])
@@ -325,11 +325,8 @@ def test_end_phase_puts_the_top_or_the_bottom_on_the_instant(top, sign, instant)
 
 
 def test_full_scale_deck_puts_the_top_on_a_first_sample(monkeypatch, tmp_path):
-    for name, text in (("HEADER", "* empty\n"), ("NETLIST", ".subckt core a b\n.ends\n")):
-        (tmp_path / name).write_text(text)
-        monkeypatch.setenv(f"SIGNOFF_{name}", str(tmp_path / name))
     phase = converter.end_phase("first", True)
-    lines = converter.deck("first", "tt", 1.2, 0.8, 16, 16, tmp_path, count=0, phase=phase).split("\n")
+    lines = record_deck_lines(monkeypatch, tmp_path, "first", count=0, phase=phase)
     assert f"vinp vinp_src 0 sin(0.6 0.396 1562500 0 0 {phase:.9g})" in lines
     assert "tran 100p 1.04e-07" in lines
 
@@ -339,3 +336,20 @@ def test_first_words_of_a_run_that_stops_before_the_record():
     codes, channels, instants, _ = converter.first_words(table, 1.2)
     assert list(codes) == [251, 4] and list(channels) == [0, 1]
     assert instants == pytest.approx([36.5e-9, 56.5e-9], abs=30e-12)
+
+
+@pytest.mark.parametrize("top, bottom", [((254, 254), (1, 1)), ((250, 254), (1, 1)), ((254, 254), (1, 5))])
+def test_full_scale_bench_reports_the_worse_run(monkeypatch, capsys, tmp_path, top, bottom):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    codes = {"top": top, "bottom": bottom}
+    sign = {"top": 1, "bottom": -1}
+    monkeypatch.setattr(converter, "launch", lambda kind, where, **options: where.name)
+    monkeypatch.setattr(converter, "collect", lambda name, where: (start_table(codes[name], vid=sign[name] * 0.7920,
+                                                                               words=range(2)), ""))
+    converter.first()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    expected = {name: max(abs(code + 0.5 - (128 + sign[name] * 0.7920 / (1.6 / 256))) for code in codes[name]) for name in codes}
+    assert float(printed["first_word_top_lsb"]) == pytest.approx(expected["top"], abs=1e-4)
+    assert float(printed["first_word_bottom_lsb"]) == pytest.approx(expected["bottom"], abs=1e-4)
+    assert float(printed["first_word_error_lsb"]) == pytest.approx(max(expected.values()), abs=1e-4)
