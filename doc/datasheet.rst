@@ -132,7 +132,7 @@ The rows below are simulated at three corners: tt (1.2 V, 27 C), ss_cold (ss, 1.
 Specification
 -------------
 
-Every row of the specification is listed below. The figures come from the clean-clone sign-off run N (commit 98b2f8d, 2026-12-24), in which every converter and trim testbench simulated the extracted layout of the sampling core (capacitance only), with the capacitor arrays, comparator, bit cells, latches and phase generator from the schematic. The trim and edge rows come from one clock cycle of tracking from a charged operating point, with channel A tracking while channel B converts at the corners and each channel in turn while the other converts in the mismatch samples. The converter tracks for two cycles (cycles 8 and 9).
+Every row of the specification is listed below. The figures come from the clean-clone sign-off runs N (commit 98b2f8d, 2026-12-24) and P (commit d64db2b, 2026-12-24), as the Run column says. The trim, edge and core_edge figures that run P read equal those of run N. In both runs every converter and trim testbench simulated the extracted layout of the sampling core (capacitance only), with the capacitor arrays, comparator, bit cells, latches and phase generator from the schematic. The trim and edge rows come from one clock cycle of tracking from a charged operating point, with channel A tracking while channel B converts at the corners and each channel in turn while the other converts in the mismatch samples. The converter tracks for two cycles (cycles 8 and 9).
 
 .. list-table::
    :header-rows: 1
@@ -146,21 +146,21 @@ Every row of the specification is listed below. The figures come from the clean-
      - Status
    * - sndr_5mhz, SNDR of a 64-sample coherent sine at 5.47 MHz
      - 42 dB or more at tt
-     - 49.83 dB at tt
+     - 48.62 dB at tt
      - extracted core, logic in Icarus
-     - N
+     - P
      - met
    * - static_codes, largest code error of 32 samples of a 3.125 MHz sine, offset included
      - 3 LSB or less
-     - 0.654 LSB at tt, 0.543 LSB at ss_cold, 0.682 LSB at ff_hot
+     - 0.646 LSB at tt, 0.483 LSB at ss_cold, 0.569 LSB at ff_hot
      - extracted core
-     - N
+     - P
      - met
    * - static_codes_mismatch
      - 3 LSB or less
-     - 1.484 LSB at worst (samples 1 and 2), 0.878, 1.271 and 0.780 LSB in samples 3 to 5 at tt
+     - 1.411 LSB at worst (sample 2), 1.236, 0.644, 1.177 and 1.235 LSB in samples 1, 3, 4 and 5 at tt
      - extracted core
-     - N
+     - P
      - met
    * - trim_range, each channel
      - 20 ps or more
@@ -218,16 +218,16 @@ Every row of the specification is listed below. The figures come from the clean-
      - met
    * - skew_spur, spur at fs/2 - fin at 24 MHz after trim against injected skew up to 12 ps
      - -65 dBc or less, 5 samples at each corner
-     - -80.75 dBc at worst (tt, sample 1), -81.03 to -86.93 dBc at ff_hot, -81.27 to -88.67 dBc at ss_cold
+     - -80.51 dBc at worst (ss_cold, sample 5), -82.09 to -85.70 dBc at tt, -81.05 to -88.37 dBc at ff_hot
      - model, delay table from the extracted core
-     - N
+     - P
      - met
    * - model_agreement, model SNDR against transistors on the 5.47 MHz record
      - 1.5 dB or less at tt
-     - 0.297 dB (model 50.13 dB with its noise off)
+     - 2.02 dB (model 50.64 dB with its noise off)
      - model against the extracted core
-     - N
-     - met
+     - P
+     - not met
    * - sndr_24mhz_trimmed (stretch), SNDR at 24 MHz after trim
      - 46 dB or more, 5 samples at each corner
      - 49.02 dB at worst (ff_hot, sample 2)
@@ -236,9 +236,9 @@ Every row of the specification is listed below. The figures come from the clean-
      - met
    * - power, supply and reference of the transistors plus the routed logic
      - 1.4 mW or less at tt
-     - 1.555 mW at tt (transistors 0.459 mW, routed logic 1.095 mW)
+     - 1.569 mW at tt (transistors 0.458 mW, routed logic 1.111 mW)
      - extracted core and routed logic
-     - N
+     - P
      - not met
    * - logic_bench, failures of the self-checking bench around the model
      - 0
@@ -266,27 +266,27 @@ Every row of the specification is listed below. The figures come from the clean-
      - met
    * - setup_slack_slow, worst setup slack at the slow corner
      - 0 ns or more
-     - 0.273 ns
+     - 0.211 ns
      - routed logic
-     - N
+     - P
      - met
    * - hold_slack_slow, worst hold slack at the slow corner
      - 0 ns or more
-     - 0.235 ns
+     - 0.220 ns
      - routed logic
-     - N
+     - P
      - met
    * - setup_slack_fast, worst setup slack at the fast corner
      - 0 ns or more
-     - 0.685 ns
+     - 0.686 ns
      - routed logic
-     - N
+     - P
      - met
    * - hold_slack_fast, worst hold slack at the fast corner
      - 0 ns or more
-     - 0.097 ns
+     - 0.093 ns
      - routed logic
-     - N
+     - P
      - met
 
 The project adds five rows, for the bit loop, the strobe window, the model-moving fault and the first words after reset.
@@ -321,15 +321,21 @@ The project adds five rows, for the bit loop, the strobe window, the model-movin
      - met
    * - skew_spur_tt, skew_spur at tt alone
      - -65 dBc or less
-     - -82.13 dBc
+     - -83.40 dBc
      - model, delay table from the extracted core
-     - N
+     - P
      - met
    * - first_words, largest code error of each channel's first word after reset from power-up
      - 3 LSB or less
-     - 0.904 LSB at ss_cold, 0.387 LSB at tt, 0.416 LSB at ff_hot
+     - 0.445 LSB at ss_cold, 0.411 LSB at tt, 0.431 LSB at ff_hot
      - extracted core
-     - N
+     - P
+     - met
+   * - first_words_full_scale, the same with channel A's first sample at the top and at the bottom of a 99% sine
+     - 3 LSB or less
+     - 0.220 LSB at tt, ss_cold and ff_hot
+     - extracted core
+     - P
      - met
 
 The largest voltage between drain, gate and source of a core device lies above the supply. This is an open item of the design budget, not a row of the specification. In the floating domains of the bootstraps the gates, drains and sources of the NMOS devices sit up to about vin + vdd above the grounded substrate, which is above the 1.6 V that the kit's lv MOS model card sets from gate, drain and source to bulk.

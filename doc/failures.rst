@@ -387,3 +387,8 @@ Channel A's first sample after reset tracked for one clock cycle
 With both channels holding from reset, the counter still left reset in channel A's cycle 8, so A's first sample tracked for cycle 9 alone (4 ns), while every other sample, B's first among them, tracks for cycles 8 and 9. One cycle settles the DAC bottom plates near mid-scale, and row ``first_words`` read A's first sample at +0.64 V in the static record, where it passed. Near either end of the range, on the side with the high input, the switches conduct least and the plates, lifted when the top-plate switch pulls the top plates to vcm, did not settle in one cycle. ``adc_first``, which puts A's first sample at the top and then at the bottom of a 99% sine, read A's first word 250 where 254 was ideal and 5 where 1 was, 4.13 LSB at ss_cold, with B's first words on their ideal codes (``signoff sim`` of ``adc_first``, extracted core, 2026-12-24).
 
 The counter now leaves reset in channel A's cycle 7, so A's first sample tracks for cycles 8 and 9 like every other. Every word after reset comes one clock later than before, and the converter records start at A's second sample, 4 ns later. On the same bench at ss_cold the first words read 254 and 1 where 254 and 1 were ideal, and B's 252 and 3 where 252 and 3 were (0.22 LSB).
+
+Model agreement lost when the records moved one clock later
+-----------------------------------------------------------
+
+With the counter leaving reset in channel A's cycle 7, every converter record starts 4 ns later, and the 64-sample dynamic record meets its sine at other phases. In the clean-clone run P (commit d64db2b) the transistors read 48.62 dB and the model, with its noise off, 50.64 dB, so ``model_delta_db`` read 2.02 dB against the 1.5 dB of ``model_agreement``; run N read 49.83 and 50.13 dB (0.297 dB) on the same circuits with the record 4 ns earlier. The model's codes differ from the transistors' by one code at 11 of the 64 samples. Ideal codes of the sine 0.1 ns before the transistors' sampling instants differ from the model's at 4 samples and from the transistors' at 7, and read 49.68 dB, so one code at a few samples near a code edge moves this record's SNDR by about 0.4 dB each (read from run P's waveforms and log, 2026-12-24). The model carries no gain or offset of its own channels (design review DC5, pending). The row stands in ``signoff/pending``; no attempt at a fix has been made yet.

@@ -22,17 +22,18 @@ Channels A and B each convert at 25 MS/s from the 250 MHz clock, B half a channe
 
 ## Results
 
-Run N is the clean-clone `.ci/run` of commit 98b2f8d (2026-12-24, empty HOME, 8 cores). It took 60.3 minutes and 443 CPU-minutes (`/usr/bin/time`) and ended with exit status 0. `signoff/core.toml` ended `SIGNOFF PASS` (DRC, LVS, extraction, `core_edge` and the layout fault). `signoff/skewtrim.toml` ended `SIGNOFF OPEN`: 26 of its 27 rows passed, and `power` failed under its row in `signoff/pending`. Every figure below is from run N.
+Run P is the clean-clone `.ci/run` of commit d64db2b (2026-12-24, empty HOME, 8 cores). The machine ran the unchanged `core_edge` runs 1.8 times slower than in run N (9.5 to 11.4 CPU-minutes a run against 5.2 to 6.2). `signoff/core.toml` ended `SIGNOFF PASS`. In `signoff/skewtrim.toml` the row `model_agreement`, met in run N, missed with 2.02 dB, and it stands in `signoff/pending` only from the commit after that run, so run P's `make test` does not pass and run P is not green; `power` failed under its pending row, and the other 26 rows passed. The converter, model, logic and flow rows and the static figures below are from run P. The trim, edge and `core_edge` figures that run P read equal those of run N to the digits printed, and the other figures are from run N, the clean-clone `.ci/run` of commit 98b2f8d (2026-12-24, 60.3 minutes, 443 CPU-minutes, exit status 0, `SIGNOFF OPEN` with `power` pending).
 
 The trim rows come from the operating condition: channel A tracking while channel B converts at the corners, and each channel in turn while the other converts in the mismatch samples, since a comparison with both channels tracking at once did not fit the edge and smallest-step rows' margins. The trim and `core_edge` benches track for one clock cycle from a charged operating point, while the converter tracks for two (cycles 8 and 9), so the trim and edge figures are those of one cycle of tracking. The delay table of `skew_trim` tracks both channels at once, which that comparison allows for the skew search (`doc/simulator_settings.rst`, Both channels at once). At a corner the two channels are one drawing mirrored: in the delay table at tt with each channel in turn, channel B read within 0.01 ps of channel A at all seven codes (2026-12-22). The converter, trim and `core_edge` benches simulate the extracted core with its parallel fingers merged (`doc/simulator_settings.rst`, Fingers merged). The arrays, comparator, bit cells, latches and phase generator are their schematics in every bench.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
-| sndr_5mhz | 42 dB or more | 49.83 dB | tt | extracted core, logic in Icarus |
-| model_agreement | 1.5 dB or less | 0.297 dB (model 50.13 dB with its noise off, 50.13 dB with it on) | tt | model against the record above, parameters from its own block runs |
-| static_codes | 3 LSB or less | 0.654 (tt), 0.543 (ss_cold), 0.682 (ff_hot) LSB | 3 corners | extracted core |
-| static_codes_mismatch | 3 LSB or less | 1.484 LSB worst (samples 1 and 2); 0.878, 1.271 and 0.780 LSB in samples 3 to 5 | tt, 5 samples | extracted core |
-| first_words (project row) | 3 LSB or less | 0.904 (ss_cold), 0.387 (tt), 0.416 (ff_hot) LSB; 0.386 to 1.244 LSB in the samples | 3 corners | extracted core, each channel's first word after reset in the static record |
+| sndr_5mhz | 42 dB or more | 48.62 dB | tt | extracted core, logic in Icarus |
+| model_agreement | 1.5 dB or less | 2.02 dB (model 50.64 dB with its noise off, 50.01 dB with it on), not met (pending) | tt | model against the record above, parameters from its own block runs |
+| static_codes | 3 LSB or less | 0.646 (tt), 0.483 (ss_cold), 0.569 (ff_hot) LSB | 3 corners | extracted core |
+| static_codes_mismatch | 3 LSB or less | 1.411 LSB worst (sample 2); 1.236, 0.644, 1.177 and 1.235 LSB in samples 1, 3, 4 and 5 | tt, 5 samples | extracted core |
+| first_words (project row) | 3 LSB or less | 0.445 (ss_cold), 0.411 (tt), 0.431 (ff_hot) LSB; 0.411 to 0.687 LSB in the samples | 3 corners | extracted core, each channel's first word after reset in the static record |
+| first_words_full_scale (project row) | 3 LSB or less | 0.220 LSB at tt, ss_cold and ff_hot (A's first words 254 and 1, B's 252 and 3, each its ideal code) | 3 corners | extracted core, each channel's first word after reset with channel A's first sample at the top and at the bottom of a 99% sine |
 | trim_range | 20 ps or more | 26.62 ps worst (ff_hot, -40 C); 26.64 (ff_hot, 85 C), 35.43 to 35.70 (tt), 49.46 to 51.75 (ss_cold) | 3 corners x -40 and 85 C | extracted core, channel A while B converts |
 | trim_step | 2.5 ps or less | 2.165 ps worst (ss_cold, -40 C); 2.014 (ss_cold, 85 C), 0.927 to 1.336 elsewhere | 3 corners x 2 temperatures | extracted core, channel A while B converts |
 | trim_monotonic | 0 ps or more | 0.608 ps worst (ff_hot, -40 C); 0.651 to 0.721 elsewhere | 3 corners x 2 temperatures | extracted core, channel A while B converts |
@@ -42,14 +43,14 @@ The trim rows come from the operating condition: channel A tracking while channe
 | trim_monotonic_mismatch | 0 ps or more | 0.522 ps worst (sample 2) | tt, 5 samples | extracted core, each channel in turn |
 | edge_shift_mismatch | 0.3 ps or less | 0.118 ps worst (sample 5) | tt, 5 samples | extracted core, each channel in turn |
 | core_edge_shift (`signoff/core.toml`) | 0.3 ps or less | 0.202 ps worst (ss_cold, 85 C); 0.066 to 0.161 elsewhere | 3 corners x 2 temperatures | extracted core (fingers merged), channel A while B converts |
-| skew_spur | -65 dBc or less | -80.75 dBc worst (tt sample 1); -81.03 to -86.93 at ff_hot, -81.27 to -88.67 at ss_cold | 3 corners x 5 samples | model, delay table from the extracted core with both channels at once |
-| skew_spur_tt (project row) | -65 dBc or less | -82.13 dBc | tt | model, as above |
+| skew_spur | -65 dBc or less | -80.51 dBc worst (ss_cold sample 5); -82.09 to -85.70 at tt, -81.05 to -88.37 at ff_hot | 3 corners x 5 samples | model, delay table from the extracted core with both channels at once |
+| skew_spur_tt (project row) | -65 dBc or less | -83.40 dBc | tt | model, as above |
 | sndr_24mhz_trimmed (stretch) | 46 dB or more | 49.02 dB worst (ff_hot sample 2) | 3 corners x 5 samples | model with its noise estimate |
-| power | 1.4 mW or less | 1.555 mW (transistors 0.459, routed logic 1.095), not met (pending) | tt | extracted core, routed logic's report |
+| power | 1.4 mW or less | 1.569 mW (transistors 0.458, routed logic 1.111), not met (pending) | tt | extracted core, routed logic's report |
 | logic_bench | 0 failures | 0 (219 words, trim pins toggled near the sampling edges on 20 and 17 words) | once | model around the logic in Icarus |
 | logic_reset | 0 unknown outputs | 0 of 126 checks | once | routed netlist in Icarus |
 | flow_violations, flow_derate | 0, 5% | 0, 5% | once | stock OpenROAD flow of `sar_ctrl` |
-| setup and hold slack | 0 ns or more | setup 0.273 / 0.685 ns, hold 0.235 / 0.097 ns (slow / fast) | once | routed logic, 5% derate |
+| setup and hold slack | 0 ns or more | setup 0.211 / 0.686 ns, hold 0.220 / 0.093 ns (slow / fast) | once | routed logic, 5% derate |
 | undecided_bit, decided_code | code 93, code 178 | 93 and 178 at all three corners | 3 corners | schematic (`benches/blocks/bitcells_loop.sp`) |
 | strobe_idle | 0.1 V or less | 1.07 mV worst (ff_hot); 0.72 (ss_cold) and 0.91 mV (tt) | 3 corners | schematic (`benches/blocks/phasegen_timing.sp`) |
 
@@ -57,17 +58,17 @@ The planted faults were all caught: the bit-cell fault by `decided_code`, the mo
 
 Figures outside the rows, with their budgets from the plan and the design review:
 
-| Figure | Budget | Run N | Source |
+| Figure | Budget | Runs N and P | Source |
 |---|---|---|---|
 | `input_lag_shift_ps` of the trim bench | 0.1 ps | 0.366 and 1.174 ps (ff_hot, -40 and 85 C), 0.586 and 0.435 (ss_cold), 0.188 and 0.139 (tt); 0.091 to 0.132 in the samples; not met (pending) | extracted core, operating condition |
-| largest DAC residue at a strobe | 0.25 LSB | 0.149 LSB (ss_cold, bit 7 strobe), 0.052 (tt), 0.061 (ff_hot), 0.048 to 0.056 in the samples | extracted core |
-| lowest top plate | 0 V or more | 64.3 mV (ss_cold), 68.1 (tt), 87.9 (ff_hot), 68.1 or more in the samples | extracted core |
-| channel offsets A / B | 6 mV (3 sigma) | +0.78 / 0.00 mV (tt), 0.00 / 0.00 (ss_cold), +1.56 / +0.78 (ff_hot), up to +5.47 mV (A and B, sample 2) | extracted core |
+| largest DAC residue at a strobe | 0.25 LSB | 0.151 LSB (ss_cold, bit 7 strobe), 0.052 (tt), 0.061 (ff_hot), 0.048 to 0.056 in the samples | extracted core |
+| lowest top plate | 0 V or more | 64.6 mV (ss_cold), 68.5 (tt), 88.3 (ff_hot), 66.2 or more in the samples | extracted core |
+| channel offsets A / B | 6 mV (3 sigma) | +0.78 / +0.78 mV (tt), 0.00 / 0.00 (ss_cold), 0.00 / +0.78 (ff_hot), up to +5.47 mV (A, sample 2) | extracted core |
 | largest device voltage between drain, gate and source on the trim bench | 1.5 V | 1.489 V (ff_hot, -40 C) | extracted core |
 | largest device voltage to bulk on the trim bench (`device_bulk_v_max`) | 1.6 V, the kit's lv MOS model card | 2.186 V drain to bulk on `xbootpa.xpgfol3` (ff_hot, -40 C), 1.733 V or more at every corner and temperature, not met (pending) | extracted core |
 | `make dr7` worst MOS between drain, gate and source at 2 Vppd | 1.5 V | 1.617 V on `xbootpa.xpgfol4` (2026-12-22), not met (pending) | extracted core |
 
-The DAC residue at ss_cold read 0.572 LSB in run K, since at ss_cold `en` rises about 1.0 ns after the clock edge and leaves the drivers 1.3 ns before the first strobe. The rail-side driver devices of bits 7 to 3 are now twice as wide, and it reads 0.149 LSB (`doc/failures.rst`, DAC residue at ss_cold after the later enable).
+The DAC residue at ss_cold read 0.572 LSB in run K, since at ss_cold `en` rises about 1.0 ns after the clock edge and leaves the drivers 1.3 ns before the first strobe. The rail-side driver devices of bits 7 to 3 are now twice as wide, and it reads 0.151 LSB (`doc/failures.rst`, DAC residue at ss_cold after the later enable).
 
 ## Commands
 
@@ -107,7 +108,7 @@ Block testbenches used while designing are in `benches/blocks/` and are run by h
 
 The model (`model/skewtrim_model.sv`) holds each channel's input as gain x vin(t + skew - delay(code)) + offset, with a second-order expansion of the input about the clock edge, adds the sampled kT/C noise and the comparator noise when its noise is on, and converts it with the complementary transfer of the P and N arrays, driven by the project's own `sar_ctrl` through its windows, pointers and bits. Its parameters come from a text file that the calling bench writes from its block runs at the same corner and sample. The noise is an estimate: ngspice gives no noise in a transient and has no periodic noise analysis, so the comparator's share is taken from `.noise` of the comparator with its drains held at their mean level over the integration window, its pair's drain-current noise referred to the input and integrated over that window (`benches/blocks/comparator_noise.sp`, run with the sparse solver, since KLU breaks `.noise`). At tt the estimate is 409 uV rms from the comparator and 146 uV from kT/C at the input, 434 uV in all (skew_trim at tt, 2026-12-22). The kT/C share leaves out the extracted top-switch parasitics of the top plates and the estimate leaves out the latch's own noise. Two parameters are not yet taken from a block run of the converter's own loads. The conversion gain of each channel is written as 1, because the trim deck reads the held charge through the DAC and cannot see a conversion gain, and the offset is the threshold of the comparator pair in the noise deck divided by the top-plate gain, which in a mismatch sample is that deck's own comparator draw rather than the channel's. `skew_trim` sets both channels' gain and offset equal, as the specification asks, so its figures do not depend on them, and on the dynamic record 7 of the 64 model codes differ from the transistors' (tt, 2026-12-22). The seven-code delay table of `skew_trim` was checked against all 32 codes of the trim bench at tt and 27 C (`python3 benches/skew_trim.py check TRIM_RUN TABLE_RUN` on the runs of 2026-12-22 of commit 30adbdc's circuits): the table differs by 0.171 ps at most, at code 31, in both channels.
 
-The logic goes through the kit's stock OpenROAD flow in the build (`make flow`, `synth/flow.sh`, 71 s and 85 CPU-seconds in run J), with the slow and fast Liberty corners, then is timed at each corner alone in OpenSTA with the routed netlist and its parasitics and a 5% derate, and its power at tt is read with activity from a gate-level Icarus run of the routed netlist converting at 250 MHz. OpenSTA 3.1.0 adds an input pin's internal-power group that has no `when` condition on top of the pin's conditional groups, where Liberty uses it only for the states that no condition covers, so the power is read from a copy of the typical Liberty in which that group is given the complement of the other conditions (`synth/power_liberty.py`). Read this way the routed logic takes 1.095 mW at tt, so the converter reads 1.555 mW against the specification's 1.4 mW (run N, pending). A clock-gated netlist took 0.720 mW but stopped the dynamic record of run J in ngspice and was taken back (`doc/failures.rst`).
+The logic goes through the kit's stock OpenROAD flow in the build (`make flow`, `synth/flow.sh`, 71 s and 85 CPU-seconds in run J), with the slow and fast Liberty corners, then is timed at each corner alone in OpenSTA with the routed netlist and its parasitics and a 5% derate, and its power at tt is read with activity from a gate-level Icarus run of the routed netlist converting at 250 MHz. OpenSTA 3.1.0 adds an input pin's internal-power group that has no `when` condition on top of the pin's conditional groups, where Liberty uses it only for the states that no condition covers, so the power is read from a copy of the typical Liberty in which that group is given the complement of the other conditions (`synth/power_liberty.py`). Read this way the routed logic takes 1.111 mW at tt, so the converter reads 1.569 mW against the specification's 1.4 mW (run P, pending). A clock-gated netlist took 0.720 mW but stopped the dynamic record of run J in ngspice and was taken back (`doc/failures.rst`).
 
 The core (`circuits/core.spice` with its bootswitch, auxenable and topswitch) is a drawn cell in both configurations. `make gds` draws it, signoff checks it by DRC and LVS, and every converter, trim and core bench simulates its extracted netlist (capacitance only). The arrays, the comparator and the phase generator stay schematic, and the route from the core's ports to the arrays is an estimated load in `cdac`. All benches use ngspice's KLU solver. On a trim transient of the extracted core (code 5 at ss_cold and 85 C) it cut the time from 44.5 to 22.7 CPU-seconds and moved the held value by 0.1 uV and the edge by less than 1 fs (`doc/simulator_settings.rst`). The layout is described in `doc/layout.rst`.
 
@@ -150,7 +151,7 @@ CPU minutes of each run in run N were read from `/proc` every 5 s for every proc
 | build with the flow, tests, logic benches and signoff itself | | | 3.5 | whole run |
 | Total | | | 428 read from `/proc` | 443 from `/usr/bin/time` |
 
-Run N is within the plan's 90 minutes and about 660 CPU-minutes. Run L, the clean-clone run of commit 99c1dd1 on 2026-12-23, took 97.0 minutes and 706 CPU-minutes. The trim and `core_edge` decks are the same in both runs, and their runs took 35 to 45% less CPU time in run N (a `core_edge` run 5.2 to 6.2 CPU-minutes against 9.1 to 11.0), so most of the difference is the machine's speed. At run L's rates the present benches would take about 100 minutes. The last 25 minutes of run N are the trim samples, `skew_trim`, `power` and the faults, each started when a worker came free.
+Run P, on the slower machine, had used 776 CPU-minutes (read from `/proc`) by 113 minutes into the run, with the faults still running: adc_static 36.9 to 37.6 CPU-minutes a run (298.1 in all, 5.2 to 58.5 minutes), adc_dynamic 52.4, trim 14.8 to 29.3 a run (231.6 in all, ending at 101.2 minutes), skew_trim 63.5 in all, core_edge 9.5 to 11.4 a run (63.1 in all), power 8.0, and the new `adc_first` 11.5 to 12.6 a run (35.7 in all, 96.9 to 111.0 minutes, started last of the rows). It is past the plan's 90 minutes and about 660 CPU-minutes; at run N's rates the same runs come to about 470 CPU-minutes. Run N is within the plan's 90 minutes and about 660 CPU-minutes. Run L, the clean-clone run of commit 99c1dd1 on 2026-12-23, took 97.0 minutes and 706 CPU-minutes. The trim and `core_edge` decks are the same in both runs, and their runs took 35 to 45% less CPU time in run N (a `core_edge` run 5.2 to 6.2 CPU-minutes against 9.1 to 11.0), so most of the difference is the machine's speed. At run L's rates the present benches would take about 100 minutes. The last 25 minutes of run N are the trim samples, `skew_trim`, `power` and the faults, each started when a worker came free.
 
 ## Ports
 
