@@ -22,7 +22,7 @@ Channels A and B each convert at 25 MS/s from the 250 MHz clock, B half a channe
 
 ## Results
 
-Run P is the clean-clone `.ci/run` of commit d64db2b (2026-12-24, empty HOME, 8 cores). The machine ran the unchanged `core_edge` runs 1.8 times slower than in run N (9.5 to 11.4 CPU-minutes a run against 5.2 to 6.2). `signoff/core.toml` ended `SIGNOFF PASS`. In `signoff/skewtrim.toml` the row `model_agreement`, met in run N, missed with 2.02 dB, and it stands in `signoff/pending` only from the commit after that run, so run P's `make test` does not pass and run P is not green; `power` failed under its pending row, and the other 26 rows passed. The converter, model, logic and flow rows and the static figures below are from run P. The trim, edge and `core_edge` figures that run P read equal those of run N to the digits printed, and the other figures are from run N, the clean-clone `.ci/run` of commit 98b2f8d (2026-12-24, 60.3 minutes, 443 CPU-minutes, exit status 0, `SIGNOFF OPEN` with `power` pending).
+Run P is the clean-clone `.ci/run` of commit d64db2b (2026-12-24, empty HOME, 8 cores). The machine ran the unchanged `core_edge` runs 1.8 times slower than in run N (9.5 to 11.4 CPU-minutes a run against 5.2 to 6.2). `signoff/core.toml` ended `SIGNOFF PASS`. In `signoff/skewtrim.toml` the row `model_agreement`, met in run N, missed with 2.02 dB, and it stands in `signoff/pending` only from the commit after that run, so run P's `make test` ended with exit status 2 and run P is not green; `power` failed under its pending row, and the other 26 rows passed. The converter, model, logic and flow rows and the static figures below are from run P. The trim, edge and `core_edge` figures that run P read equal those of run N to the digits printed, and the other figures are from run N, the clean-clone `.ci/run` of commit 98b2f8d (2026-12-24, 60.3 minutes, 443 CPU-minutes, exit status 0, `SIGNOFF OPEN` with `power` pending).
 
 The trim rows come from the operating condition: channel A tracking while channel B converts at the corners, and each channel in turn while the other converts in the mismatch samples, since a comparison with both channels tracking at once did not fit the edge and smallest-step rows' margins. The trim and `core_edge` benches track for one clock cycle from a charged operating point, while the converter tracks for two (cycles 8 and 9), so the trim and edge figures are those of one cycle of tracking. The delay table of `skew_trim` tracks both channels at once, which that comparison allows for the skew search (`doc/simulator_settings.rst`, Both channels at once). At a corner the two channels are one drawing mirrored: in the delay table at tt with each channel in turn, channel B read within 0.01 ps of channel A at all seven codes (2026-12-22). The converter, trim and `core_edge` benches simulate the extracted core with its parallel fingers merged (`doc/simulator_settings.rst`, Fingers merged). The arrays, comparator, bit cells, latches and phase generator are their schematics in every bench.
 
@@ -151,7 +151,7 @@ CPU minutes of each run in run N were read from `/proc` every 5 s for every proc
 | build with the flow, tests, logic benches and signoff itself | | | 3.5 | whole run |
 | Total | | | 428 read from `/proc` | 443 from `/usr/bin/time` |
 
-Run P, on the slower machine, had used 776 CPU-minutes (read from `/proc`) by 113 minutes into the run, with the faults still running: adc_static 36.9 to 37.6 CPU-minutes a run (298.1 in all, 5.2 to 58.5 minutes), adc_dynamic 52.4, trim 14.8 to 29.3 a run (231.6 in all, ending at 101.2 minutes), skew_trim 63.5 in all, core_edge 9.5 to 11.4 a run (63.1 in all), power 8.0, and the new `adc_first` 11.5 to 12.6 a run (35.7 in all, 96.9 to 111.0 minutes, started last of the rows). It is past the plan's 90 minutes and about 660 CPU-minutes; at run N's rates the same runs come to about 470 CPU-minutes. Run N is within the plan's 90 minutes and about 660 CPU-minutes. Run L, the clean-clone run of commit 99c1dd1 on 2026-12-23, took 97.0 minutes and 706 CPU-minutes. The trim and `core_edge` decks are the same in both runs, and their runs took 35 to 45% less CPU time in run N (a `core_edge` run 5.2 to 6.2 CPU-minutes against 9.1 to 11.0), so most of the difference is the machine's speed. At run L's rates the present benches would take about 100 minutes. The last 25 minutes of run N are the trim samples, `skew_trim`, `power` and the faults, each started when a worker came free.
+Run P, on the slower machine, took 114.1 minutes and 799 CPU-minutes (`/usr/bin/time`) and ended with exit status 2, `signoff/skewtrim.toml` ending `SIGNOFF FAIL` on `model_agreement` while its three faults were caught. Read from `/proc`: adc_static 36.9 to 37.6 CPU-minutes a run (298.1 in all, 5.2 to 58.5 minutes), adc_dynamic 52.4, trim 14.8 to 29.3 a run (231.6 in all, ending at 101.2 minutes), skew_trim 63.5 in all, core_edge 9.5 to 11.4 a run (63.1 in all), power 8.0, and the new `adc_first` 11.5 to 12.6 a run (35.7 in all, 96.9 to 111.0 minutes, started last of the rows). It is past the plan's 90 minutes and about 660 CPU-minutes; at run N's rates the same runs come to about 470 CPU-minutes. Run N is within the plan's 90 minutes and about 660 CPU-minutes. Run L, the clean-clone run of commit 99c1dd1 on 2026-12-23, took 97.0 minutes and 706 CPU-minutes. The trim and `core_edge` decks are the same in both runs, and their runs took 35 to 45% less CPU time in run N (a `core_edge` run 5.2 to 6.2 CPU-minutes against 9.1 to 11.0), so most of the difference is the machine's speed. At run L's rates the present benches would take about 100 minutes. The last 25 minutes of run N are the trim samples, `skew_trim`, `power` and the faults, each started when a worker came free.
 
 ## Ports
 
