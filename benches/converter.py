@@ -14,7 +14,7 @@ import fingers
 import flow
 import skew_trim
 from codes import code_error_lsb, dac_residue_lsb, disturbed_words, fold_back_codes, ideal_code, sampling_instants, words
-from codes import line_fit, lsb, residue_by_bit, strobes_after
+from codes import BITS, LEVELS, line_fit, lsb, residue_by_bit, strobe_positions, strobes_after
 from spectrum import sndr_db
 from waveforms import WaveformError, crossings, figure, finish_together, ngspice_trouble, read_table, value_at
 
@@ -44,7 +44,18 @@ RECORDS = {
     # sample 20 ns later at 97%. Each run stops after B's first word. It keeps the configuration's
     # reltol of 1e-4, since the static record's 3e-4 was judged on the record alone.
     "first": {"samples": 0, "frequency": 1.5625e6, "amplitude": 0.99, "reltol": 1e-4},
+    # Each channel's conversion gain and offset for the model: the converter with a dc input, each
+    # run stopping after both channels' first words. Against a reltol 1e-5 reference at tt, 1e-3 read
+    # the offsets within 0.015 mV and the gains within 4e-5, under 0.01 LSB at full scale, in 0.24
+    # times the CPU time (doc/simulator_settings.rst, Conversion gain and offset runs).
+    "level": {"samples": 0, "reltol": 1e-3},
 }
+
+# dc inputs of the level runs, in LSB from mid-scale; each in the middle of a code, so that the
+# last decision of its word lies half an LSB from its threshold
+DC_LEVELS_LSB = (-80.5, 80.5)
+# the top plates are read this long before the strobe of a decision, ahead of its kickback
+READ_BEFORE = 0.1e-9
 
 # channel A's first sampling instant (36.8 ns at ss_cold); at 1.5625 MHz a nanosecond either side
 # moves the input by 0.02% of full scale at the top of the sine
@@ -162,16 +173,24 @@ def toggle_steps(edges, codes=TOGGLE_CODES):
     return steps
 
 
-def deck(kind, corner, vdd, vref, trim_a, trim_b, folder, first=0, count=None, phase=None):
-    record = RECORDS[kind]
+def input_sources(kind, vref, first, phase, level):
+    """The two input sources: a sine of the record, or with `level` a differential dc input in V."""
+    if level is not None:
+        return [f"vinp vinp_src 0 dc {0.6 + level / 2:.9g}", f"vinn vinn_src 0 dc {0.6 - level / 2:.9g}"]
     fin = input_frequency(kind)
     phase = input_phase(kind, first) if phase is None else phase
-    amplitude = record["amplitude"] * vref / 2
+    amplitude = RECORDS[kind]["amplitude"] * vref / 2
+    return [f"vinp vinp_src 0 sin(0.6 {amplitude:g} {fin:.9g} 0 0 {phase:.9g})",
+            f"vinn vinn_src 0 sin(0.6 {-amplitude:g} {fin:.9g} 0 0 {phase:.9g})"]
+
+
+def deck(kind, corner, vdd, vref, trim_a, trim_b, folder, first=0, count=None, phase=None, level=None):
+    record = RECORDS[kind]
     stop = stop_time(record["samples"] if count is None else count)
     pins = trim_sources("a", trim_a, vdd) + trim_sources("b", trim_b, vdd)
     saves = ["data%d" % bit for bit in range(8)] + ["valid", "channel", "vinp_src", "vinn_src", "xadc.smp_a", "xadc.smp_b"]
     measures = []
-    if kind in ("static", "clip"):
+    if kind in ("static", "clip", "level"):
         saves += ["xadc.strobe_a", "xadc.strobe_b", "xadc.topp_a", "xadc.topn_a", "xadc.topp_b", "xadc.topn_b"]
     if kind == "static":
         saves += plate_nodes("a") + plate_nodes("b")
@@ -203,8 +222,7 @@ def deck(kind, corner, vdd, vref, trim_a, trim_b, folder, first=0, count=None, p
         f"vreset reset 0 pwl(0 0 20n 0 20.1n {vdd:g})",
         "rreset reset rst_n 1k",
         *pins,
-        f"vinp vinp_src 0 sin(0.6 {amplitude:g} {fin:.9g} 0 0 {phase:.9g})",
-        f"vinn vinn_src 0 sin(0.6 {-amplitude:g} {fin:.9g} 0 0 {phase:.9g})",
+        *input_sources(kind, vref, first, phase, level),
         "rinp vinp_src vinp 50",
         "rinn vinn_src vinn 50",
         "xadc vinp vinn vref vcm clk rst_n " + " ".join(f"trim_a{bit}" for bit in range(4, -1, -1)) + " "
@@ -234,15 +252,20 @@ def supplies():
     return float(setting("VDD")), float(setting("VREF", "0.8"))
 
 
-def launch(kind, folder, first=0, count=None, trims=None, phase=None):
+def launch(kind, folder, first=0, count=None, trims=None, phase=None, level=None):
     vdd, vref = supplies()
     if trims is None:
         trims = int(os.environ.get("TRIM_A", "16")), int(os.environ.get("TRIM_B", "16"))
     trim_a, trim_b = trims
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "converter.sp").write_text(deck(kind, setting("CORNER"), vdd, vref, trim_a, trim_b, folder, first, count, phase))
+    (folder / "converter.sp").write_text(deck(kind, setting("CORNER"), vdd, vref, trim_a, trim_b, folder, first, count, phase, level))
     with open(folder / "converter.log", "w") as output:
         return subprocess.Popen(["ngspice", "-b", "converter.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+
+
+def waves(folder):
+    """The waveforms of a run, named as in the converter."""
+    return {name.replace("v(", "").rstrip(")").replace("xadc.", ""): value for name, value in read_table(folder / "waves.txt").items()}
 
 
 def collect(process, folder):
@@ -253,8 +276,7 @@ def collect(process, folder):
     if status or trouble:
         print("\n".join(trouble[:20]))
         raise WaveformError(f"ngspice failed (exit {status}); see {log}")
-    table = {name.replace("v(", "").rstrip(")").replace("xadc.", ""): value for name, value in read_table(folder / "waves.txt").items()}
-    return table, text
+    return waves(folder), text
 
 
 def run_together(kind, runs):
@@ -394,7 +416,7 @@ def dynamic():
     kelvin = float(setting("TEMP")) + 273.15
     with ThreadPoolExecutor(1) as pool:
         # one process for the block runs, so the record keeps its cores
-        blocks = pool.submit(skew_trim.run_blocks, folder / "blocks", 1)
+        blocks = pool.submit(model_blocks, folder / "blocks")
         tables = run_together("dynamic", [(where, {"first": first, "count": count}) for where, (first, count) in zip(folders, split)])
         blocks.result()
     codes = []
@@ -403,7 +425,91 @@ def dynamic():
     print("codes " + " ".join(str(code) for code in codes))
     transistors = sndr_db(codes, record["cycles"])
     figure("sndr_db", transistors)
-    model_dynamic(folder / "model", skew_trim.read_blocks(folder / "blocks", vref, kelvin), vref, transistors)
+    blocks = skew_trim.read_blocks(folder / "blocks", vref, kelvin)
+    model_dynamic(folder / "model", blocks, conversion_parts(folder / "blocks", blocks, vdd, vref), vref, transistors)
+
+
+def trials(code):
+    """The DAC word of each of the eight decisions that end in code, MSB first."""
+    return [(int(code) >> (bit + 1) << (bit + 1)) | (1 << bit) for bit in range(BITS - 1, -1, -1)]
+
+
+def held_input(table, vdd, vref, code, channel, instant, threshold):
+    """The held input of one word in V, as the model holds it, from the top plates just before the strobes
+    of its last two decisions.
+
+    Before each strobe topn - topp is the top-plate gain times (held input - the trial's level), and the
+    comparator keeps a trial when it reaches its threshold. The last two trials lie one LSB apart, so their
+    two readings give the top-plate gain as the conversion meets it, and the last one the held input.
+    """
+    name = "ab"[channel]
+    missing = [node for node in (f"strobe_{name}", f"topp_{name}", f"topn_{name}") if node not in table]
+    if missing:
+        raise WaveformError(f"the waveforms lack {', '.join(missing)}")
+    time = table["time"]
+    strobes = crossings(time, table[f"strobe_{name}"], vdd / 2, rising=True)
+    later = strobes[strobes > instant][:BITS]
+    if len(later) < BITS or list(strobe_positions(later)) != list(range(BITS)):
+        raise WaveformError(f"channel {name}: no conversion of {BITS} strobes after the sample at {instant * 1e9:.3f} ns")
+    before = value_at(time, table[f"topn_{name}"] - table[f"topp_{name}"], later[-2:] - READ_BEFORE)
+    last = trials(code)[-2:]
+    top_gain = (before[0] - before[1]) / ((last[1] - last[0]) * lsb(vref))
+    if not 0.3 < top_gain < 1.2:
+        raise WaveformError(f"channel {name}: top-plate gain {top_gain:.3g} over the last two decisions is implausible")
+    held = (last[1] - LEVELS / 2) * lsb(vref) + (before[1] - threshold) / top_gain
+    position = held / lsb(vref) + LEVELS / 2
+    if not code - 0.1 <= position <= code + 1.1:
+        raise WaveformError(f"channel {name}: the top plates hold {position:.3f} codes where the word reads {code}")
+    return held
+
+
+def conversion_line(points):
+    """Gain and offset in V of held = gain * input + offset through (input, held) points at two or more inputs."""
+    points = np.asarray(points, float)
+    if points.ndim != 2 or points.shape[1] != 2 or len(points) < 2 or not np.all(np.isfinite(points)):
+        raise WaveformError("a conversion line needs two or more finite (input, held) points")
+    if np.ptp(points[:, 0]) < 1e-3:
+        raise WaveformError("the inputs of a conversion line lie less than 1 mV apart")
+    gain, offset = np.polyfit(points[:, 0], points[:, 1], 1)
+    return float(gain), float(offset)
+
+
+def level_runs(folder):
+    """The dc runs of each channel's conversion gain and offset, one after another, in folder."""
+    vref = supplies()[1]
+    for index, level in enumerate(DC_LEVELS_LSB):
+        where = folder / f"level{index}"
+        collect(launch("level", where, count=0, level=level * lsb(vref)), where)
+
+
+def conversion_parts(folder, blocks, vdd, vref):
+    """Each channel's conversion gain and offset from the dc runs in folder, as {channel: (gain, offset)}.
+
+    The threshold is the noise deck's comparator's, which in a run of no mismatch sample is the
+    channel's own.
+    """
+    threshold = blocks["noise_figures"]["comparator_offset_uv"] * 1e-6
+    points = {name: [] for name in "ab"}
+    for index in range(len(DC_LEVELS_LSB)):
+        table = waves(folder / f"level{index}")
+        for code, channel, instant, vid in zip(*first_words(table, vdd)):
+            name = "ab"[channel]
+            held = held_input(table, vdd, vref, code, channel, instant, threshold)
+            print(f"level {name} vid {vid:+.6f} V  code {code:3d}  held {held:+.6f} V")
+            points[name].append((vid, held))
+    result = {}
+    for name in "ab":
+        result[name] = conversion_line(points[name])
+        figure(f"conversion_gain_{name}", result[name][0])
+        figure(f"conversion_offset_{name}_mv", result[name][1] * 1e3)
+    return result
+
+
+def model_blocks(folder):
+    """The model's block runs, one process at a time: the delay table with each channel tracking while
+    the other converts, as in operation, the noise deck, and the dc runs of the conversion gain and offset."""
+    skew_trim.run_blocks(folder, 1, tracking="each")
+    level_runs(folder)
 
 
 def record_trims():
@@ -411,12 +517,12 @@ def record_trims():
     return int(os.environ.get("TRIM_A", "16")), int(os.environ.get("TRIM_B", "16"))
 
 
-def model_dynamic(folder, blocks, vref, transistors):
+def model_dynamic(folder, blocks, conversion, vref, transistors):
     """Model SNDR of the dynamic record at the transistor run's trim codes, against the transistors with its
     noise off, and with its noise on. The transistors carry no noise in a transient."""
     record = RECORDS["dynamic"]
     table = skew_trim.code_table(blocks["delay"])
-    pairs = skew_trim.model_parameters(blocks, table)
+    pairs = skew_trim.model_parameters(blocks, table, conversion=conversion)
     compiled = skew_trim.compile_model(folder)
     amplitude, frequency = record["amplitude"] * vref, input_frequency("dynamic")
     jobs = [skew_trim.model_job(folder, compiled, name, pairs, record_trims(), amplitude, frequency, input_phase("dynamic"),

@@ -182,11 +182,14 @@ def sample_instant(text):
     return values[0]
 
 
-def run_blocks(folder, at_once=trim_delay.PARTS):
-    """The delay-table runs of the trim deck, both channels tracking at once in trim_delay.PARTS
-    processes, at_once of them at a time, then the noise deck, in folder."""
+def run_blocks(folder, at_once=trim_delay.PARTS, tracking=None):
+    """The delay-table runs of the trim deck, at_once processes at a time, then the noise deck, in folder.
+
+    Unless told otherwise (tracking "each": each channel in turn while the other converts, one
+    process a channel), both channels track at once in trim_delay.PARTS processes.
+    """
     (folder / "table").mkdir(parents=True, exist_ok=True)
-    trim_delay.run_parts(folder / "table", mode=3, at_once=at_once)
+    trim_delay.run_parts(folder / "table", mode=3, at_once=at_once, tracking=tracking)
     finish_noise(start_noise(folder / "noise"), folder / "noise")
 
 
@@ -223,19 +226,26 @@ def block_runs(folder):
 
 # model
 
-def model_parameters(blocks, table, injected_ps=0.0, equal=False):
+def model_parameters(blocks, table, injected_ps=0.0, equal=False, conversion=None):
     """The model's parameter file as (name, value) pairs, in V and s.
 
-    The held charge is read through the DAC that converts it, so the conversion gain of every channel
-    is 1, and equal=True gives both channels the mean of their offsets.
+    conversion gives each channel's conversion gain and offset as {channel: (gain, offset)}, from
+    the converter's own runs. Without it the held charge is read through the DAC that converts it,
+    so the gain of every channel is 1, and the offset is the noise deck's comparator threshold.
+    equal=True gives both channels the mean of their gains and of their offsets.
     """
-    offsets = blocks["offset"]
+    if conversion is None:
+        conversion = {channel: (1.0, blocks["offset"][channel]) for channel in CHANNELS}
+    if sorted(conversion) != sorted(CHANNELS):
+        raise WaveformError("the conversion gain and offset are not given for each channel")
+    gains = {channel: conversion[channel][0] for channel in CHANNELS}
+    offsets = {channel: conversion[channel][1] for channel in CHANNELS}
     if equal:
-        mean = sum(offsets.values()) / len(offsets)
-        offsets = {channel: mean for channel in CHANNELS}
+        gains = {channel: sum(gains.values()) / len(gains) for channel in CHANNELS}
+        offsets = {channel: sum(offsets.values()) / len(offsets) for channel in CHANNELS}
     sample = blocks["sample_ps"] * 1e-12
     pairs = [("vref", blocks["vref"])]
-    pairs += [(f"gain_{channel}", 1.0) for channel in CHANNELS]
+    pairs += [(f"gain_{channel}", gains[channel]) for channel in CHANNELS]
     pairs += [(f"offset_{channel}", offsets[channel]) for channel in CHANNELS]
     pairs += [("skew_a", sample), ("skew_b", sample + injected_ps * 1e-12)]
     compare = max(blocks["noise"][channel][0] for channel in CHANNELS)

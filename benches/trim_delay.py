@@ -937,12 +937,12 @@ def part_plan(mode, sample, tracking=None):
     return [(tracking, part, PARTS) for part in range(PARTS)]
 
 
-def run_parts(folder, mode=None, at_once=PARTS):
+def run_parts(folder, mode=None, at_once=PARTS, tracking=None):
     """Run the parts of the trim deck in folder under signoff, at_once of them at a time, and write
     their merged run.log.
 
-    The mode is the bench's mode parameter unless given, and the tracking parameter picks the
-    channel of a corner run.
+    The mode is the bench's mode parameter unless given, and the tracking ("a", "b", "ab" or
+    "each") is the bench's tracking parameter unless given, which picks the channel of a corner run.
     """
     header, netlist = (os.environ.get(f"SIGNOFF_{name}") for name in ("HEADER", "NETLIST"))
     if not header or not netlist:
@@ -953,7 +953,9 @@ def run_parts(folder, mode=None, at_once=PARTS):
         except ValueError:
             raise WaveformError(f"SIGNOFF_MODE {os.environ['SIGNOFF_MODE']} is no mode") from None
     sample = bool(os.environ.get("SIGNOFF_SEED", "").strip())
-    plan = part_plan(mode, sample, tracking_channel(os.environ.get("SIGNOFF_TRACKING")))
+    if tracking is None:
+        tracking = tracking_channel(os.environ.get("SIGNOFF_TRACKING"))
+    plan = part_plan(mode, sample, tracking)
     hierarchical = hierarchical_netlist(netlist)
     netlist = fingers.merged_copy(netlist, folder)
     text = DECK.read_text()

@@ -236,7 +236,7 @@ The extracted core was read as its wiring capacitance per net and as waveforms o
 Review of the drawn core and the model
 --------------------------------------
 
-The drawn core, the model and the logic's flow were read as netlists and waveforms and rerun on the extracted core, with the trim deck also run with channel B converting while channel A tracks. DC1 to DC6 are its findings. DC7 to DC11 come from a second reading of the changed plan (aux bootstraps that track at every code, trim figures in the operating condition, the power budget).
+The drawn core, the model and the logic's flow were read as netlists and waveforms and rerun on the extracted core, with the trim deck also run with channel B converting while channel A tracks. DC1 to DC6 are its findings. DC7 to DC11 come from a second reading of the changed plan (aux bootstraps that track at every code, trim figures in the operating condition, the power budget), and DC12 and DC13 from the converter benches' own runs.
 
 .. list-table::
    :header-rows: 1
@@ -270,8 +270,8 @@ The drawn core, the model and the logic's flow were read as netlists and wavefor
    * - DC5
      - medium
      - The model's channel gain was written as 1 and its offset taken from the noise deck's own comparator, and its delay table carried the delay of the both-channel bench.
-     - The delay table tracks both channels at once, which the comparison of DC1 allows for the skew search. Gain and offset of each channel from that channel's block runs are still to come.
-     - ``skew_trim`` prints each channel's gain and its delay table. The model still takes a gain of 1 and the comparator offset for both channels (pending ``review:model_gain_offset``).
+     - In ``adc_dynamic`` the model takes its delay table with each channel in turn while the other converts, and each channel's conversion gain and offset from two dc runs of the converter. ``skew_trim`` keeps both channels at once, which the comparison of DC1 allows for the skew search, and equal gain and offset.
+     - ``model_agreement`` at tt, and ``adc_dynamic`` prints each channel's conversion gain and offset. In a mismatch sample no channel's own gain and offset is measured (pending ``review:model_gain_offset``).
    * - DC6
      - medium
      - ``make dr7`` read 1.588 V across the aux 4 cascode for 25 ps at ff_hot, -40 C and 2 Vppd.
@@ -307,3 +307,8 @@ The drawn core, the model and the logic's flow were read as netlists and wavefor
      - Reset tracked both channels with empty boost capacitors, so each first word read up to 62 LSB off with valid raised; then channel A's first sample tracked one cycle, 4.1 LSB off near full scale.
      - Both channels hold from reset, and every first sample tracks two cycles.
      - Rows ``first_words`` and ``first_words_full_scale`` at every corner.
+   * - DC13
+     - medium
+     - A clock later, the model's sampling instant, from a delay table with both channels tracking, lay 46 ps early: 2.02 dB from the transistors.
+     - Delay table in operation; each channel's gain and offset.
+     - ``model_agreement`` at tt.

@@ -391,4 +391,8 @@ The counter now leaves reset in channel A's cycle 7, so A's first sample tracks 
 Model agreement lost when the records moved one clock later
 -----------------------------------------------------------
 
-With the counter leaving reset in channel A's cycle 7, every converter record starts 4 ns later, and the 64-sample dynamic record meets its sine at other phases. In the clean-clone run P (commit d64db2b) the transistors read 48.62 dB and the model, with its noise off, 50.64 dB, so ``model_delta_db`` read 2.02 dB against the 1.5 dB of ``model_agreement``; run N read 49.83 and 50.13 dB (0.297 dB) on the same circuits with the record 4 ns earlier. The model's codes differ from the transistors' by one code at 11 of the 64 samples. Ideal codes of the sine 0.1 ns before the transistors' sampling instants differ from the model's at 4 samples and from the transistors' at 7, and read 49.68 dB, so one code at a few samples near a code edge moves this record's SNDR by about 0.4 dB each (read from run P's waveforms and log, 2026-12-24). The model carries no gain or offset of its own channels (design review DC5, pending). The row stands in ``signoff/pending``; no attempt at a fix has been made yet.
+With the counter leaving reset in channel A's cycle 7, every converter record starts 4 ns later, and the 64-sample dynamic record meets its sine at other phases. In the clean-clone run P (commit d64db2b) the transistors read 48.62 dB and the model, with its noise off, 50.64 dB, so ``model_delta_db`` read 2.02 dB against the 1.5 dB of ``model_agreement``; run N read 49.83 and 50.13 dB (0.297 dB) on the same circuits with the record 4 ns earlier. The model's codes differed from the transistors' by one code at 11 of the 64 samples, each within 0.22 LSB of a code edge.
+
+Cause. In a hand run of ``adc_static`` at tt (``signoff sim``, extracted core, commit 81c4a00, 2026-12-25) each word's held input, read from the top plates before its last strobe, was fitted against the source at the model's sampling instants, the clock edge plus the trim deck's 230 ps less the delay at code 16. The fit left 0.068 LSB rms in channel A and 0.071 in B; with every instant 40 ps later it left 0.013 and 0.026 LSB rms, and the gains read 0.9996 and 0.9998. The model's delay table came from the trim deck with both channels tracking at once, where the second channel's DACs on the source add about 43 ps to every code (``doc/simulator_settings.rst``, Both channels at once). With each channel in turn while the other converts, the same table read 105.17 ps at code 16 against 150.81 ps, in both channels. The skew search takes the difference of the two channels' delays, so the common part cancels there, but the dynamic record depends on the instant itself: 45.6 ps moves the 5.47 MHz input by up to 0.19 LSB. A hand run of ``adc_dynamic`` at tt on the same commit read 48.62 and 50.64 dB, as run P did. Its record was replayed in Python with the model's quantiser at the model's instants, which gave the model's 64 codes exactly. With the instants 45.64 ps later, one code differed from the transistors' (48.79 dB, 0.16 dB apart). Each channel's gain and offset from the dc runs below, with the old table, left 10 codes different (1.68 dB), and both changes together left 3 (0.00 dB).
+
+Fix, the first attempt. In ``adc_dynamic`` the model's delay table now comes from the trim deck with each channel in turn while the other converts, and each channel's conversion gain and offset from two runs of the converter with a dc input at -80.5 and +80.5 LSB. Each run stops after both channels' first words, whose held inputs are read from the top plates before the strobes of their last two decisions. The top-plate gain comes from those two readings, since the trim deck's gain run reads 0.793 where the last decisions of a conversion read 0.750 (``doc/simulator_settings.rst``, Conversion gain and offset runs). ``signoff sim`` of ``adc_dynamic`` at tt with the change (2026-12-25) read gains of 0.99967 in both channels and offsets of 0.272 mV (A) and 0.266 mV (B). The model read 48.62 dB against the transistors' 48.62 dB, 0.0017 dB apart, with its codes one off at 3 of the 64 samples. The table with each channel in turn takes 18 ramp runs in place of 10, and the dc runs about 1.7 CPU-minutes each; in that run all the block runs, one after another beside the record, ended 7.6 minutes after the start and the record after 26.5.

@@ -928,3 +928,38 @@ The static record had run at reltol 1e-4 since a comparison in which 1e-4 itself
 Gear at 3e-4 keeps every code and holds every figure within its bar at the three points: the code error within 0.0025 LSB, the residue within 0.008 LSB and the top plate within 1.43 mV. Gear at 1e-3 decides one word of sample 1 (input 0.02 LSB above a threshold) and one of ff_hot one code lower than the reference, which moves the code error by 0.148 and 0.075 LSB, and reads the top plate 2.9 mV high in sample 1, so it is not adopted. In the earlier comparison 3e-4 had moved two codes of sample 1 against the 1e-4 reference; against 1e-5 it decides them as the reference does. The static record now runs at 3e-4, which took 0.70 times the CPU time of 1e-3 here and 0.73 times that of 1e-4 in the earlier comparison. The 3 LSB limit of the code error leaves 1.5 LSB of margin above the 1.48 LSB of the worst sample, many times the bar. The over-range record of ``make dr1`` was not compared and stays at 1e-4.
 
 Run L, the clean-clone run of commit 99c1dd1, then stopped the whole static record of mismatch sample 1 at 47.08 ns with "timestep too small", on the wider DAC drivers of that commit (``doc/failures.rst``, Mismatch sample 1 stopped in the converter). With ``rshunt`` 1e12 added to 3e-4 the same deck ran through, and the rows "gear 3e-4 with rshunt 1e12" above, made afterwards on run K's circuits beside eight other simulations, hold every bar against the reference: the same codes, the code error within 0.0025 LSB, the residue within 0.0125 LSB and the top plate within 1.09 mV. Their CPU time (18.5 to 19.1 minutes) was no higher than that of 3e-4 alone, made under another load. The static record runs at 3e-4 with ``rshunt`` 1e12.
+
+Conversion gain and offset runs
+-------------------------------
+
+``adc_dynamic`` gives the model each channel's conversion gain and offset from two runs of the converter with a dc input at -80.5 and +80.5 LSB, each stopping after both channels' first words (``benches/converter.py``, level runs). Each word's held input is read from the top plates 0.1 ns before the strobes of its last two decisions. The runs below are hand runs of that deck at tt on the extracted core of commit 81c4a00 with the code of the following commit (2026-12-25, reltol 1e-3, 1e-4 and 1e-5, each pair started together beside two or three other simulations). Offsets are in mV at the input:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Gain A
+     - Gain B
+     - Offset A
+     - Offset B
+     - Seconds a run
+   * - gear 1e-5 (reference)
+     - 0.999702
+     - 0.999695
+     - 0.2577
+     - 0.2552
+     - 421
+   * - gear 1e-4
+     - 0.999699
+     - 0.999691
+     - 0.2614
+     - 0.2594
+     - 206
+   * - gear 1e-3
+     - 0.999665
+     - 0.999672
+     - 0.2721
+     - 0.2657
+     - 102
+
+A setting is adopted when its offsets lie within 0.01 LSB (0.0625 mV) of the reference's and its gains within 7.8e-5, which moves a full-scale input by 0.01 LSB. Reltol 1e-3 reads the offsets 0.0144 and 0.0105 mV and the gains 3.7e-5 and 2.3e-5 from the reference, so the level runs take the record's own reltol of 1e-3, at 0.24 times the reference's time. The top-plate gain that the held input needs is read from the last two trials, since the trim deck's gain run, whose top plates lie far below the conversion's common mode, reads 0.793 where the last decisions of a conversion read 0.750. With 0.793 the held inputs at -0.5 and -0.503125 V differed by 0.49 mV, and with the gain of the last two trials by 0.01 mV.

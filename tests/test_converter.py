@@ -353,3 +353,106 @@ def test_full_scale_bench_reports_the_worse_run(monkeypatch, capsys, tmp_path, t
     assert float(printed["first_word_top_lsb"]) == pytest.approx(expected["top"], abs=1e-4)
     assert float(printed["first_word_bottom_lsb"]) == pytest.approx(expected["bottom"], abs=1e-4)
     assert float(printed["first_word_error_lsb"]) == pytest.approx(max(expected.values()), abs=1e-4)
+
+
+LSB = 2 * 0.8 / 256
+
+
+def level_table(codes, helds, vid=0.1, swap=False, strobes=8, top_gain=0.75, threshold=0.0):
+    """A dc run's first words, each channel strobed every 4 ns from 2 ns after its sample, with
+    topn - topp before each strobe at top_gain times (held input - trial level) plus the threshold."""
+    table = start_table(codes, vid=vid, words=range(2))
+    time = table["time"]
+    for name, first, code, held in (("a", 36.5e-9, codes[0], helds[0]), ("b", 56.5e-9, codes[1], helds[1])):
+        table[f"strobe_{name}"] = np.zeros_like(time)
+        difference = np.zeros_like(time)
+        for place, trial in enumerate(converter.trials(code)[:strobes]):
+            at = first + 2e-9 + 4e-9 * place
+            table[f"strobe_{name}"][(time >= at) & (time < at + 1e-9)] = 1.2
+            difference[(time >= at - 3.5e-9) & (time < at + 0.5e-9)] = top_gain * (held - (trial - 128) * LSB) + threshold
+        plates = (np.full(time.size, 0.43), 0.43 + difference)
+        table[f"topp_{name}"], table[f"topn_{name}"] = plates[::-1] if swap else plates
+    return table
+
+
+def test_trials_of_a_word():
+    assert converter.trials(0b10110011) == [128, 192, 160, 176, 184, 180, 178, 179]
+    assert converter.trials(0) == [128, 64, 32, 16, 8, 4, 2, 1]
+
+
+@pytest.mark.parametrize("code, position", [(101, 101.38), (100, 100.58), (255, 255.9), (0, 0.2)])
+def test_held_input_from_the_top_plates(code, position):
+    held = (position - 128) * LSB
+    table = level_table([code, 128], [held, 0.5 * LSB], top_gain=0.74, threshold=0.1e-3)
+    assert converter.held_input(table, 1.2, 0.8, code, 0, 36.5e-9, 0.1e-3) == pytest.approx(held, rel=1e-9)
+
+
+def test_held_input_of_channel_b_reads_its_own_plates():
+    table = level_table([101, 100], [-26.62 * LSB, -27.3 * LSB])
+    assert converter.held_input(table, 1.2, 0.8, 100, 1, 56.5e-9, 0.0) == pytest.approx(-27.3 * LSB)
+
+
+def test_held_input_on_swapped_top_plates_fails():
+    table = level_table([101, 128], [-26.62 * LSB, 0.5 * LSB], swap=True)
+    with pytest.raises(WaveformError, match="implausible"):
+        converter.held_input(table, 1.2, 0.8, 101, 0, 36.5e-9, 0.0)
+
+
+def test_held_input_of_a_word_that_its_plates_do_not_hold_fails():
+    table = level_table([101, 128], [-26.62 * LSB, 0.5 * LSB])
+    with pytest.raises(WaveformError, match="codes where the word reads"):
+        converter.held_input(table, 1.2, 0.8, 101, 0, 36.5e-9, 5e-3)
+
+
+def test_held_input_without_its_eighth_strobe_fails():
+    table = level_table([101, 128], [-26.62 * LSB, 0.5 * LSB], strobes=7)
+    with pytest.raises(WaveformError, match="strobes"):
+        converter.held_input(table, 1.2, 0.8, 101, 0, 36.5e-9, 0.0)
+
+
+def test_held_input_without_top_plates_fails():
+    table = level_table([101, 128], [-26.62 * LSB, 0.5 * LSB])
+    del table["topn_a"]
+    with pytest.raises(WaveformError, match="topn_a"):
+        converter.held_input(table, 1.2, 0.8, 101, 0, 36.5e-9, 0.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_conversion_line_in_either_order(order):
+    points = [(-0.5, -0.5 * 1.002 + 0.6e-3), (0.5, 0.5 * 1.002 + 0.6e-3)][::order]
+    gain, offset = converter.conversion_line(points)
+    assert gain == pytest.approx(1.002) and offset == pytest.approx(0.6e-3)
+
+
+@pytest.mark.parametrize("points", [[(0.5, 0.5)], [(0.5, 0.5), (0.5, 0.6)], [(0.5, 0.5), (-0.5, float("nan"))], [(0.5,), (0.1,)]])
+def test_conversion_line_without_two_inputs_fails(points):
+    with pytest.raises(WaveformError):
+        converter.conversion_line(points)
+
+
+def write_waves(folder, table):
+    folder.mkdir(parents=True)
+    names = list(table)
+    np.savetxt(folder / "waves.txt", np.column_stack([table[name] for name in names]), header=" ".join(names), comments="")
+
+
+def test_conversion_parts_find_each_channels_gain_and_offset(tmp_path, capsys):
+    """Words and top plates of channels whose held inputs follow a known line, at the two dc levels."""
+    lines = {"a": (0.999, 0.6e-3), "b": (1.003, -0.4e-3)}
+    blocks = {"noise_figures": {"comparator_offset_uv": 50.0}}
+    for index, level in enumerate(converter.DC_LEVELS_LSB):
+        vid = level * LSB
+        helds = [lines[name][0] * vid + lines[name][1] for name in "ab"]
+        codes = [int(np.floor(held / LSB + 128)) for held in helds]
+        write_waves(tmp_path / f"level{index}", level_table(codes, helds, vid=vid, top_gain=0.76, threshold=50e-6))
+    found = converter.conversion_parts(tmp_path, blocks, 1.2, 0.8)
+    for name in "ab":
+        assert found[name] == pytest.approx(lines[name], rel=1e-6, abs=1e-9)
+    assert "conversion_offset_b_mv = -0.4" in capsys.readouterr().out
+
+
+def test_level_deck_holds_a_dc_input_and_reads_the_top_plates(monkeypatch, tmp_path):
+    lines = record_deck_lines(monkeypatch, tmp_path, "level", count=0, level=80.5 * LSB)
+    assert "vinp vinp_src 0 dc 0.8515625" in lines and "vinn vinn_src 0 dc 0.3484375" in lines
+    assert "option reltol=0.001" in lines
+    assert any(line.startswith("save ") and "v(xadc.topn_b)" in line and "v(xadc.strobe_a)" in line for line in lines)

@@ -145,20 +145,26 @@ def test_comments_and_blank_lines_are_allowed(compiled):
     assert len(skew_trim.run_models([(arguments, words, 8)])[0]) == 8
 
 
-def test_model_beside_the_transistor_record(compiled, tmp_path, capsys):
+@pytest.mark.parametrize("conversion", [{"a": (1.0, 0.0), "b": (1.0, 0.0)}, {"a": (1.01, 0.5 * LSB), "b": (0.99, -0.3 * LSB)},
+                                        {"a": (0.99, -0.3 * LSB), "b": (1.01, 0.5 * LSB)}])
+def test_model_beside_the_transistor_record(compiled, tmp_path, capsys, conversion):
     for name, source_file in (("table", "table_run.log"), ("noise", "noise_run.log")):
         (tmp_path / name).mkdir()
         (tmp_path / name / ("run.log" if name == "table" else "noise.log")).write_text((CASES / source_file).read_text())
     blocks = skew_trim.read_blocks(tmp_path, VREF, 300.15)
-    converter.model_dynamic(tmp_path / "model", blocks, VREF, 45.0)
+    converter.model_dynamic(tmp_path / "model", blocks, conversion, VREF, 45.0)
     found = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
 
-    # the case table holds channel A at 81 ps and B at 81.5 ps for code 16, sampled 230 ps after the edge
+    # the case table holds channel A at 81 ps and B at 81.5 ps for code 16, sampled 230 ps after the edge;
+    # each channel holds its gain times the input plus its offset
     codes, edges = skew_trim.record(skew_trim.read_words(tmp_path / "model" / "words_quiet.txt"), 64)
-    shifts = 230e-12 - np.where(np.arange(64) % 2 == 0, 81e-12, 81.5e-12)
-    expected = ideal_code(source(edges * 1e-12, shifts), VREF)
+    channel_b = np.arange(64) % 2 == 1
+    shifts = 230e-12 - np.where(channel_b, 81.5e-12, 81e-12)
+    gains = np.where(channel_b, conversion["b"][0], conversion["a"][0])
+    offsets = np.where(channel_b, conversion["b"][1], conversion["a"][1])
+    expected = ideal_code(gains * source(edges * 1e-12, shifts) + offsets, VREF)
     assert list(codes) == list(expected)
     model = float(found["model_sndr_db"])
     assert model == pytest.approx(converter.sndr_db(expected, 7), abs=1e-4)
-    assert float(found["model_delta_db"]) == pytest.approx(model - 45.0, abs=1e-4)
-    assert 40 < float(found["model_sndr_noise_db"]) < model + 1
+    assert float(found["model_delta_db"]) == pytest.approx(abs(model - 45.0), abs=1e-4)
+    assert model - 5 < float(found["model_sndr_noise_db"]) < model + 1

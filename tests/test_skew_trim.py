@@ -258,6 +258,19 @@ def test_model_parameters():
     assert equal["offset_a"] == equal["offset_b"] == pytest.approx(-1e-3)
 
 
+def test_model_parameters_take_each_channels_conversion_gain_and_offset():
+    table = skew_trim.code_table(TABLE)
+    conversion = {"a": (0.998, 0.4e-3), "b": (1.004, -0.2e-3)}
+    pairs = dict(skew_trim.model_parameters(blocks(), table, conversion=conversion))
+    assert (pairs["gain_a"], pairs["offset_a"]) == (0.998, 0.4e-3)
+    assert (pairs["gain_b"], pairs["offset_b"]) == (1.004, -0.2e-3)
+    equal = dict(skew_trim.model_parameters(blocks(), table, equal=True, conversion=conversion))
+    assert equal["gain_a"] == equal["gain_b"] == pytest.approx(1.001)
+    assert equal["offset_a"] == equal["offset_b"] == pytest.approx(0.1e-3)
+    with pytest.raises(WaveformError):
+        skew_trim.model_parameters(blocks(), table, conversion={"a": (1.0, 0.0)})
+
+
 def test_parameter_file_refuses_a_number_that_is_not_finite(tmp_path):
     pairs = skew_trim.model_parameters(blocks(), skew_trim.code_table(TABLE))
     skew_trim.write_parameters(tmp_path / "params.txt", pairs)

@@ -29,7 +29,7 @@ The trim rows come from the operating condition: channel A tracking while channe
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
 | sndr_5mhz | 42 dB or more | 48.62 dB | tt | extracted core, logic in Icarus |
-| model_agreement | 1.5 dB or less | 2.02 dB (model 50.64 dB with its noise off, 50.01 dB with it on), not met (pending) | tt | model against the record above, parameters from its own block runs |
+| model_agreement | 1.5 dB or less | 0.0017 dB (model 48.62 dB with its noise off, 48.52 dB with it on; hand run `signoff sim` of `adc_dynamic` at tt, 2026-12-25); run P read 2.02 dB before the model's delay table came from the operating condition | tt | model against the record above, parameters from its own block runs |
 | static_codes | 3 LSB or less | 0.646 (tt), 0.483 (ss_cold), 0.569 (ff_hot) LSB | 3 corners | extracted core |
 | static_codes_mismatch | 3 LSB or less | 1.411 LSB worst (sample 2); 1.236, 0.644, 1.177 and 1.235 LSB in samples 1, 3, 4 and 5 | tt, 5 samples | extracted core |
 | first_words (project row) | 3 LSB or less | 0.445 (ss_cold), 0.411 (tt), 0.431 (ff_hot) LSB; 0.411 to 0.687 LSB in the samples | 3 corners | extracted core, each channel's first word after reset in the static record |
@@ -87,7 +87,7 @@ The main job alone, the converter at tt printing its 64 codes and its SNDR, is `
 |---|---|---|---|
 | `adc_static` | command (`benches/converter.py static`) | 32 interleaved samples of a 3.125 MHz sine (two periods) at 99% of full scale: largest code error against the ideal code at each sampling instant, lowest top-plate voltage, largest DAC residue at a strobe; from the same run, the largest code error of each channel's first word after reset from power-up (`first_word_error_lsb`, project row `first_words`) | 3 corners + 5 mismatch samples |
 | `adc_first` | command (`benches/converter.py first`) | the converter from power-up twice, with a 1.5625 MHz sine at 99% of full scale whose top, and then whose bottom, lies on channel A's first sampling instant; each run stops after channel B's first word: largest code error of each channel's first word (`first_word_error_lsb`, project row `first_words_full_scale`) | 3 corners |
-| `adc_dynamic` | command (`benches/converter.py dynamic`) | 64-sample coherent sine at 7/64 x 50 MHz, SNDR; beside it the seven-code block run of `skew_trim` in one process, and then the model on the same record and trim codes with its noise off (`model_delta_db`) and on (`model_sndr_noise_db`) | tt |
+| `adc_dynamic` | command (`benches/converter.py dynamic`) | 64-sample coherent sine at 7/64 x 50 MHz, SNDR; beside it, in one process, the seven-code delay table of the trim deck with each channel in turn while the other converts, the noise deck, and the two dc runs of each channel's conversion gain and offset (`conversion_gain_a`, `conversion_offset_a_mv` and B's), and then the model on the same record and trim codes with its noise off (`model_delta_db`) and on (`model_sndr_noise_db`) | tt |
 | `power` | command (`benches/converter.py power`) | supply and reference power over four conversions per channel, plus the routed logic's power from the flow's report (`total_mw`) | tt |
 | `skew_trim` | command (`benches/skew_trim.py run`) | the trim deck at codes 0, 1, 2, 4, 8, 16 and 31 with both channels tracking at once (gain run, code 0 both ways, six codes rising, dealt between two processes; the comparison with the operating condition that allows it is in `doc/simulator_settings.rst`, Both channels at once), the delay table of all 32 codes from the bit weights, `.noise` of the comparator and the sampled kT/C as a noise estimate, then the real-number model (`model/`) in Icarus for injected skew of -12 to 12 ps in 1 ps steps on top of the measured skew, equal gain and offset, the best code pair from the table: worst image at fs/2 - fin for a 24.01 MHz input on 4096 samples with the noise off (`spur_dbc`), and the worst SNDR with the noise on (`sndr_db`) | 3 corners x 5 samples, and tt (project row `skew_spur_tt`) |
 | `flow`, `logic_reset`, `logic_bench` | command, no corners (`benches/flow.py`, `benches/logic_reset.py`, `benches/logic_bench.py`) | routing and antenna violations, derate and setup and hold slack at the slow and fast Liberty corners from the reports of `make flow`; unknown outputs of the routed netlist after reset in Icarus; failures of the self-checking bench of `sar_ctrl` inside the model (words against ideal codes, channel order, word rate, reset, trim pins toggled near the sampling edges) | once |
@@ -106,7 +106,7 @@ The trim bench holds the converting channel's track window low and its convert w
 
 Block testbenches used while designing are in `benches/blocks/` and are run by hand with ngspice.
 
-The model (`model/skewtrim_model.sv`) holds each channel's input as gain x vin(t + skew - delay(code)) + offset, with a second-order expansion of the input about the clock edge, adds the sampled kT/C noise and the comparator noise when its noise is on, and converts it with the complementary transfer of the P and N arrays, driven by the project's own `sar_ctrl` through its windows, pointers and bits. Its parameters come from a text file that the calling bench writes from its block runs at the same corner and sample. The noise is an estimate: ngspice gives no noise in a transient and has no periodic noise analysis, so the comparator's share is taken from `.noise` of the comparator with its drains held at their mean level over the integration window, its pair's drain-current noise referred to the input and integrated over that window (`benches/blocks/comparator_noise.sp`, run with the sparse solver, since KLU breaks `.noise`). At tt the estimate is 409 uV rms from the comparator and 146 uV from kT/C at the input, 434 uV in all (skew_trim at tt, 2026-12-22). The kT/C share leaves out the extracted top-switch parasitics of the top plates and the estimate leaves out the latch's own noise. Two parameters are not yet taken from a block run of the converter's own loads. The conversion gain of each channel is written as 1, because the trim deck reads the held charge through the DAC and cannot see a conversion gain, and the offset is the threshold of the comparator pair in the noise deck divided by the top-plate gain, which in a mismatch sample is that deck's own comparator draw rather than the channel's. `skew_trim` sets both channels' gain and offset equal, as the specification asks, so its figures do not depend on them, and on the dynamic record 7 of the 64 model codes differ from the transistors' (tt, 2026-12-22). The seven-code delay table of `skew_trim` was checked against all 32 codes of the trim bench at tt and 27 C (`python3 benches/skew_trim.py check TRIM_RUN TABLE_RUN` on the runs of 2026-12-22 of commit 30adbdc's circuits): the table differs by 0.171 ps at most, at code 31, in both channels.
+The model (`model/skewtrim_model.sv`) holds each channel's input as gain x vin(t + skew - delay(code)) + offset, with a second-order expansion of the input about the clock edge, adds the sampled kT/C noise and the comparator noise when its noise is on, and converts it with the complementary transfer of the P and N arrays, driven by the project's own `sar_ctrl` through its windows, pointers and bits. Its parameters come from a text file that the calling bench writes from its block runs at the same corner and sample. The noise is an estimate: ngspice gives no noise in a transient and has no periodic noise analysis, so the comparator's share is taken from `.noise` of the comparator with its drains held at their mean level over the integration window, its pair's drain-current noise referred to the input and integrated over that window (`benches/blocks/comparator_noise.sp`, run with the sparse solver, since KLU breaks `.noise`). At tt the estimate is 409 uV rms from the comparator and 146 uV from kT/C at the input, 434 uV in all (skew_trim at tt, 2026-12-22). The kT/C share leaves out the extracted top-switch parasitics of the top plates and the estimate leaves out the latch's own noise. In `adc_dynamic` the model's delay table comes from the trim deck with each channel tracking in turn while the other converts, as in operation, since the record depends on the sampling instant itself: with both channels tracking, the second channel's DACs on the source add about 45 ps to every code at tt. Each channel's conversion gain and offset come from two runs of the converter with a dc input at -80.5 and +80.5 LSB, each stopping after both channels' first words. A word's held input is read from the top plates before the strobes of its last two decisions, whose trials lie one LSB apart, so the two readings give the top-plate gain that the conversion meets and the last one the held input, and the line through the two levels gives each channel's gain and offset. The comparator threshold in that reading is the noise deck's, which is the channel's own comparator only in a run without mismatch, as in `adc_dynamic`. `skew_trim` keeps the delay table of both channels at once, which cancels in the skew search, and sets both channels' gain to 1 and their offset to the noise deck's comparator threshold divided by the top-plate gain, equal as the specification asks, so its figures depend on neither. It runs no dc runs, so in a mismatch sample no channel's own gain and offset is measured (pending `review:model_gain_offset`). The seven-code delay table of `skew_trim` was checked against all 32 codes of the trim bench at tt and 27 C (`python3 benches/skew_trim.py check TRIM_RUN TABLE_RUN` on the runs of 2026-12-22 of commit 30adbdc's circuits): the table differs by 0.171 ps at most, at code 31, in both channels.
 
 The logic goes through the kit's stock OpenROAD flow in the build (`make flow`, `synth/flow.sh`, 71 s and 85 CPU-seconds in run J), with the slow and fast Liberty corners, then is timed at each corner alone in OpenSTA with the routed netlist and its parasitics and a 5% derate, and its power at tt is read with activity from a gate-level Icarus run of the routed netlist converting at 250 MHz. OpenSTA 3.1.0 adds an input pin's internal-power group that has no `when` condition on top of the pin's conditional groups, where Liberty uses it only for the states that no condition covers, so the power is read from a copy of the typical Liberty in which that group is given the complement of the other conditions (`synth/power_liberty.py`). Read this way the routed logic takes 1.111 mW at tt, so the converter reads 1.569 mW against the specification's 1.4 mW (run P, pending). A clock-gated netlist took 0.720 mW but stopped the dynamic record of run J in ngspice and was taken back (`doc/failures.rst`).
 
