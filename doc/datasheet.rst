@@ -132,7 +132,7 @@ The rows below are simulated at three corners: tt (1.2 V, 27 C), ss_cold (ss, 1.
 Specification
 -------------
 
-Every row of the specification is listed below. The figures come from the clean-clone sign-off runs N (commit 98b2f8d, 2026-12-24) and P (commit d64db2b, 2026-12-24), as the Run column says. The trim, edge and core_edge figures that run P read equal those of run N. In both runs every converter and trim testbench simulated the extracted layout of the sampling core (capacitance only), with the capacitor arrays, comparator, bit cells, latches and phase generator from the schematic. The trim and edge rows come from one clock cycle of tracking from a charged operating point, with channel A tracking while channel B converts at the corners and each channel in turn while the other converts in the mismatch samples. The converter tracks for two cycles (cycles 8 and 9).
+Every row of the specification is listed below. The figures come from the clean-clone sign-off run Q (commit 70d2eba, 2026-12-25), and those of the device voltages below the rows from run N (commit 98b2f8d, 2026-12-24) and ``make dr7``, as their Run column says. In run Q every converter and trim testbench simulated the extracted layout of the sampling core (capacitance only), with the capacitor arrays, comparator, bit cells, latches and phase generator from the schematic. The trim and edge rows come from one clock cycle of tracking from a charged operating point, with channel A tracking while channel B converts at the corners and each channel in turn while the other converts in the mismatch samples. The converter tracks for two cycles (cycles 8 and 9).
 
 .. list-table::
    :header-rows: 1
@@ -148,145 +148,145 @@ Every row of the specification is listed below. The figures come from the clean-
      - 42 dB or more at tt
      - 48.62 dB at tt
      - extracted core, logic in Icarus
-     - P
+     - Q
      - met
    * - static_codes, largest code error of 32 samples of a 3.125 MHz sine, offset included
      - 3 LSB or less
      - 0.646 LSB at tt, 0.483 LSB at ss_cold, 0.569 LSB at ff_hot
      - extracted core
-     - P
+     - Q
      - met
    * - static_codes_mismatch
      - 3 LSB or less
      - 1.411 LSB at worst (sample 2), 1.236, 0.644, 1.177 and 1.235 LSB in samples 1, 3, 4 and 5 at tt
      - extracted core
-     - P
+     - Q
      - met
    * - trim_range, each channel
      - 20 ps or more
      - 26.62 ps at ff_hot and -40 C, 26.64 ps at ff_hot and 85 C, 35.43 to 35.70 ps at tt, 49.46 to 51.75 ps at ss_cold
      - extracted core
-     - N
+     - Q
      - met
    * - trim_step, largest step between adjacent codes
      - 2.5 ps or less
      - 2.165 ps at ss_cold and -40 C, 2.014 ps at ss_cold and 85 C, 0.927 to 1.336 ps at the other corners and temperatures
      - extracted core
-     - N
+     - Q
      - met
    * - trim_monotonic, smallest step between adjacent codes
      - 0 ps or more
      - 0.608 ps at ff_hot and -40 C, 0.651 to 0.721 ps at the other corners and temperatures
      - extracted core
-     - N
+     - Q
      - met
    * - edge_shift, sampling-edge movement over the 32 codes
      - 0.3 ps or less
      - 0.195 ps at ss_cold and 85 C, 0.073 to 0.143 ps at the other corners and temperatures
      - extracted core
-     - N
+     - Q
      - met
    * - trim_range_mismatch
      - 20 ps or more
      - 35.20 ps at worst (sample 5) at tt
      - extracted core
-     - N
+     - Q
      - met
    * - trim_step_mismatch
      - 2.5 ps or less
      - 1.351 ps at worst (sample 3) at tt
      - extracted core
-     - N
+     - Q
      - met
    * - trim_monotonic_mismatch
      - 0 ps or more
      - 0.522 ps at worst (sample 2) at tt
      - extracted core
-     - N
+     - Q
      - met
    * - edge_shift_mismatch
      - 0.3 ps or less
      - 0.118 ps at worst (sample 5) at tt
      - extracted core
-     - N
+     - Q
      - met
    * - core_edge_shift, the core alone with the DAC arrays as its load
      - 0.3 ps or less
      - 0.202 ps at ss_cold and 85 C, 0.066 to 0.161 ps at the other corners and temperatures
      - extracted core
-     - N
+     - Q
      - met
    * - skew_spur, spur at fs/2 - fin at 24 MHz after trim against injected skew up to 12 ps
      - -65 dBc or less, 5 samples at each corner
      - -80.51 dBc at worst (ss_cold, sample 5), -82.09 to -85.70 dBc at tt, -81.05 to -88.37 dBc at ff_hot
      - model, delay table from the extracted core
-     - P
+     - Q
      - met
    * - model_agreement, model SNDR against transistors on the 5.47 MHz record
      - 1.5 dB or less at tt
-     - 2.02 dB (model 50.64 dB with its noise off)
+     - 0.0017 dB (model 48.62 dB with its noise off, transistors 48.62 dB)
      - model against the extracted core
-     - P
-     - not met
+     - Q
+     - met
    * - sndr_24mhz_trimmed (stretch), SNDR at 24 MHz after trim
      - 46 dB or more, 5 samples at each corner
-     - 49.02 dB at worst (ff_hot, sample 2)
+     - 49.03 dB at worst (ff_hot, sample 2)
      - model with its noise estimate
-     - N
+     - Q
      - met
    * - power, supply and reference of the transistors plus the routed logic
      - 1.4 mW or less at tt
      - 1.569 mW at tt (transistors 0.458 mW, routed logic 1.111 mW)
      - extracted core and routed logic
-     - P
+     - Q
      - not met
    * - logic_bench, failures of the self-checking bench around the model
      - 0
      - 0 in 219 words
      - logic with the model
-     - N
+     - Q
      - met
    * - logic_reset, outputs unknown after reset in Icarus
      - 0
      - 0 of 126 checks
      - routed logic in Icarus
-     - N
+     - Q
      - met
    * - flow_violations, routing and antenna violations
      - 0
      - 0
      - routed logic
-     - N
+     - Q
      - met
    * - flow_derate, on-chip variation derate in timing
      - 5 % or more
      - 5 %
      - routed logic
-     - N
+     - Q
      - met
    * - setup_slack_slow, worst setup slack at the slow corner
      - 0 ns or more
      - 0.211 ns
      - routed logic
-     - P
+     - Q
      - met
    * - hold_slack_slow, worst hold slack at the slow corner
      - 0 ns or more
      - 0.220 ns
      - routed logic
-     - P
+     - Q
      - met
    * - setup_slack_fast, worst setup slack at the fast corner
      - 0 ns or more
      - 0.686 ns
      - routed logic
-     - P
+     - Q
      - met
    * - hold_slack_fast, worst hold slack at the fast corner
      - 0 ns or more
      - 0.093 ns
      - routed logic
-     - P
+     - Q
      - met
 
 The project adds five rows, for the bit loop, the strobe window, the model-moving fault and the first words after reset.
@@ -305,37 +305,37 @@ The project adds five rows, for the bit loop, the strobe window, the model-movin
      - code 93
      - 93 at tt, ss_cold and ff_hot
      - schematic
-     - N
+     - Q
      - met
    * - decided_code, the same stimulus with every comparison decided
      - code 178
      - 178 at tt, ss_cold and ff_hot
      - schematic
-     - N
+     - Q
      - met
    * - strobe_idle, highest strobe voltage while the channel tracks
      - 0.1 V or less
      - 1.07 mV at worst (ff_hot)
      - schematic
-     - N
+     - Q
      - met
    * - skew_spur_tt, skew_spur at tt alone
      - -65 dBc or less
      - -83.40 dBc
      - model, delay table from the extracted core
-     - P
+     - Q
      - met
    * - first_words, largest code error of each channel's first word after reset from power-up
      - 3 LSB or less
      - 0.445 LSB at ss_cold, 0.411 LSB at tt, 0.431 LSB at ff_hot
      - extracted core
-     - P
+     - Q
      - met
    * - first_words_full_scale, the same with channel A's first sample at the top and at the bottom of a 99% sine
      - 3 LSB or less
      - 0.220 LSB at tt, ss_cold and ff_hot
      - extracted core
-     - P
+     - Q
      - met
 
 The largest voltage between drain, gate and source of a core device lies above the supply. This is an open item of the design budget, not a row of the specification. In the floating domains of the bootstraps the gates, drains and sources of the NMOS devices sit up to about vin + vdd above the grounded substrate, which is above the 1.6 V that the kit's lv MOS model card sets from gate, drain and source to bulk.

@@ -22,14 +22,14 @@ Channels A and B each convert at 25 MS/s from the 250 MHz clock, B half a channe
 
 ## Results
 
-Run P is the clean-clone `.ci/run` of commit d64db2b (2026-12-24, empty HOME, 8 cores). The machine ran the unchanged `core_edge` runs 1.8 times slower than in run N (9.5 to 11.4 CPU-minutes a run against 5.2 to 6.2). `signoff/core.toml` ended `SIGNOFF PASS`. In `signoff/skewtrim.toml` the row `model_agreement`, met in run N, missed with 2.02 dB, and it stands in `signoff/pending` only from the commit after that run, so run P's `make test` ended with exit status 2 and run P is not green; `power` failed under its pending row, and the other 26 rows passed. The converter, model, logic and flow rows and the static figures below are from run P. The trim, edge and `core_edge` figures that run P read equal those of run N to the digits printed, and the other figures are from run N, the clean-clone `.ci/run` of commit 98b2f8d (2026-12-24, 60.3 minutes, 443 CPU-minutes, exit status 0, `SIGNOFF OPEN` with `power` pending).
+Run Q is the clean-clone `.ci/run` of commit 70d2eba (2026-12-25, empty HOME, 8 cores): 69.1 minutes and 486 CPU-minutes (`/usr/bin/time`), exit status 0. `signoff/core.toml` ended `SIGNOFF PASS`, and `signoff/skewtrim.toml` ended `SIGNOFF OPEN`: `power` failed under its pending row, the other 27 rows passed, and its three faults were caught. Every figure in the table below is from run Q.
 
 The trim rows come from the operating condition: channel A tracking while channel B converts at the corners, and each channel in turn while the other converts in the mismatch samples, since a comparison with both channels tracking at once did not fit the edge and smallest-step rows' margins. The trim and `core_edge` benches track for one clock cycle from a charged operating point, while the converter tracks for two (cycles 8 and 9), so the trim and edge figures are those of one cycle of tracking. The delay table of `skew_trim` tracks both channels at once, which that comparison allows for the skew search (`doc/simulator_settings.rst`, Both channels at once). At a corner the two channels are one drawing mirrored: in the delay table at tt with each channel in turn, channel B read within 0.01 ps of channel A at all seven codes (2026-12-22). The converter, trim and `core_edge` benches simulate the extracted core with its parallel fingers merged (`doc/simulator_settings.rst`, Fingers merged). The arrays, comparator, bit cells, latches and phase generator are their schematics in every bench.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
 | sndr_5mhz | 42 dB or more | 48.62 dB | tt | extracted core, logic in Icarus |
-| model_agreement | 1.5 dB or less | 0.0017 dB (model 48.62 dB with its noise off, 48.52 dB with it on; hand run `signoff sim` of `adc_dynamic` at tt, 2026-12-25); run P read 2.02 dB before the model's delay table came from the operating condition | tt | model against the record above, parameters from its own block runs |
+| model_agreement | 1.5 dB or less | 0.0017 dB (model 48.62 dB with its noise off, 48.52 dB with it on); run P read 2.02 dB before the model's delay table came from the operating condition | tt | model against the record above, parameters from its own block runs |
 | static_codes | 3 LSB or less | 0.646 (tt), 0.483 (ss_cold), 0.569 (ff_hot) LSB | 3 corners | extracted core |
 | static_codes_mismatch | 3 LSB or less | 1.411 LSB worst (sample 2); 1.236, 0.644, 1.177 and 1.235 LSB in samples 1, 3, 4 and 5 | tt, 5 samples | extracted core |
 | first_words (project row) | 3 LSB or less | 0.445 (ss_cold), 0.411 (tt), 0.431 (ff_hot) LSB; 0.411 to 0.687 LSB in the samples | 3 corners | extracted core, each channel's first word after reset in the static record |
@@ -45,7 +45,7 @@ The trim rows come from the operating condition: channel A tracking while channe
 | core_edge_shift (`signoff/core.toml`) | 0.3 ps or less | 0.202 ps worst (ss_cold, 85 C); 0.066 to 0.161 elsewhere | 3 corners x 2 temperatures | extracted core (fingers merged), channel A while B converts |
 | skew_spur | -65 dBc or less | -80.51 dBc worst (ss_cold sample 5); -82.09 to -85.70 at tt, -81.05 to -88.37 at ff_hot | 3 corners x 5 samples | model, delay table from the extracted core with both channels at once |
 | skew_spur_tt (project row) | -65 dBc or less | -83.40 dBc | tt | model, as above |
-| sndr_24mhz_trimmed (stretch) | 46 dB or more | 49.02 dB worst (ff_hot sample 2) | 3 corners x 5 samples | model with its noise estimate |
+| sndr_24mhz_trimmed (stretch) | 46 dB or more | 49.03 dB worst (ff_hot sample 2) | 3 corners x 5 samples | model with its noise estimate |
 | power | 1.4 mW or less | 1.569 mW (transistors 0.458, routed logic 1.111), not met (pending) | tt | extracted core, routed logic's report |
 | logic_bench | 0 failures | 0 (219 words, trim pins toggled near the sampling edges on 20 and 17 words) | once | model around the logic in Icarus |
 | logic_reset | 0 unknown outputs | 0 of 126 checks | once | routed netlist in Icarus |
@@ -108,7 +108,7 @@ Block testbenches used while designing are in `benches/blocks/` and are run by h
 
 The model (`model/skewtrim_model.sv`) holds each channel's input as gain x vin(t + skew - delay(code)) + offset, with a second-order expansion of the input about the clock edge, adds the sampled kT/C noise and the comparator noise when its noise is on, and converts it with the complementary transfer of the P and N arrays, driven by the project's own `sar_ctrl` through its windows, pointers and bits. Its parameters come from a text file that the calling bench writes from its block runs at the same corner and sample. The noise is an estimate: ngspice gives no noise in a transient and has no periodic noise analysis, so the comparator's share is taken from `.noise` of the comparator with its drains held at their mean level over the integration window, its pair's drain-current noise referred to the input and integrated over that window (`benches/blocks/comparator_noise.sp`, run with the sparse solver, since KLU breaks `.noise`). At tt the estimate is 409 uV rms from the comparator and 146 uV from kT/C at the input, 434 uV in all (skew_trim at tt, 2026-12-22). The kT/C share leaves out the extracted top-switch parasitics of the top plates and the estimate leaves out the latch's own noise. In `adc_dynamic` the model's delay table comes from the trim deck with each channel tracking in turn while the other converts, as in operation, since the record depends on the sampling instant itself: with both channels tracking, the second channel's DACs on the source add about 45 ps to every code at tt. Each channel's conversion gain and offset come from two runs of the converter with a dc input at -80.5 and +80.5 LSB, each stopping after both channels' first words. A word's held input is read from the top plates before the strobes of its last two decisions, whose trials lie one LSB apart, so the two readings give the top-plate gain that the conversion meets and the last one the held input, and the line through the two levels gives each channel's gain and offset. The comparator threshold in that reading is the noise deck's, which is the channel's own comparator only in a run without mismatch, as in `adc_dynamic`. `skew_trim` keeps the delay table of both channels at once, which cancels in the skew search, and sets both channels' gain to 1 and their offset to the noise deck's comparator threshold divided by the top-plate gain, equal as the specification asks, so its figures depend on neither. It runs no dc runs, so in a mismatch sample no channel's own gain and offset is measured (pending `review:model_gain_offset`). The seven-code delay table of `skew_trim` was checked against all 32 codes of the trim bench at tt and 27 C (`python3 benches/skew_trim.py check TRIM_RUN TABLE_RUN` on the runs of 2026-12-22 of commit 30adbdc's circuits): the table differs by 0.171 ps at most, at code 31, in both channels.
 
-The logic goes through the kit's stock OpenROAD flow in the build (`make flow`, `synth/flow.sh`, 71 s and 85 CPU-seconds in run J), with the slow and fast Liberty corners, then is timed at each corner alone in OpenSTA with the routed netlist and its parasitics and a 5% derate, and its power at tt is read with activity from a gate-level Icarus run of the routed netlist converting at 250 MHz. OpenSTA 3.1.0 adds an input pin's internal-power group that has no `when` condition on top of the pin's conditional groups, where Liberty uses it only for the states that no condition covers, so the power is read from a copy of the typical Liberty in which that group is given the complement of the other conditions (`synth/power_liberty.py`). Read this way the routed logic takes 1.111 mW at tt, so the converter reads 1.569 mW against the specification's 1.4 mW (run P, pending). A clock-gated netlist took 0.720 mW but stopped the dynamic record of run J in ngspice and was taken back (`doc/failures.rst`).
+The logic goes through the kit's stock OpenROAD flow in the build (`make flow`, `synth/flow.sh`, 71 s and 85 CPU-seconds in run J), with the slow and fast Liberty corners, then is timed at each corner alone in OpenSTA with the routed netlist and its parasitics and a 5% derate, and its power at tt is read with activity from a gate-level Icarus run of the routed netlist converting at 250 MHz. OpenSTA 3.1.0 adds an input pin's internal-power group that has no `when` condition on top of the pin's conditional groups, where Liberty uses it only for the states that no condition covers, so the power is read from a copy of the typical Liberty in which that group is given the complement of the other conditions (`synth/power_liberty.py`). Read this way the routed logic takes 1.111 mW at tt, so the converter reads 1.569 mW against the specification's 1.4 mW (run Q, pending). A clock-gated netlist took 0.720 mW but stopped the dynamic record of run J in ngspice and was taken back (`doc/failures.rst`).
 
 The core (`circuits/core.spice` with its bootswitch, auxenable and topswitch) is a drawn cell in both configurations. `make gds` draws it, signoff checks it by DRC and LVS, and every converter, trim and core bench simulates its extracted netlist (capacitance only). The arrays, the comparator and the phase generator stay schematic, and the route from the core's ports to the arrays is an estimated load in `cdac`. All benches use ngspice's KLU solver. On a trim transient of the extracted core (code 5 at ss_cold and 85 C) it cut the time from 44.5 to 22.7 CPU-seconds and moved the held value by 0.1 uV and the edge by less than 1 fs (`doc/simulator_settings.rst`). The layout is described in `doc/layout.rst`.
 
@@ -134,24 +134,25 @@ The planted logic fault `tests/faults/aux_load_while_tracking.patch` loads chann
 
 ### Run time
 
-CPU minutes of each run in run N were read from `/proc` every 5 s for every process under the clone, and the whole run from `/usr/bin/time`: 60.3 minutes and 443 CPU-minutes on 8 cores. A process that lived less than 5 s is not in the table.
+CPU minutes of each run in run Q were read from `/proc` every 5 s for every process under the clone, and the whole run from `/usr/bin/time`: 69.1 minutes and 486 CPU-minutes on 8 cores. A process that lived less than 5 s is not in the table.
 
 | Bench or phase | Runs | CPU-min a run | CPU-min in all | Minutes from the start of the run |
 |---|---|---|---|---|
-| adc_static (reltol 3e-4, `rshunt`) | 8 (3 corners + 5 samples at tt), all started at once | 21.0 to 21.5 | 170.5 | 1.7 to 31.5 |
-| adc_dynamic, with its delay table and model | 1 (tt) | 29.8 | 29.8 | 1.7 to 44.7 |
-| trim, corners (channel A while B converts, 33 ramp runs and the gain run in two processes) | 6 (3 corners x 2 temperatures) | 8.8 to 9.5 | 54.7 | 30.3 to 41.3 |
-| trim, samples (each channel in turn, one process a channel) | 5 | 16.5 to 18.1 | 85.7 | 31.5 to 57.2 |
-| skew_trim (delay table with both channels at once in two processes, noise deck, model) | 16 (3 corners x 5 samples, and tt) | 2.0 to 2.6 with the model runs | 39.0 | 41.1 to 56.5 |
-| power | 1 (tt) | 4.3 | 4.3 | 53.1 to 58.6 |
-| bitcells_loop, phasegen_timing | 6 | 0.2 to 0.4 | 1.9 | 53.2 to 55.5 |
-| faults of the converter configuration | 3 (bit-cell fault at 3 corners, model-moving fault on skew_trim at tt, logic fault) | 1.2 and 2.1 | 3.3 | 58.8 to 59.9 |
-| core_edge (configuration `core`, fingers merged) | 6 | 5.2 to 6.2 | 34.5 | 1.8 to 26.6 |
-| DRC, LVS, extraction and the layout fault of the core | 1 | | 0.2 | 1.6 to 26.8 |
-| build with the flow, tests, logic benches and signoff itself | | | 3.5 | whole run |
-| Total | | | 428 read from `/proc` | 443 from `/usr/bin/time` |
+| adc_static (reltol 3e-4, `rshunt`) | 8 (3 corners + 5 samples at tt), all started at once | 22.2 to 22.8 | 180.8 | 3.3 to 36.2 |
+| adc_dynamic, with its delay table (each channel in turn), noise deck, dc runs and model | 1 (tt) | 37.4 | 37.4 | 3.3 to 49.0 |
+| trim, corners (channel A while B converts, 33 ramp runs and the gain run in two processes) | 6 (3 corners x 2 temperatures) | 9.0 to 9.4 | 54.8 | 34.5 to 44.9 |
+| trim, samples (each channel in turn, one process a channel) | 5 | 16.7 to 17.6 | 85.3 | 35.9 to 61.6 |
+| skew_trim (delay table with both channels at once in two processes, noise deck, model) | 16 (3 corners x 5 samples, and tt) | 2.2 to 2.7 with the model runs | 39.4 | 44.9 to 61.5 |
+| power | 1 (tt) | 4.6 | 4.6 | 56.5 to 63.1 |
+| bitcells_loop, phasegen_timing | 6 | 0.2 to 0.4 | 2.0 | 57.0 to 59.7 |
+| adc_first | 3 (3 corners) | 6.1 to 7.2 | 19.6 | 59.3 to 67.2 |
+| faults of the converter configuration | 3 (bit-cell fault at 3 corners, model-moving fault on skew_trim at tt, logic fault) | | 3.6 | 67.4 to 68.6 |
+| core_edge (configuration `core`, fingers merged) | 6 | 5.2 to 6.6 | 35.9 | 3.3 to 29.7 |
+| DRC, LVS, extraction and the layout fault of the core | 1 | | 0.5 | 3.2 to 29.9 |
+| build with the flow, tests, logic benches and signoff itself | | | 6.3 | whole run |
+| Total | | | 470 read from `/proc` | 486 from `/usr/bin/time` |
 
-Run P, on the slower machine, took 114.1 minutes and 799 CPU-minutes (`/usr/bin/time`) and ended with exit status 2, `signoff/skewtrim.toml` ending `SIGNOFF FAIL` on `model_agreement` while its three faults were caught. Read from `/proc`: adc_static 36.9 to 37.6 CPU-minutes a run (298.1 in all, 5.2 to 58.5 minutes), adc_dynamic 52.4, trim 14.8 to 29.3 a run (231.6 in all, ending at 101.2 minutes), skew_trim 63.5 in all, core_edge 9.5 to 11.4 a run (63.1 in all), power 8.0, and the new `adc_first` 11.5 to 12.6 a run (35.7 in all, 96.9 to 111.0 minutes, started last of the rows). It is past the plan's 90 minutes and about 660 CPU-minutes; at run N's rates the same runs come to about 470 CPU-minutes. Run N is within the plan's 90 minutes and about 660 CPU-minutes. Run L, the clean-clone run of commit 99c1dd1 on 2026-12-23, took 97.0 minutes and 706 CPU-minutes. The trim and `core_edge` decks are the same in both runs, and their runs took 35 to 45% less CPU time in run N (a `core_edge` run 5.2 to 6.2 CPU-minutes against 9.1 to 11.0), so most of the difference is the machine's speed. At run L's rates the present benches would take about 100 minutes. The last 25 minutes of run N are the trim samples, `skew_trim`, `power` and the faults, each started when a worker came free.
+Run Q is within the plan's 90 minutes and about 660 CPU-minutes. In `adc_dynamic` the block runs beside the record (the delay table with each channel in turn, the noise deck and the two dc runs) ended 7.6 minutes after its start in a hand run of 2026-12-25, and the record after 26.5 minutes, so they add CPU time but no wall time; the bench took 29.8 CPU-minutes in run N with the table of both channels at once and no dc runs. Run P, the clean-clone run of commit d64db2b on a machine that ran the same runs 1.8 times slower, took 114.1 minutes and 799 CPU-minutes with exit status 2, and run N, of commit 98b2f8d, 60.3 minutes and 443 CPU-minutes. The last 20 minutes of run Q are the trim samples, `skew_trim`, `power`, `adc_first` and the faults, each started when a worker came free.
 
 ## Ports
 
